@@ -1,0 +1,18 @@
+* low-voltage cascode mirror from the 10 uA bench current
+.subckt tdc_bias IBIAS VBP VBC VDD VSS
+
+* reference diode, 59 units of 169.5 nA (unit 0.3/8, gm/Id about 6.6)
+xmref  nref VBP VDD VDD sg13_lv_pmos w=17.7u l=8u ng=59
+* reference cascode, gate at vbc so the diode sees the sources' vds
+xmrefc VBP VBC nref VDD sg13_lv_pmos w=29.5u l=0.5u ng=59
+* pin isolation, keeps pad noise and capacitance off vbp
+xrin   IBIAS VBP VSS rppd w=0.5u l=4u
+
+* vbc branch, uncascoded so the loop cannot rest at zero current
+xmvb   nvb VBP VDD VDD sg13_lv_pmos w=4.5u l=8u ng=15
+xmnd   nvb nvb VSS VSS sg13_lv_nmos w=2u l=4u ng=2
+xmns   VBC nvb VSS VSS sg13_lv_nmos w=2u l=4u ng=2
+* vbc diode at twice the source density, so vbc sits one source vdsat plus a cascode vgs below the rail
+xmcd   VBC VBC VDD VDD sg13_lv_pmos w=2.4u l=8u ng=8
+
+.ends tdc_bias

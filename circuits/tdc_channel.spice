@@ -1,0 +1,26 @@
+* one interpolator channel, the drawn core
+.include tdc_frontend.spice
+.include tdc_interpolator.spice
+.include tdc_ramp_source.spice
+.include tdc_comparator.spice
+
+.subckt tdc_channel EVT CLK ARM CALGO SYNC CLR PD T0 T1 T2 T3 T4 T5 VBP VBCS BEG CMP VDDA VDDD VSS
+
+xfe    EVT CLK ARM CALGO SYNC CLR PD BEG chg chgb rst1 ramp rampb ckc VDDD VSS tdc_frontend
+xint   VBP VBCS chg chgb rst1 rampb c1 c2 VDDA VSS tdc_interpolator
+xrs    VBP VBCS ramp rampb T0 T1 T2 T3 T4 T5 c2 VDDA VSS tdc_ramp_source
+xcmp   c2 c1 ckc ramp CMP VDDA VSS tdc_comparator
+
+* estimated wire loads
+cw1    c1 VSS 12f
+cw2    c2 VSS 25f
+cwchg  chg VSS 4f
+cwchgb chgb VSS 4f
+cwr1   rst1 VSS 4f
+cwrmp  ramp VSS 8f
+cwrmpb rampb VSS 8f
+cwckc  ckc VSS 6f
+cwvbp  VBP VSS 20f
+cwvbc  VBCS VSS 15f
+
+.ends tdc_channel

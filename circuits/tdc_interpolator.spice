@@ -1,0 +1,57 @@
+* start or stop interpolator: i1 source, steering, resets, c1 and c2
+.subckt tdc_interpolator VBP VBCS CHG CHGB RST1 RST2 C1 C2 VDD VSS
+
+* i1 = 20 uA, 118 units of the 0.3/8 source finger
+xmi1   si1 VBP VDD VDD sg13_lv_pmos w=35.4u l=8u ng=118
+* cascode at the source's current density, vdsat near 0.1 V
+xmi1c  xi1 VBCS si1 VDD sg13_lv_pmos w=59u l=0.5u ng=118
+
+* steering pair, make-before-break is not needed because the dump sits near c1's range
+xmsc   C1 CHG xi1 VSS sg13_lv_nmos w=1u l=0.13u
+xmsd   dump CHGB xi1 VSS sg13_lv_nmos w=1u l=0.13u
+* dump load, 10 kohm puts the idle cascode drain near 0.2 V
+xrdump dump VSS VSS rppd w=0.5u l=19u
+
+* resets, long l to keep off-state leakage on c1 and c2 low at ff_hot
+xmr1   C1 RST1 VSS VSS sg13_lv_nmos w=0.5u l=2u
+xmr2   C2 RST2 VSS VSS sg13_lv_nmos w=2u l=2u
+
+* c1 = 4 units, c2 = 32 units of 326 fF cap_cmim, bottom plates on vss
+xc1a   C1 VSS cap_cmim w=14.7u l=14.7u
+xc1b   C1 VSS cap_cmim w=14.7u l=14.7u
+xc1c   C1 VSS cap_cmim w=14.7u l=14.7u
+xc1d   C1 VSS cap_cmim w=14.7u l=14.7u
+xc2u01 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u02 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u03 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u04 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u05 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u06 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u07 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u08 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u09 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u10 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u11 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u12 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u13 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u14 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u15 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u16 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u17 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u18 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u19 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u20 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u21 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u22 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u23 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u24 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u25 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u26 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u27 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u28 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u29 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u30 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u31 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u32 C2 VSS cap_cmim w=14.7u l=14.7u
+
+.ends tdc_interpolator

@@ -1,0 +1,55 @@
+* ramp current i2 = u (208 + code), base plus m-2m trim ladder
+.subckt tdc_ramp_source VBP VBCS RAMP RAMPB T0 T1 T2 T3 T4 T5 OUT VDD VSS
+
+* base, 13 units of the 0.3/8 source finger (208 u)
+xmb    sb VBP VDD VDD sg13_lv_pmos w=3.9u l=8u ng=13
+xmbc   sum VBCS sb VDD sg13_lv_pmos w=6.5u l=0.5u ng=13
+
+* ladder feed, 4 units (64 u)
+xmt    st VBP VDD VDD sg13_lv_pmos w=1.2u l=8u ng=4
+xmtc   n5 VBCS st VDD sg13_lv_pmos w=2u l=0.5u ng=4
+
+* m-2m ladder, gates on vss, halves the current at every node
+* unit 4/8 so the msb split matches to about 0.2 u at one sigma
+xl5    o5 VSS n5 VDD sg13_lv_pmos w=4u l=8u
+xs54   n4 VSS n5 VDD sg13_lv_pmos w=8u l=8u ng=2
+xl4    o4 VSS n4 VDD sg13_lv_pmos w=4u l=8u
+xs43   n3 VSS n4 VDD sg13_lv_pmos w=8u l=8u ng=2
+xl3    o3 VSS n3 VDD sg13_lv_pmos w=4u l=8u
+xs32   n2 VSS n3 VDD sg13_lv_pmos w=8u l=8u ng=2
+xl2    o2 VSS n2 VDD sg13_lv_pmos w=4u l=8u
+xs21   n1 VSS n2 VDD sg13_lv_pmos w=8u l=8u ng=2
+xl1    o1 VSS n1 VDD sg13_lv_pmos w=4u l=8u
+xs10   n0 VSS n1 VDD sg13_lv_pmos w=8u l=8u ng=2
+xl0    o0 VSS n0 VDD sg13_lv_pmos w=4u l=8u
+xlt    dump VSS n0 VDD sg13_lv_pmos w=4u l=8u
+
+* trim complements
+xi5    t5b T5 VDD VSS sg13g2_inv_1
+xi4    t4b T4 VDD VSS sg13g2_inv_1
+xi3    t3b T3 VDD VSS sg13g2_inv_1
+xi2    t2b T2 VDD VSS sg13g2_inv_1
+xi1    t1b T1 VDD VSS sg13g2_inv_1
+xi0    t0b T0 VDD VSS sg13g2_inv_1
+
+* bit steering, static, min-size nmos
+xb5s   sum T5 o5 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb5d   dump t5b o5 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb4s   sum T4 o4 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb4d   dump t4b o4 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb3s   sum T3 o3 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb3d   dump t3b o3 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb2s   sum T2 o2 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb2d   dump t2b o2 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb1s   sum T1 o1 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb1d   dump t1b o1 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb0s   sum T0 o0 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb0d   dump t0b o0 VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* ramp steering into c2 or the dump
+xmso   OUT RAMP sum VSS sg13_lv_nmos w=0.5u l=0.13u
+xmsd   dump RAMPB sum VSS sg13_lv_nmos w=0.5u l=0.13u
+* dump load, 80 kohm keeps the idle node near 0.2 V
+xrdump dump VSS VSS rhigh w=0.5u l=30u
+
+.ends tdc_ramp_source

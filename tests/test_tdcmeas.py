@@ -1,0 +1,370 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("tdcmeas", ROOT / "tools" / "tdcmeas.py")
+tdcmeas = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tdcmeas)
+MeasureError = tdcmeas.MeasureError
+
+T = 10e-9
+U = 10e-9
+
+
+def ideal_law(offset=0):
+    codes = np.arange(64)
+    return codes, U * (210 + codes + offset)
+
+
+# tables
+
+def test_read_columns_trim_table():
+    codes, i2 = tdcmeas.read_columns(CASES / "meas_trim_ideal" / "trim_i2.txt", 2)
+    assert len(codes) == 64
+    assert codes[0] == 0 and codes[63] == 63
+    assert i2[0] == pytest.approx(2.10e-6, rel=1e-12)
+    assert i2[63] == pytest.approx(2.73e-6, rel=1e-12)
+
+
+def test_read_wrdata_shared_scale():
+    x, (first, second) = tdcmeas.read_wrdata(CASES / "meas_wrdata.txt", 2)
+    assert x[5] == pytest.approx(5e-8, rel=1e-12)
+    assert first[5] == pytest.approx(0.05, rel=1e-12)
+    assert second[5] == pytest.approx(-0.1, rel=1e-12)
+
+
+def test_read_wrdata_scale_mismatch():
+    with pytest.raises(MeasureError, match="scale"):
+        tdcmeas.read_wrdata(CASES / "meas_wrdata_scale.txt", 2)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("meas_absent.txt", "no such file"),
+    ("meas_empty.txt", "no data rows"),
+    ("meas_nan.txt", "non-finite"),
+    ("meas_ragged.txt", "fields"),
+    ("meas_trim_garbled/trim_i2.txt", "non-numeric"),
+])
+def test_read_columns_bad_file(name, message):
+    with pytest.raises(MeasureError, match=message):
+        tdcmeas.read_columns(CASES / name, 2)
+
+
+def test_read_columns_wrong_width():
+    with pytest.raises(MeasureError, match="expected 4"):
+        tdcmeas.read_columns(CASES / "meas_trim_ideal" / "trim_i2.txt", 4)
+
+
+# ngspice figures
+
+def test_read_figures_log():
+    figures = tdcmeas.read_figures((CASES / "meas_figures.log").read_text())
+    assert figures == {
+        "tcross": 2.235434e-09,
+        "vavg": 5.940087e-01,
+        "delay": 7.354337e-10,
+        "k": 63.37,
+        "theta": 0.4375,
+    }
+
+
+def test_read_figures_names():
+    text = "k = 63.37\ntheta = -0.25\n"
+    assert tdcmeas.read_figures(text, ["k", "theta"]) == {"k": 63.37, "theta": -0.25}
+    with pytest.raises(MeasureError, match="not found: width"):
+        tdcmeas.read_figures(text, ["k", "width"])
+    with pytest.raises(MeasureError, match="not found"):
+        tdcmeas.read_figures("", ["k"])
+
+
+@pytest.mark.parametrize("name", ["meas_figures_failed.log", "meas_figures_failed_value.log"])
+def test_read_figures_failed_log(name):
+    with pytest.raises(MeasureError, match="failed"):
+        tdcmeas.read_figures((CASES / name).read_text())
+
+
+@pytest.mark.parametrize("text, message", [
+    ("k = 63.37\nk = 64.1\n", "twice"),
+    ("k = nan\n", "non-finite"),
+    ("k = -inf\n", "non-finite"),
+    ("Error: measure  k  when(WHEN) : out of interval\n", "failed"),
+])
+def test_read_figures_bad_text(text, message):
+    with pytest.raises(MeasureError, match=message):
+        tdcmeas.read_figures(text)
+
+
+def test_read_figures_garbled_number_is_not_a_figure():
+    with pytest.raises(MeasureError, match="not found"):
+        tdcmeas.read_figures("k = 6.3.37\n", ["k"])
+
+
+# crossing
+
+def test_crossing_linear():
+    t = np.arange(11.0)
+    assert tdcmeas.crossing(t, t - 3.3) == pytest.approx(3.3, rel=1e-12)
+    assert tdcmeas.crossing(t, 2 * t, level=1.0) == pytest.approx(0.5, rel=1e-12)
+    assert tdcmeas.crossing(t, 3.3 - t, edge="fall") == pytest.approx(3.3, rel=1e-12)
+    with pytest.raises(MeasureError, match="no rise"):
+        tdcmeas.crossing(t, 3.3 - t, edge="rise")
+
+
+def test_crossing_edges_of_a_triangle():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    y = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert tdcmeas.crossing(t, y, 0.25, "rise") == pytest.approx(0.25, rel=1e-12)
+    assert tdcmeas.crossing(t, y, 0.25, "fall") == pytest.approx(1.75, rel=1e-12)
+
+
+@pytest.mark.parametrize("t, y, edge, message", [
+    ([0.0, 1.0, 2.0], [-1.0, -0.5, -0.1], "rise", "no rise"),
+    ([0.0, 1.0, 2.0], [-1.0, 1.0, 2.0], "up", "edge"),
+    ([0.0, 2.0, 1.0], [-1.0, 1.0, 2.0], "rise", "increasing"),
+    ([0.0, 1.0, 2.0], [-1.0, 1.0], "rise", "shape"),
+    ([0.0, 1.0, 2.0], [-1.0, math.nan, 2.0], "rise", "non-finite"),
+    ([0.0], [1.0], "rise", "fewer"),
+])
+def test_crossing_bad_input(t, y, edge, message):
+    with pytest.raises(MeasureError, match=message):
+        tdcmeas.crossing(t, y, 0.0, edge)
+
+
+# ramp and stretch factor
+
+K = 63.37
+SLOPE = 1e8
+OFFSET = 2e-3
+PHASE = 3.1e-9
+
+
+def ramp_samples(residue, t_start):
+    t = PHASE + T * np.arange(200)
+    charge = np.clip(t - (t_start - residue), 0, residue)
+    ramp = np.clip(t - t_start, 0, None)
+    diff = SLOPE / K * ramp - SLOPE * charge - OFFSET
+    return t, diff
+
+
+def test_ramp_duration_known_ramp():
+    t, diff = ramp_samples(T, 121.7e-9)
+    expected = K * T + K * OFFSET / SLOPE
+    assert tdcmeas.ramp_duration(t, diff, 121.7e-9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ramp_duration_ignores_samples_before_start():
+    t, diff = ramp_samples(2 * T, 231.4e-9)
+    diff[t < 210e-9] = np.where(np.arange(np.count_nonzero(t < 210e-9)) % 2, 1e-3, -1e-3)
+    expected = 2 * K * T + K * OFFSET / SLOPE
+    assert tdcmeas.ramp_duration(t, diff, 231.4e-9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ramp_duration_swapped_sign():
+    t, diff = ramp_samples(T, 121.7e-9)
+    with pytest.raises(MeasureError, match="not below"):
+        tdcmeas.ramp_duration(t, -diff, 121.7e-9)
+
+
+def test_ramp_duration_no_crossing():
+    t, diff = ramp_samples(T, 121.7e-9)
+    with pytest.raises(MeasureError, match="no rise"):
+        tdcmeas.ramp_duration(t[:60], diff[:60], 121.7e-9)
+
+
+def test_stretch_factor_from_ramps():
+    t, diff = ramp_samples(T, 121.7e-9)
+    duration_a = tdcmeas.ramp_duration(t, diff, 121.7e-9)
+    t, diff = ramp_samples(2 * T, 231.4e-9)
+    duration_b = tdcmeas.ramp_duration(t, diff, 231.4e-9)
+
+    assert tdcmeas.stretch_factor(duration_a, duration_b, T, 2 * T) == pytest.approx(K, rel=1e-9)
+    swapped = tdcmeas.stretch_factor(duration_a, duration_b, 2 * T, T)
+    assert swapped == pytest.approx(-K, rel=1e-9)
+    assert swapped != pytest.approx(K, rel=0.01)
+
+
+def test_stretch_factor_bad_input():
+    with pytest.raises(MeasureError, match="equal"):
+        tdcmeas.stretch_factor(633.7e-9, 1267.4e-9, T, T)
+    with pytest.raises(MeasureError, match="non-finite"):
+        tdcmeas.stretch_factor(math.nan, 1267.4e-9, T, 2 * T)
+
+
+# comparator offset
+
+POINT_A = (65, 64.0, 1.0)
+POINT_B = (81, 64.0, 1.25390625)
+POINT_C = (81, 64.0, 80.6 / 64)
+
+
+def test_theta_hand_values():
+    middle, width = tdcmeas.theta_from_counts([POINT_A, POINT_B])
+    assert (middle, width) == pytest.approx((0.375, 0.75), rel=1e-12)
+
+
+def test_theta_both_orders():
+    for points in ([POINT_A, POINT_B, POINT_C], [POINT_C, POINT_B, POINT_A]):
+        middle, width = tdcmeas.theta_from_counts(points)
+        assert middle == pytest.approx(0.2, rel=1e-9)
+        assert width == pytest.approx(0.4, rel=1e-9)
+
+
+def test_theta_from_simulated_counts():
+    theta = 0.4375
+    residues = np.linspace(1.0, 2.0, 41)
+    points = [(math.ceil(K * r + theta), K, r) for r in residues]
+    middle, width = tdcmeas.theta_from_counts(points)
+    assert abs(middle - theta) <= width / 2
+    assert width < 0.05
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(66, 64.0, 1.0), POINT_B], "empty"),
+    ([POINT_A, (64, 64.0, 1.0)], "empty"),
+    ([], "no counts"),
+    ([(65.5, 64.0, 1.0)], "integer"),
+    ([(65, math.nan, 1.0)], "non-finite"),
+])
+def test_theta_bad_counts(points, message):
+    with pytest.raises(MeasureError, match=message):
+        tdcmeas.theta_from_counts(points)
+
+
+# trim
+
+def test_trim_table_ideal_file():
+    codes, i2 = tdcmeas.read_columns(CASES / "meas_trim_ideal" / "trim_i2.txt", 2)
+    ratio, figures = tdcmeas.trim_table(codes, i2)
+    assert ratio[28] == pytest.approx(1.0, rel=1e-12)
+    assert ratio[0] == pytest.approx(238 / 210, rel=1e-9)
+    assert figures["low_ratio"] == pytest.approx(238 / 273, rel=1e-9)
+    assert figures["high_ratio"] == pytest.approx(238 / 210, rel=1e-9)
+    assert figures["max_step_pct"] == pytest.approx(100 / 210, rel=1e-9)
+    assert figures["reversals"] == 0
+
+
+def test_trim_table_faulty_file():
+    codes, i2 = tdcmeas.read_columns(CASES / "meas_trim_faulty" / "trim_i2.txt", 2)
+    _, figures = tdcmeas.trim_table(codes, i2)
+    assert figures["reversals"] == 1
+    assert figures["max_step_pct"] == pytest.approx(100 * 3 / 259, rel=1e-9)
+    assert figures["low_ratio"] == pytest.approx(238 / 275, rel=1e-9)
+    assert figures["high_ratio"] == pytest.approx(238 / 210, rel=1e-9)
+
+
+def test_trim_table_reversed_law():
+    codes = np.arange(64)
+    _, figures = tdcmeas.trim_table(codes, U * (273 - codes))
+    assert figures["reversals"] == 63
+    assert figures["low_ratio"] == pytest.approx(245 / 273, rel=1e-9)
+    assert figures["high_ratio"] == pytest.approx(245 / 210, rel=1e-9)
+    assert figures["max_step_pct"] == pytest.approx(100 / 210, rel=1e-9)
+
+
+def test_trim_table_largest_step_both_orders():
+    codes, i2 = ideal_law()
+    early = i2 + 3 * U * (codes >= 5) + 2 * U * (codes >= 55)
+    late = i2 + 2 * U * (codes >= 5) + 3 * U * (codes >= 55)
+    assert tdcmeas.trim_table(codes, early)[1]["max_step_pct"] == pytest.approx(400 / 214, rel=1e-9)
+    assert tdcmeas.trim_table(codes, late)[1]["max_step_pct"] == pytest.approx(400 / 266, rel=1e-9)
+
+
+def test_trim_table_any_row_order():
+    codes, i2 = ideal_law()
+    order = np.random.default_rng(7).permutation(64)
+    ratio, figures = tdcmeas.trim_table(codes[order], i2[order])
+    assert ratio[0] == pytest.approx(238 / 210, rel=1e-12)
+    assert figures["reversals"] == 0
+    assert figures["low_ratio"] == pytest.approx(238 / 273, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("meas_trim_short", "once each"),
+    ("meas_trim_repeat", "once each"),
+])
+def test_trim_table_bad_file(name, message):
+    codes, i2 = tdcmeas.read_columns(CASES / name / "trim_i2.txt", 2)
+    with pytest.raises(MeasureError, match=message):
+        tdcmeas.trim_table(codes, i2)
+
+
+def test_trim_table_bad_values():
+    codes, i2 = ideal_law()
+    with pytest.raises(MeasureError, match="integer"):
+        tdcmeas.trim_table(codes + 0.5, i2)
+    with pytest.raises(MeasureError, match="once each"):
+        tdcmeas.trim_table(codes + 1, i2)
+    with pytest.raises(MeasureError, match="positive"):
+        tdcmeas.trim_table(codes, np.where(codes == 40, 0.0, i2))
+    with pytest.raises(MeasureError, match="shape"):
+        tdcmeas.trim_table(codes, i2[:63])
+
+
+def test_pick_code_both_sides_of_target():
+    codes, i2 = ideal_law()
+    assert tdcmeas.pick_code(60.0, codes, i2) == (13, pytest.approx(60 * 238 / 223, rel=1e-12))
+    assert tdcmeas.pick_code(68.0, codes, i2) == (43, pytest.approx(68 * 238 / 253, rel=1e-12))
+    assert tdcmeas.pick_code(64.0, codes, i2) == (28, pytest.approx(64.0, rel=1e-12))
+
+
+def test_pick_code_any_row_order():
+    codes, i2 = ideal_law()
+    order = np.random.default_rng(11).permutation(64)
+    assert tdcmeas.pick_code(60.0, codes[order], i2[order])[0] == 13
+
+
+def test_pick_code_bad_input():
+    codes, i2 = ideal_law()
+    with pytest.raises(MeasureError, match="positive"):
+        tdcmeas.pick_code(0.0, codes, i2)
+    with pytest.raises(MeasureError, match="once each"):
+        tdcmeas.pick_code(64.0, codes[:63], i2[:63])
+
+
+# conversion
+
+def test_interval_hand_values():
+    assert tdcmeas.interval_lsb(3, 100, 80, 64.0, 62.5, 0.5, 0.25) == pytest.approx(209.836, rel=1e-12)
+    assert tdcmeas.interval_lsb(3, 80, 100, 62.5, 64.0, 0.25, 0.5) == pytest.approx(174.164, rel=1e-12)
+
+
+def test_interval_of_a_known_event_pair():
+    start, stop = 2.37e-9, 39.67e-9
+    k1, k2, theta1, theta2 = 63.37, 64.8, 0.4375, 0.61
+    r1 = 2 * T - start
+    r2 = 5 * T - stop
+    n1 = math.ceil(k1 * r1 / T + theta1)
+    n2 = math.ceil(k2 * r2 / T + theta2)
+
+    lsb = tdcmeas.interval_lsb(3, n1, n2, k1, k2, theta1, theta2)
+    assert abs(lsb - (stop - start) / (T / 64)) < 64 / min(k1, k2)
+
+
+def test_interval_bad_stretch():
+    with pytest.raises(MeasureError, match="positive"):
+        tdcmeas.interval_lsb(3, 100, 80, 0.0, 62.5, 0.5, 0.25)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.5, -3.0, 2.0], -3.0),
+    ([-1.5, 3.0, -2.0], 3.0),
+    ([2.0, -3.0], -3.0),
+    ([-3.0, 2.0], -3.0),
+    ([3.0, -2.0], 3.0),
+    ([-2.0, 3.0], 3.0),
+])
+def test_worst(values, expected):
+    assert tdcmeas.worst(values) == expected
+
+
+def test_worst_bad_input():
+    with pytest.raises(MeasureError, match="no values"):
+        tdcmeas.worst([])
+    with pytest.raises(MeasureError, match="non-finite"):
+        tdcmeas.worst([1.0, math.nan])
