@@ -12,9 +12,9 @@ xmsd   dump CHGB xi1 VSS sg13_lv_nmos w=1u l=0.13u
 * dump load, 10 kohm puts the idle cascode drain near 0.2 V
 xrdump dump VSS VSS rppd w=0.5u l=19u
 
-* resets, long l to keep off-state leakage on c1 and c2 low at ff_hot
-xmr1   C1 RST1 VSS VSS sg13_lv_nmos w=0.5u l=2u
-xmr2   C2 RST2 VSS VSS sg13_lv_nmos w=2u l=2u
+* resets settle c1 and c2 in about 3 ns and 4 ns; l = 1 um keeps their leakage low at ff_hot
+xmr1   C1 RST1 VSS VSS sg13_lv_nmos w=2u l=1u
+xmr2   C2 RST2 VSS VSS sg13_lv_nmos w=8u l=1u
 
 * c1 = 4 units, c2 = 32 units of 326 fF cap_cmim, bottom plates on vss
 xc1a   C1 VSS cap_cmim w=14.7u l=14.7u

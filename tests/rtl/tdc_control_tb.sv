@@ -1,0 +1,591 @@
+`timescale 1ns/1ps
+
+module tdc_control_tb;
+
+    localparam realtime PERIOD = 10.0;
+    localparam real     LSB_PER_PERIOD = 64.0;
+    localparam real     K_START = 63.1;
+    localparam real     THETA_START = 1.3;
+    localparam real     K_STOP = 65.4;
+    localparam real     THETA_STOP = 2.2;
+    localparam int      CODE_LIMIT = 65536;
+
+    localparam int NATURAL = 0;
+    localparam int EARLY   = 1;
+    localparam int LATE    = 2;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       pd = 1'b0;
+    logic [1:0] cal = 2'b00;
+
+    logic        beg_start, beg_stop, cmp_start, cmp_stop;
+    logic        arm_start, arm_stop, calgo, sync_start, sync_stop, clr_start, clr_stop;
+    logic        valid, busy, overflow;
+    logic [11:0] coarse;
+    logic [7:0]  fine_start, fine_stop;
+    logic [18:0] code;
+
+    tdc_control dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .pd         (pd),
+        .cal        (cal),
+        .beg_start  (beg_start),
+        .beg_stop   (beg_stop),
+        .cmp_start  (cmp_start),
+        .cmp_stop   (cmp_stop),
+        .arm_start  (arm_start),
+        .arm_stop   (arm_stop),
+        .calgo      (calgo),
+        .sync_start (sync_start),
+        .sync_stop  (sync_stop),
+        .clr_start  (clr_start),
+        .clr_stop   (clr_stop),
+        .valid      (valid),
+        .busy       (busy),
+        .overflow   (overflow),
+        .coarse     (coarse),
+        .fine_start (fine_start),
+        .fine_stop  (fine_stop),
+        .code       (code)
+    );
+
+    frontend_model #(.K(K_START), .THETA(THETA_START)) start_frontend (
+        .clk   (clk),
+        .arm   (arm_start),
+        .calgo (calgo),
+        .sync  (sync_start),
+        .clr   (clr_start),
+        .beg   (beg_start),
+        .cmp   (cmp_start)
+    );
+
+    frontend_model #(.K(K_STOP), .THETA(THETA_STOP)) stop_frontend (
+        .clk   (clk),
+        .arm   (arm_stop),
+        .calgo (calgo),
+        .sync  (sync_stop),
+        .clr   (clr_stop),
+        .beg   (beg_stop),
+        .cmp   (cmp_stop)
+    );
+
+    // rising edges at 5 ns + k * 10 ns
+    always #(PERIOD / 2) clk = ~clk;
+
+    // bookkeeping
+
+    int checks = 0;
+    int failures = 0;
+    int seed = 20250611;
+
+    function automatic void check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %0.3f ns: %s", $realtime, what);
+        end
+    endfunction
+
+    function automatic real uniform();
+        return real'($random(seed) & 32'h7fffffff) / 2147483648.0;
+    endfunction
+
+    function automatic realtime nearest_edge(input realtime t);
+        return $floor((t - PERIOD / 2) / PERIOD + 0.5) * PERIOD + PERIOD / 2;
+    endfunction
+
+    function automatic realtime visible_time(input realtime t, input int mode);
+        case (mode)
+            EARLY:   return nearest_edge(t) - 0.002;
+            LATE:    return nearest_edge(t) + 0.002;
+            default: return t + 0.04;
+        endcase
+    endfunction
+
+    function automatic real corrected_lsb(input int coarse_value, input int start_count, input int stop_count);
+        return LSB_PER_PERIOD * coarse_value
+             + LSB_PER_PERIOD * (start_count - THETA_START) / K_START
+             - LSB_PER_PERIOD * (stop_count - THETA_STOP) / K_STOP;
+    endfunction
+
+    // unknown outputs after reset
+
+    logic [56:0] unknown_mask = '0;
+    bit          watch_unknown = 1'b0;
+    wire  [56:0] outputs = {arm_start, arm_stop, calgo, sync_start, sync_stop, clr_start, clr_stop,
+                            valid, busy, overflow, coarse, fine_start, fine_stop, code};
+
+    always @(clk or outputs) begin
+        if (watch_unknown) begin
+            for (int i = 0; i < 57; i++)
+                if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                    unknown_mask[i] = 1'b1;
+        end
+    end
+
+    // status monitors
+
+    int      calgo_pulses = 0;
+    int      busy_gaps = 0;
+    realtime calgo_rise = 0.0;
+
+    always @(posedge calgo) begin
+        calgo_pulses++;
+        calgo_rise = $realtime;
+        #0.1;
+        check(!arm_start && !arm_stop, "both channels disarmed while CALGO is high");
+    end
+
+    always @(negedge calgo) begin
+        if (rst_n && !pd)
+            check($realtime - calgo_rise > PERIOD - 0.001 && $realtime - calgo_rise < PERIOD + 0.001,
+                  $sformatf("CALGO high for one period (%0.3f ns)", $realtime - calgo_rise));
+    end
+
+    always @(negedge clk) begin
+        if (rst_n && !pd && sync_start && !busy)
+            busy_gaps++;
+    end
+
+    // waits
+
+    task automatic wait_ready(output bit ok);
+        ok = 1'b0;
+        for (int n = 0; n < 3000; n++) begin
+            @(negedge clk);
+            if (arm_start && arm_stop && !busy && !clr_start && !clr_stop) begin
+                ok = 1'b1;
+                break;
+            end
+        end
+    endtask
+
+    task automatic wait_clear(input int periods, output bit ok, output realtime clear_time);
+        ok = 1'b0;
+        clear_time = 0.0;
+        for (int n = 0; n < periods; n++) begin
+            @(posedge clk);
+            #0.5;
+            if (clr_start) begin
+                ok = 1'b1;
+                clear_time = $realtime - 0.5;
+                break;
+            end
+        end
+    endtask
+
+    task automatic wait_rearm(input realtime clear_edge, input string label);
+        bit ok;
+        ok = 1'b0;
+        for (int n = 0; n < 20; n++) begin
+            @(posedge clk);
+            #0.5;
+            if (!clr_start) begin
+                ok = 1'b1;
+                break;
+            end
+        end
+        check(ok, {label, ": channels re-armed"});
+        if (ok) begin
+            check($realtime - 0.5 - clear_edge > 4 * PERIOD - 0.001 && $realtime - 0.5 - clear_edge < 4 * PERIOD + 0.001,
+                  $sformatf("%s: channels cleared for %0.3f ns, 4 periods expected", label, $realtime - 0.5 - clear_edge));
+            check(arm_start && arm_stop && !busy, {label, ": armed and not busy after clearing"});
+        end
+    endtask
+
+    task automatic next_slot(output realtime slot);
+        @(posedge clk);
+        slot = $realtime + 3 * PERIOD;
+    endtask
+
+    // Check the registered result against the model: coarse from the end edges, fine
+    // from the trip edges, the code arithmetic, the flags and the corrected interval.
+    task automatic check_result(input realtime interval, input string label);
+        int  coarse_value, code_value, expected_coarse, expected_code;
+        bit  expected_overflow;
+        real error;
+
+        coarse_value = $signed(coarse);
+        code_value = $signed(code);
+        expected_coarse = $rtoi($floor((stop_frontend.end_time - start_frontend.end_time) / PERIOD + 0.5));
+        expected_code = 64 * expected_coarse + start_frontend.trip_edge - stop_frontend.trip_edge;
+        expected_overflow = expected_code > CODE_LIMIT;
+
+        check(coarse_value == expected_coarse,
+              $sformatf("%s: coarse %0d, expected %0d", label, coarse_value, expected_coarse));
+        check(fine_start == start_frontend.trip_edge,
+              $sformatf("%s: fine_start %0d, expected %0d", label, fine_start, start_frontend.trip_edge));
+        check(fine_stop == stop_frontend.trip_edge,
+              $sformatf("%s: fine_stop %0d, expected %0d", label, fine_stop, stop_frontend.trip_edge));
+        check(code_value == 64 * coarse_value + fine_start - fine_stop,
+              $sformatf("%s: code %0d against coarse %0d and fines %0d %0d", label, code_value,
+                        coarse_value, fine_start, fine_stop));
+        check(valid == !expected_overflow && overflow == expected_overflow,
+              $sformatf("%s: valid %b overflow %b, overflow expected %b", label, valid, overflow, expected_overflow));
+        if (!expected_overflow) begin
+            error = corrected_lsb(coarse_value, fine_start, fine_stop) - interval * LSB_PER_PERIOD / PERIOD;
+            check(error >= -1.0 && error <= 1.0,
+                  $sformatf("%s: corrected interval off by %0.4f LSB", label, error));
+        end
+    endtask
+
+    task automatic run_pair(input realtime start_time, input realtime stop_time,
+                            input int start_mode, input int stop_mode, input string label);
+        bit      ok;
+        realtime clear_edge;
+
+        fork
+            start_frontend.fire(start_time, visible_time(start_time, start_mode));
+            stop_frontend.fire(stop_time, visible_time(stop_time, stop_mode));
+        join_none
+
+        wait_clear(1500, ok, clear_edge);
+        check(ok, {label, ": conversion finished"});
+        if (!ok)
+            return;
+        check(busy, {label, ": busy at completion"});
+        check($abs(start_frontend.begin_time - start_time) < 0.0005
+              && $abs(stop_frontend.begin_time - stop_time) < 0.0005,
+              {label, ": residues began at the intended events"});
+        check_result(stop_time - start_time, label);
+        wait_rearm(clear_edge, label);
+    endtask
+
+    task automatic convert(input realtime phase, input realtime interval, input string label);
+        bit      ok;
+        realtime slot;
+
+        wait_ready(ok);
+        check(ok, {label, ": ready"});
+        next_slot(slot);
+        run_pair(slot + phase, slot + phase + interval, NATURAL, NATURAL, label);
+    endtask
+
+    task automatic run_calibration(input logic [1:0] mode, output int start_count, output int stop_count);
+        bit      ok;
+        realtime clear_edge;
+        real     periods, residue_start, residue_stop;
+        string   label;
+
+        label = $sformatf("calibration %b", mode);
+        periods = (mode == 2'b01) ? 1.0 : 2.0;
+        start_count = -1;
+        stop_count = -1;
+
+        wait_ready(ok);
+        check(ok, {label, ": ready"});
+        cal = mode;
+        ok = 1'b0;
+        for (int n = 0; n < 20; n++) begin
+            @(negedge clk);
+            if (calgo) begin
+                ok = 1'b1;
+                break;
+            end
+        end
+        check(ok, {label, ": CALGO raised"});
+        @(negedge calgo);
+        cal = 2'b00;
+
+        wait_clear(400, ok, clear_edge);
+        check(ok, {label, ": conversion finished"});
+        if (!ok)
+            return;
+
+        residue_start = start_frontend.residue;
+        residue_stop = stop_frontend.residue;
+        check(residue_start > periods * PERIOD - 0.001 && residue_start < periods * PERIOD + 0.001,
+              $sformatf("%s: start residue %0.4f ns", label, residue_start));
+        check(residue_stop > periods * PERIOD - 0.001 && residue_stop < periods * PERIOD + 0.001,
+              $sformatf("%s: stop residue %0.4f ns", label, residue_stop));
+        check(coarse == 12'd0, $sformatf("%s: coarse %0d", label, coarse));
+        check(fine_start == start_frontend.trip_edge && fine_stop == stop_frontend.trip_edge,
+              $sformatf("%s: fines %0d %0d, expected %0d %0d", label, fine_start, fine_stop,
+                        start_frontend.trip_edge, stop_frontend.trip_edge));
+        check($signed(code) == int'(fine_start) - int'(fine_stop),
+              $sformatf("%s: code %0d", label, $signed(code)));
+        check(valid && !overflow, $sformatf("%s: valid %b overflow %b", label, valid, overflow));
+        check($abs(fine_start - (periods * K_START + THETA_START)) <= 1.0,
+              $sformatf("%s: fine_start %0d far from K + theta", label, fine_start));
+        check($abs(fine_stop - (periods * K_STOP + THETA_STOP)) <= 1.0,
+              $sformatf("%s: fine_stop %0d far from K + theta", label, fine_stop));
+        start_count = fine_start;
+        stop_count = fine_stop;
+        wait_rearm(clear_edge, label);
+    endtask
+
+    task automatic check_aborted(input string label);
+        check(!valid && !busy && !overflow, $sformatf("%s: valid %b busy %b overflow %b", label, valid, busy, overflow));
+        check(clr_start && clr_stop, {label, ": both channels cleared"});
+        check(!arm_start && !arm_stop && !calgo, {label, ": disarmed, CALGO low"});
+        check(!sync_start && !sync_stop, {label, ": SYNC low"});
+    endtask
+
+    // Release an abort input between edges and check that the logic holds the
+    // channels cleared for at least two edges before it re-arms.
+    task automatic check_release(input string label);
+        int edges;
+
+        edges = 0;
+        while (!arm_start && edges < 20) begin
+            @(posedge clk);
+            #0.5;
+            edges++;
+            if (edges <= 2)
+                check(clr_start && clr_stop && !arm_start, $sformatf("%s: still cleared at edge %0d", label, edges));
+        end
+        check(arm_start && arm_stop && edges >= 3 && edges <= 8,
+              $sformatf("%s: re-armed %0d edges after release", label, edges));
+    endtask
+
+    // test sequence
+
+    initial begin : sequence_main
+        bit      ok;
+        realtime slot, start_time, clear_edge;
+        int      one_start, one_stop, two_start, two_stop;
+        int      pulses;
+        real     phase, interval;
+        real     offsets[5];
+        int      modes[2];
+
+        // corrected interval against hand values
+        check($abs(corrected_lsb(10, 65, 68) - 640.217121) < 1e-4, "corrected interval, known case");
+        check($abs(corrected_lsb(10, 68, 65) - 640.217121) > 2.0, "corrected interval, swapped fines differ");
+        check($abs(corrected_lsb(-1, 130, 66) - 4.101407) < 1e-4, "corrected interval, negative coarse");
+
+        // reset
+        #1;
+        rst_n = 1'b0;
+        #0.1;
+        watch_unknown = 1'b1;
+        check(!$isunknown(outputs), $sformatf("outputs known right after reset: %b", outputs));
+        check_aborted("reset");
+        #(3 * PERIOD);
+        rst_n = 1'b1;
+        check_release("reset release");
+        check(!$isunknown(outputs), "outputs known after reset release");
+
+        // normal conversions
+        for (int i = 0; i < 150; i++)
+            convert(uniform() * PERIOD, uniform() * 200.0, $sformatf("short %0d", i));
+        for (int i = 0; i < 150; i++)
+            convert(uniform() * PERIOD, 200.0 + uniform() * 1800.0, $sformatf("medium %0d", i));
+        for (int i = 0; i < 100; i++)
+            convert(uniform() * PERIOD, 2000.0 + uniform() * 8200.0, $sformatf("long %0d", i));
+        check(start_frontend.faults == 0 && stop_frontend.faults == 0, "front ends saw no event while disarmed");
+
+        // calibration
+        run_calibration(2'b01, one_start, one_stop);
+        run_calibration(2'b10, two_start, two_stop);
+        check($abs((two_start - one_start) - K_START) <= 1.0,
+              $sformatf("start stretch from calibration %0d", two_start - one_start));
+        check($abs((two_stop - one_stop) - K_STOP) <= 1.0,
+              $sformatf("stop stretch from calibration %0d", two_stop - one_stop));
+
+        // a held calibration request repeats
+        wait_ready(ok);
+        pulses = calgo_pulses;
+        cal = 2'b10;
+        for (int n = 0; n < 1000 && calgo_pulses < pulses + 3; n++)
+            @(negedge clk);
+        cal = 2'b00;
+        check(calgo_pulses == pulses + 3, $sformatf("held request gave %0d calibrations", calgo_pulses - pulses));
+        wait_clear(400, ok, clear_edge);
+        check(ok && valid && coarse == 12'd0, "last repeated calibration valid");
+        wait_ready(ok);
+        pulses = calgo_pulses;
+        repeat (100) @(negedge clk);
+        check(calgo_pulses == pulses && !busy, "no calibration once the request is removed");
+
+        // cal = 11 measures
+        cal = 2'b11;
+        pulses = calgo_pulses;
+        repeat (100) @(negedge clk);
+        check(calgo_pulses == pulses && !busy, "cal 11 starts no calibration");
+        convert(4.321, 123.456, "cal 11 conversion");
+        cal = 2'b00;
+
+        // full range
+        for (int i = 0; i < 16; i++)
+            convert((i + 0.37) * PERIOD / 16, 10235.0, $sformatf("10235 ns phase %0d", i));
+        wait_ready(ok);
+        next_slot(slot);
+        run_pair(slot + 0.8 * PERIOD, slot + 0.8 * PERIOD + 10235.0, NATURAL, NATURAL, "10235 ns r1 1.2T r2 1.7T");
+        check(start_frontend.residue > 11.99 && start_frontend.residue < 12.01
+              && stop_frontend.residue > 16.99 && stop_frontend.residue < 17.01,
+              $sformatf("residues %0.3f %0.3f ns", start_frontend.residue, stop_frontend.residue));
+        check($signed(coarse) == 1024, $sformatf("coarse %0d, 1024 expected", $signed(coarse)));
+        for (int i = 0; i < 16; i++) begin
+            convert((i + 0.61) * PERIOD / 16, 10245.0, $sformatf("10245 ns phase %0d", i));
+            check(overflow && !valid, $sformatf("10245 ns phase %0d raises overflow", i));
+        end
+
+        // edges within 20 ps, each synchronizer outcome
+        offsets = '{-0.020, -0.007, 0.0, 0.007, 0.020};
+        modes = '{EARLY, LATE};
+        foreach (offsets[a])
+            foreach (offsets[b])
+                foreach (modes[m])
+                    foreach (modes[n]) begin
+                        wait_ready(ok);
+                        next_slot(slot);
+                        run_pair(slot + offsets[a], slot + offsets[b], modes[m], modes[n],
+                                 $sformatf("edge start %0.0f ps %s, stop %0.0f ps %s",
+                                           offsets[a] * 1000, modes[m] == EARLY ? "early" : "late",
+                                           offsets[b] * 1000, modes[n] == EARLY ? "early" : "late"));
+                    end
+
+        // missing stop, then a late stop, then a good pair
+        wait_ready(ok);
+        next_slot(slot);
+        start_time = slot + 2.5;
+        fork
+            start_frontend.fire(start_time, visible_time(start_time, NATURAL));
+        join_none
+        wait_clear(1200, ok, clear_edge);
+        check(ok, "missing stop: conversion ended");
+        check(overflow && !valid, "missing stop: overflow");
+        check(clear_edge > start_frontend.end_time + 1027 * PERIOD - 0.001
+              && clear_edge < start_frontend.end_time + 1027 * PERIOD + 0.001,
+              $sformatf("missing stop: ended %0.3f periods after the start end edge",
+                        (clear_edge - start_frontend.end_time) / PERIOD));
+        wait_rearm(clear_edge, "missing stop");
+        wait_ready(ok);
+        next_slot(slot);
+        fork
+            stop_frontend.fire(slot + 6.0, visible_time(slot + 6.0, NATURAL));
+        join_none
+        ok = 1'b0;
+        for (int n = 0; n < 20; n++) begin
+            @(negedge clk);
+            if (clr_stop) begin
+                ok = busy && !arm_stop;
+                break;
+            end
+        end
+        check(ok, "late stop: stop channel cleared while busy");
+        repeat (10) @(negedge clk);
+        check(overflow && !valid && !clr_start, "late stop: no conversion, overflow kept");
+        check(arm_stop && !clr_stop && !busy, "late stop: stop channel re-armed");
+        convert(7.77, 777.7, "pair after late stop");
+
+        // stop before start is dropped, the next stop converts
+        wait_ready(ok);
+        next_slot(slot);
+        start_time = slot + 35.0;
+        fork
+            stop_frontend.fire(slot + 1.0, visible_time(slot + 1.0, NATURAL));
+        join_none
+        run_pair(start_time, start_time + 432.1, NATURAL, NATURAL, "stray stop before start");
+
+        // repeated event edges during a conversion
+        wait_ready(ok);
+        next_slot(slot);
+        fork
+            start_frontend.fire(slot + 15.0, visible_time(slot + 15.0, NATURAL));
+            stop_frontend.fire(slot + 412.0, visible_time(slot + 412.0, NATURAL));
+        join_none
+        run_pair(slot + 3.3, slot + 345.6, NATURAL, NATURAL, "second edges during residue");
+        wait_ready(ok);
+        next_slot(slot);
+        fork
+            start_frontend.fire(slot + 650.0, visible_time(slot + 650.0, NATURAL));
+            stop_frontend.fire(slot + 800.0, visible_time(slot + 800.0, NATURAL));
+        join_none
+        run_pair(slot + 5.5, slot + 208.8, NATURAL, NATURAL, "second edges during ramp");
+        check(start_frontend.faults == 0 && stop_frontend.faults == 0, "second edges found both channels armed");
+
+        // power-down during a ramp
+        convert(1.11, 111.1, "before power-down");
+        check(valid, "valid before power-down");
+        wait_ready(ok);
+        next_slot(slot);
+        fork
+            start_frontend.fire(slot + 2.2, visible_time(slot + 2.2, NATURAL));
+            stop_frontend.fire(slot + 402.2, visible_time(slot + 402.2, NATURAL));
+        join_none
+        while (stop_frontend.ramp_edge < 20)
+            @(negedge clk);
+        #1;
+        pd = 1'b1;
+        #0.1;
+        check_aborted("power-down during ramp");
+        fork
+            start_frontend.fire($realtime + 53.0, $realtime + 53.04);
+        join_none
+        repeat (20) @(negedge clk);
+        check_aborted("power-down held");
+        #1.3;
+        pd = 1'b0;
+        check_release("power-down release");
+        convert(6.06, 606.06, "first pair after power-down");
+
+        // power-down during a calibration
+        wait_ready(ok);
+        cal = 2'b01;
+        @(negedge calgo);
+        repeat (5) @(negedge clk);
+        #2;
+        pd = 1'b1;
+        cal = 2'b00;
+        #0.1;
+        check_aborted("power-down during calibration");
+        repeat (5) @(negedge clk);
+        #3.7;
+        pd = 1'b0;
+        check_release("power-down release after calibration");
+        run_calibration(2'b10, two_start, two_stop);
+
+        // reset during a conversion
+        wait_ready(ok);
+        next_slot(slot);
+        fork
+            start_frontend.fire(slot + 8.8, visible_time(slot + 8.8, NATURAL));
+            stop_frontend.fire(slot + 90.0, visible_time(slot + 90.0, NATURAL));
+        join_none
+        while (start_frontend.ramp_edge < 5)
+            @(negedge clk);
+        #3;
+        rst_n = 1'b0;
+        #0.1;
+        check_aborted("reset during conversion");
+        repeat (3) @(negedge clk);
+        #2.9;
+        rst_n = 1'b1;
+        check_release("reset release during run");
+        convert(9.99, 9999.9, "first pair after reset");
+
+        // summary
+        check(busy_gaps == 0, $sformatf("busy low with the start seen at %0d edges", busy_gaps));
+        check(start_frontend.faults == 0 && stop_frontend.faults == 0,
+              $sformatf("front-end faults %0d %0d", start_frontend.faults, stop_frontend.faults));
+        check(unknown_mask == '0, $sformatf("unknown output bits %b", unknown_mask));
+        finish();
+    end
+
+    function automatic int count_ones(input logic [56:0] mask);
+        int total;
+        total = 0;
+        for (int i = 0; i < 57; i++)
+            total += mask[i];
+        return total;
+    endfunction
+
+    task automatic finish();
+        $display("logic checks = %0d", checks);
+        $display("logic failures = %0d", failures);
+        $display("unknown outputs after reset = %0d", count_ones(unknown_mask));
+        $display("%0d passed, %0d failed", checks - failures, failures);
+        $finish(0);
+    endtask
+
+    initial begin : watchdog
+        #20ms;
+        check(1'b0, "simulation time limit reached");
+        finish();
+    end
+
+endmodule
