@@ -1,10 +1,39 @@
 PYTHON ?= /usr/bin/python3
 BUILD := build
+export PDK ?= ihp-sg13g2
 
-.PHONY: all test clean
-all: rtl
+.PHONY: all test unit logic cosim signoff convert clean
+all: rtl gates
 
 include rtl/rules.mk
+include rtl/gates.mk
+
+# tests: measurement code, logic, logic in ngspice, then every sign-off configuration
+test: all unit logic cosim signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: $(BUILD)/rtl/tdc_control_tb.vvp
+	vvp -n $< | tee $(BUILD)/rtl/logic.log
+	grep -q '^failures = 0$$' $(BUILD)/rtl/logic.log
+	grep -q '^unknown_outputs = 0$$' $(BUILD)/rtl/logic.log
+
+# the kit's .spiceinit loads the device models; ngspice reads it from the run folder
+cosim: $(BUILD)/rtl/tdc_control.vvp
+	mkdir -p $(BUILD)/cosim
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/cosim/
+	cd $(BUILD)/cosim && ngspice -b ../../benches/logic_cosim.sp > logic_cosim.log 2>&1 || { tail -20 logic_cosim.log; exit 1; }
+	grep 'logic_cosim:' $(BUILD)/cosim/logic_cosim.log
+	grep -q '^logic_cosim: pass$$' $(BUILD)/cosim/logic_cosim.log
+
+signoff: all
+	signoff run signoff/channel.toml
+	signoff run signoff/tdc.toml
+
+# one conversion of the whole macro at typical, with its code
+convert: all
+	signoff sim signoff/tdc.toml function --corner tt --samples 0
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""Whole circuit with trim and constants held from 1.2 V and 27 C: 37.3 ns, conversion time and wake-up at the corner."""
+"""Whole macro with trim and constants held from 1.2 V and 27 C: 37.3 ns, conversion time and wake-up at the corner."""
 
 import sys
 from pathlib import Path
@@ -11,11 +11,14 @@ import tdcrun  # noqa: E402
 
 LSB = tdcrun.PERIOD / 64
 SHORT = 37.3e-9
-LONG = 5000.3e-9
+LONG = 1000.3e-9
+RAMP_TIME = 1.42e-6
 
-
-def edge(index):
-    return tdcrun.FIRST_EDGE + index * tdcrun.PERIOD
+# (start, stop) of each run; residues near (17.2, 19.9) and (19.9, 12.6) ns
+INTERVALS = {"interval_a": (tdcrun.edge(19) + 2.8e-9, SHORT), "interval_b": (tdcrun.edge(19) + 0.1e-9, SHORT)}
+# START 1 us after power-down is released, with a start residue near 2T
+WAKE_START = tdcrun.WAKE + 1.0e-6
+WAKES = {"wake_short": (tdcrun.edge(105) + 0.1e-9, SHORT), "wake_long": (tdcrun.edge(105) + 0.1e-9, LONG)}
 
 
 def main():
@@ -23,52 +26,52 @@ def main():
     corner = tdcrun.Conditions()
     trim = corner.at(1.2, 27.0)
 
-    # trim and constants at 1.2 V and 27 C
+    # trim at the corner's process, 1.2 V and 27 C; the channel testbench has the
+    # netlist of each channel here, and this bench runs no mismatch
     codes, i2 = tdcrun.trim_currents(trim)
-    stimulus = tdcrun.calibration_stimulus(100e-9)
-    deck = tdcrun.whole_deck(trim, (28, 28), stimulus, tdcrun.CALIBRATION_TIME, "conversion: calibration at the default code")
-    tdcrun.simulate(deck, "default_code", trim.folder)
-    _, found = tdcrun.constants(tdcrun.Record(trim.folder / "record.txt"), meas)
-    chosen = [meas.pick_code(found[channel][0], codes, i2)[0] for channel in ("start", "stop")]
-    deck = tdcrun.whole_deck(trim, chosen, stimulus, tdcrun.CALIBRATION_TIME, "conversion: calibration at the chosen codes")
-    tdcrun.simulate(deck, "chosen_code", trim.folder)
-    _, held = tdcrun.constants(tdcrun.Record(trim.folder / "record.txt"), meas)
+    k_default = tdcrun.channel_factor(trim, tdcrun.DEFAULT_CODE, "default_code", meas)
+    chosen = [meas.pick_code(k_default, codes, i2)[0]] * 2
+    print(f"k_default = {k_default:.5f}")
+    print(f"code = {chosen[0]}")
+
+    # constants at 1.2 V and 27 C, conversions at the corner, all at once
+    runs = [(tdcrun.whole_deck(trim, chosen, tdcrun.calibration_stimulus(), tdcrun.CALIBRATION_TIME,
+                               "conversion: calibration at 1.2 V and 27 C"), "calibration")]
+    for name, (first, interval) in {**INTERVALS, **WAKES}.items():
+        if name.startswith("wake") and first - tdcrun.WAKE < 1.0e-6:
+            raise tdcrun.RunError(f"{name} starts {1e9 * (first - tdcrun.WAKE):.1f} ns after wake-up, not 1 us")
+        runs.append((tdcrun.whole_deck(corner, chosen, tdcrun.event_stimulus([(first, first + interval)]),
+                                       first + interval + RAMP_TIME, f"conversion: {name}"), name))
+    records = tdcrun.run_whole_all(corner, runs, workers=3)
+
+    _, held = tdcrun.constants(records["calibration"], meas)
     (k1, theta1), (k2, theta2) = held["start"], held["stop"]
-    print(f"code_start = {chosen[0]}")
-    print(f"code_stop = {chosen[1]}")
-    print(f"k_start = {k1:.5f}")
-    print(f"k_stop = {k2:.5f}")
+    for name, value in (("k_start", k1), ("k_stop", k2), ("theta_start", theta1), ("theta_stop", theta2)):
+        print(f"{name} = {value:.5f}")
 
-    # residues near (17.2, 19.9) and (19.9, 12.6) ns, then power-down and a long interval that starts 1 us after wake-up
-    release = 4.0e-6
-    events = [(edge(30) - 7.2e-9, edge(30) - 7.2e-9 + SHORT), (edge(200) + 0.1e-9, edge(200) + 0.1e-9 + SHORT),
-              (edge(500) + 0.1e-9, edge(500) + 0.1e-9 + LONG)]
-    stimulus = {"rst_n": [(40e-9, 1)], "pd": [(3.5e-6, 1), (release, 0)],
-                "start": [step for first, _ in events for step in ((first, 1), (first + 20e-9, 0))],
-                "stop": [step for _, last in events for step in ((last, 1), (last + 20e-9, 0))]}
-    stop_time = events[-1][1] + 1.5e-6
-    deck = tdcrun.whole_deck(corner, chosen, stimulus, stop_time, "conversion: held constants at the corner")
-    tdcrun.simulate(deck, "conversions", corner.folder, minutes=80)
-    record = tdcrun.Record(corner.folder / "record.txt")
-    results = record.results()
-    if len(results) != len(events):
-        raise tdcrun.RunError(f"{len(results)} conversions gave a result, not {len(events)}: {results}")
-
-    errors, times = [], []
-    for (first, last), (valid_time, overflow, coarse, fine_start, fine_stop) in zip(events, results):
+    errors, times = {}, []
+    for name, (first, interval) in {**INTERVALS, **WAKES}.items():
+        results = records[name].results()
+        if len(results) != 1:
+            raise tdcrun.RunError(f"{name} gave {len(results)} results, not one: {results}")
+        valid_time, overflow, coarse, fine_start, fine_stop = results[0]
         if overflow:
-            raise tdcrun.RunError(f"the interval {last - first:.4g} s raised overflow")
+            raise tdcrun.RunError(f"{name} raised overflow")
         measured = meas.interval_lsb(coarse, fine_start, fine_stop, k1, k2, theta1, theta2)
-        errors.append(measured - (last - first) / LSB)
-        times.append(valid_time - last)
-        print(f"# {1e9 * (last - first):.1f} ns: coarse {coarse}, fine {fine_start} and {fine_stop}, error {errors[-1]:.3f} LSB")
-    for error in errors[:2]:
-        print(f"interval_error_lsb = {error:.4f}")
+        errors[name] = measured - interval / LSB
+        times.append(valid_time - (first + interval))
+        print(f"# {name}: {1e9 * interval:.1f} ns, coarse {coarse}, fine {fine_start} and {fine_stop}, "
+              f"error {errors[name]:.3f} LSB, valid {1e9 * times[-1]:.1f} ns after stop")
+
+    for name in INTERVALS:
+        print(f"interval_error_lsb = {errors[name]:.4f}")
     print(f"conversion_time_us = {1e6 * max(times):.4f}")
-    print(f"wake_error_lsb = {errors[2]:.4f}")
-    vbp = record["xcore.vbp"]
-    settled = np.interp(3.4e-6, record.time, vbp)
-    print(f"vbp_error_mv = {1e3 * (np.interp(release + 0.9e-6, record.time, vbp) - settled):.3f}")
+    print(f"wake_error_lsb = {meas.worst([errors[name] for name in WAKES]):.4f}")
+
+    # VBP 0.9 us after release against its level at the end of the long run
+    record = records["wake_long"]
+    settled = record["xcore.vbp"][-1]
+    print(f"vbp_error_mv = {1e3 * (np.interp(tdcrun.WAKE + 0.9e-6, record.time, record['xcore.vbp']) - settled):.3f}")
 
 
 if __name__ == "__main__":

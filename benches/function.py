@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""Whole circuit at one corner: trim and calibrate there, then convert 4.1 ns and 10,187.3 ns."""
+"""Whole macro at one corner: trim and calibrate there, then convert 4.1 ns and 1100.3 ns."""
 
 import sys
 from pathlib import Path
@@ -7,8 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import tdcrun  # noqa: E402
 
-INTERVALS = (4.1e-9, 10187.3e-9)
 LSB = tdcrun.PERIOD / 64
+# start phases 2.8 ns and 7.3 ns after an edge, so the residues differ
+CONVERSIONS = {"short": (tdcrun.edge(20) + 2.8e-9, 4.1e-9), "long": (tdcrun.edge(20) + 7.3e-9, 1100.3e-9)}
+RAMP_TIME = 1.42e-6
 
 
 def main():
@@ -16,44 +18,38 @@ def main():
     here = tdcrun.Conditions()
     codes, i2 = tdcrun.trim_currents(here)
 
-    # stretch factors at the default code
-    stimulus = tdcrun.calibration_stimulus(100e-9)
-    deck = tdcrun.whole_deck(here, (28, 28), stimulus, tdcrun.CALIBRATION_TIME, "function: calibration at the default code")
-    tdcrun.simulate(deck, "default_code", here.folder)
-    _, found = tdcrun.constants(tdcrun.Record(here.folder / "record.txt"), meas)
-    chosen = [meas.pick_code(found[channel][0], codes, i2)[0] for channel in ("start", "stop")]
-    for channel, code in zip(("start", "stop"), chosen):
-        print(f"k_default_{channel} = {found[channel][0]:.5f}")
-        print(f"code_{channel} = {code}")
+    # Codes nearest 64 from one channel's stretch at the default code. The channel
+    # testbench has the netlist of each channel here, and this bench runs no mismatch.
+    k_default = tdcrun.channel_factor(here, tdcrun.DEFAULT_CODE, "default_code", meas)
+    chosen = [meas.pick_code(k_default, codes, i2)[0]] * 2
+    print(f"k_default = {k_default:.5f}")
+    print(f"code = {chosen[0]}")
 
-    # calibrate at the chosen codes, then measure in the same run
-    begin = tdcrun.CALIBRATION_TIME + 100e-9
-    events = []
-    start = begin + 7.3e-9
-    for interval in INTERVALS:
-        events.append((start, start + interval))
-        start = start + interval + 1.6e-6 + 3.1e-9
-    stimulus["start"] = [step for first, _ in events for step in ((first, 1), (first + 20e-9, 0))]
-    stimulus["stop"] = [step for first, last in events for step in ((last, 1), (last + 20e-9, 0))]
-    deck = tdcrun.whole_deck(here, chosen, stimulus, start, "function: calibration and conversions at the chosen codes")
-    tdcrun.simulate(deck, "conversions", here.folder, minutes=80)
-    record = tdcrun.Record(here.folder / "record.txt")
-    calibrations, held = tdcrun.constants(record, meas)
+    # calibration and both conversions at the chosen codes, each from power-up
+    runs = [(tdcrun.whole_deck(here, chosen, tdcrun.calibration_stimulus(), tdcrun.CALIBRATION_TIME,
+                               "function: calibration at the chosen codes"), "calibration")]
+    for name, (first, interval) in CONVERSIONS.items():
+        runs.append((tdcrun.whole_deck(here, chosen, tdcrun.event_stimulus([(first, first + interval)]),
+                                       first + interval + RAMP_TIME, f"function: {1e9 * interval:.1f} ns"), name))
+    records = tdcrun.run_whole_all(here, runs)
+
+    _, held = tdcrun.constants(records["calibration"], meas)
     (k1, theta1), (k2, theta2) = held["start"], held["stop"]
     print(f"k_start = {k1:.5f}")
     print(f"k_stop = {k2:.5f}")
     print(f"theta_start = {theta1:.4f}")
     print(f"theta_stop = {theta2:.4f}")
 
-    results = [result for result in record.results() if result[0] > begin]
-    if len(results) != len(INTERVALS):
-        raise tdcrun.RunError(f"{len(results)} conversions gave a result, not {len(INTERVALS)}: {results}")
-    for (first, last), (_, overflow, coarse, fine_start, fine_stop) in zip(events, results):
+    for name, (first, interval) in CONVERSIONS.items():
+        results = records[name].results()
+        if len(results) != 1:
+            raise tdcrun.RunError(f"the {name} conversion gave {len(results)} results, not one: {results}")
+        _, overflow, coarse, fine_start, fine_stop = results[0]
         if overflow:
-            raise tdcrun.RunError(f"the interval {last - first:.4g} s raised overflow")
+            raise tdcrun.RunError(f"the {name} conversion raised overflow")
         measured = meas.interval_lsb(coarse, fine_start, fine_stop, k1, k2, theta1, theta2)
-        print(f"# {1e9 * (last - first):.1f} ns: coarse {coarse}, fine {fine_start} and {fine_stop}, {measured:.2f} LSB")
-        print(f"error_lsb = {measured - (last - first) / LSB:.4f}")
+        print(f"# {1e9 * interval:.1f} ns: coarse {coarse}, fine {fine_start} and {fine_stop}, {measured:.2f} LSB")
+        print(f"error_lsb = {measured - interval / LSB:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 trim: ramp current over the 64 trim codes, by dc
 .include $ROOT/circuits/tdc_bias.spice
-.include $ROOT/circuits/tdc_powerdown.spice
 .include $ROOT/circuits/tdc_ramp_source.spice
 
 .param vdd=1.2 vddd=1.2
@@ -12,11 +11,9 @@ ibias  ibias 0 10u
 ribias ibias 0 10meg
 
 xbias  ibias vbp vbc vdda 0 tdc_bias
-xpd    pd vbc vbcs vdda 0 tdc_powerdown
-xrs    vbp vbcs ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
+xrs    vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
 
 * pins through kit buffers
-xbpd   pd pdin vddd 0 sg13g2_buf_2
 xbrmp  ramp rampin vddd 0 sg13g2_buf_2
 xbrmpb rampb rampbin vddd 0 sg13g2_buf_2
 xbt0   t0 tin0 vddd 0 sg13g2_buf_2
@@ -25,7 +22,6 @@ xbt2   t2 tin2 vddd 0 sg13g2_buf_2
 xbt3   t3 tin3 vddd 0 sg13g2_buf_2
 xbt4   t4 tin4 vddd 0 sg13g2_buf_2
 xbt5   t5 tin5 vddd 0 sg13g2_buf_2
-vpd    pdin 0 0
 vrmp   rampin 0 {vddd}
 vrmpb  rampbin 0 0
 vt0    tin0 0 {vddd*b0}

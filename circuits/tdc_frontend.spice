@@ -1,5 +1,5 @@
 * channel front end: event, calibration and end flip-flops and switch drivers
-.subckt tdc_frontend EVT CLK ARM CALGO SYNC CLR PD BEG CHG CHGB RST1 RAMP RAMPB CKC VDD VSS
+.subckt tdc_frontend EVT CLK ARM CALGO SYNC CLR PD CMP BEG CHG CHGB RST1 RAMP RAMPB CKC VDD VSS
 
 xclr   rstn CLR PD VDD VSS sg13g2_nor2_1
 
@@ -23,7 +23,10 @@ xchg   CHG CHGB VDD VSS sg13g2_inv_1
 xramp  RAMP endq VDD VSS sg13g2_buf_1
 xrampb RAMPB endqn VDD VSS sg13g2_buf_1
 
-* comparator clock only while the ramp runs
-xckc   CKC CLK endq VDD VSS sg13g2_and2_1
+* comparator clock from the end edge until the comparator trips
+* Its output latch holds the decision while RAMP is high, so the clock can stop
+* there. An evaluation cut short by the trip has already been decided.
+xcmpn  cmpn CMP VDD VSS sg13g2_inv_1
+xckc   CKC CLK endq cmpn VDD VSS sg13g2_and3_1
 
 .ends tdc_frontend

@@ -1,10 +1,10 @@
 * start or stop interpolator: i1 source, steering, resets, c1 and c2
-.subckt tdc_interpolator VBP VBCS CHG CHGB RST1 RST2 C1 C2 VDD VSS
+.subckt tdc_interpolator VBP VBC CHG CHGB RST1 RST2 C1 C2 VDD VSS
 
 * i1 = 20 uA, 118 units of the 0.3/8 source finger
 xmi1   si1 VBP VDD VDD sg13_lv_pmos w=35.4u l=8u ng=118
 * cascode at the source's current density, vdsat near 0.1 V
-xmi1c  xi1 VBCS si1 VDD sg13_lv_pmos w=59u l=0.5u ng=118
+xmi1c  xi1 VBC si1 VDD sg13_lv_pmos w=59u l=0.5u ng=118
 
 * steering pair, make-before-break is not needed because the dump sits near c1's range
 xmsc   C1 CHG xi1 VSS sg13_lv_nmos w=1u l=0.13u

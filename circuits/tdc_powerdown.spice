@@ -1,12 +1,11 @@
-* cascode gate switch for power-down
-.subckt tdc_powerdown PD VBC VBCS VDD VSS
+* power-down: the channel clock stops and the front ends hold their capacitors reset
+.subckt tdc_powerdown PD CLK CLKG VDD VSS
 
-xinv   PDB PD VDD VSS sg13g2_inv_1
-
-* pass gate vbc to vbcs; vbc sits near 0.45 V, so the nmos does most of the work
-xmpn   VBC PDB VBCS VSS sg13_lv_nmos w=1u l=0.13u
-xmpp   VBC PD VBCS VDD sg13_lv_pmos w=1u l=0.13u
-* pull vbcs to the rail, which cuts every cascoded source
-xmoff  VBCS PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
+* The sources keep running into their dumps through power-down. Cutting I1 at
+* its cascode drops its 8 um source into triode, and the channel charge it gives
+* back on wake-up pulls VBP 60 mV off level for about 0.7 us.
+xinv   pdb PD VDD VSS sg13g2_inv_1
+* drives the clock pins of both front ends
+xgate  CLKG CLK pdb VDD VSS sg13g2_and2_2
 
 .ends tdc_powerdown

@@ -1,13 +1,13 @@
 * ramp current i2 = u (208 + code), base plus m-2m trim ladder
-.subckt tdc_ramp_source VBP VBCS RAMP RAMPB T0 T1 T2 T3 T4 T5 OUT VDD VSS
+.subckt tdc_ramp_source VBP VBC RAMP RAMPB T0 T1 T2 T3 T4 T5 OUT VDD VSS
 
 * base, 13 units of the 0.3/8 source finger (208 u)
 xmb    sb VBP VDD VDD sg13_lv_pmos w=3.9u l=8u ng=13
-xmbc   sum VBCS sb VDD sg13_lv_pmos w=6.5u l=0.5u ng=13
+xmbc   sum VBC sb VDD sg13_lv_pmos w=6.5u l=0.5u ng=13
 
 * ladder feed, 4 units (64 u)
 xmt    st VBP VDD VDD sg13_lv_pmos w=1.2u l=8u ng=4
-xmtc   n5 VBCS st VDD sg13_lv_pmos w=2u l=0.5u ng=4
+xmtc   n5 VBC st VDD sg13_lv_pmos w=2u l=0.5u ng=4
 
 * m-2m ladder, gates on vss, halves the current at every node
 * unit 4/8 so the msb split matches to about 0.2 u at one sigma

@@ -1,8 +1,10 @@
 """Whole-circuit and block runs for the command benches: decks, ngspice, and their records."""
 
+import concurrent.futures
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,10 @@ DEFAULT_CODE = 28
 
 _ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                      r"unknown subckt|could not find|^\s*no such vector|cannot open")
+# The Icarus shim reports a rejected SPICE step as a time reversal when the logic has already run
+# past it, and applies that input a little late. A slip of a few ps is harmless at 10 ns a period.
+_REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$")
+REVERSAL_LIMIT = 50e-12
 
 
 class RunError(RuntimeError):
@@ -61,21 +67,49 @@ def bits(code, width=6):
 
 
 def simulate(deck, name, folder, minutes=40):
-    """Run one deck in its folder; any ngspice error, crash or time-out raises."""
-    path = Path(folder) / f"{name}.sp"
+    """Run one deck in its folder; any ngspice error, crash, time-out or cut transient raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
     path.write_text(deck + "\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{name}: ngspice ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.split("\n") if _ERRORS.search(line) and "redefinition" not in line]
-    if done.returncode != 0 or bad:
-        raise RunError(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}); see {path.with_suffix('.log')}")
+    began = time.monotonic()
+    with open(folder / f"{name}.log", "w") as log_file:
+        # decks shared with signoff name the project's files through $ROOT
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, ROOT=str(ROOT)))
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - began > minutes * 60:
+                process.kill()
+                process.wait()
+                raise RunError(f"{name}: ngspice ran past {minutes} minutes")
+            time.sleep(0.5)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"# cpu {name}: {cpu:.0f} s, wall {time.monotonic() - began:.0f} s", flush=True)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    bad = []
+    for line in log.split("\n"):
+        reversal = _REVERSAL.match(line.strip())
+        if reversal:
+            if float(reversal.group(1)) - float(reversal.group(2)) > REVERSAL_LIMIT:
+                bad.append(line.strip())
+        elif _ERRORS.search(line) and "redefinition" not in line:
+            bad.append(line.strip())
+    if process.returncode != 0 or bad:
+        raise RunError(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(process.returncode)}); see {path.with_suffix('.log')}")
     if re.search(r"Transient op finished", log):
         raise RunError(f"{name}: the operating point converged only by ngspice's transient fallback")
     return log
+
+
+def simulate_all(runs, workers=3, minutes=40):
+    """Run several (deck, name, folder) at once, each ngspice on one thread; the first failure raises."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(simulate, deck, name, folder, minutes) for deck, name, folder in runs]
+        return [future.result() for future in futures]
 
 
 # trim currents by dc
@@ -84,7 +118,6 @@ def trim_currents(conditions):
     """I2 of a ramp source with its own bias over the 64 codes, as (codes, i2)."""
     deck = conditions.preamble("trim currents over the 64 codes") + f"""
 .include "{ROOT}/circuits/tdc_bias.spice"
-.include "{ROOT}/circuits/tdc_powerdown.spice"
 .include "{ROOT}/circuits/tdc_ramp_source.spice"
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 vdda vdda 0 {{vdd}}
@@ -92,9 +125,7 @@ vddd vddd 0 {{vddd}}
 ibias ibias 0 10u
 ribias ibias 0 10meg
 xbias ibias vbp vbc vdda 0 tdc_bias
-xpd pd vbc vbcs vdda 0 tdc_powerdown
-xrs vbp vbcs ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
-xbpd pd 0 vddd 0 sg13g2_buf_2
+xrs vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
 xbrmp ramp vddd vddd 0 sg13g2_buf_2
 xbrmpb rampb 0 vddd 0 sg13g2_buf_2
 """ + "".join(f"vt{k} tin{k} 0 {{vddd*b{k}}}\nxbt{k} t{k} tin{k} vddd 0 sg13g2_buf_2\n" for k in range(6)) + """vc2 c2 0 0.17
@@ -127,6 +158,37 @@ wrdata trim_currents.txt i2
     return table[:, 0].round().astype(int), table[:, 1]
 
 
+# one channel
+
+def channel_factor_deck(conditions, code, title):
+    """The channel testbench at one trim code; it prints factor, the stretch from its two calibration ramps."""
+    return conditions.preamble(title) + f"""
+.include "{ROOT}/benches/channel_tb.sp"
+.param code={code}
+.tran 10n 2400n
+.control
+run
+let reached = time[length(time) - 1]
+if reached < 2.3999e-6
+  echo error: transient stopped at $&reached s
+  quit 1
+end
+linearize v(xch.c2) v(xch.c1)
+let diff = v(xch.c2) - v(xch.c1)
+meas tran cross_one_period when diff=0 rise=1 from=70n to=1000n
+meas tran cross_two_periods when diff=0 rise=1 from=1080n to=2400n
+let factor = ((cross_two_periods - 1072.5e-9) - (cross_one_period - 62.5e-9)) / 10e-9
+print factor
+.endc"""
+
+
+def channel_factor(conditions, code, name, meas):
+    """Stretch factor of one channel at a trim code, from the channel testbench."""
+    log = simulate(channel_factor_deck(conditions, code, f"{name}: channel at code {code}"), name,
+                   Path(conditions.folder) / name, minutes=15)
+    return meas.read_figures(log, ["factor"])["factor"]
+
+
 # whole circuit
 
 _OUTPUTS = (["valid", "busy", "overflow"] + [f"c{bit}" for bit in range(11, -1, -1)]
@@ -136,56 +198,69 @@ _ANALOG = ["xcore.xstart.c1", "xcore.xstart.c2", "xcore.xstop.c1", "xcore.xstop.
 
 
 def pwl(points):
-    """A pwl source text from (time, 0 or 1) steps, with 100 ps edges."""
+    """A pwl source text from (time, 0 or 1) steps with 100 ps edges; a step at time zero sets the initial level."""
     levels = ("0", "{vddd}")
-    words, level = ["0 0"], 0
-    for time, new in points:
+    level = 0
+    if points and points[0][0] <= 0:
+        level = points[0][1]
+        points = points[1:]
+    words = [f"0 {levels[level]}"]
+    for time_point, new in points:
         if new != level:
-            words.append(f"{time:.9g} {levels[level]} {time + 100e-12:.9g} {levels[new]}")
+            words.append(f"{time_point:.9g} {levels[level]} {time_point + 100e-12:.9g} {levels[new]}")
             level = new
     return "pwl(" + " ".join(words) + ")"
 
 
 def whole_deck(conditions, codes, stimulus, stop_time, title):
-    """The whole circuit with its logic in d_cosim. stimulus maps start, stop, rst_n, pd, cal1, cal0 to (time, 0 or 1) steps."""
+    """The whole-macro testbench with its trim codes and pin stimulus.
+
+    stimulus maps start, stop, rst_n, pd, cal1 and cal0 to (time, 0 or 1) steps.
+    """
+    lines = [conditions.preamble(title), f'.include "{ROOT}/benches/whole_tb.sp"']
+    for side, code in zip(("ts", "tp"), codes):
+        lines += [f"v{side}{bit} {side}{bit} {'high' if level else 'low'} 0" for bit, level in enumerate(bits(code))]
+    for pin in ("start", "stop", "rst_n", "pd", "cal1", "cal0"):
+        lines.append(f"v{pin} {pin}src 0 {pwl(stimulus.get(pin, []))}")
+    saved = [f"v(o_{name})" for name in _OUTPUTS] + [f"v({node})" for node in _ANALOG]
+    lines += [f".save {' '.join(saved)}", f".tran 1n {stop_time:.6g}", ".control", "run",
+              "let reached = time[length(time) - 1]",
+              f"if reached < {stop_time * (1 - 1e-6):.9g}",
+              "  echo error: transient stopped at $&reached s",
+              "  quit 1",
+              "end",
+              f"linearize {' '.join(saved)}", f"wrdata record.txt {' '.join(saved)}", ".endc"]
+    return "\n".join(lines)
+
+
+def run_whole(conditions, name, deck, minutes=15):
+    """Simulate a whole-macro deck in its own folder and return its record."""
+    folder = Path(conditions.folder) / name
+    prepare_logic(folder)
+    simulate(deck, name, folder, minutes)
+    return Record(folder / "record.txt")
+
+
+def run_whole_all(conditions, runs, workers=3, minutes=15):
+    """Simulate several (deck, name) whole-macro runs at once; returns their records by name."""
+    jobs = []
+    for deck, name in runs:
+        folder = Path(conditions.folder) / name
+        prepare_logic(folder)
+        jobs.append((deck, name, folder))
+    simulate_all(jobs, workers, minutes)
+    return {name: Record(Path(conditions.folder) / name / "record.txt") for _, name in runs}
+
+
+def prepare_logic(folder):
     vvp = ROOT / "build" / "rtl" / "tdc_control.vvp"
     if not vvp.exists():
         raise RunError(f"{vvp} is missing; run make first")
-    link = conditions.folder / "logic.vvp"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "logic.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    lines = [conditions.preamble(title), f'.include "{ROOT}/circuits/tdc_core.spice"',
-             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "ibias ibias 0 10u", "ribias ibias 0 10meg",
-             "vclk clksrc 0 pulse(0 {vddd} 2.5n 100p 100p 4.9n 10n)", "rclk clksrc clkin 50",
-             "xbclk clk clkin vddd 0 sg13g2_buf_4"]
-    for pin in ("start", "stop", "rst_n", "pd", "cal1", "cal0"):
-        lines += [f"v{pin} {pin}src 0 {pwl(stimulus.get(pin, []))}", f"r{pin} {pin}src {pin}in 50",
-                  f"xb{pin} {pin} {pin}in vddd 0 sg13g2_buf_2"]
-    for side, code in zip(("ts", "tp"), codes):
-        for bit, level in enumerate(bits(code)):
-            lines.append(f"xb{side}{bit} {side}{bit} {'vddd' if level else '0'} vddd 0 sg13g2_buf_2")
-    trims = " ".join(f"{side}{bit}" for side in ("ts", "tp") for bit in range(6))
-    lines += [f"xcore start stop clk ibias pd arm_start arm_stop calgo sync_start sync_stop clr_start clr_stop {trims}",
-              "+ beg_start beg_stop cmp_start cmp_stop vdda vddd 0 tdc_core",
-              "* every bridge threshold at mid-supply, so icarus sees one edge a clock period",
-              ".model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)",
-              ".model to_pins dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=50p t_fall=50p)",
-              ".model to_record dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=50p t_fall=50p)",
-              '.model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=10p',
-              "abridge [clk rst_n pd cal1 cal0 beg_start beg_stop cmp_start cmp_stop]",
-              "+ [d_clk d_rst_n d_pd d_cal1 d_cal0 d_beg_start d_beg_stop d_cmp_start d_cmp_stop] to_logic",
-              "alogic [d_clk d_rst_n d_pd d_cal1 d_cal0 d_beg_start d_beg_stop d_cmp_start d_cmp_stop]",
-              "+ [d_arm_start d_arm_stop d_calgo d_sync_start d_sync_stop d_clr_start d_clr_stop",
-              "+ " + " ".join(f"d_{name}" for name in _OUTPUTS),
-              "+ " + " ".join(f"d_k{bit}" for bit in range(18, -1, -1)) + "] logic"]
-    controls = ["arm_start", "arm_stop", "calgo", "sync_start", "sync_stop", "clr_start", "clr_stop"]
-    lines += ["adrive [" + " ".join(f"d_{name}" for name in controls) + "] [" + " ".join(f"l_{name}" for name in controls) + "] to_pins"]
-    lines += [f"xb{name} {name} l_{name} vddd 0 sg13g2_buf_2" for name in controls]
-    lines += ["arecord [" + " ".join(f"d_{name}" for name in _OUTPUTS) + "] [" + " ".join(f"o_{name}" for name in _OUTPUTS) + "] to_record"]
-    saved = [f"v(o_{name})" for name in _OUTPUTS] + [f"v({node})" for node in _ANALOG]
-    lines += [f".save {' '.join(saved)}", f".tran 1n {stop_time:.6g}", ".control", "run",
-              f"linearize {' '.join(saved)}", f"wrdata record.txt {' '.join(saved)}", ".endc"]
-    return "\n".join(lines)
 
 
 class Record:
@@ -234,13 +309,31 @@ class Record:
         return meas.ramp_duration(times[keep], diff[keep], start)
 
 
-def calibration_stimulus(begin):
-    """Reset, then a one-period and a two-period calibration pulse on both channels, from begin on."""
-    return {"rst_n": [(40e-9, 1)], "cal0": [(begin, 1), (begin + 200e-9, 0)],
-            "cal1": [(begin + 200e-9, 1), (begin + 1500e-9, 0)]}
+WAKE = 50e-9
+CALIBRATION_BEGIN = 150e-9
+CALIBRATION_TIME = 2.5e-6
 
 
-CALIBRATION_TIME = 2.9e-6
+def power_up(release=WAKE):
+    """Power applied with PD high and the logic in reset, so the front ends start cleared; PD falls at release."""
+    return {"pd": [(0.0, 1), (release, 0)], "rst_n": [(40e-9, 1)]}
+
+
+def calibration_stimulus(begin=CALIBRATION_BEGIN):
+    """Power-up, then a one-period and a two-period calibration pulse on both channels from begin on."""
+    return dict(power_up(), cal0=[(begin, 1), (begin + 200e-9, 0)], cal1=[(begin + 200e-9, 1), (begin + 1500e-9, 0)])
+
+
+def event_stimulus(events, release=WAKE):
+    """Power-up, then START and STOP pulses of 20 ns at the given (start, stop) times."""
+    return dict(power_up(release),
+                start=[step for first, _ in events for step in ((first, 1), (first + 20e-9, 0))],
+                stop=[step for _, last in events for step in ((last, 1), (last + 20e-9, 0))])
+
+
+def edge(index):
+    """Time of the clock's rising edge of that index."""
+    return FIRST_EDGE + index * PERIOD
 
 
 def constants(record, meas, after=0.0):

@@ -575,9 +575,9 @@ module tdc_control_tb;
     endfunction
 
     task automatic finish();
-        $display("logic checks = %0d", checks);
-        $display("logic failures = %0d", failures);
-        $display("unknown outputs after reset = %0d", count_ones(unknown_mask));
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", count_ones(unknown_mask));
         $display("%0d passed, %0d failed", checks - failures, failures);
         $finish(0);
     endtask

@@ -1,0 +1,50 @@
+* one channel with its bias and power-down switches, both calibration ramps
+* parameters: vdd, vddd, code; included by the stretch deck and the drift bench
+
+.include $ROOT/circuits/tdc_bias.spice
+.include $ROOT/circuits/tdc_powerdown.spice
+.include $ROOT/circuits/tdc_channel.spice
+
+.param period=10n code=28
+
+* supplies and bias pin
+vdda   vdda 0 {vdd}
+vddd   vddd 0 {vddd}
+ibias  ibias 0 10u
+ribias ibias 0 10meg
+cibias ibias 0 1p
+
+* channel under test
+xbias  ibias vbp vbc vdda 0 tdc_bias
+xpd    low clk clkg vddd 0 tdc_powerdown
+xch    low clkg low calgo sync clr low t0 t1 t2 t3 t4 t5 vbp vbc beg cmp vdda vddd 0 tdc_channel
+xcmpld cmpout cmp vddd 0 sg13g2_buf_2
+xbegld begout beg vddd 0 sg13g2_buf_2
+
+* clock rises at 2.5 ns + k period, so samples at k period fall in the reset half
+vclk   clkin 0 pulse(0 {vddd} 2.5n 100p 100p {period/2-100p} {period})
+rclk   clkin clkr 50
+xbclk  clk clkr vddd 0 sg13g2_buf_4
+
+* one-period residue ends at 62.5 ns, two-period residue at 1072.5 ns
+vcalgo calgoin 0 pwl(0 0 45n 0 45.1n {vddd} 55n {vddd} 55.1n 0 1045n 0 1045.1n {vddd} 1055n {vddd} 1055.1n 0)
+vsync  syncin 0 pwl(0 0 55n 0 55.1n {vddd} 900n {vddd} 900.1n 0 1065n 0 1065.1n {vddd} 2300n {vddd} 2300.1n 0)
+vclr   clrin 0 pwl(0 {vddd} 20n {vddd} 20.1n 0 920n 0 920.1n {vddd} 1000n {vddd} 1000.1n 0)
+xbcal  calgo calgoin vddd 0 sg13g2_buf_2
+xbsync sync syncin vddd 0 sg13g2_buf_2
+xbclr  clr clrin vddd 0 sg13g2_buf_2
+
+* static pins: event and arm idle, power on, trim code from its parameter
+xblow  low 0 vddd 0 sg13g2_buf_2
+vt0    tin0 0 {vddd*(floor(code/1)-2*floor(code/2))}
+xbt0   t0 tin0 vddd 0 sg13g2_buf_2
+vt1    tin1 0 {vddd*(floor(code/2)-2*floor(code/4))}
+xbt1   t1 tin1 vddd 0 sg13g2_buf_2
+vt2    tin2 0 {vddd*(floor(code/4)-2*floor(code/8))}
+xbt2   t2 tin2 vddd 0 sg13g2_buf_2
+vt3    tin3 0 {vddd*(floor(code/8)-2*floor(code/16))}
+xbt3   t3 tin3 vddd 0 sg13g2_buf_2
+vt4    tin4 0 {vddd*(floor(code/16)-2*floor(code/32))}
+xbt4   t4 tin4 vddd 0 sg13g2_buf_2
+vt5    tin5 0 {vddd*(floor(code/32)-2*floor(code/64))}
+xbt5   t5 tin5 vddd 0 sg13g2_buf_2

@@ -1,0 +1,74 @@
+* whole macro: analog core as transistors, tdc_control in d_cosim
+* The including deck sets vdd and vddd, ties the trim pins ts0..ts5 and
+* tp0..tp5, gives the pin stimulus and links the compiled logic as ./logic.vvp.
+
+.include ../circuits/tdc_core.spice
+
+* supplies and bias pin
+vdda   vdda 0 {vdd}
+vddd   vddd 0 {vddd}
+ibias  ibias 0 10u
+ribias ibias 0 10meg
+cibias ibias 0 1p
+
+* clock, rising at 2.5 ns + k 10 ns
+vclk   clksrc 0 pulse(0 {vddd} 2.5n 100p 100p 4.9n 10n)
+rclk   clksrc clkin 50
+xbclk  clk clkin vddd 0 sg13g2_buf_4
+
+* input pins through kit buffers
+rstart startsrc startin 50
+xbstart start startin vddd 0 sg13g2_buf_2
+rstop  stopsrc stopin 50
+xbstop stop stopin vddd 0 sg13g2_buf_2
+rrst   rst_nsrc rst_nin 50
+xbrst  rst_n rst_nin vddd 0 sg13g2_buf_2
+rpd    pdsrc pdin 50
+xbpd   pd pdin vddd 0 sg13g2_buf_2
+rcal1  cal1src cal1in 50
+xbcal1 cal1 cal1in vddd 0 sg13g2_buf_2
+rcal0  cal0src cal0in 50
+xbcal0 cal0 cal0in vddd 0 sg13g2_buf_2
+
+* trim registers
+* One register output drives every high trim pin and one every low pin. The
+* including deck ties each pin to one of them.
+xbhigh high vddd vddd 0 sg13g2_buf_2
+xblow  low 0 vddd 0 sg13g2_buf_2
+
+* analog core
+xcore  start stop clk ibias pd arm_start arm_stop calgo sync_start sync_stop clr_start clr_stop
++ ts0 ts1 ts2 ts3 ts4 ts5 tp0 tp1 tp2 tp3 tp4 tp5 beg_start beg_stop cmp_start cmp_stop vdda vddd 0 tdc_core
+
+* logic
+* Every bridge into the logic switches at mid-supply with no unknown band,
+* because Icarus sees 0 to x and x to 1 as two rising edges.
+.model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
+.model to_pins dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=50p t_fall=50p)
+.model to_record dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=50p t_fall=50p)
+.model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=10p
+
+abridge [clk rst_n pd cal1 cal0 beg_start beg_stop cmp_start cmp_stop]
++ [d_clk d_rst_n d_pd d_cal1 d_cal0 d_beg_start d_beg_stop d_cmp_start d_cmp_stop] to_logic
+alogic [d_clk d_rst_n d_pd d_cal1 d_cal0 d_beg_start d_beg_stop d_cmp_start d_cmp_stop]
++ [d_arm_start d_arm_stop d_calgo d_sync_start d_sync_stop d_clr_start d_clr_stop
++ d_valid d_busy d_overflow d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_fs7 d_fs6 d_fs5 d_fs4 d_fs3 d_fs2 d_fs1 d_fs0 d_fp7 d_fp6 d_fp5 d_fp4 d_fp3 d_fp2 d_fp1 d_fp0
++ d_k18 d_k17 d_k16 d_k15 d_k14 d_k13 d_k12 d_k11 d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0] logic
+
+* logic outputs to the core through kit buffers
+adrive [d_arm_start d_arm_stop d_calgo d_sync_start d_sync_stop d_clr_start d_clr_stop]
++ [l_arm_start l_arm_stop l_calgo l_sync_start l_sync_stop l_clr_start l_clr_stop] to_pins
+xbarms arm_start l_arm_start vddd 0 sg13g2_buf_2
+xbarmp arm_stop l_arm_stop vddd 0 sg13g2_buf_2
+xbcalg calgo l_calgo vddd 0 sg13g2_buf_2
+xbsyns sync_start l_sync_start vddd 0 sg13g2_buf_2
+xbsynp sync_stop l_sync_stop vddd 0 sg13g2_buf_2
+xbclrs clr_start l_clr_start vddd 0 sg13g2_buf_2
+xbclrp clr_stop l_clr_stop vddd 0 sg13g2_buf_2
+
+* result word, recorded only
+arecord [d_valid d_busy d_overflow d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_fs7 d_fs6 d_fs5 d_fs4 d_fs3 d_fs2 d_fs1 d_fs0 d_fp7 d_fp6 d_fp5 d_fp4 d_fp3 d_fp2 d_fp1 d_fp0]
++ [o_valid o_busy o_overflow o_c11 o_c10 o_c9 o_c8 o_c7 o_c6 o_c5 o_c4 o_c3 o_c2 o_c1 o_c0
++ o_fs7 o_fs6 o_fs5 o_fs4 o_fs3 o_fs2 o_fs1 o_fs0 o_fp7 o_fp6 o_fp5 o_fp4 o_fp3 o_fp2 o_fp1 o_fp0] to_record

@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and
+read only the specification and the plan. A second review of the plan followed
+the first whole-circuit build. Each finding below is a failing case worked
+through by hand, its severity, the fix taken into the design and the test or
+run that covers it. "Covered" means that the named test runs in CI now, and
+"later" means that the part which covers it is not built yet and stands in
+``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - 37.3 ns through d_cosim with default adc_bridge thresholds. Icarus sees
+       0 to x and x to 1 as two rising edges, so COARSE reads about 6 instead
+       of 3 and a residue falls in (0, T].
+     - blocking
+     - Every bridge into the logic switches at half of VDDD with explicit
+       delays. The event and end flip-flops are kit cells in tdc_frontend, so
+       no residue edge passes a bridge.
+     - Covered: ``make cosim`` (logic alone in d_cosim behind kit buffers,
+       one CALGO period of 10 ns and COARSE of a known interval).
+   * - DR2
+     - K read at the comparator inputs. Kickback moves C1 and C2 by more than
+       the ramp gains in half a period, so K is uncertain by about 0.8%.
+     - serious
+     - V(C2) - V(C1) is sampled once a period in the comparator's reset half
+       and interpolated.
+     - Covered: the stretch deck and the whole-circuit benches read K this
+       way. The comparison with K from counts over several trim codes is later.
+   * - DR3
+     - 37.3 ns with the channels trimmed to opposite sides of 64. A code
+       formula with 64 leaves 0.65 LSB.
+     - serious
+     - The result uses each channel's stored K and offset.
+     - Covered: the conversion bench at (r1, r2) near (17.3, 20) and
+       (20, 12.7) ns. The mismatch sample with opposite trims is later.
+   * - DR4
+     - Wake-up with 50 to 140 pF on VBP pulled to VDDA in power-down. At 1 us
+       the sources are barely on.
+     - blocking
+     - Trim DAC on its own branch, VBP under 10 pF, IBIAS flows in
+       power-down and the sources are cut at their cascode gate.
+     - Covered: wake_up at every corner, and the conversion bench prints the
+       VBP error 0.9 us after release.
+   * - DR5
+     - supply_current with the logic in d_cosim, which draws nothing.
+     - serious
+     - The supply bench runs the logic as its gate-level netlist on kit cells.
+     - Covered: the supply bench prints both currents and fails when VDDD
+       reads zero.
+   * - DR6
+     - Binary trim units of 11.6 nA match to 3.4%, so many samples break a
+       0.6% step.
+     - blocking
+     - Trim law I2 = u(208 + code) from an M-2M ladder fed by its own 64u
+       branch, with no 11 nA device.
+     - Covered: trim_step and trim_monotonic, 16 samples at each corner.
+   * - DR7
+     - 37.3 ns on silicon at the worst phase adds 2.3 to 2.7 LSB.
+     - serious
+     - Stored K, noise below 0.25 mV rms a channel, offsets from three trim
+       codes.
+     - Later: the model sweep over 1000 start phases.
+   * - DR8
+     - conversion_time at ss_cold with a 10 mV comparator offset reaches
+       1.41 us.
+     - serious
+     - Offset at most 5 mV at 3 sigma and VALID without an extra register
+       period.
+     - conversion_time at every corner is covered. The stress run with a
+       +3 sigma offset is later.
+   * - DR9
+     - 10,235 ns with r1 = 11 ns and r2 = 16 ns needs Nc = 1024.
+     - serious
+     - The coarse counter keeps a carry bit, and OVERFLOW is raised past
+       10.24 us.
+     - Covered: the logic testbench (10,235 ns at 16 phases, 10,245 ns raises
+       OVERFLOW).
+   * - DR10
+     - START and STOP within a few ps of one edge resolve differently.
+     - minor
+     - A free-running counter is captured at each end edge and Nc is their
+       signed difference.
+     - Covered: the logic testbench, both events within 20 ps of an edge with
+       each synchronizer outcome.
+   * - DR11
+     - CI time of the benches near the hard limit.
+     - serious
+     - Comparator clocks stop outside ramps, only read nodes are saved, every
+       ngspice run stays under 10 CPU-minutes and long runs are split.
+     - Covered: ``.ci/run`` prints the CPU and wall time of every bench run.
+   * - DR12
+     - stretch_drift at ff_hot, where 0.94 nA on C1 takes the whole 0.3%.
+     - serious
+     - Reset switches with L = 1 um, leakage budget 0.2 nA on C1 and 1 nA on C2.
+     - Covered: the drift bench prints the leakage into C1 and C2 at each point.
+   * - DR13
+     - A channel armed for 1 ms with C1 out of reset drifts by leakage.
+     - serious
+     - C1 stays in reset until its event and C2 until its ramp starts.
+     - Covered in part: the conversion bench's long wake-up case keeps the
+       stop channel armed for 1 us before its event. The plan's 5 us wait is
+       not run, to keep every simulation under 10 CPU-minutes.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PR1
+     - A signed 11-bit COARSE holds only -1024 to 1023, so 10,235 ns with
+       r1 = 1.2T and r2 = 1.7T reads Nc = -1024.
+     - serious
+     - Coarse counter, captures, difference and COARSE are 12 bits wide.
+     - Covered: the logic testbench, 10,235 ns at 16 phases and the case
+       r1 = 1.2T, r2 = 1.7T (COARSE = 1024).
+   * - PR2
+     - A STOP that arrives after OVERFLOW and before the next START is kept
+       and gives a false valid code.
+     - serious
+     - A stop whose start is not seen by the edge after its end edge is
+       discarded, its channel cleared and rearmed while BUSY is high.
+     - Covered: the logic testbench (late stop after OVERFLOW, stray stop
+       before START).
+   * - PR3
+     - The logic does not see PD, so a conversion cut by power-down ends with
+       a false code after wake-up.
+     - serious
+     - PD is an asynchronous abort of tdc_control with synchronized release.
+     - Covered: the logic testbench (power-down during a ramp and during a
+       calibration).
+   * - PR4
+     - A short interval in the wake-up bench hides bias settling that spoils
+       a long one.
+     - serious
+     - Power-down no longer cuts any source, so no bias settles after
+       wake-up. The wake-up figure is the worse of a 37.3 ns interval and a
+       start residue near 2T with its stop 1 us later.
+     - Covered: the conversion bench's two wake-up runs.
+   * - PR5
+     - Drift of the held comparator offsets under mismatch has no budget.
+     - serious
+     - Not fixed yet.
+     - Later: a comparator mismatch row for the offset change from 1.2 V and
+       27 C to each supply and temperature extreme.
