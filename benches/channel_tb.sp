@@ -26,10 +26,11 @@ vclk   clkin 0 pulse(0 {vddd} 2.5n 100p 100p {period/2-100p} {period})
 rclk   clkin clkr 50
 xbclk  clk clkr vddd 0 sg13g2_buf_4
 
-* one-period residue ends at 62.5 ns, two-period residue at 1072.5 ns
-vcalgo calgoin 0 pwl(0 0 45n 0 45.1n {vddd} 55n {vddd} 55.1n 0 1045n 0 1045.1n {vddd} 1055n {vddd} 1055.1n 0)
-vsync  syncin 0 pwl(0 0 55n 0 55.1n {vddd} 900n {vddd} 900.1n 0 1065n 0 1065.1n {vddd} 2300n {vddd} 2300.1n 0)
-vclr   clrin 0 pwl(0 {vddd} 20n {vddd} 20.1n 0 920n 0 920.1n {vddd} 1000n {vddd} 1000.1n 0)
+* one-period residue ends at 62.5 ns, two-period residue at 932.5 ns; each ramp
+* has room for a stretch factor of 72
+vcalgo calgoin 0 pwl(0 0 45n 0 45.1n {vddd} 55n {vddd} 55.1n 0 905n 0 905.1n {vddd} 915n {vddd} 915.1n 0)
+vsync  syncin 0 pwl(0 0 55n 0 55.1n {vddd} 840n {vddd} 840.1n 0 925n 0 925.1n {vddd} 2430n {vddd} 2430.1n 0)
+vclr   clrin 0 pwl(0 {vddd} 20n {vddd} 20.1n 0 840n 0 840.1n {vddd} 900n {vddd} 900.1n 0)
 xbcal  calgo calgoin vddd 0 sg13g2_buf_2
 xbsync sync syncin vddd 0 sg13g2_buf_2
 xbclr  clr clrin vddd 0 sg13g2_buf_2

@@ -14,11 +14,11 @@ SHORT = 37.3e-9
 LONG = 1000.3e-9
 RAMP_TIME = 1.42e-6
 
-# (start, stop) of each run; residues near (17.2, 19.9) and (19.9, 12.6) ns
-INTERVALS = {"interval_a": (tdcrun.edge(19) + 2.8e-9, SHORT), "interval_b": (tdcrun.edge(19) + 0.1e-9, SHORT)}
-# START 1 us after power-down is released, with a start residue near 2T
-WAKE_START = tdcrun.WAKE + 1.0e-6
-WAKES = {"wake_short": (tdcrun.edge(105) + 0.1e-9, SHORT), "wake_long": (tdcrun.edge(105) + 0.1e-9, LONG)}
+# Every run powers up with PD high and starts 1 us after PD falls, so each
+# conversion is also a wake-up. The 37.3 ns runs have residues near (17.2, 19.9)
+# and (19.9, 12.6) ns, and the long run a start residue near 2T.
+INTERVALS = {"interval_a": (tdcrun.edge(105) + 2.8e-9, SHORT), "interval_b": (tdcrun.edge(105) + 0.1e-9, SHORT)}
+WAKES = {**INTERVALS, "wake_long": (tdcrun.edge(105) + 0.1e-9, LONG)}
 
 
 def main():
@@ -37,8 +37,8 @@ def main():
     # constants at 1.2 V and 27 C, conversions at the corner, all at once
     runs = [(tdcrun.whole_deck(trim, chosen, tdcrun.calibration_stimulus(), tdcrun.CALIBRATION_TIME,
                                "conversion: calibration at 1.2 V and 27 C"), "calibration")]
-    for name, (first, interval) in {**INTERVALS, **WAKES}.items():
-        if name.startswith("wake") and first - tdcrun.WAKE < 1.0e-6:
+    for name, (first, interval) in WAKES.items():
+        if first - tdcrun.WAKE < 1.0e-6:
             raise tdcrun.RunError(f"{name} starts {1e9 * (first - tdcrun.WAKE):.1f} ns after wake-up, not 1 us")
         runs.append((tdcrun.whole_deck(corner, chosen, tdcrun.event_stimulus([(first, first + interval)]),
                                        first + interval + RAMP_TIME, f"conversion: {name}"), name))
@@ -50,7 +50,7 @@ def main():
         print(f"{name} = {value:.5f}")
 
     errors, times = {}, []
-    for name, (first, interval) in {**INTERVALS, **WAKES}.items():
+    for name, (first, interval) in WAKES.items():
         results = records[name].results()
         if len(results) != 1:
             raise tdcrun.RunError(f"{name} gave {len(results)} results, not one: {results}")

@@ -2,13 +2,13 @@ stretch: stretch factor of one channel at the default trim code, from its c2 ram
 .param vdd=1.2 vddd=1.2
 .include $ROOT/benches/channel_tb.sp
 
-.tran 10n 2400n
+.tran 10n 2440n
 
 .control
 run
 let last = length(time) - 1
 let reached = time[last]
-if reached < 2.3999e-6
+if reached < 2.4399e-6
   echo stretch: transient stopped at $&reached s
   quit 1
 end
@@ -18,9 +18,9 @@ linearize v(xch.c2) v(xch.c1)
 let diff = v(xch.c2) - v(xch.c1)
 meas tran v1_one_period find v(xch.c1) at=500n
 meas tran v1_two_periods find v(xch.c1) at=1500n
-meas tran cross_one_period when diff=0 rise=1 from=70n to=1000n
-meas tran cross_two_periods when diff=0 rise=1 from=1080n to=2400n
-let factor = ((cross_two_periods - 1072.5e-9) - (cross_one_period - 62.5e-9)) / 10e-9
+meas tran cross_one_period when diff=0 rise=1 from=70n to=840n
+meas tran cross_two_periods when diff=0 rise=1 from=940n to=2430n
+let factor = ((cross_two_periods - 932.5e-9) - (cross_one_period - 62.5e-9)) / 10e-9
 print factor
 rusage
 .endc

@@ -153,8 +153,9 @@ Second review of the plan
        a long one.
      - serious
      - Power-down no longer cuts any source, so no bias settles after
-       wake-up. The wake-up figure is the worse of a 37.3 ns interval and a
-       start residue near 2T with its stop 1 us later.
+       wake-up. Every conversion of the conversion bench starts 1 us after PD
+       falls, and the wake-up figure is the worst of the two 37.3 ns
+       intervals and a start residue near 2T with its stop 1 us later.
      - Covered: the conversion bench's two wake-up runs.
    * - PR5
      - Drift of the held comparator offsets under mismatch has no budget.

@@ -165,19 +165,19 @@ def channel_factor_deck(conditions, code, title):
     return conditions.preamble(title) + f"""
 .include "{ROOT}/benches/channel_tb.sp"
 .param code={code}
-.tran 10n 2400n
+.tran 10n 2440n
 .control
 run
 let reached = time[length(time) - 1]
-if reached < 2.3999e-6
+if reached < 2.4399e-6
   echo error: transient stopped at $&reached s
   quit 1
 end
 linearize v(xch.c2) v(xch.c1)
 let diff = v(xch.c2) - v(xch.c1)
-meas tran cross_one_period when diff=0 rise=1 from=70n to=1000n
-meas tran cross_two_periods when diff=0 rise=1 from=1080n to=2400n
-let factor = ((cross_two_periods - 1072.5e-9) - (cross_one_period - 62.5e-9)) / 10e-9
+meas tran cross_one_period when diff=0 rise=1 from=70n to=840n
+meas tran cross_two_periods when diff=0 rise=1 from=940n to=2430n
+let factor = ((cross_two_periods - 932.5e-9) - (cross_one_period - 62.5e-9)) / 10e-9
 print factor
 .endc"""
 
@@ -223,7 +223,7 @@ def whole_deck(conditions, codes, stimulus, stop_time, title):
     for pin in ("start", "stop", "rst_n", "pd", "cal1", "cal0"):
         lines.append(f"v{pin} {pin}src 0 {pwl(stimulus.get(pin, []))}")
     saved = [f"v(o_{name})" for name in _OUTPUTS] + [f"v({node})" for node in _ANALOG]
-    lines += [f".save {' '.join(saved)}", f".tran 1n {stop_time:.6g}", ".control", "run",
+    lines += [f".save {' '.join(saved)}", f".tran 5n {stop_time:.6g}", ".control", "run",
               "let reached = time[length(time) - 1]",
               f"if reached < {stop_time * (1 - 1e-6):.9g}",
               "  echo error: transient stopped at $&reached s",
@@ -264,7 +264,7 @@ def prepare_logic(folder):
 
 
 class Record:
-    """The 1 ns record of a whole-circuit run."""
+    """The 5 ns record of a whole-circuit run."""
 
     def __init__(self, path):
         names = [f"o_{name}" for name in _OUTPUTS] + _ANALOG
