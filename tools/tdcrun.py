@@ -66,6 +66,19 @@ def bits(code, width=6):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
+def log_failures(log):
+    """The lines of an ngspice log that void its run."""
+    bad = []
+    for line in log.split("\n"):
+        reversal = _REVERSAL.match(line.strip())
+        if reversal:
+            if float(reversal.group(1)) - float(reversal.group(2)) > REVERSAL_LIMIT:
+                bad.append(line.strip())
+        elif _ERRORS.search(line) and "redefinition" not in line:
+            bad.append(line.strip())
+    return bad
+
+
 def simulate(deck, name, folder, minutes=40):
     """Run one deck in its folder; any ngspice error, crash, time-out or cut transient raises."""
     folder = Path(folder)
@@ -90,14 +103,7 @@ def simulate(deck, name, folder, minutes=40):
     cpu = usage.ru_utime + usage.ru_stime
     print(f"# cpu {name}: {cpu:.0f} s, wall {time.monotonic() - began:.0f} s", flush=True)
     log = (folder / f"{name}.log").read_text(errors="replace")
-    bad = []
-    for line in log.split("\n"):
-        reversal = _REVERSAL.match(line.strip())
-        if reversal:
-            if float(reversal.group(1)) - float(reversal.group(2)) > REVERSAL_LIMIT:
-                bad.append(line.strip())
-        elif _ERRORS.search(line) and "redefinition" not in line:
-            bad.append(line.strip())
+    bad = log_failures(log)
     if process.returncode != 0 or bad:
         raise RunError(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(process.returncode)}); see {path.with_suffix('.log')}")
     if re.search(r"Transient op finished", log):

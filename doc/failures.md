@@ -30,7 +30,11 @@ These were channel runs of 2.4 us at tt, six at a time on the 8-core machine. Th
 
 ## Timestep too small at the bias pin
 
-A channel run with Gear and a relaxed truncation tolerance stopped with "Timestep too small" at node ibias. The bias pin had no capacitance, only the 10 uA source and the pin resistor. Every bench now gives the pin 1 pF, as a pad and its wiring would.
+Channel runs stopped with "Timestep too small" at node ibias, once with Gear and a relaxed truncation tolerance at tt and again with trapezoidal integration at 1.32 V and -40 C, 2.22 us into the run. The 10 uA reference flowed from the pin through the rppd isolation resistor into the diode, and the same run with an ideal resistor there ran to its end, so the resistor model was the cause. The resistor now closes the diode as a gate filter: the pin is the drain of the reference cascode, and the resistor carries no dc current between the pin and VBP. The run at 1.32 V and -40 C then reached its end. The benches also give the pin 1 pF, as a pad and its wiring would.
+
+## Channel ramps cut off at the trimmed code
+
+At 1.32 V and -40 C, with the code picked at tt (K near 64), the channel testbench's second ramp had not crossed C1 when the testbench cleared the channel at 2300 ns, so the stretch factor was not measured. The testbench had been laid out for K near 61 at the default code. Its two ramps now leave room for K up to 72.
 
 ## Operating point lost with shared static drivers
 
