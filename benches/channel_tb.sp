@@ -10,12 +10,12 @@
 * supplies and bias pin
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
-ibias  ibias 0 10u
-ribias ibias 0 10meg
-cibias ibias 0 1p
+ibias  vbp 0 10u
+ribias vbp 0 10meg
+cibias vbp 0 1p
 
 * channel under test
-xbias  ibias vbp vbc vdda 0 tdc_bias
+xbias  vbp vbc vdda 0 tdc_bias
 xpd    low clk clkg vddd 0 tdc_powerdown
 xch    low clkg low calgo sync clr low t0 t1 t2 t3 t4 t5 vbp vbc beg cmp vdda vddd 0 tdc_channel
 xcmpld cmpout cmp vddd 0 sg13g2_buf_2

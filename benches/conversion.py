@@ -68,10 +68,10 @@ def main():
     print(f"conversion_time_us = {1e6 * max(times):.4f}")
     print(f"wake_error_lsb = {meas.worst([errors[name] for name in WAKES]):.4f}")
 
-    # VBP 0.9 us after release against its level at the end of the long run
+    # VBP, the reference pin, 0.9 us after release against its level at the end of the long run
     record = records["wake_long"]
-    settled = record["xcore.vbp"][-1]
-    print(f"vbp_error_mv = {1e3 * (np.interp(tdcrun.WAKE + 0.9e-6, record.time, record['xcore.vbp']) - settled):.3f}")
+    settled = record["ibias"][-1]
+    print(f"vbp_error_mv = {1e3 * (np.interp(tdcrun.WAKE + 0.9e-6, record.time, record['ibias']) - settled):.3f}")
 
 
 if __name__ == "__main__":

@@ -15,15 +15,15 @@ noise: single-shot jitter of one channel, estimated from .noise of the comparato
 * supplies, bias pin, temperature probe
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
-ibias  ibias 0 10u
-ribias ibias 0 10meg
-cibias ibias 0 1p
+ibias  vbp 0 10u
+ribias vbp 0 10meg
+cibias vbp 0 1p
 btemp  celsius 0 v=temper
 
 * channel core at a held phase
 * The front end is left out, so its steering and clock outputs come from
 * buffers. The wire loads on c1 and c2 are copied from tdc_channel.
-xbias  ibias vbp vbc vdda 0 tdc_bias
+xbias  vbp vbc vdda 0 tdc_bias
 xint   vbp vbc chg chgb low rampb c1 c2 vdda 0 tdc_interpolator
 xrs    vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
 xcmp   c2 c1 low ramp cmp vdda 0 tdc_comparator

@@ -7,10 +7,11 @@ trim: ramp current over the 64 trim codes, by dc
 
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
-ibias  ibias 0 10u
-ribias ibias 0 10meg
+ibias  vbp 0 10u
+ribias vbp 0 10meg
+cibias vbp 0 1p
 
-xbias  ibias vbp vbc vdda 0 tdc_bias
+xbias  vbp vbc vdda 0 tdc_bias
 xrs    vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
 
 * pins through kit buffers

@@ -1,14 +1,10 @@
-* low-voltage cascode mirror from the 10 uA bench current
-.subckt tdc_bias IBIAS VBP VBC VDD VSS
+* low-voltage cascode mirror from the 10 uA reference, drawn from its pin at vbp
+.subckt tdc_bias VBP VBC VDD VSS
 
 * reference diode, 59 units of 169.5 nA (unit 0.3/8, gm/Id about 6.6)
 xmref  nref VBP VDD VDD sg13_lv_pmos w=17.7u l=8u ng=59
 * reference cascode, gate at vbc so the diode sees the sources' vds
-xmrefc IBIAS VBC nref VDD sg13_lv_pmos w=29.5u l=0.5u ng=59
-* The diode closes through this gate filter, which carries no dc current and
-* keeps pad noise and capacitance off vbp. With the 10 uA in it instead, the
-* resistor model stalled the time step at the pin at 1.32 V and -40 C.
-xrin   IBIAS VBP VSS rppd w=0.5u l=4u
+xmrefc VBP VBC nref VDD sg13_lv_pmos w=29.5u l=0.5u ng=59
 
 * vbc branch, 2.5 uA mirrored from vbp and folded through an nmos mirror
 xmvb   nvb VBP VDD VDD sg13_lv_pmos w=4.5u l=8u ng=15

@@ -6,16 +6,17 @@
 .subckt tdc_core START STOP CLK IBIAS PD ARM_START ARM_STOP CALGO SYNC_START SYNC_STOP CLR_START CLR_STOP
 + TS0 TS1 TS2 TS3 TS4 TS5 TP0 TP1 TP2 TP3 TP4 TP5 BEG_START BEG_STOP CMP_START CMP_STOP VDDA VDDD VSS
 
-xbias  IBIAS vbp vbc VDDA VSS tdc_bias
+* the reference pin is the sources' gate line
+xbias  IBIAS vbc VDDA VSS tdc_bias
 xpd    PD CLK clkg VDDD VSS tdc_powerdown
 
-xstart START clkg ARM_START CALGO SYNC_START CLR_START PD TS0 TS1 TS2 TS3 TS4 TS5 vbp vbc BEG_START CMP_START
+xstart START clkg ARM_START CALGO SYNC_START CLR_START PD TS0 TS1 TS2 TS3 TS4 TS5 IBIAS vbc BEG_START CMP_START
 + VDDA VDDD VSS tdc_channel
-xstop  STOP clkg ARM_STOP CALGO SYNC_STOP CLR_STOP PD TP0 TP1 TP2 TP3 TP4 TP5 vbp vbc BEG_STOP CMP_STOP
+xstop  STOP clkg ARM_STOP CALGO SYNC_STOP CLR_STOP PD TP0 TP1 TP2 TP3 TP4 TP5 IBIAS vbc BEG_STOP CMP_STOP
 + VDDA VDDD VSS tdc_channel
 
 * estimated wire loads of the shared nets
-cwvbp  vbp VSS 60f
+cwvbp  IBIAS VSS 60f
 cwvbc  vbc VSS 40f
 cwclkg clkg VSS 30f
 cwclk  CLK VSS 30f

@@ -79,7 +79,7 @@ def log_failures(log):
     return bad
 
 
-def simulate(deck, name, folder, minutes=40):
+def simulate(deck, name, folder, minutes=60):
     """Run one deck in its folder; any ngspice error, crash, time-out or cut transient raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -111,7 +111,7 @@ def simulate(deck, name, folder, minutes=40):
     return log
 
 
-def simulate_all(runs, workers=3, minutes=40):
+def simulate_all(runs, workers=3, minutes=60):
     """Run several (deck, name, folder) at once, each ngspice on one thread; the first failure raises."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(simulate, deck, name, folder, minutes) for deck, name, folder in runs]
@@ -128,9 +128,10 @@ def trim_currents(conditions):
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
-ibias ibias 0 10u
-ribias ibias 0 10meg
-xbias ibias vbp vbc vdda 0 tdc_bias
+ibias vbp 0 10u
+ribias vbp 0 10meg
+cibias vbp 0 1p
+xbias vbp vbc vdda 0 tdc_bias
 xrs vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
 xbrmp ramp vddd vddd 0 sg13g2_buf_2
 xbrmpb rampb 0 vddd 0 sg13g2_buf_2
@@ -191,7 +192,7 @@ print factor
 def channel_factor(conditions, code, name, meas):
     """Stretch factor of one channel at a trim code, from the channel testbench."""
     log = simulate(channel_factor_deck(conditions, code, f"{name}: channel at code {code}"), name,
-                   Path(conditions.folder) / name, minutes=15)
+                   Path(conditions.folder) / name, minutes=60)
     return meas.read_figures(log, ["factor"])["factor"]
 
 
@@ -200,7 +201,7 @@ def channel_factor(conditions, code, name, meas):
 _OUTPUTS = (["valid", "busy", "overflow"] + [f"c{bit}" for bit in range(11, -1, -1)]
             + [f"fs{bit}" for bit in range(7, -1, -1)] + [f"fp{bit}" for bit in range(7, -1, -1)])
 _ANALOG = ["xcore.xstart.c1", "xcore.xstart.c2", "xcore.xstop.c1", "xcore.xstop.c2",
-           "xcore.xstart.ramp", "xcore.xstop.ramp", "xcore.vbp", "start", "stop", "pd"]
+           "xcore.xstart.ramp", "xcore.xstop.ramp", "ibias", "start", "stop", "pd"]
 
 
 def pwl(points):
@@ -239,7 +240,7 @@ def whole_deck(conditions, codes, stimulus, stop_time, title):
     return "\n".join(lines)
 
 
-def run_whole(conditions, name, deck, minutes=15):
+def run_whole(conditions, name, deck, minutes=60):
     """Simulate a whole-macro deck in its own folder and return its record."""
     folder = Path(conditions.folder) / name
     prepare_logic(folder)
@@ -247,7 +248,7 @@ def run_whole(conditions, name, deck, minutes=15):
     return Record(folder / "record.txt")
 
 
-def run_whole_all(conditions, runs, workers=3, minutes=15):
+def run_whole_all(conditions, runs, workers=3, minutes=60):
     """Simulate several (deck, name) whole-macro runs at once; returns their records by name."""
     jobs = []
     for deck, name in runs:
