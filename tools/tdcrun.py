@@ -158,7 +158,7 @@ let codes = vector(64)
 setscale codes
 wrdata trim_currents.txt i2
 .endc"""
-    simulate(deck, "trim_currents", conditions.folder, minutes=10)
+    simulate(deck, "trim_currents", conditions.folder, minutes=30)
     table = np.loadtxt(conditions.folder / "trim_currents.txt")
     if table.shape != (64, 2):
         raise RunError(f"trim_currents.txt holds {table.shape} values, not 64 codes")

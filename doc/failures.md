@@ -30,7 +30,7 @@ These were channel runs of 2.4 us at tt, six at a time on the 8-core machine. Th
 
 ## Timestep too small at the bias pin
 
-Channel runs stopped with "Timestep too small" at node ibias, once with Gear and a relaxed truncation tolerance at tt and again with trapezoidal integration at 1.32 V and -40 C, 2.22 us into the run. The 10 uA reference flowed from the pin through the rppd isolation resistor into the diode, and the same run with an ideal resistor there ran to its end, so the resistor model was the cause. The resistor now closes the diode as a gate filter: the pin is the drain of the reference cascode, and the resistor carries no dc current between the pin and VBP. The run at 1.32 V and -40 C then reached its end. The benches also give the pin 1 pF, as a pad and its wiring would.
+Channel runs stopped with "Timestep too small" at node ibias: once with Gear and a relaxed truncation tolerance at tt, again with trapezoidal integration at 1.32 V and -40 C, and in 5 of 48 mismatch samples of the stretch bench. The 10 uA reference reached the diode through the rppd isolation resistor, and the run at 1.32 V and -40 C went to its end with an ideal resistor in its place, so the resistor model was the cause. Moving the resistor out of the dc path, as a gate filter, still failed in mismatch samples. The resistor is gone: the reference pin is the sources' gate line (VBP), and the benches give the pin 1 pF, as a pad and its wiring would. All 16 mismatch samples at tt then ran to their end.
 
 ## Channel ramps cut off at the trimmed code
 
