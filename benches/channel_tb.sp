@@ -16,8 +16,8 @@ cibias vbp 0 1p
 
 * channel under test
 xbias  vbp vbc vdda 0 tdc_bias
-xpd    low clk clkg vddd 0 tdc_powerdown
-xch    low clkg low calgo sync clr low t0 t1 t2 t3 t4 t5 vbp vbc beg cmp vdda vddd 0 tdc_channel
+xpd    low pdo vddd 0 tdc_powerdown
+xch    low clk low calgo sync clr pdo t0 t1 t2 t3 t4 t5 vbp vbc beg cmp vdda vddd 0 tdc_channel
 xcmpld cmpout cmp vddd 0 sg13g2_buf_2
 xbegld begout beg vddd 0 sg13g2_buf_2
 

@@ -8,17 +8,17 @@
 
 * the reference pin is the sources' gate line
 xbias  IBIAS vbc VDDA VSS tdc_bias
-xpd    PD CLK clkg VDDD VSS tdc_powerdown
+xpd    PD pdo VDDD VSS tdc_powerdown
 
-xstart START clkg ARM_START CALGO SYNC_START CLR_START PD TS0 TS1 TS2 TS3 TS4 TS5 IBIAS vbc BEG_START CMP_START
+xstart START CLK ARM_START CALGO SYNC_START CLR_START pdo TS0 TS1 TS2 TS3 TS4 TS5 IBIAS vbc BEG_START CMP_START
 + VDDA VDDD VSS tdc_channel
-xstop  STOP clkg ARM_STOP CALGO SYNC_STOP CLR_STOP PD TP0 TP1 TP2 TP3 TP4 TP5 IBIAS vbc BEG_STOP CMP_STOP
+xstop  STOP CLK ARM_STOP CALGO SYNC_STOP CLR_STOP pdo TP0 TP1 TP2 TP3 TP4 TP5 IBIAS vbc BEG_STOP CMP_STOP
 + VDDA VDDD VSS tdc_channel
 
 * estimated wire loads of the shared nets
 cwvbp  IBIAS VSS 60f
 cwvbc  vbc VSS 40f
-cwclkg clkg VSS 30f
+cwpdo  pdo VSS 20f
 cwclk  CLK VSS 30f
 
 .ends tdc_core

@@ -43,3 +43,7 @@ A channel bench variant that drove every static pin from two shared buffers fail
 ## Icarus time reversals with trapezoidal integration
 
 With trapezoidal integration, ngspice rejects steps after the Icarus logic has already been advanced, and the d_cosim shim prints "time reversal" and applies that input a few ps late. The reversals seen were 9 ps or less, so the command benches accept them up to 50 ps and fail above that.
+
+## Calibration residue of zero at ss with a gated channel clock
+
+With the channel clock gated by PD in tdc_powerdown, the whole-circuit calibration at the ss process read two conversions with fine counts of 0, and then a one-period residue where a two-period one was due. The gate delayed the front end's clock behind the clock that the logic sees, so SYNC, launched by the logic on the same edge, reached the end flip-flop before that flip-flop's own edge and ended the residue at once. The clock gate was removed. The front ends take CLK directly, and PD reaches them through a buffer, which holds them reset.
