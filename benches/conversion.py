@@ -26,13 +26,11 @@ def main():
     corner = tdcrun.Conditions()
     trim = corner.at(1.2, 27.0)
 
-    # trim at the corner's process, 1.2 V and 27 C; the channel testbench has the
-    # netlist of each channel here, and this bench runs no mismatch
-    codes, i2 = tdcrun.trim_currents(trim)
-    k_default = tdcrun.channel_factor(trim, tdcrun.DEFAULT_CODE, "default_code", meas)
-    chosen = [meas.pick_code(k_default, codes, i2)[0]] * 2
+    # trim at the corner's process, 1.2 V and 27 C
+    code, k_default = tdcrun.trim_code(trim, meas)
+    chosen = (code, code)
     print(f"k_default = {k_default:.5f}")
-    print(f"code = {chosen[0]}")
+    print(f"code = {code}")
 
     # constants at 1.2 V and 27 C, conversions at the corner, all at once
     runs = [(tdcrun.whole_deck(trim, chosen, tdcrun.calibration_stimulus(), tdcrun.CALIBRATION_TIME,

@@ -16,14 +16,10 @@ RAMP_TIME = 1.42e-6
 def main():
     meas = tdcrun.load_meas()
     here = tdcrun.Conditions()
-    codes, i2 = tdcrun.trim_currents(here)
-
-    # Codes nearest 64 from one channel's stretch at the default code. The channel
-    # testbench has the netlist of each channel here, and this bench runs no mismatch.
-    k_default = tdcrun.channel_factor(here, tdcrun.DEFAULT_CODE, "default_code", meas)
-    chosen = [meas.pick_code(k_default, codes, i2)[0]] * 2
+    code, k_default = tdcrun.trim_code(here, meas)
+    chosen = (code, code)
     print(f"k_default = {k_default:.5f}")
-    print(f"code = {chosen[0]}")
+    print(f"code = {code}")
 
     # calibration and both conversions at the chosen codes, each from power-up
     runs = [(tdcrun.whole_deck(here, chosen, tdcrun.calibration_stimulus(), tdcrun.CALIBRATION_TIME,

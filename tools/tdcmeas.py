@@ -220,3 +220,81 @@ def worst(values):
     if not all(math.isfinite(value) for value in values):
         raise MeasureError("non-finite value")
     return max(values, key=abs)
+
+
+# drift after trim
+
+def read_ramps(path, period, stop):
+    t, (c2, c1) = read_wrdata(path, 2)
+
+    # the sample phase decides which half of the comparator clock is read
+    slots = t / period
+    if np.any(np.abs(slots - np.round(slots)) > 1e-6) or np.any(np.abs(np.diff(slots) - 1) > 1e-6):
+        raise MeasureError(f"{path}: samples are not on the {period:g} s grid")
+    if t[-1] < stop - period / 2:
+        raise MeasureError(f"{path}: record ends at {t[-1]:.6g} s, before {stop:.6g} s")
+    return t, c2 - c1
+
+
+def calibration_windows(bench, first_edge, period):
+    """(end edge, release) of each calibration ramp, from the SYNC source of a channel testbench."""
+    lines = [line for line in bench.splitlines() if line.split()[:1] == ["vsync"]]
+    if len(lines) != 1:
+        raise MeasureError(f"expected one vsync source, found {len(lines)}")
+    match = re.search(r"\bpwl\s*\(([^)]*)\)", lines[0], re.IGNORECASE)
+    words = match[1].split() if match else []
+    if len(words) < 4 or len(words) % 2:
+        raise MeasureError(f"vsync is not a pwl source: {lines[0].strip()}")
+
+    times, levels = [], []
+    for time_word, level_word in zip(words[::2], words[1::2]):
+        scaled = re.fullmatch(rf"({NUMBER})(n?)", time_word)
+        if not scaled or level_word not in ("0", "{vddd}"):
+            raise MeasureError(f"vsync point {time_word} {level_word} is not a time in ns and 0 or {{vddd}}")
+        times.append(float(scaled[1]) * (1e-9 if scaled[2] else 1.0))
+        levels.append(level_word != "0")
+
+    # sync is sampled by the end flip-flop, so a ramp starts on the clock edge after the rise
+    # and its last clean sample is the release
+    windows = []
+    for index in range(1, len(times)):
+        if levels[index] and not levels[index - 1]:
+            windows.append([first_edge + period * math.ceil((times[index] - first_edge) / period), None])
+        elif levels[index - 1] and not levels[index] and windows and windows[-1][1] is None:
+            windows[-1][1] = times[index - 1]
+    if len(windows) != 2 or any(release is None or release <= end for end, release in windows):
+        raise MeasureError(f"vsync does not hold two calibration ramps: {lines[0].strip()}")
+    return tuple(end for end, _ in windows), tuple(release for _, release in windows)
+
+
+def calibration_stretch(t, diff, ends, limits, period):
+    if len(ends) != 2 or len(limits) != 2:
+        raise MeasureError("expected the one-period and the two-period ramp")
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(diff, dtype=float)
+
+    durations = []
+    for end, limit in zip(ends, limits):
+        keep = t <= limit
+        durations.append(ramp_duration(t[keep], diff[keep], end))
+    return stretch_factor(durations[0], durations[1], period, 2 * period)
+
+
+def drift_pct(k, k_nominal):
+    if not all(math.isfinite(value) and value > 0 for value in (k, k_nominal)):
+        raise MeasureError(f"stretch factors {k} and {k_nominal} are not both positive")
+    return 100 * (k / k_nominal - 1)
+
+
+def worst_drift(drifts):
+    if not drifts:
+        raise MeasureError("no drift values")
+    if not all(math.isfinite(value) for value in drifts.values()):
+        raise MeasureError("non-finite drift")
+    name = max(drifts, key=lambda point: abs(drifts[point]))
+    return name, drifts[name]
+
+
+def leakage_na(text):
+    figures = read_figures(text, ["leak_c1", "leak_c2"])
+    return 1e9 * figures["leak_c1"], 1e9 * figures["leak_c2"]

@@ -196,6 +196,17 @@ def channel_factor(conditions, code, name, meas):
     return meas.read_figures(log, ["factor"])["factor"]
 
 
+def trim_code(conditions, meas):
+    """(code, K at the default code): the trim code whose stretch factor is nearest 64 at these conditions.
+
+    K at the default code comes from the channel testbench, which has the netlist of each
+    channel of the whole circuit; the whole-circuit benches run no mismatch, so one code serves both.
+    """
+    codes, i2 = trim_currents(conditions)
+    k_default = channel_factor(conditions, DEFAULT_CODE, "default_code", meas)
+    return meas.pick_code(k_default, codes, i2)[0], k_default
+
+
 # whole circuit
 
 _OUTPUTS = (["valid", "busy", "overflow"] + [f"c{bit}" for bit in range(11, -1, -1)]

@@ -1,0 +1,202 @@
+#!/usr/bin/python3
+"""Trimmed stretch factor of one channel over supply and temperature, with trim and reference held from 1.2 V and 27 C."""
+
+import concurrent.futures
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import tdcrun  # noqa: E402
+
+NOMINAL = "1p2_27"
+POINTS = {NOMINAL: (1.2, 27.0), "1p08_m40": (1.08, -40.0), "1p08_85": (1.08, 85.0),
+          "1p32_m40": (1.32, -40.0), "1p32_85": (1.32, 85.0)}
+
+HOLD_LEVEL = 0.31
+WORKERS = 2
+MINUTES = 60
+
+
+def place(conditions, name):
+    here = conditions.at(conditions.vdd, conditions.temp)
+    here.folder = Path(conditions.folder) / name
+    here.folder.mkdir(parents=True, exist_ok=True)
+    return here
+
+
+def check_temperature(log, temp, name):
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if not found or any(abs(value - temp) > 1e-6 for value in found):
+        raise tdcrun.RunError(f"{name}: ran at TEMP {found}, not {temp:g}")
+
+
+def channel_bench():
+    return (tdcrun.ROOT / "benches" / "channel_tb.sp").read_text().replace("$ROOT", str(tdcrun.ROOT))
+
+
+def channel_deck(conditions, bench, code, stop):
+    return "\n".join([
+        conditions.preamble(f"drift: channel at code {code}, {conditions.vdd:g} V, {conditions.temp:g} C"),
+        bench,
+        f".param code={code}",
+        "* tighter reltol, because at 1e-3 K moved by 0.6 % between trap, gear and a 2 ns step limit",
+        ".option reltol=1e-4",
+        ".save v(xch.c1) v(xch.c2)",
+        f".tran 10n {stop:.6g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let reached = time[length(time) - 1]",
+        f"if reached < {stop * (1 - 1e-6):.9g}",
+        "  echo error: transient stopped at $&reached s",
+        "  quit 1",
+        "end",
+        "* c2 - c1 once a period, in the comparator's reset half",
+        "linearize v(xch.c2) v(xch.c1)",
+        "wrdata ramps.txt v(xch.c2) v(xch.c1)",
+        ".endc",
+    ])
+
+
+def stretch(meas, conditions, bench, code, name):
+    ends, releases = meas.calibration_windows(bench, tdcrun.FIRST_EDGE, tdcrun.PERIOD)
+    stop = releases[-1] + tdcrun.PERIOD
+    here = place(conditions, name)
+    log = tdcrun.simulate(channel_deck(here, bench, code, stop), name, here.folder, minutes=MINUTES)
+    check_temperature(log, here.temp, name)
+    try:
+        t, diff = meas.read_ramps(here.folder / "ramps.txt", tdcrun.PERIOD, stop)
+        return meas.calibration_stretch(t, diff, ends, releases, tdcrun.PERIOD)
+    except meas.MeasureError as error:
+        raise tdcrun.RunError(f"{name}: {error}") from None
+
+
+# leakage deck wiring by port name, so a reordered subcircuit cannot be miswired
+BIAS = {"VBP": "vbp", "VBC": "vbc", "VDD": "vdda", "VSS": "0"}
+INTERPOLATOR = {"VBP": "vbp", "VBC": "vbc", "CHG": "chg", "CHGB": "chgb", "RST1": "rst1", "RST2": "rst2",
+                "C1": "c1", "C2": "c2", "VDD": "vdda", "VSS": "0"}
+COMPARATOR = {"INP": "c2", "INN": "c1", "CK": "ckc", "RN": "rn", "OUT": "cmp", "VDD": "vdda", "VSS": "0"}
+
+
+def instance(name, cell, netlist, nodes):
+    text = re.sub(r"\n\+", " ", netlist)
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    if not match:
+        raise tdcrun.RunError(f"{cell} is not in the netlist")
+    ports = [word for word in match[1].split() if "=" not in word]
+    unknown = [port for port in ports if port.upper() not in nodes]
+    if unknown or not ports:
+        raise tdcrun.RunError(f"{cell} has ports {unknown or ports} that the leakage deck does not wire")
+    return f"{name} {' '.join(nodes[port.upper()] for port in ports)} {cell}"
+
+
+def leakage_deck(conditions):
+    title = f"drift: leakage into c1 and c2, {conditions.vdd:g} V, {conditions.temp:g} C"
+    netlist = Path(conditions.netlist).read_text()
+    return conditions.preamble(title) + f"""
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+ibias vbp 0 10u
+ribias vbp 0 10meg
+cibias vbp 0 1p
+{instance("xbias", "tdc_bias", netlist, BIAS)}
+{instance("xint", "tdc_interpolator", netlist, INTERPOLATOR)}
+{instance("xcmp", "tdc_comparator", netlist, COMPARATOR)}
+xbcmp cmpout cmp vddd 0 sg13g2_buf_2
+
+* i1 in its dump, both resets off, comparator idle in reset
+xbchg chg 0 vddd 0 sg13g2_buf_2
+xbchgb chgb vddd vddd 0 sg13g2_buf_2
+xbrst1 rst1 0 vddd 0 sg13g2_buf_2
+xbrst2 rst2 0 vddd 0 sg13g2_buf_2
+xbckc ckc 0 vddd 0 sg13g2_buf_2
+xbrn rn vddd vddd 0 sg13g2_buf_2
+
+* plates held at the top of c1's range; a current into a plate reads positive
+vc1 c1 0 {HOLD_LEVEL}
+vc2 c2 0 {HOLD_LEVEL}
+.control
+set num_threads=1
+op
+let leak_c1 = i(vc1)
+let leak_c2 = i(vc2)
+let supply = v(vdda)
+print leak_c1
+print leak_c2
+print supply
+.endc"""
+
+
+def leakage(meas, conditions, name):
+    here = place(conditions, f"leak_{name}")
+    log = tdcrun.simulate(leakage_deck(here), f"leak_{name}", here.folder, minutes=MINUTES)
+    check_temperature(log, here.temp, name)
+    try:
+        supply = meas.read_figures(log, ["supply"])["supply"]
+        leak = meas.leakage_na(log)
+    except meas.MeasureError as error:
+        raise tdcrun.RunError(f"leak_{name}: {error}") from None
+    if abs(supply - here.vdd) > 1e-6:
+        raise tdcrun.RunError(f"leak_{name}: supply is {supply:g} V, not {here.vdd:g} V")
+    return leak
+
+
+def main():
+    began = time.monotonic()
+    meas = tdcrun.load_meas()
+    corner = tdcrun.Conditions()
+    at = {name: corner.at(*point) for name, point in POINTS.items()}
+    bench = channel_bench()
+
+    # testbench timing checked before any run
+    meas.calibration_windows(bench, tdcrun.FIRST_EDGE, tdcrun.PERIOD)
+
+    pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
+    try:
+        # trim at the corner's process, 1.2 V and 27 C
+        trim = pool.submit(tdcrun.trim_currents, place(at[NOMINAL], "trim"))
+        default = pool.submit(stretch, meas, at[NOMINAL], bench, tdcrun.DEFAULT_CODE, "k_default")
+        leaks = {name: pool.submit(leakage, meas, at[name], name) for name in POINTS}
+        codes, i2 = trim.result()
+        k_default = default.result()
+        code, k_predicted = meas.pick_code(k_default, codes, i2)
+
+        # chosen code held at every point
+        runs = {name: pool.submit(stretch, meas, at[name], bench, code, f"k_{name}") for name in POINTS
+                if name != NOMINAL or code != tdcrun.DEFAULT_CODE}
+        k = {name: run.result() for name, run in runs.items()}
+        k.setdefault(NOMINAL, k_default)
+        leak = {name: future.result() for name, future in leaks.items()}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    drifts = {name: meas.drift_pct(k[name], k[NOMINAL]) for name in POINTS if name != NOMINAL}
+    worst, worst_value = meas.worst_drift(drifts)
+
+    print(f"k_default = {k_default:.5f}")
+    print(f"code = {code}")
+    print(f"k_predicted = {k_predicted:.5f}")
+    print(f"k_nominal = {k[NOMINAL]:.5f}")
+    for name, value in drifts.items():
+        vdd, temp = POINTS[name]
+        print(f"# {vdd:g} V, {temp:g} C")
+        print(f"k_{name} = {k[name]:.5f}")
+        print(f"drift_pct = {value:.4f}")
+    print(f"# largest drift at {worst}")
+    print(f"worst_drift_pct = {worst_value:.4f}")
+    for name, (c1, c2) in leak.items():
+        print(f"leak_c1_na_{name} = {c1:.5f}")
+        print(f"leak_c2_na_{name} = {c2:.5f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu total: {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.monotonic() - began:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tdcrun.RunError, ValueError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)

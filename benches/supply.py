@@ -1,0 +1,226 @@
+#!/usr/bin/python3
+"""Supply current of the whole macro while both interpolators ramp, with the logic as its gate-level netlist."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import tdcmeas  # noqa: E402
+import tdcrun  # noqa: E402
+
+GATES = ROOT / "build" / "gates" / "tdc_control.spice"
+PERIOD = tdcrun.PERIOD
+PERIODS = 10
+RAMP_SLOPE = 0.24e6
+MINUTES = 40
+
+
+def bus(name, width):
+    return [f"{name}.{bit}" for bit in range(width - 1, -1, -1)]
+
+
+CONTROLS = ["arm_start", "arm_stop", "calgo", "sync_start", "sync_stop", "clr_start", "clr_stop"]
+RESULTS = ["valid", "busy", "overflow"] + bus("coarse", 12) + bus("fine_start", 8) + bus("fine_stop", 8) + bus("code", 19)
+PORTS = (["clk", "rst_n", "pd"] + bus("cal", 2) + ["beg_start", "beg_stop", "cmp_start", "cmp_stop"]
+         + CONTROLS + RESULTS + ["VDD", "VSS"])
+
+RECORDED = {
+    "vdda": "i(vdda)",
+    "vddd": "i(vddd)",
+    "start_ramp": "v(xcore.xstart.ramp)",
+    "stop_ramp": "v(xcore.xstop.ramp)",
+    "start_c1": "v(xcore.xstart.c1)",
+    "start_c2": "v(xcore.xstart.c2)",
+    "stop_c1": "v(xcore.xstop.c1)",
+    "stop_c2": "v(xcore.xstop.c2)",
+    "start_fine0": "v(xlogic.start_channel.fine.0)",
+    "stop_fine0": "v(xlogic.stop_channel.fine.0)",
+}
+
+
+def edge(index):
+    return tdcrun.FIRST_EDGE + index * PERIOD
+
+
+# Reset and power-down are released before the first clock edge, so the logic arms at edge 5.
+# The start then ends on edge 7 and the stop, 1.1 ns ahead of edge 9, on edge 10.
+START = edge(5) + 1.6e-9
+STOP = START + 37.3e-9
+BEGIN = edge(10) + PERIOD / 4
+END = BEGIN + PERIODS * PERIOD
+STOP_TIME = END + PERIOD / 4
+STIMULUS = {
+    "rst_n": (0, [(0.5e-9, 1)]),
+    "pd": (1, [(1.0e-9, 0)]),
+    "start": (0, [(START, 1), (START + 20e-9, 0)]),
+    "stop": (0, [(STOP, 1), (STOP + 20e-9, 0)]),
+    "cal1": (0, []),
+    "cal0": (0, []),
+}
+
+
+class SupplyError(ValueError):
+    pass
+
+
+# gate-level netlist
+
+def subckt_pins(path, name="tdc_control_gates"):
+    path = Path(path)
+    if not path.is_file():
+        raise SupplyError(f"{path} is missing; run make gates first")
+    text = path.read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise SupplyError(f"{path} holds no subcircuit {name}")
+
+
+def node(pin):
+    if pin == "VDD":
+        return "vddd"
+    if pin == "VSS":
+        return "0"
+    return pin.replace(".", "")
+
+
+# deck
+
+def pwl(initial, steps):
+    levels = ("0", "{vddd}")
+    words, level = [f"0 {levels[initial]}"], initial
+    for time, new in steps:
+        if new != level:
+            words.append(f"{time:.9g} {levels[level]} {time + 100e-12:.9g} {levels[new]}")
+            level = new
+    return "pwl(" + " ".join(words) + ")"
+
+
+def deck(conditions, gates):
+    found = subckt_pins(gates)
+    if found != PORTS:
+        raise SupplyError(f"{gates}: tdc_control_gates pins differ from tdc_control: {' '.join(found)}")
+
+    lines = [conditions.preamble("supply: whole macro with gate-level logic, both ramps running"),
+             f'.include "{ROOT}/circuits/tdc_core.spice"',
+             f'.include "{gates}"',
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vread vread 0 {vddd}",
+             "ibias ibias 0 10u", "ribias ibias 0 10meg", "cibias ibias 0 1p",
+             f"vclk clksrc 0 pulse(0 {{vddd}} {tdcrun.FIRST_EDGE:g} 100p 100p 4.9n {PERIOD:g})", "rclk clksrc clkin 50",
+             "xbclk clk clkin vddd 0 sg13g2_buf_4"]
+
+    for pin in ("start", "stop", "rst_n", "pd", "cal1", "cal0"):
+        lines += [f"v{pin} {pin}src 0 {pwl(*STIMULUS[pin])}", f"r{pin} {pin}src {pin}in 50",
+                  f"xb{pin} {pin} {pin}in vddd 0 sg13g2_buf_2"]
+    for side in ("ts", "tp"):
+        for bit, level in enumerate(tdcrun.bits(tdcrun.DEFAULT_CODE)):
+            lines.append(f"xb{side}{bit} {side}{bit} {'vddd' if level else '0'} vddd 0 sg13g2_buf_2")
+
+    trims = " ".join(f"{side}{bit}" for side in ("ts", "tp") for bit in range(6))
+    lines += [f"xcore start stop clk ibias pd {' '.join(CONTROLS)} {trims}",
+              "+ beg_start beg_stop cmp_start cmp_stop vdda vddd 0 tdc_core"]
+    connections = " ".join(node(pin) for pin in PORTS)
+    lines += [f"xlogic {connections} tdc_control_gates"]
+
+    # outputs are read on their own supply, so vddd carries the macro alone
+    lines += [f"xr{node(pin)} {node(pin)}_read {node(pin)} vread 0 sg13g2_buf_2" for pin in RESULTS]
+
+    # KLU would halve the run, but on this netlist its operating point or its transient fails
+    saved = " ".join(RECORDED.values())
+    lines += [f".save {saved}", f".tran 1n {STOP_TIME:.6g}", ".control", "set num_threads=1", "run",
+              f"meas tran vdda_avg avg i(vdda) from={BEGIN:.6g} to={END:.6g}",
+              f"meas tran vddd_avg avg i(vddd) from={BEGIN:.6g} to={END:.6g}",
+              f"wrdata supply.txt {saved}", ".endc"]
+    return "\n".join(lines)
+
+
+# record
+
+def read_record(path, stop_time):
+    time, columns = tdcmeas.read_wrdata(path, len(RECORDED))
+    if len(time) < 100:
+        raise SupplyError(f"{path}: {len(time)} time points")
+    if np.any(np.diff(time) < 0):
+        raise SupplyError(f"{path}: time runs backwards")
+    if time[-1] < stop_time * (1 - 1e-6):
+        raise SupplyError(f"{path}: the transient stopped at {time[-1]:.6g} s, before {stop_time:.6g} s")
+    return time, dict(zip(RECORDED, columns))
+
+
+def average(time, values, begin, end):
+    if not end > begin:
+        raise SupplyError(f"empty window from {begin:.6g} to {end:.6g} s")
+    if time[0] > begin or time[-1] < end:
+        raise SupplyError(f"the record from {time[0]:.6g} to {time[-1]:.6g} s does not cover {begin:.6g} to {end:.6g} s")
+    inside = (time > begin) & (time < end)
+    t = np.concatenate(([begin], time[inside], [end]))
+    y = np.concatenate(([np.interp(begin, time, values)], values[inside], [np.interp(end, time, values)]))
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)) / (end - begin))
+
+
+def currents(time, vectors, begin, end):
+    """Average supply currents in mA; a source that delivers current reads negative in ngspice."""
+    vdda = -1e3 * average(time, vectors["vdda"], begin, end)
+    vddd = -1e3 * average(time, vectors["vddd"], begin, end)
+    if not vdda > 0:
+        raise SupplyError(f"VDDA delivers {vdda:.6g} mA")
+    if not vddd > 0:
+        raise SupplyError(f"VDDD delivers {vddd:.6g} mA, so the logic draws nothing")
+    return {"vdda_ma": vdda, "vddd_ma": vddd, "current_ma": vdda + vddd}
+
+
+def check_conversion(time, vectors, begin, end, vddd):
+    """Both ramps run through the window, neither comparator has tripped and both fine counters count."""
+    inside = (time >= begin) & (time <= end)
+    periods = round((end - begin) / PERIOD)
+    for channel in ("start", "stop"):
+        ramp = vectors[f"{channel}_ramp"][inside]
+        if ramp.min() < 0.9 * vddd:
+            raise SupplyError(f"the {channel} ramp switch drops to {ramp.min():.3g} V in the window")
+
+        c1 = np.interp([begin, end], time, vectors[f"{channel}_c1"])
+        if not 0.1 < c1[0] < 0.4:
+            raise SupplyError(f"{channel} C1 holds {c1[0]:.3g} V, not a residue of one to two periods")
+        c2 = np.interp([begin, end], time, vectors[f"{channel}_c2"])
+        rise = c2[1] - c2[0]
+        expected = RAMP_SLOPE * (end - begin)
+        if not 0.5 * expected < rise < 2 * expected:
+            raise SupplyError(f"{channel} C2 rises {1e3 * rise:.3g} mV in the window, not about {1e3 * expected:.3g} mV")
+        if c2[1] >= c1[1]:
+            raise SupplyError(f"{channel} C2 has crossed C1 before the window ends")
+
+        high = vectors[f"{channel}_fine0"][inside] > vddd / 2
+        toggles = int(np.count_nonzero(high[1:] != high[:-1]))
+        if toggles < periods - 1:
+            raise SupplyError(f"the {channel} fine counter toggles {toggles} times in {periods} periods")
+
+
+def main():
+    here = tdcrun.Conditions()
+    log = tdcrun.simulate(deck(here, GATES), "supply", here.folder, minutes=MINUTES)
+    time, vectors = read_record(here.folder / "supply.txt", STOP_TIME)
+    check_conversion(time, vectors, BEGIN, END, here.vdd)
+    found = currents(time, vectors, BEGIN, END)
+
+    # ngspice's own average of the same window, against the record's
+    own = tdcmeas.read_figures(log, ["vdda_avg", "vddd_avg"])
+    for name in ("vdda", "vddd"):
+        theirs, ours = -1e3 * own[f"{name}_avg"], found[f"{name}_ma"]
+        if abs(theirs - ours) > 0.01 * ours:
+            raise SupplyError(f"{name}: the record gives {ours:.6g} mA, ngspice {theirs:.6g} mA")
+
+    print(f"# window {1e9 * BEGIN:.1f} to {1e9 * END:.1f} ns, {PERIODS} periods with both ramps running")
+    for name, value in found.items():
+        print(f"{name} = {value:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tdcrun.RunError, ValueError) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,211 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("supply", ROOT / "benches" / "supply.py")
+supply = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(supply)
+SupplyError = supply.SupplyError
+
+# supply_record.txt: vdda -0.12 mA with a zero-mean triangle, vddd a 2 mA pulse 0.8 ns wide a period,
+# start and stop ramps from 72.5 and 102.5 ns, up to 210 ns
+VDDA_MA = 0.12
+VDDD_MA = 0.16
+
+
+def record(name="supply_record.txt"):
+    return supply.read_record(CASES / name, supply.STOP_TIME)
+
+
+# averaging
+
+def test_known_answer():
+    time, vectors = record()
+    found = supply.currents(time, vectors, supply.BEGIN, supply.END)
+    assert found["vdda_ma"] == pytest.approx(VDDA_MA, rel=1e-6)
+    assert found["vddd_ma"] == pytest.approx(VDDD_MA, rel=1e-6)
+    assert found["current_ma"] == pytest.approx(VDDA_MA + VDDD_MA, rel=1e-6)
+
+
+def test_window_phase_does_not_matter():
+    time, vectors = record()
+    for begin in (90e-9, 94.3e-9, 101.1e-9):
+        found = supply.currents(time, vectors, begin, begin + 10 * supply.PERIOD)
+        assert found["vddd_ma"] == pytest.approx(VDDD_MA, rel=1e-6)
+
+
+def test_average_divides_by_window():
+    time = np.array([0.0, 5e-9, 5e-9, 10e-9, 20e-9])
+    values = np.array([0.0, 0.0, 1.0, 1.0, 1.0])
+    assert supply.average(time, values, 0.0, 10e-9) == pytest.approx(0.5, rel=1e-12)
+    assert supply.average(time, values, 5e-9, 10e-9) == pytest.approx(1.0, rel=1e-12)
+    assert supply.average(time, values, 2.5e-9, 7.5e-9) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_average_interpolates_window_edges():
+    time = np.array([0.0, 10e-9])
+    values = np.array([0.0, 10.0])
+    assert supply.average(time, values, 2e-9, 4e-9) == pytest.approx(3.0, rel=1e-12)
+    assert supply.average(time, values, 6e-9, 8e-9) == pytest.approx(7.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("begin, end", [(150e-9, 150e-9), (160e-9, 150e-9), (-1e-9, 50e-9), (200e-9, 240e-9)])
+def test_average_bad_window(begin, end):
+    time, vectors = record()
+    with pytest.raises(SupplyError):
+        supply.average(time, vectors["vddd"], begin, end)
+
+
+# sign and zero
+
+def test_delivered_current_reads_positive():
+    time, vectors = record()
+    found = supply.currents(time, vectors, supply.BEGIN, supply.END)
+    assert found["vdda_ma"] > 0 and found["vddd_ma"] > 0
+
+
+@pytest.mark.parametrize("name", ["vdda", "vddd"])
+def test_absorbed_current_fails(name):
+    time, vectors = record()
+    vectors = dict(vectors, **{name: -vectors[name]})
+    with pytest.raises(SupplyError, match=name.upper()):
+        supply.currents(time, vectors, supply.BEGIN, supply.END)
+
+
+def test_zero_vddd_fails():
+    time, vectors = record()
+    vectors = dict(vectors, vddd=np.zeros_like(time))
+    with pytest.raises(SupplyError, match="draws nothing"):
+        supply.currents(time, vectors, supply.BEGIN, supply.END)
+
+
+def test_supplies_not_swapped():
+    time, vectors = record()
+    swapped = dict(vectors, vdda=vectors["vddd"], vddd=vectors["vdda"])
+    found = supply.currents(time, swapped, supply.BEGIN, supply.END)
+    assert found["vdda_ma"] == pytest.approx(VDDD_MA, rel=1e-6)
+    assert found["vddd_ma"] == pytest.approx(VDDA_MA, rel=1e-6)
+
+
+# record files
+
+@pytest.mark.parametrize("name", ["supply_absent.txt", "supply_garbled.txt", "supply_ragged.txt", "meas_empty.txt"])
+def test_bad_record_fails(name):
+    with pytest.raises(ValueError):
+        record(name)
+
+
+def test_cut_transient_fails():
+    with pytest.raises(SupplyError, match="stopped"):
+        record("supply_short.txt")
+
+
+def test_too_few_vectors_fails():
+    with pytest.raises(ValueError):
+        supply.read_record(CASES / "meas_wrdata.txt", supply.STOP_TIME)
+
+
+# conversion running in the window
+
+def test_conversion_runs():
+    time, vectors = record()
+    supply.check_conversion(time, vectors, supply.BEGIN, supply.END, 1.2)
+
+
+def test_conversion_window_before_stop_ramp_fails():
+    time, vectors = record()
+    with pytest.raises(SupplyError, match="stop ramp"):
+        supply.check_conversion(time, vectors, 85e-9, 185e-9, 1.2)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda v, t: dict(v, start_ramp=np.where(t > 180e-9, 0.0, v["start_ramp"])), "start ramp"),
+    (lambda v, t: dict(v, stop_c2=np.zeros_like(t)), "stop C2 rises"),
+    (lambda v, t: dict(v, start_c2=3 * v["start_c2"]), "start C2 rises"),
+    (lambda v, t: dict(v, stop_c1=np.where(t > 190e-9, 0.02, v["stop_c1"])), "stop C2 has crossed"),
+    (lambda v, t: dict(v, start_c1=np.zeros_like(t)), "start C1 holds"),
+    (lambda v, t: dict(v, stop_c1=np.full_like(t, 0.5)), "stop C1 holds"),
+    (lambda v, t: dict(v, start_fine0=np.zeros_like(t)), "start fine counter"),
+    (lambda v, t: dict(v, stop_fine0=np.full_like(t, 1.2)), "stop fine counter"),
+])
+def test_conversion_faults(change, message):
+    time, vectors = record()
+    with pytest.raises(SupplyError, match=message):
+        supply.check_conversion(time, change(vectors, time), supply.BEGIN, supply.END, 1.2)
+
+
+# gate-level netlist pins
+
+def rtl_ports():
+    text = (ROOT / "rtl" / "tdc_control.sv").read_text()
+    header = re.search(r"module tdc_control \((.*?)\);", text, re.S).group(1)
+    ports = []
+    for direction, width, name in re.findall(r"(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)", header):
+        ports += [f"{name}.{bit}" for bit in range(int(width), -1, -1)] if width else [name]
+    return ports
+
+
+def test_ports_follow_rtl():
+    assert supply.PORTS == rtl_ports() + ["VDD", "VSS"]
+    assert len(supply.PORTS) == 68
+
+
+def test_subckt_pins_with_continuations():
+    assert supply.subckt_pins(CASES / "supply_gates.spice") == supply.PORTS
+
+
+def port_index(name):
+    return supply.PORTS.index(name)
+
+
+class Here:
+    def preamble(self, title):
+        return title
+
+
+def test_swapped_pins_fail():
+    with pytest.raises(SupplyError, match="pins differ"):
+        supply.deck(Here(), CASES / "supply_gates_swapped.spice")
+
+
+def test_deck_connects_by_name():
+    deck = supply.deck(Here(), CASES / "supply_gates.spice")
+    logic = next(line for line in deck.splitlines() if line.startswith("xlogic "))
+    nodes = logic.split()[1:-1]
+    assert nodes[port_index("cal.1")] == "cal1"
+    assert nodes[port_index("sync_stop")] == "sync_stop"
+    assert nodes[port_index("code.0")] == "code0"
+    assert nodes[-2:] == ["vddd", "0"]
+
+
+@pytest.mark.parametrize("name", ["supply_absent.spice", "supply_record.txt"])
+def test_missing_subckt_fails(name):
+    with pytest.raises(SupplyError):
+        supply.subckt_pins(CASES / name)
+
+
+# stimulus
+
+def test_pwl_starts_at_its_initial_level():
+    assert supply.pwl(1, [(1e-9, 0)]) == "pwl(0 {vddd} 1e-09 {vddd} 1.1e-09 0)"
+    assert supply.pwl(0, [(2e-9, 1), (3e-9, 1)]) == "pwl(0 0 2e-09 0 2.1e-09 {vddd})"
+    assert supply.pwl(0, []) == "pwl(0 0)"
+
+
+def second_edge_after(time):
+    first = np.ceil((time - supply.edge(0)) / supply.PERIOD)
+    return supply.edge(first + 1)
+
+
+def test_window_follows_both_end_edges():
+    assert supply.STOP - supply.START == pytest.approx(37.3e-9, abs=1e-15)
+    assert supply.END - supply.BEGIN == pytest.approx(supply.PERIODS * supply.PERIOD, abs=1e-15)
+    assert supply.PERIODS >= 10
+    assert supply.BEGIN > second_edge_after(supply.STOP) > second_edge_after(supply.START)
+    assert supply.STOP_TIME > supply.END
