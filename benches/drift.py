@@ -191,7 +191,7 @@ def main():
         print(f"leak_c1_na_{name} = {c1:.5f}")
         print(f"leak_c2_na_{name} = {c2:.5f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# cpu total: {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.monotonic() - began:.0f} s")
+    print(f"# total cpu of the bench: {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.monotonic() - began:.0f} s")
 
 
 if __name__ == "__main__":

@@ -59,5 +59,6 @@ setscale codes
 wrdata trim_i2.txt i2
 let i2_default = i2[28]
 print i2_default
+rusage
 .endc
 .end

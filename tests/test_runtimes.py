@@ -49,3 +49,10 @@ def test_collect_garbled_and_absent():
         runtimes.collect(CASES / "runtimes_bad")
     with pytest.raises(runtimes.TimeError, match="no such folder"):
         runtimes.collect(CASES / "runtimes_absent")
+
+
+def test_collect_names_a_stopped_run():
+    stopped = []
+    table = runtimes.collect(CASES / "runtimes_tree", stopped)
+    assert stopped == ["stretch ss_cold_sample_2"]
+    assert table[("stretch", "ss_cold")][2] == 1

@@ -37,8 +37,12 @@ def command_times(log):
     return sum(cpu for cpu, _ in runs), max(wall for _, wall in runs)
 
 
-def collect(folder):
-    """{(bench, corner): [cpu, wall, runs]} for every run folder under folder/spec."""
+def collect(folder, stopped=None):
+    """{(bench, corner): [cpu, wall, runs]} for every run folder under folder/spec.
+
+    Deck runs whose log has no timing (stopped early, or no rusage) are timed from their files and named in stopped.
+    """
+    stopped = [] if stopped is None else stopped
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise TimeError(f"{spec}: no such folder")
@@ -52,10 +56,17 @@ def collect(folder):
             # a command that runs no ngspice (the logic testbench) is one process
             cpu = command_times(text)[0] if COMMAND_RUN.search(text) else wall
         elif (run / "run.log").is_file():
-            try:
-                cpu, wall = deck_times((run / "run.log").read_text(errors="replace"))
-            except TimeError as error:
-                raise TimeError(f"{run}: {error}") from None
+            text = (run / "run.log").read_text(errors="replace")
+            if "Total analysis time" not in text:
+                # a run that stopped early, or a deck without rusage, prints no timing; its files give the wall time
+                wall = (run / "run.log").stat().st_mtime - (run / "run.log.cmd").stat().st_mtime
+                cpu = wall
+                stopped.append(f"{bench} {where}")
+            else:
+                try:
+                    cpu, wall = deck_times(text)
+                except TimeError as error:
+                    raise TimeError(f"{run}: {error}") from None
         else:
             raise TimeError(f"{run}: no run.log or command.log")
         entry = table[(bench, corner)]
@@ -68,11 +79,14 @@ def collect(folder):
 
 
 def main(folder):
-    table = collect(folder)
+    stopped = []
+    table = collect(folder, stopped)
     print(f"{'bench':<12} {'corner':<8} {'runs':>4} {'cpu min':>8} {'longest wall min':>17}")
     for (bench, corner), (cpu, wall, runs) in sorted(table.items()):
         print(f"{bench:<12} {corner:<8} {runs:>4} {cpu / 60:>8.1f} {wall / 60:>17.1f}")
     print(f"total cpu {sum(entry[0] for entry in table.values()) / 60:.1f} min")
+    for run in stopped:
+        print(f"no timing in its log, timed from its files: {run}")
 
 
 if __name__ == "__main__":
