@@ -36,6 +36,48 @@ All tests: measurement code, the logic testbench, the logic in ngspice behind ki
 
     make test
 
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) and from one run of `.ci/run` on a clean clone of commit bac30b7, on 2026-12-22, with 8 cores. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). Rows that are missed or not built stand in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| stretch_process, K at code 28 | 57.6 to 70.4 | 59.81 (range 59.81 to 64.93) | ff_hot | met |
+| stretch_mismatch, mean +-3 sigma | 57.6 to 70.4 | 59.27 to 68.66 from 13 of 16 samples | ss_cold | not measured, 4 of 48 runs stop |
+| trim_low | at most 0.88 | 0.871 | ff_hot | met |
+| trim_high | at least 1.12 | 1.134 | ss_cold | met |
+| trim_step, 16 samples | at most 0.6 % | 0.548 % | ss_cold | met |
+| trim_monotonic, 16 samples | 0 | 0 | every corner | met |
+| stretch_drift | +-0.3 % | -1.20 % | ff_hot, 1.08 V, 85 C | missed, tt not measured |
+| interval, 37.3 ns | +-2 LSB | -0.62 LSB | ff_hot | met |
+| conversion_time | at most 1.4 us | 1.362 us | tt | met |
+| wake_up | +-2 LSB | -0.92 LSB | ss_cold | met |
+| supply_current | at most 0.5 mA | 0.442 mA (VDDA 0.102, VDDD 0.340) | tt | met |
+| function_typical | +-2 LSB | +0.64 LSB | tt | met |
+| function_corners | +-2 LSB | -3.87 LSB | ss_cold | missed |
+| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7045, 0 | Icarus | met |
+| jitter (stretch row, estimate) | at most 0.3 LSB | 0.128 LSB | ff_hot | met |
+| model_agreement, flow rows | | | | not built |
+
+The supply current counts the logic as its gate-level netlist of 642 kit cells. The jitter is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
+
+## Run times
+
+CPU and longest wall time per bench and corner in the same run, as `tools/runtimes.py` reports them. A command bench runs up to three ngspice processes at once, so its wall time can be below its CPU time. The whole run took 44 minutes of wall time and 338 CPU-minutes.
+
+| Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot |
+|---|---|---|---|---|
+| stretch (2.44 us of one channel) | 17 | 28.7 min | 31.0 min | 27.1 min |
+| trim (DC, 64 codes) | 17 | 7.2 min | 6.4 min | 6.1 min |
+| drift (trim and five channel runs) | 1 | 17.7 min, stopped | 22.4 min | 21.1 min |
+| conversion (trim, calibration, three conversions) | 1 | 30.2 min | 34.8 min | 29.5 min |
+| function (trim, calibration, two conversions) | 1 | 20.8 min | 21.4 min | 18.1 min |
+| supply (gate-level logic, 0.2 us) | 1 | 13.7 min | | |
+| noise (.noise) | 1 | 0.6 min | 0.4 min | 0.4 min |
+| logic (Icarus) | 1 | 0.7 min | | |
+
+One whole-circuit calibration of 2.5 us takes 5 to 8 CPU-minutes, and one conversion run of 2.5 to 3.5 us 4.5 to 8.5 CPU-minutes. The supply bench's single simulation takes about 14 CPU-minutes, over the 10-minute aim.
+
 ## Layout of the repository
 
 | Folder | Contents |
