@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the macro, with its cause and the fix that was taken.
+Each entry is a failure met while building the macro, with its cause and the fix that was taken. The figures come from single-bench runs of `signoff sim` on the schematic on 2026-12-22, at the corner that each entry names (tt where none is named), and from the runs of `.ci/run` that the entries name.
 
 ## Calibration read K = 68 in the whole circuit and 61 in the channel bench
 
