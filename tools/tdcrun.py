@@ -251,14 +251,6 @@ def whole_deck(conditions, codes, stimulus, stop_time, title):
     return "\n".join(lines)
 
 
-def run_whole(conditions, name, deck, minutes=60):
-    """Simulate a whole-macro deck in its own folder and return its record."""
-    folder = Path(conditions.folder) / name
-    prepare_logic(folder)
-    simulate(deck, name, folder, minutes)
-    return Record(folder / "record.txt")
-
-
 def run_whole_all(conditions, runs, workers=3, minutes=60):
     """Simulate several (deck, name) whole-macro runs at once; returns their records by name."""
     jobs = []
