@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 BUILD := build
 export PDK ?= ihp-sg13g2
 
-.PHONY: all test unit logic cosim signoff convert clean
+.PHONY: all test unit logic cosim signoff convert crossings settling drift_extracted layout clean
 all: rtl gates
 
 include rtl/rules.mk
@@ -27,13 +27,30 @@ cosim: $(BUILD)/rtl/tdc_control.vvp
 	grep 'logic_cosim:' $(BUILD)/cosim/logic_cosim.log
 	grep -q '^logic_cosim: pass$$' $(BUILD)/cosim/logic_cosim.log
 
-signoff: all
+signoff: all layout
 	signoff run signoff/channel.toml
 	signoff run signoff/tdc.toml
 
 # one conversion of the whole macro at typical, with its code
 convert: all
 	signoff sim signoff/tdc.toml function --corner tt --samples 0
+
+# bias, ramp source, channel and comparator noise at the crossings of the corners, outside ci
+crossings:
+	signoff run -j 2 records/crossings.toml
+
+# calibration at power-up and again after a power-down, outside ci
+settling: all
+	signoff run -j 3 records/settling.toml
+
+# drift of the extracted channel at the three corners, outside ci
+drift_extracted: all layout
+	signoff run -j 3 records/channel_drift.toml
+
+# the drawn channel, from the kit's PCells and standard cells
+layout:
+	$(PYTHON_EXE) layout/tdc_channel.py
+	$(PYTHON_EXE) doc/plot_layout.py
 
 clean:
 	rm -rf $(BUILD)

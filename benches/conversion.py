@@ -27,34 +27,29 @@ def main():
     trim = corner.at(1.2, 27.0)
 
     # trim at the corner's process, 1.2 V and 27 C
-    code, k_default = tdcrun.trim_code(trim, meas)
-    chosen = (code, code)
+    code, k_default, extra, ratios = tdcrun.trim_code(trim, meas)
     print(f"k_default = {k_default:.5f}")
     print(f"code = {code}")
+    print(f"# one-period calibrations also at codes {', '.join(str(other) for other in extra)}")
 
     # constants at 1.2 V and 27 C, conversions at the corner, all at once
-    runs = [(tdcrun.whole_deck(trim, chosen, tdcrun.calibration_stimulus(), tdcrun.CALIBRATION_TIME,
-                               "conversion: calibration at 1.2 V and 27 C"), "calibration")]
+    runs = tdcrun.calibration_runs(trim, code, extra, "conversion: calibration at 1.2 V and 27 C")
     for name, (first, interval) in WAKES.items():
         if first - tdcrun.WAKE < 1.0e-6:
             raise tdcrun.RunError(f"{name} starts {1e9 * (first - tdcrun.WAKE):.1f} ns after wake-up, not 1 us")
-        runs.append((tdcrun.whole_deck(corner, chosen, tdcrun.event_stimulus([(first, first + interval)]),
+        runs.append((tdcrun.whole_deck(corner, (code, code), tdcrun.event_stimulus([(first, first + interval)]),
                                        first + interval + RAMP_TIME, f"conversion: {name}"), name))
     records = tdcrun.run_whole_all(corner, runs, workers=3)
 
-    _, held = tdcrun.constants(records["calibration"], meas)
-    (k1, theta1), (k2, theta2) = held["start"], held["stop"]
-    for name, value in (("k_start", k1), ("k_stop", k2), ("theta_start", theta1), ("theta_stop", theta2)):
+    held = tdcrun.held_constants(records, extra, ratios, meas)
+    (k1, theta1, width1), (k2, theta2, width2) = held["start"], held["stop"]
+    for name, value in (("k_start", k1), ("k_stop", k2), ("theta_start", theta1), ("theta_stop", theta2),
+                        ("theta_width_start", width1), ("theta_width_stop", width2)):
         print(f"{name} = {value:.5f}")
 
     errors, times = {}, []
     for name, (first, interval) in WAKES.items():
-        results = records[name].results()
-        if len(results) != 1:
-            raise tdcrun.RunError(f"{name} gave {len(results)} results, not one: {results}")
-        valid_time, overflow, coarse, fine_start, fine_stop = results[0]
-        if overflow:
-            raise tdcrun.RunError(f"{name} raised overflow")
+        valid_time, coarse, fine_start, fine_stop = tdcrun.conversion(records[name], name)
         measured = meas.interval_lsb(coarse, fine_start, fine_stop, k1, k2, theta1, theta2)
         errors[name] = measured - interval / LSB
         times.append(valid_time - (first + interval))
@@ -73,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (tdcrun.RunError, ValueError) as error:
-        print(f"conversion: {error}", file=sys.stderr)
-        sys.exit(1)
+    tdcrun.run_bench("conversion", main)

@@ -37,13 +37,20 @@ def channel_bench():
     return (tdcrun.ROOT / "benches" / "channel_tb.sp").read_text().replace("$ROOT", str(tdcrun.ROOT))
 
 
+def extracted(conditions):
+    """True when the corner's netlist holds the drawn channel, with its own wiring."""
+    return re.search(r"(?im)^\.subckt\s+tdc_channel\s", Path(conditions.netlist).read_text()) is not None
+
+
 def channel_deck(conditions, bench, code, stop):
+    # the extracted channel carries its wiring, so the schematic's estimate is left empty
+    empty = [".subckt tdc_channel_wiring c1 c2 chg chgb rst1 ramp rampb ckc xi1 si1 sum vbp vbc vss",
+             ".ends tdc_channel_wiring"] if extracted(conditions) else []
     return "\n".join([
         conditions.preamble(f"drift: channel at code {code}, {conditions.vdd:g} V, {conditions.temp:g} C"),
+        *empty,
         bench,
         f".param code={code}",
-        "* tighter reltol, because at 1e-3 K moved by 0.6 % between trap, gear and a 2 ns step limit",
-        ".option reltol=1e-4",
         ".save v(xch.c1) v(xch.c2)",
         f".tran 10n {stop:.6g}",
         ".control",
@@ -93,10 +100,16 @@ def instance(name, cell, netlist, nodes):
     return f"{name} {' '.join(nodes[port.upper()] for port in ports)} {cell}"
 
 
+LEAF_CELLS = ("tdc_bias", "tdc_interpolator", "tdc_comparator")
+
+
 def leakage_deck(conditions):
+    # A configuration of the drawn channel lists no leaf cells, so the schematic's
+    # follow the corner's netlist, and ngspice keeps the first definition of each.
     title = f"drift: leakage into c1 and c2, {conditions.vdd:g} V, {conditions.temp:g} C"
-    netlist = Path(conditions.netlist).read_text()
-    return conditions.preamble(title) + f"""
+    leaves = [tdcrun.ROOT / "circuits" / f"{cell}.spice" for cell in LEAF_CELLS]
+    netlist = "\n".join([Path(conditions.netlist).read_text()] + [leaf.read_text() for leaf in leaves])
+    return conditions.preamble(title) + "\n" + "\n".join(f'.include "{leaf}"' for leaf in leaves) + f"""
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 ibias vbp 0 10u
@@ -195,8 +208,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (tdcrun.RunError, ValueError) as error:
-        print(f"drift: {error}", file=sys.stderr)
-        sys.exit(1)
+    tdcrun.run_bench("drift", main)

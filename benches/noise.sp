@@ -1,5 +1,4 @@
 noise: single-shot jitter of one channel, estimated from .noise of the comparator, ramp sources and capacitor resets
-.param vdd=1.2 vddd=1.2
 .include $ROOT/circuits/tdc_bias.spice
 .include $ROOT/circuits/tdc_interpolator.spice
 .include $ROOT/circuits/tdc_ramp_source.spice

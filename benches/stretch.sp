@@ -1,5 +1,4 @@
 stretch: stretch factor of one channel at the default trim code, from its c2 ramps
-.param vdd=1.2 vddd=1.2
 .include $ROOT/benches/channel_tb.sp
 
 .tran 10n 2440n

@@ -108,6 +108,7 @@ def deck(conditions, gates):
     lines = [conditions.preamble("supply: whole macro with gate-level logic, both ramps running"),
              f'.include "{ROOT}/circuits/tdc_core.spice"',
              f'.include "{gates}"',
+             f'.include "{ROOT}/benches/core_wiring.sp"',
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vread vread 0 {vddd}",
              "ibias ibias 0 10u", "ribias ibias 0 10meg", "cibias ibias 0 1p",
              f"vclk clksrc 0 pulse(0 {{vddd}} {tdcrun.FIRST_EDGE:g} 100p 100p 4.9n {PERIOD:g})", "rclk clksrc clkin 50",
@@ -219,8 +220,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (tdcrun.RunError, ValueError) as error:
-        print(f"supply: {error}", file=sys.stderr)
-        sys.exit(1)
+    tdcrun.run_bench("supply", main)

@@ -2,7 +2,6 @@ trim: ramp current over the 64 trim codes, by dc
 .include $ROOT/circuits/tdc_bias.spice
 .include $ROOT/circuits/tdc_ramp_source.spice
 
-.param vdd=1.2 vddd=1.2
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 
 vdda   vdda 0 {vdd}

@@ -1,6 +1,7 @@
 * whole macro: analog core as transistors, tdc_control in d_cosim
-* The including deck sets vdd and vddd, ties the trim pins ts0..ts5 and
-* tp0..tp5, gives the pin stimulus and links the compiled logic as ./logic.vvp.
+* The including deck sets vdd, vddd and tstop, ties the trim pins ts0..ts5 and
+* tp0..tp5 to high or low, drives the pin sources startsrc, stopsrc, rst_nsrc,
+* pdsrc, cal1src and cal0src, and links the compiled logic as ./logic.vvp.
 
 .include ../circuits/tdc_core.spice
 
@@ -40,6 +41,9 @@ xblow  low 0 vddd 0 sg13g2_buf_2
 xcore  start stop clk ibias pd arm_start arm_stop calgo sync_start sync_stop clr_start clr_stop
 + ts0 ts1 ts2 ts3 ts4 ts5 tp0 tp1 tp2 tp3 tp4 tp5 beg_start beg_stop cmp_start cmp_stop vdda vddd 0 tdc_core
 
+* wiring inside each drawn channel
+.include core_wiring.sp
+
 * logic
 * Every bridge into the logic switches at mid-supply with no unknown band,
 * because Icarus sees 0 to x and x to 1 as two rising edges.
@@ -72,3 +76,31 @@ arecord [d_valid d_busy d_overflow d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c
 + d_fs7 d_fs6 d_fs5 d_fs4 d_fs3 d_fs2 d_fs1 d_fs0 d_fp7 d_fp6 d_fp5 d_fp4 d_fp3 d_fp2 d_fp1 d_fp0]
 + [o_valid o_busy o_overflow o_c11 o_c10 o_c9 o_c8 o_c7 o_c6 o_c5 o_c4 o_c3 o_c2 o_c1 o_c0
 + o_fs7 o_fs6 o_fs5 o_fs4 o_fs3 o_fs2 o_fs1 o_fs0 o_fp7 o_fp6 o_fp5 o_fp4 o_fp3 o_fp2 o_fp1 o_fp0] to_record
+
+* record, one point every 5 ns
+.save v(o_valid) v(o_busy) v(o_overflow) v(o_c11) v(o_c10) v(o_c9) v(o_c8) v(o_c7) v(o_c6) v(o_c5)
++ v(o_c4) v(o_c3) v(o_c2) v(o_c1) v(o_c0) v(o_fs7) v(o_fs6) v(o_fs5) v(o_fs4) v(o_fs3) v(o_fs2)
++ v(o_fs1) v(o_fs0) v(o_fp7) v(o_fp6) v(o_fp5) v(o_fp4) v(o_fp3) v(o_fp2) v(o_fp1) v(o_fp0)
++ v(xcore.xstart.c1) v(xcore.xstart.c2) v(xcore.xstop.c1) v(xcore.xstop.c2) v(xcore.xstart.ramp)
++ v(xcore.xstop.ramp) v(xcore.xstart.xrs.n5) v(ibias) v(start) v(stop) v(pd)
+.csparam tstop={tstop}
+.tran 5n {tstop}
+
+.control
+run
+let reached = time[length(time) - 1]
+if reached < tstop * (1 - 1e-6)
+  echo error: transient stopped at $&reached s
+  quit 1
+end
+linearize v(o_valid) v(o_busy) v(o_overflow) v(o_c11) v(o_c10) v(o_c9) v(o_c8) v(o_c7) v(o_c6)
++ v(o_c5) v(o_c4) v(o_c3) v(o_c2) v(o_c1) v(o_c0) v(o_fs7) v(o_fs6) v(o_fs5) v(o_fs4) v(o_fs3)
++ v(o_fs2) v(o_fs1) v(o_fs0) v(o_fp7) v(o_fp6) v(o_fp5) v(o_fp4) v(o_fp3) v(o_fp2) v(o_fp1) v(o_fp0)
++ v(xcore.xstart.c1) v(xcore.xstart.c2) v(xcore.xstop.c1) v(xcore.xstop.c2) v(xcore.xstart.ramp)
++ v(xcore.xstop.ramp) v(xcore.xstart.xrs.n5) v(ibias) v(start) v(stop) v(pd)
+wrdata record.txt v(o_valid) v(o_busy) v(o_overflow) v(o_c11) v(o_c10) v(o_c9) v(o_c8) v(o_c7)
++ v(o_c6) v(o_c5) v(o_c4) v(o_c3) v(o_c2) v(o_c1) v(o_c0) v(o_fs7) v(o_fs6) v(o_fs5) v(o_fs4)
++ v(o_fs3) v(o_fs2) v(o_fs1) v(o_fs0) v(o_fp7) v(o_fp6) v(o_fp5) v(o_fp4) v(o_fp3) v(o_fp2) v(o_fp1)
++ v(o_fp0) v(xcore.xstart.c1) v(xcore.xstart.c2) v(xcore.xstop.c1) v(xcore.xstop.c2)
++ v(xcore.xstart.ramp) v(xcore.xstop.ramp) v(xcore.xstart.xrs.n5) v(ibias) v(start) v(stop) v(pd)
+.endc

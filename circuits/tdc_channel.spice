@@ -11,16 +11,4 @@ xint   VBP VBC chg chgb rst1 rampb c1 c2 VDDA VSS tdc_interpolator
 xrs    VBP VBC ramp rampb T0 T1 T2 T3 T4 T5 c2 VDDA VSS tdc_ramp_source
 xcmp   c2 c1 ckc ramp CMP VDDA VSS tdc_comparator
 
-* estimated wire loads
-cw1    c1 VSS 12f
-cw2    c2 VSS 25f
-cwchg  chg VSS 4f
-cwchgb chgb VSS 4f
-cwr1   rst1 VSS 4f
-cwrmp  ramp VSS 8f
-cwrmpb rampb VSS 8f
-cwckc  ckc VSS 6f
-cwvbp  VBP VSS 20f
-cwvbc  VBC VSS 15f
-
 .ends tdc_channel

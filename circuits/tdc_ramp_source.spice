@@ -22,7 +22,7 @@ xs21   n1 VSS n2 VDD sg13_lv_pmos w=8u l=8u ng=2
 xl1    o1 VSS n1 VDD sg13_lv_pmos w=4u l=8u
 xs10   n0 VSS n1 VDD sg13_lv_pmos w=8u l=8u ng=2
 xl0    o0 VSS n0 VDD sg13_lv_pmos w=4u l=8u
-xlt    dump VSS n0 VDD sg13_lv_pmos w=4u l=8u
+xlt    VSS VSS n0 VDD sg13_lv_pmos w=4u l=8u
 
 * trim complements
 xi5    t5b T5 VDD VSS sg13g2_inv_1
@@ -34,22 +34,24 @@ xi0    t0b T0 VDD VSS sg13g2_inv_1
 
 * bit steering, static, min-size nmos
 xb5s   sum T5 o5 VSS sg13_lv_nmos w=0.3u l=0.13u
-xb5d   dump t5b o5 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb5d   VSS t5b o5 VSS sg13_lv_nmos w=0.3u l=0.13u
 xb4s   sum T4 o4 VSS sg13_lv_nmos w=0.3u l=0.13u
-xb4d   dump t4b o4 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb4d   VSS t4b o4 VSS sg13_lv_nmos w=0.3u l=0.13u
 xb3s   sum T3 o3 VSS sg13_lv_nmos w=0.3u l=0.13u
-xb3d   dump t3b o3 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb3d   VSS t3b o3 VSS sg13_lv_nmos w=0.3u l=0.13u
 xb2s   sum T2 o2 VSS sg13_lv_nmos w=0.3u l=0.13u
-xb2d   dump t2b o2 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb2d   VSS t2b o2 VSS sg13_lv_nmos w=0.3u l=0.13u
 xb1s   sum T1 o1 VSS sg13_lv_nmos w=0.3u l=0.13u
-xb1d   dump t1b o1 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb1d   VSS t1b o1 VSS sg13_lv_nmos w=0.3u l=0.13u
 xb0s   sum T0 o0 VSS sg13_lv_nmos w=0.3u l=0.13u
-xb0d   dump t0b o0 VSS sg13_lv_nmos w=0.3u l=0.13u
+xb0d   VSS t0b o0 VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* ramp steering into c2 or the dump
+* ramp steering into c2 or vss
+* The idle current, the off bits and the terminator run straight to vss, where
+* c2 starts every ramp. A dump held above it put the ladder in triode while
+* idle, and at ss_cold the ladder then took 1 us to give back its channel
+* charge, so the first ramp after a long idle ran 40 % fast.
 xmso   OUT RAMP sum VSS sg13_lv_nmos w=0.5u l=0.13u
-xmsd   dump RAMPB sum VSS sg13_lv_nmos w=0.5u l=0.13u
-* dump load, 80 kohm keeps the idle node near 0.2 V
-xrdump dump VSS VSS rhigh w=0.5u l=30u
+xmsd   VSS RAMPB sum VSS sg13_lv_nmos w=0.5u l=0.13u
 
 .ends tdc_ramp_source

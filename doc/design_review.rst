@@ -104,8 +104,11 @@ Plan review
    * - DR12
      - stretch_drift at ff_hot, where 0.94 nA on C1 takes the whole 0.3%.
      - serious
-     - Reset switches with L = 1 um, leakage budget 0.2 nA on C1 and 1 nA on C2.
-     - Covered: the drift bench prints the leakage into C1 and C2 at each point.
+     - Thick-oxide reset switches (sg13_hv_nmos, L = 0.45 um) within a
+       leakage budget of 0.2 nA on C1 and 1 nA on C2. Thin-oxide resets of
+       L = 1 um leaked 13.8 nA into C1 at 1.32 V and 85 C.
+     - Covered: the drift bench prints the leakage into C1 and C2 at each
+       point (0.026 nA and 0.048 nA at ff_hot, 1.32 V and 85 C).
    * - DR13
      - A channel armed for 1 ms with C1 out of reset drifts by leakage.
      - serious
@@ -163,3 +166,92 @@ Second review of the plan
      - Not fixed yet.
      - Later: a comparator mismatch row for the offset change from 1.2 V and
        27 C to each supply and temperature extreme.
+
+Review of the first landing
+---------------------------
+
+A review of the first whole-circuit landing measured the schematic at tt and
+found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first calibration ramp after power-up ran fast, so the whole
+       circuit read K = 68.03 where the channel bench read 60.86. At ss_cold
+       the function bench then read -3.87 LSB.
+     - serious
+     - Benches power up with PD high and the logic in reset, so the front ends
+       start cleared. The ramp source's idle current, off bits and ladder
+       terminator run to VSS, where C2 starts every ramp, so the ladder no
+       longer sits in triode while idle (see the design failures).
+     - Covered: the function bench at every corner. Recorded:
+       ``make settling`` calibrates at power-up and again 1 us after a power-down
+       of 1 us, and prints the change of K and of the ladder's top node. At tt
+       the top node moved by 0.002 %, but K moved by 0.34 %, which stands in
+       the pending list as settling_repeat.
+   * - R2
+     - Comparator kickback lifts C1 by about 30 mV at every evaluation, so the
+       trip edge depends on the solver's step limit.
+     - serious
+     - Open. A comparator with sampled inputs (each input through an NMOS
+       switch onto one cap_cmim unit, with eight more units on C2) cut the kick
+       on C1 from 28.5 to 0.87 mV and gave the same first trip at step limits
+       of 10 ns and 1 ns. It was not taken, because in its first mismatch
+       sample the offset moved by about 2 mV with supply, temperature and V1,
+       and its bench did not yet print its figures.
+     - Later: listed as comparator_kickback and comparator_offset_drift.
+   * - R3
+     - Mismatch runs of the stretch bench stopped with "timestep too small",
+       and a deck printed a figure from a cut waveform.
+     - serious
+     - Every deck and command bench prints no figure unless its transient
+       reached its end. Trapezoidal integration rang at the buffer-driven
+       nodes, which is where the runs stopped, so the project's solver is
+       Gear at reltol 1e-3 (see the design failures for the comparison).
+     - Covered: stretch_mismatch, 48 runs at three corners.
+   * - R4
+     - CI time near the hard limit.
+     - blocking
+     - Each bench simulates only what its rows need, every run but the supply
+       bench's stays under 10 CPU-minutes, and the function bench calibrates
+       at the chosen code alone.
+     - Covered: ``.ci/run`` prints the CPU and wall time of every bench run.
+   * - R5
+     - Two calibration counts bracket each channel's theta only to within one
+       count.
+     - serious
+     - The conversion bench adds one-period calibrations at three codes within
+       five of the chosen one, picked from the trim table so that the
+       fractional parts of K r spread furthest, and prints the bracket's width.
+     - Covered: the conversion bench's theta_width_start and theta_width_stop
+       (0.135 count at tt). A bracket of width w leaves theta within w/2, so
+       an interval carries at most (w1 + w2)/2 LSB from the offsets, inside
+       the 0.3 LSB that the plan holds for offset constants while both widths
+       stay below 0.3. The function bench calibrates at the chosen code alone
+       and prints widths up to one count.
+   * - R6
+     - The noise estimate used a fixed ramp step and left out the ramp source
+       and kT/C.
+     - serious
+     - The noise bench takes the ramp slope from the circuit at each corner and
+       adds the ramp source's current noise and the kT/C of C1 and C2.
+     - Covered: the jitter row at every corner.
+   * - R7
+     - Devices without the reasons for their sizes.
+     - minor
+     - Every device or group carries its reason.
+     - Checked by reading every circuit file.
+   * - R8
+     - The whole-circuit testbench was assembled line by line in Python.
+     - minor
+     - benches/whole_tb.sp is a complete deck with its record, transient and
+       checks. The command benches write only the corner lines, the trim ties,
+       the pin sources and the stop time before including it.
+     - Covered: the unit test of the generated deck.

@@ -185,3 +185,18 @@ def test_instance_reordered_ports():
 def test_instance_bad_netlist(netlist, message):
     with pytest.raises(drift.tdcrun.RunError, match=message):
         drift.instance("xint", "tdc_interpolator", netlist, drift.INTERPOLATOR)
+
+
+def test_channel_deck_leaves_wiring_to_an_extracted_channel(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt tdc_bias VBP VBC VDD VSS\n.ends tdc_bias\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".SUBCKT tdc_channel EVT CLK VDDA VSS\n.ends\n")
+    conditions = drift.tdcrun.Conditions.__new__(drift.tdcrun.Conditions)
+    conditions.__dict__ = dict(folder=tmp_path, header=tmp_path / "h", vdd=1.2, temp=27.0)
+    for netlist, empty in ((schematic, False), (drawn, True)):
+        conditions.netlist = netlist
+        deck = drift.channel_deck(conditions, "* bench", 28, 2.44e-6)
+        assert (".subckt tdc_channel_wiring" in deck) == empty
+        if empty:
+            assert deck.index(".subckt tdc_channel_wiring") < deck.index("* bench")

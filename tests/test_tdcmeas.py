@@ -327,6 +327,48 @@ def test_pick_code_bad_input():
         tdcmeas.pick_code(64.0, codes[:63], i2[:63])
 
 
+
+def test_largest_gap_wraps_the_circle():
+    assert tdcmeas.largest_gap([0.1, 0.6]) == pytest.approx(0.5)
+    assert tdcmeas.largest_gap([0.9, 1.1]) == pytest.approx(0.8)
+    assert tdcmeas.largest_gap([3.25, 64.5, 0.75, 2.0]) == pytest.approx(0.25)
+    assert tdcmeas.largest_gap([5.3]) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        tdcmeas.largest_gap([])
+    with pytest.raises(MeasureError):
+        tdcmeas.largest_gap([0.2, float("nan")])
+
+
+def test_calibration_codes_spread_the_counts():
+    codes, i2 = ideal_law()
+    # K of 63.7 at code 28 moves about 0.27 a code, so the two neighbours leave a gap near 0.43
+    neighbours = tdcmeas.largest_gap([63.7, 127.4, 63.7 * 238 / 237, 63.7 * 238 / 239])
+    assert neighbours > 0.4
+    extra, k_extra, width = tdcmeas.calibration_codes(28, 63.7, codes, i2)
+    assert len(set(extra)) == 3 and 28 not in extra
+    assert all(abs(other - 28) <= 5 for other in extra)
+    assert k_extra == [pytest.approx(63.7 * 238 / (210 + other), rel=1e-12) for other in extra]
+    assert width < 0.3 and width < neighbours
+    assert width == pytest.approx(tdcmeas.largest_gap([63.7, 127.4] + k_extra))
+
+
+def test_calibration_codes_at_the_ends_of_the_range():
+    codes, i2 = ideal_law()
+    extra, _, _ = tdcmeas.calibration_codes(0, 60.0, codes, i2)
+    assert all(0 < other <= 5 for other in extra)
+    extra, _, _ = tdcmeas.calibration_codes(63, 68.0, codes, i2)
+    assert all(58 <= other < 63 for other in extra)
+
+
+def test_calibration_codes_bad_input():
+    codes, i2 = ideal_law()
+    with pytest.raises(MeasureError):
+        tdcmeas.calibration_codes(64, 64.0, codes, i2)
+    with pytest.raises(MeasureError):
+        tdcmeas.calibration_codes(28, -1.0, codes, i2)
+    with pytest.raises(MeasureError):
+        tdcmeas.calibration_codes(28, 64.0, codes[:60], i2[:60])
+
 # conversion
 
 def test_interval_hand_values():

@@ -56,7 +56,7 @@ def test_bits_order_and_range():
 
 def record_file(tmp_path, words):
     """A 5 ns record whose result word changes at the given (time, valid, coarse, fine_start, fine_stop)."""
-    names = [f"o_{name}" for name in tdcrun._OUTPUTS] + tdcrun._ANALOG
+    names = tdcrun.recorded()
     time = np.arange(0, 600e-9, 5e-9)
     columns = {name: np.zeros_like(time) for name in names}
     for at, valid, coarse, fine_start, fine_stop in words:
@@ -81,6 +81,53 @@ def test_record_results(tmp_path):
     assert results[1][0] == pytest.approx(300e-9)
 
 
+def test_recorded_vectors(tmp_path):
+    names = tdcrun.recorded()
+    assert names[:3] == ["o_valid", "o_busy", "o_overflow"]
+    assert names.index("o_c0") == names.index("o_c11") + 11
+    assert "xcore.xstart.c2" in names
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* no record\n.tran 5n 1u\n")
+    with pytest.raises(tdcrun.RunError):
+        tdcrun.recorded(deck)
+    deck.write_text("wrdata record.txt v(o_valid) v(o_busy)\n+ v(ibias)\n")
+    with pytest.raises(tdcrun.RunError):
+        tdcrun.recorded(deck)
+
+
+def test_whole_deck_generates_stimulus_only(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
+                        ("SIGNOFF_VDD", "1.08"), ("SIGNOFF_TEMP", "-40"), ("PDK_ROOT", tmp_path)):
+        monkeypatch.setenv(name, str(value))
+    deck = tdcrun.whole_deck(tdcrun.Conditions(), (5, 40), {"pd": [(0.0, 1), (50e-9, 0)]}, 2.5e-6, "title")
+    assert ".param tstop=2.5e-06" in deck
+    assert "vts0 ts0 high 0" in deck and "vts1 ts1 low 0" in deck and "vtp3 tp3 high 0" in deck
+    assert "vpd pdsrc 0 pwl(0 {vddd} 5e-08 {vddd} 5.01e-08 0)" in deck
+    assert ".param vdd=1.08 vddd=1.08" in deck and ".temp -40" in deck
+    assert deck.rstrip().endswith(f'.include "{tdcrun.WHOLE_BENCH}"')
+    assert ".tran" not in deck and ".control" not in deck
+
+
+def test_one_period_counts(tmp_path):
+    record = tdcrun.Record(record_file(tmp_path, [(300e-9, 1, 0, 66, 65)]))
+    assert tdcrun.one_period_counts(record, "one") == (66, 65)
+    record = tdcrun.Record(record_file(tmp_path, [(300e-9, 1, 0, 66, 65), (400e-9, 0, 0, 0, 0), (500e-9, 1, 0, 130, 129)]))
+    with pytest.raises(tdcrun.RunError):
+        tdcrun.one_period_counts(record, "two")
+    record = tdcrun.Record(record_file(tmp_path, [(300e-9, 1, 2, 66, 65)]))
+    with pytest.raises(tdcrun.RunError):
+        tdcrun.one_period_counts(record, "coarse")
+
+
+def test_conversion_takes_one_result(tmp_path):
+    record = tdcrun.Record(record_file(tmp_path, [(300e-9, 1, 3, 115, 86)]))
+    valid_time, coarse, fine_start, fine_stop = tdcrun.conversion(record, "one")
+    assert (coarse, fine_start, fine_stop) == (3, 115, 86)
+    assert valid_time == pytest.approx(300e-9)
+    with pytest.raises(tdcrun.RunError):
+        tdcrun.conversion(tdcrun.Record(record_file(tmp_path, [])), "none")
+
+
 def test_record_garbled(tmp_path):
     path = tmp_path / "record.txt"
     path.write_text("0 1 2\n")
@@ -88,3 +135,20 @@ def test_record_garbled(tmp_path):
         tdcrun.Record(path)
     with pytest.raises(OSError):
         tdcrun.Record(tmp_path / "absent.txt")
+
+
+def test_run_bench_exits_on_failure(capsys):
+    def failing():
+        raise tdcrun.RunError("transient stopped")
+
+    with pytest.raises(SystemExit) as stop:
+        tdcrun.run_bench("demo", failing)
+    assert stop.value.code == 1
+    assert "demo: transient stopped" in capsys.readouterr().err
+
+    def garbled():
+        raise ValueError("could not convert")
+
+    with pytest.raises(SystemExit):
+        tdcrun.run_bench("demo", garbled)
+    assert tdcrun.run_bench("demo", lambda: None) is None

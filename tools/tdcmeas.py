@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 from pathlib import Path
@@ -203,6 +204,39 @@ def pick_code(k_default, codes, i2, target=64.0):
     k = k_default * current[DEFAULT_CODE] / current
     code = int(np.argmin(np.abs(k - target)))
     return code, float(k[code])
+
+
+def largest_gap(values):
+    """Largest gap between the fractional parts of values, taken around the unit circle."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no values, or a non-finite one")
+    points = np.sort(np.mod(values, 1.0))
+    return float(np.diff(np.append(points, points[0] + 1.0)).max())
+
+
+def calibration_codes(code, k_code, codes, i2, reach=5, count=3):
+    """(extra codes, their K, width): one-period calibrations near the chosen code that bracket theta best.
+
+    A count brackets theta to one count, placed by the fractional part of K r. The chosen code's
+    calibrations at one and two periods and one period at each extra code leave theta within the
+    largest gap between those fractional parts, so the extra codes are picked for the smallest
+    largest gap, nearer codes first on a tie. K at an extra code follows the trim table.
+    """
+    current = _trim_currents(codes, i2)
+    if not 0 <= code < TRIM_CODES:
+        raise MeasureError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
+    if not (math.isfinite(k_code) and k_code > 0):
+        raise MeasureError(f"stretch factor {k_code} is not positive")
+    k = k_code * current[code] / current
+    near = [other for other in range(code - reach, code + reach + 1) if other != code and 0 <= other < TRIM_CODES]
+
+    def width(extra):
+        return largest_gap([k_code, 2 * k_code] + [k[other] for other in extra])
+
+    best = min(itertools.combinations(near, count),
+               key=lambda extra: (round(width(extra), 9), sum(abs(other - code) for other in extra), extra))
+    return best, [float(k[other]) for other in best], width(best)
 
 
 # conversion

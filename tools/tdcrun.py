@@ -4,6 +4,7 @@ import concurrent.futures
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -24,6 +25,15 @@ REVERSAL_LIMIT = 50e-12
 
 class RunError(RuntimeError):
     """An ngspice run that failed or gave no usable record."""
+
+
+def run_bench(name, main):
+    """Run a command bench; a failed run or measurement ends it with one line and a non-zero exit."""
+    try:
+        main()
+    except (RunError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 class Conditions:
@@ -197,22 +207,37 @@ def channel_factor(conditions, code, name, meas):
 
 
 def trim_code(conditions, meas):
-    """(code, K at the default code): the trim code whose stretch factor is nearest 64 at these conditions.
+    """(code, K at the default code, extra codes, their K over the chosen code's): the code whose K is nearest 64.
 
     K at the default code comes from the channel testbench, which has the netlist of each
     channel of the whole circuit; the whole-circuit benches run no mismatch, so one code serves both.
+    The extra codes are calibrated for one period each, to bracket theta more closely.
     """
     codes, i2 = trim_currents(conditions)
     k_default = channel_factor(conditions, DEFAULT_CODE, "default_code", meas)
-    return meas.pick_code(k_default, codes, i2)[0], k_default
+    code, k_code = meas.pick_code(k_default, codes, i2)
+    extra, k_extra, _ = meas.calibration_codes(code, k_code, codes, i2)
+    return code, k_default, extra, [k / k_code for k in k_extra]
 
 
 # whole circuit
 
+WHOLE_BENCH = ROOT / "benches" / "whole_tb.sp"
 _OUTPUTS = (["valid", "busy", "overflow"] + [f"c{bit}" for bit in range(11, -1, -1)]
             + [f"fs{bit}" for bit in range(7, -1, -1)] + [f"fp{bit}" for bit in range(7, -1, -1)])
-_ANALOG = ["xcore.xstart.c1", "xcore.xstart.c2", "xcore.xstop.c1", "xcore.xstop.c2",
-           "xcore.xstart.ramp", "xcore.xstop.ramp", "ibias", "start", "stop", "pd"]
+
+
+def recorded(bench=WHOLE_BENCH):
+    """Names of the vectors that the whole-macro testbench writes to its record, in order."""
+    text = re.sub(r"\n\+", " ", Path(bench).read_text())
+    match = re.search(r"(?m)^wrdata\s+record\.txt\s+(.*)$", text)
+    if not match:
+        raise RunError(f"{bench} writes no record.txt")
+    names = re.findall(r"v\(([^)]+)\)", match[1])
+    missing = [f"o_{name}" for name in _OUTPUTS if f"o_{name}" not in names]
+    if missing:
+        raise RunError(f"{bench} does not record {', '.join(missing)}")
+    return names
 
 
 def pwl(points):
@@ -231,23 +256,17 @@ def pwl(points):
 
 
 def whole_deck(conditions, codes, stimulus, stop_time, title):
-    """The whole-macro testbench with its trim codes and pin stimulus.
+    """The whole-macro testbench of benches/whole_tb.sp with its trim levels, pin stimulus and stop time.
 
     stimulus maps start, stop, rst_n, pd, cal1 and cal0 to (time, 0 or 1) steps.
     """
-    lines = [conditions.preamble(title), f'.include "{ROOT}/benches/whole_tb.sp"']
+    lines = [conditions.preamble(title), f".param tstop={stop_time:.9g}", "", "* trim levels"]
     for side, code in zip(("ts", "tp"), codes):
         lines += [f"v{side}{bit} {side}{bit} {'high' if level else 'low'} 0" for bit, level in enumerate(bits(code))]
+    lines += ["", "* pin stimulus"]
     for pin in ("start", "stop", "rst_n", "pd", "cal1", "cal0"):
         lines.append(f"v{pin} {pin}src 0 {pwl(stimulus.get(pin, []))}")
-    saved = [f"v(o_{name})" for name in _OUTPUTS] + [f"v({node})" for node in _ANALOG]
-    lines += [f".save {' '.join(saved)}", f".tran 5n {stop_time:.6g}", ".control", "run",
-              "let reached = time[length(time) - 1]",
-              f"if reached < {stop_time * (1 - 1e-6):.9g}",
-              "  echo error: transient stopped at $&reached s",
-              "  quit 1",
-              "end",
-              f"linearize {' '.join(saved)}", f"wrdata record.txt {' '.join(saved)}", ".endc"]
+    lines += ["", f'.include "{WHOLE_BENCH}"']
     return "\n".join(lines)
 
 
@@ -276,8 +295,8 @@ def prepare_logic(folder):
 class Record:
     """The 5 ns record of a whole-circuit run."""
 
-    def __init__(self, path):
-        names = [f"o_{name}" for name in _OUTPUTS] + _ANALOG
+    def __init__(self, path, names=None):
+        names = recorded() if names is None else names
         table = np.loadtxt(path)
         if table.ndim != 2 or table.shape[1] != 2 * len(names) or len(table) < 100:
             raise RunError(f"{path} does not hold the {len(names)} recorded vectors")
@@ -322,6 +341,7 @@ class Record:
 WAKE = 50e-9
 CALIBRATION_BEGIN = 150e-9
 CALIBRATION_TIME = 2.5e-6
+ONE_PERIOD_TIME = 850e-9
 
 
 def power_up(release=WAKE):
@@ -346,8 +366,28 @@ def edge(index):
     return FIRST_EDGE + index * PERIOD
 
 
-def constants(record, meas, after=0.0):
-    """K and theta of each channel from the first two calibrations after a time: (results used, {channel: (k, theta)})."""
+def calibration_runs(conditions, code, extra, title):
+    """The calibration at the chosen code, and a one-period calibration at each extra code, both channels alike."""
+    runs = [(whole_deck(conditions, (code, code), calibration_stimulus(), CALIBRATION_TIME, f"{title} at code {code}"),
+             "calibration")]
+    one_period = dict(power_up(), cal0=[(CALIBRATION_BEGIN, 1), (CALIBRATION_BEGIN + 200e-9, 0)])
+    for other in extra:
+        runs.append((whole_deck(conditions, (other, other), one_period, CALIBRATION_BEGIN + ONE_PERIOD_TIME,
+                                f"{title}, one period at code {other}"), f"calibration_{other}"))
+    return runs
+
+
+
+def one_period_counts(record, name):
+    """(start count, stop count) of the one one-period calibration in a record."""
+    results = record.results()
+    if len(results) != 1 or results[0][1] or results[0][2] != 0:
+        raise RunError(f"{name}: expected one one-period calibration with coarse 0, got {results}")
+    return results[0][3], results[0][4]
+
+
+def calibration(record, meas, after=0.0):
+    """K of each channel from the first two calibrations after a time, with their counts: {channel: (k, points)}."""
     results = [result for result in record.results() if result[0] > after]
     if len(results) < 2 or results[0][2] != 0 or results[1][2] != 0:
         raise RunError(f"expected two calibration results with coarse 0, got {results[:2]}")
@@ -358,9 +398,31 @@ def constants(record, meas, after=0.0):
             raise RunError(f"the {channel} channel ran {len(starts)} calibration ramps, not 2")
         one, two = (record.ramp_duration(channel, start, meas) for start in starts)
         k = meas.stretch_factor(one, two, PERIOD, 2 * PERIOD)
-        theta, width = meas.theta_from_counts([(results[0][column], k, 1.0), (results[1][column], k, 2.0)])
-        found[channel] = (k, theta)
-    return results[:2], found
+        found[channel] = (k, [(results[0][column], k, 1.0), (results[1][column], k, 2.0)])
+    return found
+
+
+def held_constants(records, extra, ratios, meas):
+    """{channel: (k, theta, width)}: K at the chosen code, theta bracketed by its counts and those at the extra codes."""
+    found = calibration(records["calibration"], meas)
+    counts = [one_period_counts(records[f"calibration_{other}"], f"calibration_{other}") for other in extra]
+    held = {}
+    for column, (channel, (k, points)) in enumerate(found.items()):
+        more = [(count[column], k * ratio, 1.0) for count, ratio in zip(counts, ratios)]
+        theta, width = meas.theta_from_counts(points + more)
+        held[channel] = (k, theta, width)
+    return held
+
+
+def conversion(record, name):
+    """(valid time, coarse, fine_start, fine_stop) of the one conversion in a record."""
+    results = record.results()
+    if len(results) != 1:
+        raise RunError(f"{name} gave {len(results)} results, not one: {results}")
+    valid_time, overflow, coarse, fine_start, fine_stop = results[0]
+    if overflow:
+        raise RunError(f"{name} raised overflow")
+    return valid_time, coarse, fine_start, fine_stop
 
 
 def load_meas():

@@ -1,0 +1,53 @@
+#!/usr/bin/python3
+"""Whole macro from power-up: a calibration 100 ns after PD falls, then one more 1 us after a power-down of 1 us."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import tdcrun  # noqa: E402
+
+SLEEP = 2.7e-6
+SLEEP_TIME = 1.0e-6
+AGAIN = SLEEP + SLEEP_TIME + 1.0e-6
+
+
+def stimulus():
+    first = tdcrun.calibration_stimulus()
+    second = tdcrun.calibration_stimulus(AGAIN)
+    return {"rst_n": first["rst_n"],
+            "pd": first["pd"] + [(SLEEP, 1), (SLEEP + SLEEP_TIME, 0)],
+            "cal0": first["cal0"] + second["cal0"],
+            "cal1": first["cal1"] + second["cal1"]}
+
+
+def main():
+    meas = tdcrun.load_meas()
+    here = tdcrun.Conditions()
+    code, k_default, _, _ = tdcrun.trim_code(here, meas)
+    print(f"k_default = {k_default:.5f}")
+    print(f"code = {code}")
+
+    deck = tdcrun.whole_deck(here, (code, code), stimulus(), AGAIN + tdcrun.CALIBRATION_TIME,
+                             "settling: calibration at power-up and after a power-down")
+    record = tdcrun.run_whole_all(here, [(deck, "settling")], workers=1)["settling"]
+
+    first = tdcrun.calibration(record, meas)
+    second = tdcrun.calibration(record, meas, after=AGAIN)
+    for channel in ("start", "stop"):
+        k_first, k_second = first[channel][0], second[channel][0]
+        counts = [point[0] for point in first[channel][1]], [point[0] for point in second[channel][1]]
+        print(f"# {channel}: K {k_first:.4f} at power-up, {k_second:.4f} after power-down, counts {counts[0]} and {counts[1]}")
+        print(f"k_repeat_pct_{channel} = {100 * (k_second / k_first - 1):.4f}")
+
+    # top of the trim ladder 1 us after PD falls, against its level just before power-down
+    n5 = record["xcore.xstart.xrs.n5"]
+    before = np.interp(SLEEP - 10e-9, record.time, n5)
+    awake = np.interp(SLEEP + SLEEP_TIME + 1.0e-6, record.time, n5)
+    print(f"n5_wake_pct = {100 * (awake / before - 1):.4f}")
+
+
+if __name__ == "__main__":
+    tdcrun.run_bench("settling", main)

@@ -24,17 +24,27 @@ where Nc is the signed difference of the coarse counts captured at the two end e
 
 ## Set-up
 
-The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, Icarus Verilog 13 and Yosys on the path. Debian's python3-numpy and python3-pytest serve the benches and the tests.
+The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, Icarus Verilog 13 and Yosys on the path. Debian's python3-numpy and python3-pytest serve the benches and the tests, and `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the channel.
 
 Sign-off needs the `signoff` command. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
-One conversion of the whole macro at typical (trim, calibration, then 4.1 ns and 1100.3 ns), printing the codes and errors:
+One conversion of the whole macro at typical (trim, calibration, then 4.1 ns and 300.3 ns), printing the codes and errors:
 
     make convert
 
 All tests: measurement code, the logic testbench, the logic in ngspice behind kit buffers, and `signoff run` on every configuration in `signoff/`:
 
     make test
+
+The drawn channel (build/layout/tdc_channel.gds) and its picture in doc/:
+
+    make layout
+
+Runs outside CI, with their results in doc/crossings.md and doc/records.md: each block's shortest bench at the crossings of the corners (slow and cold with fast passives, fast and hot at low supply, sf and fs), the calibration at power-up against one after a power-down, and the drift of the extracted channel at the three corners:
+
+    make crossings
+    make settling
+    make drift_extracted
 
 ## Results
 
@@ -86,6 +96,8 @@ One whole-circuit calibration of 2.5 us takes 5 to 8 CPU-minutes, and one conver
 | rtl/ | tdc_control in SystemVerilog, its Icarus build and its Yosys synthesis to kit cells |
 | benches/ | ngspice decks and the command benches that run them |
 | tools/ | deck assembly, measurement and run-time code used by the benches |
-| tests/ | unit tests of the measurement code and the logic testbench |
+| tests/ | unit tests of the measurement code, the logic testbench and the planted faults |
+| layout/ | tdc_channel drawn by one KLayout script from the kit's PCells and standard cells |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| records/ | configurations of the runs kept outside CI |
+| doc/ | design review table, design failures, corner crossings, records and the layout's picture |

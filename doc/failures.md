@@ -47,3 +47,53 @@ With trapezoidal integration, ngspice rejects steps after the Icarus logic has a
 ## Calibration residue of zero at ss with a gated channel clock
 
 With the channel clock gated by PD in tdc_powerdown, the whole-circuit calibration at the ss process read two conversions with fine counts of 0, and then a one-period residue where a two-period one was due. The gate delayed the front end's clock behind the clock that the logic sees, so SYNC, launched by the logic on the same edge, reached the end flip-flop before that flip-flop's own edge and ended the residue at once. The clock gate was removed. The front ends take CLK directly, and PD reaches them through a buffer, which holds them reset.
+
+## Stretch and trim decks ran at 1.2 V at every corner
+
+The stretch, trim and noise decks set `.param vdd=1.2 vddd=1.2` so that they could run alone. signoff writes its corner lines first and the deck after them, and ngspice keeps the last definition of a parameter, so these benches ran at 1.2 V at ss_cold and ff_hot, while the temperature was the corner's. The lines are gone, and the decks take both supplies from the corner. The stretch factor at the default code then read 64.92 at ss_cold (1.08 V) and 61.01 at ff_hot (1.32 V).
+
+## Solver ringing and the choice of Gear
+
+Trapezoidal integration rings at nodes that a kit buffer drives hard (RAMP, RAMPB, the comparator clock). The ringing alternates from one time point to the next, by about 25 mV on a 1.08 V swing, and decays over hundreds of ns. The switches that these nodes drive rectify it, and in a bench of the ramp source alone it showed as several uA of false current into an ideal source on C2 for 200 ns after RAMP rose. The mismatch runs that stopped with "timestep too small" at vbp or xbias.nref stopped during such ringing on the comparator clock. Three of them (ss_cold samples 4 and 15, tt sample 11) ran to their end with the ringing damped (trapezoidal with xmu = 0.45).
+
+The channel bench at tt, with the thick-oxide resets and the ramp source's idle current into VSS, read:
+
+| Method | reltol | Step limit | K | CPU |
+|---|---|---|---|---|
+| Gear | 1e-4 | 10 ns | 60.694 | 226 s |
+| trapezoidal | 1e-4 | 10 ns | 60.711 | 172 s |
+| Gear | 1e-3 | 10 ns | 60.724 | 111 s |
+| Gear | 1e-3 | 1 ns | 60.626 | 118 s |
+| trapezoidal | 1e-3 | 10 ns | 60.860 | 84 s |
+
+Gear at 1e-3 reads within 0.05 % of both methods at 1e-4 and does not ring, so it replaces trapezoidal integration as the project's setting. The earlier agreement of trapezoidal integration at 1e-3 with Gear at 1e-4 (previous entry) did not hold once the circuit changed. The 0.16 % that a 1 ns step limit moves K is the comparator's kickback, which still decides the trip edge.
+
+## Reset switches leaked 14 nA into C1 at ff_hot
+
+The leakage deck of the drift bench read 13.8 nA into C1 and 92.4 nA into C2 at ff_hot, 1.32 V and 85 C, against budgets of 0.2 nA and 1 nA, with thin-oxide resets of L = 1 um. A thin-oxide NMOS leaks about 7 nA/um there at zero gate voltage and 0.3 V drain. Thick-oxide NMOS resets (sg13_hv_nmos, L = 0.45 um) leak about 7 pA/um, and the same deck read 0.026 nA into C1 and 0.048 nA into C2. Their on-resistance at ss_cold with a 1.08 V gate is about 2.7 kohm for W = 2 um, so C1 still settles in a few ns.
+
+## First ramp after a long idle ran 40 % fast at ss_cold
+
+At ss_cold the function bench read -3.87 LSB, because the first calibration ramp ran about 20 % faster than the second. A bench of the ramp source alone at ss_cold (Gear) showed the cause. While idle, the summing node ran into an 80 kohm dump that sat at 0.41 V, and the steering switch, with little gate drive at 1.08 V and -40 C, lifted the summing node to 0.57 V. The trim ladder's outputs then sat in triode with their channels full. When a ramp started the summing node fell to C2's 0 V, and the ladder gave its channel charge back through the bits over about 1 us: I2 read 3.52 uA 50 ns into the ramp, 2.91 uA at 200 ns, 2.62 uA at 500 ns and 2.54 uA at 1 us. The idle current, the off bits and the ladder's terminator now run straight to VSS, where C2 starts every ramp. I2 then reads 2.532 uA from the first ns, and its dc value changes by less than 0.01 % between 0 and 0.3 V on C2 at ss_cold and tt.
+
+## Stretch factor drifted with supply through VBC
+
+With the leakage gone, the drift bench at ff_hot still read -1.21 % at 1.08 V and -40 C. A probe of one two-period residue showed VBC rising by 28 mV while C1 charged: the I1 cascode's gate-drain capacitance couples the 0.35 V swing of its drain into VBC, whose only drive is a 2.5 uA diode. The cascode's source followed, and the I1 source below it, in triode at 1.08 V, lost current as the residue went on. tdc_bias now holds about 6 pF of PMOS gate between VBC and VDD, and VBC then moves by 0.5 mV. The same bench read -0.95 % at 1.08 V and -40 C and +0.41 % at 1.32 V and 85 C, so the row is still missed.
+
+With the comparator's inputs driven from C1 and C2 by ideal buffers as well (a diagnostic deck only), the drift read -0.53 %, and C1 still charged 0.4 % slower in the second period of a residue than in the first at 1.08 V and -40 C, against 0.2 % at 1.2 V and 27 C. The suspect for what remains, not yet tested, is the I1 cascode's drain junction. It sits on the node that follows C1 during a residue, its capacitance changes with that node's voltage and with the supply on its well, so it would take a share of I1 that changes with both. A smaller steered node, or a well tied to the cascode's source, would test it.
+
+## Comparator with sampled inputs withdrawn
+
+To cut the kickback, each comparator input was fed through an NMOS switch onto one cap_cmim unit, with eight more units on C2 to keep C2/C1 at 8, and the switches opened before the tail turned on. The kick on C1 fell from 28.5 to 0.87 mV and the first trip read 724.5804 and 724.5810 ns at step limits of 10 ns and 1 ns. In its first mismatch sample the offset moved from -4.51 mV at 1.2 V and 27 C to -2.56 mV at 1.08 V and -40 C and to -2.22 mV at V1 = 0.31 V, against a budget near 0.3 mV, and its bench did not yet print its figures. The change of architecture also wanted a plan review, the channel ten capacitor units larger and a new noise term, so the StrongARM with direct inputs stays for now.
+
+## Extracted channel four times slower to simulate
+
+The extracted channel (1,396 fF of wiring in coupling capacitors) took 441 s for the 2.44 us channel testbench at tt, against 105 s for the schematic. With ngspice's KLU solver the first 300 ns took 0.69 of the time, and the drift bench's full runs took 207 to 227 s, while on the schematic KLU was slower than the default solver. KLU also breaks .noise, so it is set only in the configuration of the extracted channel's drift record. The six drift runs at three corners still need about 65 CPU-minutes, more than CI can hold, so the extracted drift is a recorded run.
+
+## Timestep too small from the poly dump resistor
+
+With Gear, the stretch bench at sf still stopped with "timestep too small" at vbp, 704 ns into the run. The log showed the OSDI warning that the interpolator's rppd dump resistor sat beyond its model's vmax. The same deck, with that resistor replaced by an ideal 10 kohm resistor, ran to its end. This is the second poly resistor whose model stopped transients here (the first sat at the bias pin). The dump load is now an NMOS in triode with its gate on VDD (W = 1 um, L = 2.5 um), which holds the idle cascode drain between 0.10 and 0.31 V over the corners.
+
+## Drawn wiring lowered K by 6 %
+
+The first extraction of the drawn channel put 45 fF of wiring on C1, 61 fF on the steered I1 node and 130 fF on C2, against the schematic's estimates of 12 fF and 25 fF. With those values in the schematic benches, K at the default code fell from 61.3 to 57.7 at tt, just above the 57.6 that the trim range allows. I1 now has 126 source fingers (21.4 uA) in place of 118, which brought K back to 61.3 at tt, 60.6 at ss_cold and 61.5 at ff_hot. The schematic benches take the channel's wiring from benches/channel_wiring.sp, rounded from the extraction.
