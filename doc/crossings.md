@@ -20,7 +20,7 @@ The trim bench covers tdc_bias and tdc_ramp_source by DC over the 64 codes. The 
 
 ## Results
 
-The latest run passes every row at every crossing. Its figures are from the schematic, in one run of `make crossings` on 2026-12-22 (22:44 to 22:49 UTC, 4.4 minutes on 2 cores) on the working tree that became the commit after 105e37e. That tree holds the ramp source's idle current into VSS, the decap on VBC, I1 of 126 fingers, the nmos dump load of the interpolator and the channel's extracted wiring, and it uses Gear at reltol 1e-3.
+The latest run passes every row at every crossing. Its figures are from the schematic, in one run of `make crossings` on 2026-12-22 (22:31 to 22:36 UTC, 4.4 minutes on 2 cores) on the working tree that became commit f920181. That tree holds the ramp source's idle current into VSS, the decap on VBC, I1 of 126 fingers, the nmos dump load of the interpolator and the channel's extracted wiring, and it uses Gear at reltol 1e-3.
 
 | Crossing | Trim reversals | Largest trim step | Stretch K at code 28 | Jitter | Result |
 |---|---|---|---|---|---|
