@@ -50,8 +50,9 @@ Plan review
      - Wake-up with 50 to 140 pF on VBP pulled to VDDA in power-down. At 1 us
        the sources are barely on.
      - blocking
-     - Trim DAC on its own branch, VBP under 10 pF, IBIAS flows in
-       power-down and the sources are cut at their cascode gate.
+     - Trim DAC on its own branch, VBP under 10 pF and IBIAS flows in
+       power-down. The sources were first cut at their cascode gate in
+       power-down, and now run on through it (PR4).
      - Covered: wake_up at every corner, and the conversion bench prints the
        VBP error 0.9 us after release.
    * - DR5
@@ -99,7 +100,8 @@ Plan review
      - CI time of the benches near the hard limit.
      - serious
      - Comparator clocks stop outside ramps, only read nodes are saved, every
-       ngspice run stays under 10 CPU-minutes and long runs are split.
+       ngspice run but the supply bench's stays under 10 CPU-minutes and long
+       runs are split.
      - Covered: ``.ci/run`` prints the CPU and wall time of every bench run.
    * - DR12
      - stretch_drift at ff_hot, where 0.94 nA on C1 takes the whole 0.3%.
