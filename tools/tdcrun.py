@@ -295,8 +295,8 @@ def prepare_logic(folder):
 class Record:
     """The 5 ns record of a whole-circuit run."""
 
-    def __init__(self, path, names=None):
-        names = recorded() if names is None else names
+    def __init__(self, path):
+        names = recorded()
         table = np.loadtxt(path)
         if table.ndim != 2 or table.shape[1] != 2 * len(names) or len(table) < 100:
             raise RunError(f"{path} does not hold the {len(names)} recorded vectors")
@@ -377,7 +377,6 @@ def calibration_runs(conditions, code, extra, title):
     return runs
 
 
-
 def one_period_counts(record, name):
     """(start count, stop count) of the one one-period calibration in a record."""
     results = record.results()
@@ -407,7 +406,8 @@ def held_constants(records, extra, ratios, meas):
     found = calibration(records["calibration"], meas)
     counts = [one_period_counts(records[f"calibration_{other}"], f"calibration_{other}") for other in extra]
     held = {}
-    for column, (channel, (k, points)) in enumerate(found.items()):
+    for channel, (k, points) in found.items():
+        column = ("start", "stop").index(channel)
         more = [(count[column], k * ratio, 1.0) for count, ratio in zip(counts, ratios)]
         theta, width = meas.theta_from_counts(points + more)
         held[channel] = (k, theta, width)
