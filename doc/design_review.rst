@@ -110,7 +110,8 @@ Plan review
        leakage budget of 0.2 nA on C1 and 1 nA on C2. Thin-oxide resets of
        L = 1 um leaked 13.8 nA into C1 at 1.32 V and 85 C.
      - Covered: the drift bench prints the leakage into C1 and C2 at each
-       point (0.026 nA and 0.048 nA at ff_hot, 1.32 V and 85 C).
+       point (0.026 nA and 0.048 nA at ff_hot, 1.32 V and 85 C, on the
+       schematic in a single run of the drift bench on 2026-12-22).
    * - DR13
      - A channel armed for 1 ms with C1 out of reset drifts by leakage.
      - serious
@@ -195,9 +196,9 @@ found the cases below.
        longer sits in triode while idle (see the design failures).
      - Covered: the function bench at every corner. Recorded:
        ``make settling`` calibrates at power-up and again 1 us after a power-down
-       of 1 us, and prints the change of K and of the ladder's top node. At tt
-       the top node moved by 0.002 %, but K moved by 0.34 %, which stands in
-       the pending list as settling_repeat.
+       of 1 us, and prints the change of K and of the ladder's top node. At tt,
+       on the schematic (doc/records.md), the top node moved by 0.002 %, but K
+       moved by 0.34 %, which stands in the pending list as settling_repeat.
    * - R2
      - Comparator kickback lifts C1 by about 30 mV at every evaluation, so the
        trip edge depends on the solver's step limit.
@@ -233,7 +234,8 @@ found the cases below.
        five of the chosen one, picked from the trim table so that the
        fractional parts of K r spread furthest, and prints the bracket's width.
      - Covered: the conversion bench's theta_width_start and theta_width_stop
-       (0.135 count at tt). A bracket of width w leaves theta within w/2, so
+       (0.23, 0.28 and 0.29 count at tt, ss_cold and ff_hot on the schematic,
+       run of .ci/run on commit f920181). A bracket of width w leaves theta within w/2, so
        an interval carries at most (w1 + w2)/2 LSB from the offsets, inside
        the 0.3 LSB that the plan holds for offset constants while both widths
        stay below 0.3. The function bench calibrates at the chosen code alone

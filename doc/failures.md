@@ -97,3 +97,11 @@ With Gear, the stretch bench at sf still stopped with "timestep too small" at vb
 ## Drawn wiring lowered K by 6 %
 
 The first extraction of the drawn channel put 45 fF of wiring on C1, 61 fF on the steered I1 node and 130 fF on C2, against the schematic's estimates of 12 fF and 25 fF. With those values in the schematic benches, K at the default code fell from 61.3 to 57.7 at tt, just above the 57.6 that the trim range allows. I1 now has 126 source fingers (21.4 uA) in place of 118, which brought K back to 61.3 at tt, 60.6 at ss_cold and 61.5 at ff_hot. The schematic benches take the channel's wiring from benches/channel_wiring.sp, rounded from the extraction.
+
+## Misses that the run of .ci/run on commit f920181 exposed
+
+These three are not fixed yet and stand in the pending list.
+
+- conversion_time read 1.412 us at tt and ff_hot against 1.4 us. The held offset theta grew from 4.2 to 7.8 counts once the channel's wiring went into the schematic. The likely cause, not yet tested, is the 61 fF on the steered I1 node, which carries the dump's 0.17 V into C1 at the start of every residue.
+- trim_step read 0.6025 % at ss_cold sample 13 against 0.6 %. It appeared once the trim bench ran at the corner's 1.08 V (see the entry on the corner supply above).
+- 4 of 48 stretch mismatch runs still stop with timestep too small, at vbp or at the clock node inside the calibration flip-flop. The stops come at the same time with a tighter abstol and with a 1 Tohm shunt on every node, so they are not chance. Their cause is not found.

@@ -11,7 +11,7 @@ These runs are too long for CI, or belong outside it, and are started by make ta
 | tt | +0.3405 % | +0.3405 % | -0.002 % | K missed, ladder met |
 | ss_cold, ff_hot | not run | not run | not run | |
 
-The tt run (`signoff sim records/settling.toml settling --corner tt` on 2026-12-22, 20 CPU-minutes) used the working tree at 21:46 UTC, with the thick-oxide resets, the ramp source's idle current into VSS and the decap on VBC, but before the channel's wiring went into the schematic, before I1 grew to 126 fingers and before the nmos dump load. After its one-period residue, the first calibration after power-up left C1 0.55 mV higher (163.10 against 162.55 mV) than the same calibration after the power-down, while the two-period levels and the C2 slopes agreed to 0.01 %. The ladder is settled, so the cause lies elsewhere and is not found yet (settling_repeat in the pending list).
+The tt run (`signoff sim records/settling.toml settling --corner tt` on 2026-12-22, 20 CPU-minutes, schematic) used the working tree at 21:46 UTC, with the thick-oxide resets, the ramp source's idle current into VSS and the decap on VBC, but before the channel's wiring went into the schematic, before I1 grew to 126 fingers and before the nmos dump load. After its one-period residue, the first calibration after power-up left C1 0.55 mV higher (163.10 against 162.55 mV) than the same calibration after the power-down, while the two-period levels and the C2 slopes agreed to 0.01 %. The ladder is settled, so the cause lies elsewhere and is not found yet (settling_repeat in the pending list).
 
 ## Drift of the extracted channel
 
