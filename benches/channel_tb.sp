@@ -8,6 +8,14 @@
 
 .param period=10n code=28
 
+* Solver aids against timestep too small, each found on runs that stopped:
+* current tolerance 0.1 nA, a twenty-fourth of reltol's share of i2 (2.4 nA),
+* for a run at 1.32 V and -40 C that stopped at vbp at the same instant whatever
+* the integration order, gmin, xmu or vntol; and 100 Gohm from every node to
+* ground, 2.5 pA at c1's top, an eightieth of its leakage budget, for 5 of 16
+* mismatch runs at ss_cold that stopped at vbp, pdo or a flip-flop's clock.
+.option abstol=1e-10 rshunt=1e11
+
 * supplies and bias pin
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}

@@ -56,10 +56,17 @@ def channel_deck(conditions, bench, code, stop):
         ".control",
         "set num_threads=1",
         "run",
+        "* a run that stops is run once more at reltol 5e-4, as in the stretch deck",
         "let reached = time[length(time) - 1]",
         f"if reached < {stop * (1 - 1e-6):.9g}",
-        "  echo error: transient stopped at $&reached s",
-        "  quit 1",
+        "  echo drift: transient stopped at $&reached s and runs again at reltol 5e-4",
+        "  option reltol=5e-4",
+        "  run",
+        "  let reached = time[length(time) - 1]",
+        f"  if reached < {stop * (1 - 1e-6):.9g}",
+        "    echo error: transient stopped at $&reached s",
+        "    quit 1",
+        "  end",
         "end",
         "* c2 - c1 once a period, in the comparator's reset half",
         "linearize v(xch.c2) v(xch.c1)",
@@ -128,7 +135,7 @@ xbrst2 rst2 0 vddd 0 sg13g2_buf_2
 xbckc ckc 0 vddd 0 sg13g2_buf_2
 xbrn rn vddd vddd 0 sg13g2_buf_2
 
-* plates held at the top of c1's range; a current into a plate reads positive
+* plates held above the top of c1's range (0.25 V); a current into a plate reads positive
 vc1 c1 0 {HOLD_LEVEL}
 vc2 c2 0 {HOLD_LEVEL}
 .control

@@ -98,6 +98,8 @@ irhigh 0 rhightop dc 0 ac 1
 xrhigh rhightop 0 0 rhigh w=0.5u l=30u
 
 .control
+* one thread: runs go in parallel, and threads only add to their cpu time
+set num_threads=1
 set noaskquit
 set failures = 0
 set period = 10n

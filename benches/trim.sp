@@ -35,6 +35,8 @@ vt5    tin5 0 {vddd*b5}
 vc2    c2 0 0.17
 
 .control
+* one thread: runs go in parallel, and threads only add to their cpu time
+set num_threads=1
 let i2 = vector(64)
 let code = 0
 while code < 64

@@ -87,6 +87,8 @@ arecord [d_valid d_busy d_overflow d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c
 .tran 5n {tstop}
 
 .control
+* one thread: runs go in parallel, and threads only add to their cpu time
+set num_threads=1
 run
 let reached = time[length(time) - 1]
 if reached < tstop * (1 - 1e-6)

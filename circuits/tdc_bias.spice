@@ -1,12 +1,16 @@
 * low-voltage cascode mirror from the 10 uA reference, drawn from its pin at vbp
 .subckt tdc_bias VBP VBC VDD VSS
 
-* reference diode, 59 units of 169.5 nA (unit 0.3/8, gm/Id about 6.6)
-xmref  nref VBP VDD VDD sg13_lv_pmos w=17.7u l=8u ng=59
+* reference diode, 79 units of 126.6 nA (unit 0.3/8)
+* The unit sets c1's swing, i1 2T / c1 = 0.25 V at the longest calibration
+* residue. With 59 units (169.5 nA) c1 and c2 reached 0.34 V, and at ff,
+* 1.08 V and 85 C the ramp source's lsb legs then left saturation before c2
+* got there, which put the drift at 1.08 V and 85 C at +0.7 %.
+xmref  nref VBP VDD VDD sg13_lv_pmos w=23.7u l=8u ng=79
 * reference cascode, gate at vbc so the diode sees the sources' vds
-xmrefc VBP VBC nref VDD sg13_lv_pmos w=29.5u l=0.5u ng=59
+xmrefc VBP VBC nref VDD sg13_lv_pmos w=39.5u l=0.5u ng=79
 
-* vbc branch, 2.5 uA mirrored from vbp and folded through an nmos mirror
+* vbc branch, 1.9 uA mirrored from vbp and folded through an nmos mirror
 xmvb   nvb VBP VDD VDD sg13_lv_pmos w=4.5u l=8u ng=15
 xmnd   nvb nvb VSS VSS sg13_lv_nmos w=2u l=4u ng=2
 xmns   VBC nvb VSS VSS sg13_lv_nmos w=2u l=4u ng=2

@@ -1,22 +1,24 @@
 * start or stop interpolator: i1 source, steering, resets, c1 and c2
 .subckt tdc_interpolator VBP VBC CHG CHGB RST1 RST2 C1 C2 VDD VSS
 
-* i1 = 21.4 uA, 126 units of the 0.3/8 source finger
-* Set 7 % above the plan's 20 uA because the drawn channel's wiring adds about
-* 8 % to C1 (45 fF on C1, 61 fF on the steered node), which lowered K at the
-* default code from 61.3 to 57.7 at tt.
-xmi1   si1 VBP VDD VDD sg13_lv_pmos w=37.8u l=8u ng=126
+* i1 = 16.1 uA, 127 units of the 0.3/8 source finger at 126.6 nA
+* The 127th fills the odd slot of the shared i1 and i2 source row. As a dummy
+* with its drain on vdd it sat at vds = 0 with its gate on vbp, and runs
+* stopped there with timestep too small.
+xmi1   si1 VBP VDD VDD sg13_lv_pmos w=38.1u l=8u ng=127
 * cascode at the source's current density, vdsat near 0.1 V
 xmi1c  xi1 VBC si1 VDD sg13_lv_pmos w=63u l=0.5u ng=126
-* one more finger fills the odd slot of the shared i1 and i2 source row; drain on vdd
-xmi1d  VDD VBP VDD VDD sg13_lv_pmos w=0.3u l=8u
 
-* steering pair, make-before-break is not needed because the dump sits near c1's range
-xmsc   C1 CHG xi1 VSS sg13_lv_nmos w=1u l=0.13u
-xmsd   dump CHGB xi1 VSS sg13_lv_nmos w=1u l=0.13u
-* dump load, an nmos in triode holds the idle cascode drain near 0.17 V
-* (0.10 to 0.31 V over the corners); a poly resistor here stopped transients
-* with timestep too small
+* steering pair, pmos in saturation with their gates on vss when on, so the
+* steered node sits one vsg above vss whichever side conducts, and c1 takes
+* all of i1 with no share into that node's capacitance as c1 rises. An nmos
+* pair in triode let the node follow c1 with a drop that grew from 15 to 49 mV
+* over a residue at 1.08 V and -40 C, which took 0.8 % of i1.
+xmsc   C1 CHGB xi1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xmsd   dump CHG xi1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
+* dump load, an nmos in triode, holds the dump switch's drain near 0.17 V
+* (0.10 to 0.31 V over the corners), inside c1's range, so the pair's vds
+* match; a poly resistor here stopped transients with timestep too small
 xmdump dump VDD VSS VSS sg13_lv_nmos w=1u l=2.5u
 
 * Thick-oxide resets, because a thin-oxide switch leaks about 7 nA/um at

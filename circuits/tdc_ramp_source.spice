@@ -10,19 +10,23 @@ xmt    st VBP VDD VDD sg13_lv_pmos w=1.2u l=8u ng=4
 xmtc   n5 VBC st VDD sg13_lv_pmos w=2u l=0.5u ng=4
 
 * m-2m ladder, gates on vss, halves the current at every node
-* unit 4/8 so the msb split matches to about 0.2 u at one sigma
-xl5    o5 VSS n5 VDD sg13_lv_pmos w=4u l=8u
-xs54   n4 VSS n5 VDD sg13_lv_pmos w=8u l=8u ng=2
-xl4    o4 VSS n4 VDD sg13_lv_pmos w=4u l=8u
-xs43   n3 VSS n4 VDD sg13_lv_pmos w=8u l=8u ng=2
-xl3    o3 VSS n3 VDD sg13_lv_pmos w=4u l=8u
-xs32   n2 VSS n3 VDD sg13_lv_pmos w=8u l=8u ng=2
-xl2    o2 VSS n2 VDD sg13_lv_pmos w=4u l=8u
-xs21   n1 VSS n2 VDD sg13_lv_pmos w=8u l=8u ng=2
-xl1    o1 VSS n1 VDD sg13_lv_pmos w=4u l=8u
-xs10   n0 VSS n1 VDD sg13_lv_pmos w=8u l=8u ng=2
-xl0    o0 VSS n0 VDD sg13_lv_pmos w=4u l=8u
-xlt    VSS VSS n0 VDD sg13_lv_pmos w=4u l=8u
+* unit 4/16: with 4/8 the msb step at ss_cold reached 0.60 % in one of 16
+* mismatch samples against the 0.6 % limit, and with two fingers of 4/8 the
+* lsb legs' nodes sat so low that at ff, 1.08 V and 85 C those legs left
+* saturation near the top of c2's range. The long unit doubles the area at
+* twice the density, so every node sits higher.
+xl5    o5 VSS n5 VDD sg13_lv_pmos w=4u l=16u
+xs54   n4 VSS n5 VDD sg13_lv_pmos w=8u l=16u ng=2
+xl4    o4 VSS n4 VDD sg13_lv_pmos w=4u l=16u
+xs43   n3 VSS n4 VDD sg13_lv_pmos w=8u l=16u ng=2
+xl3    o3 VSS n3 VDD sg13_lv_pmos w=4u l=16u
+xs32   n2 VSS n3 VDD sg13_lv_pmos w=8u l=16u ng=2
+xl2    o2 VSS n2 VDD sg13_lv_pmos w=4u l=16u
+xs21   n1 VSS n2 VDD sg13_lv_pmos w=8u l=16u ng=2
+xl1    o1 VSS n1 VDD sg13_lv_pmos w=4u l=16u
+xs10   n0 VSS n1 VDD sg13_lv_pmos w=8u l=16u ng=2
+xl0    o0 VSS n0 VDD sg13_lv_pmos w=4u l=16u
+xlt    VSS VSS n0 VDD sg13_lv_pmos w=4u l=16u
 
 * trim complements
 xi5    t5b T5 VDD VSS sg13g2_inv_1

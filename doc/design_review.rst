@@ -110,8 +110,8 @@ Plan review
        leakage budget of 0.2 nA on C1 and 1 nA on C2. Thin-oxide resets of
        L = 1 um leaked 13.8 nA into C1 at 1.32 V and 85 C.
      - Covered: the drift bench prints the leakage into C1 and C2 at each
-       point (0.026 nA and 0.048 nA at ff_hot, 1.32 V and 85 C, on the
-       schematic in a single run of the drift bench on 2026-12-22).
+       point (0.011 nA and 0.050 nA at ff_hot, 1.32 V and 85 C, on the
+       schematic in the run of signoff on 2026-12-23).
    * - DR13
      - A channel armed for 1 ms with C1 out of reset drifts by leakage.
      - serious
@@ -208,7 +208,11 @@ found the cases below.
        on C1 from 28.5 to 0.87 mV and gave the same first trip at step limits
        of 10 ns and 1 ns. It was not taken, because in its first mismatch
        sample the offset moved by about 2 mV with supply, temperature and V1,
-       and its bench did not yet print its figures.
+       and its bench did not yet print its figures. Since then the
+       comparator's tail node is reset to VSS with the inner nodes and its
+       input pair is halved to 2.5 um2 a side, which stopped the C2 ramp
+       reaching the held C1 through the floating tail (see the design
+       failures); the kick itself was not measured again.
      - Later: listed as comparator_kickback and comparator_offset_drift.
    * - R3
      - Mismatch runs of the stretch bench stopped with "timestep too small",
@@ -218,6 +222,9 @@ found the cases below.
        reached its end. Trapezoidal integration rang at the buffer-driven
        nodes, which is where the runs stopped, so the project's solver is
        Gear at reltol 1e-3 (see the design failures for the comparison).
+       Runs still stopped at vbp and in the front end's flip-flops; the
+       channel bench now sets abstol to 0.1 nA and a 100 Gohm shunt on every
+       node, and no MOS device sits at vds = 0 on vbp any more.
      - Covered: stretch_mismatch, 48 runs at three corners.
    * - R4
      - CI time near the hard limit.
@@ -234,12 +241,14 @@ found the cases below.
        five of the chosen one, picked from the trim table so that the
        fractional parts of K r spread furthest, and prints the bracket's width.
      - Covered: the conversion bench's theta_width_start and theta_width_stop
-       (0.23, 0.28 and 0.29 count at tt, ss_cold and ff_hot on the schematic,
-       run of .ci/run on commit f920181). A bracket of width w leaves theta within w/2, so
-       an interval carries at most (w1 + w2)/2 LSB from the offsets, inside
-       the 0.3 LSB that the plan holds for offset constants while both widths
-       stay below 0.3. The function bench calibrates at the chosen code alone
-       and prints widths up to one count.
+       (0.251, 0.257 and 0.244 count at tt, ss_cold and ff_hot on the
+       schematic, run of signoff on 2026-12-23), so the 0.25 count asked for
+       is missed by up to 0.007 count (theta_bracket in the pending list). A
+       bracket of width w leaves theta within w/2, so an interval carries at
+       most (w1 + w2)/2 LSB from the offsets, inside the 0.3 LSB that the plan
+       holds for offset constants while both widths stay below 0.3. The
+       function bench calibrates at the chosen code alone and prints widths
+       up to one count.
    * - R6
      - The noise estimate used a fixed ramp step and left out the ramp source
        and kT/C.

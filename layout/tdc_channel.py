@@ -16,11 +16,10 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "tdc_channel.gds")
 
 # device sizes: model, total w (um), l (um), fingers; as in the schematic
 SIZES = {
-    "xint.xmi1": ("pmos", 37.8, 8, 126),
+    "xint.xmi1": ("pmos", 38.1, 8, 127),
     "xint.xmi1c": ("pmos", 63, 0.5, 126),
-    "xint.xmi1d": ("pmos", 0.3, 8, 1),
-    "xint.xmsc": ("nmos", 1, 0.13, 1),
-    "xint.xmsd": ("nmos", 1, 0.13, 1),
+    "xint.xmsc": ("pmos", 4, 0.13, 2),
+    "xint.xmsd": ("pmos", 4, 0.13, 2),
     "xint.xmr1": ("nmosHV", 2, 0.45, 1),
     "xint.xmr2": ("nmosHV", 8, 0.45, 1),
     "xint.xmdump": ("nmos", 1, 2.5, 1),
@@ -29,13 +28,13 @@ SIZES = {
     "xrs.xmbc": ("pmos", 6.5, 0.5, 13),
     "xrs.xmt": ("pmos", 1.2, 8, 4),
     "xrs.xmtc": ("pmos", 2, 0.5, 4),
-    "xrs.ladder_leg": ("pmos", 4, 8, 1),
-    "xrs.ladder_series": ("pmos", 8, 8, 2),
+    "xrs.ladder_leg": ("pmos", 4, 16, 1),
+    "xrs.ladder_series": ("pmos", 8, 16, 2),
     "xrs.bit": ("nmos", 0.3, 0.13, 1),
     "xrs.xmso": ("nmos", 0.5, 0.13, 1),
     "xrs.xmsd": ("nmos", 0.5, 0.13, 1),
     "xcmp.xtail": ("pmos", 0.8, 0.2, 1),
-    "xcmp.input_half": ("pmos", 10, 0.25, 4),
+    "xcmp.input_half": ("pmos", 5, 0.25, 2),
     "xcmp.latch_p": ("pmos", 1, 0.3, 1),
     "xcmp.latch_n": ("nmos", 1, 0.3, 1),
     "xcmp.reset": ("nmos", 0.3, 0.13, 1),
@@ -627,12 +626,13 @@ def main():
     bits = []
     for k in range(6):
         bits += [dev("xrs.bit", f"T{k}", f"o{k}", "sum"), dev("xrs.bit", f"t{k}b", f"o{k}", "VSS")]
-    switch_nmos = Row([ptap(), dev("xint.xmsc", "chg", "xi1", "c1"), dev("xint.xmsd", "chgb", "xi1", "idump"),
-                       dev("xrs.xmso", "ramp", "sum", "c2"), dev("xrs.xmsd", "rampb", "sum", "VSS"), ptap()], right)
+    switch_nmos = Row([ptap(), dev("xrs.xmso", "ramp", "sum", "c2"), dev("xrs.xmsd", "rampb", "sum", "VSS"), ptap()],
+                      right)
     bit_nmos = Row([ptap()] + bits[:6] + [ptap()] + bits[6:] + [ptap()], right)
     latch_nmos = Row([ptap(), dev("xcmp.latch_n", "op", "VSS", "on"), dev("xcmp.latch_n", "on", "VSS", "op"),
                       dev("xcmp.reset", "ckb", "VSS", "p"), dev("xcmp.reset", "ckb", "VSS", "q"),
-                      dev("xcmp.reset", "ckb", "VSS", "on"), dev("xcmp.reset", "ckb", "VSS", "op"), ptap()], right)
+                      dev("xcmp.reset", "ckb", "VSS", "on"), dev("xcmp.reset", "ckb", "VSS", "op"),
+                      dev("xcmp.reset", "ckb", "VSS", "x"), ptap()], right)
     model, w, l, ng = SIZES["xcmp.input_half"]
     quad = [[mos(model, w, l, ng, "c2", "x", "p"), mos(model, w, l, ng, "c1", "x", "q")],
             [mos(model, w, l, ng, "c1", "x", "q"), mos(model, w, l, ng, "c2", "x", "p")]]
@@ -673,22 +673,27 @@ def main():
 
     # top band, bottom up
     cascodes = half("xint.xmi1c", 4, "VBC", "si1", "xi1")
-    sources = source_row([("si1", SIZES["xint.xmi1"][3]), ("sb", SIZES["xrs.xmb"][3]), ("st", SIZES["xrs.xmt"][3])],
-                         "VBP", "VDDA", ("VDDA", SIZES["xint.xmi1d"][3]))
+    # 144 slots in point-symmetric pairs; the odd i1 finger takes the slot that no pair fills
+    sources = source_row([("si1", SIZES["xint.xmi1"][3] - 1), ("sb", SIZES["xrs.xmb"][3]), ("st", SIZES["xrs.xmt"][3])],
+                         "VBP", "VDDA", ("si1", 1))
     source_band = Row([ntap(), cascodes[0], ntap(), cascodes[1], ntap(), cascodes[2], ntap(), cascodes[3], ntap(),
+                       device("xint.xmsc", "chgb", "xi1", "c1"), device("xint.xmsd", "chg", "xi1", "idump"), ntap(),
                        device("xrs.xmbc", "VBC", "sb", "sum"), device("xrs.xmtc", "VBC", "st", "n5"), ntap(), sources],
                       0.0)
     ladder = [("n5", "o5", "leg"), ("n5", "n4", "series"), ("n4", "o4", "leg"), ("n4", "n3", "series"),
               ("n3", "o3", "leg"), ("n3", "n2", "series"), ("n2", "o2", "leg"), ("n2", "n1", "series"),
               ("n1", "o1", "leg"), ("n1", "n0", "series"), ("n0", "o0", "leg"), ("n0", "VSS", "leg")]
-    ladder_blocks = [ntap()]
-    for k, (a, b, kind) in enumerate(ladder):
-        ladder_blocks.append(device(f"xrs.ladder_{kind}", "VSS", a, b, b_side="down"))
-        if k % 2 == 1:
-            ladder_blocks.append(ntap())
-    ladder_row = Row(ladder_blocks, 0.0)
+    # the ladder in two rows, msb half below, so neither is wider than the array
+    ladder_rows = []
+    for part in (ladder[:6], ladder[6:]):
+        blocks = [ntap()]
+        for a, b, kind in part:
+            # a tap beside every device keeps each finger within the latch-up rule's 20 um of a tie
+            blocks.append(device(f"xrs.ladder_{kind}", "VSS", a, b, b_side="down"))
+            blocks.append(ntap())
+        ladder_rows.append(Row(blocks, 0.0))
 
-    rows = right_rows + [source_band, ladder_row]
+    rows = right_rows + [source_band] + ladder_rows
     width_right = max(r.x1 for r in rows) + 1.0
     channels_x = []
     for k in range(len(rows) + 1):

@@ -20,7 +20,20 @@ The trim bench covers tdc_bias and tdc_ramp_source by DC over the 64 codes. The 
 
 ## Results
 
-The latest run passes every row at every crossing. Its figures are from the schematic, in one run of `make crossings` on 2026-12-22 (22:31 to 22:36 UTC, 4.4 minutes on 2 cores) on the working tree that became commit f920181. That tree holds the ramp source's idle current into VSS, the decap on VBC, I1 of 126 fingers, the nmos dump load of the interpolator and the channel's extracted wiring, and it uses Gear at reltol 1e-3.
+The latest run passes every row at every crossing. Its figures are from the schematic, in one run of `make crossings` on 2026-12-23 (04:32 to 04:38 UTC, 5.3 minutes on 2 cores) on the working tree of the commit that first holds this text. That tree holds the PMOS steering pair, the comparator's tail reset and halved input pair, the 4/16 trim-ladder unit, the 126.6 nA unit current with I1 of 127 fingers, and the channel's extracted wiring, and it uses Gear at reltol 1e-3.
+
+| Crossing | Trim reversals | Largest trim step | Stretch K at code 28 | Jitter | Result |
+|---|---|---|---|---|---|
+| ss_cold_fast_passives | 0 | 0.482 % | 66.61 | 0.136 LSB | pass |
+| ff_hot_low_supply | 0 | 0.488 % | 67.29 | 0.209 LSB | pass |
+| sf | 0 | 0.483 % | 67.08 | 0.174 LSB | pass |
+| fs | 0 | 0.485 % | 67.10 | 0.171 LSB | pass |
+
+The fast-and-hot crossing at low supply gives the largest jitter, 0.209 LSB against 0.3, since the lower unit current slowed the ramp by a quarter.
+
+### Run on the working tree that became commit f920181
+
+The run before, on 2026-12-22 (22:31 to 22:36 UTC, 4.4 minutes on 2 cores), with the NMOS steering pair, the full-size comparator input pair, the 4/8 ladder unit and I1 of 126 fingers at 169.5 nA, also passed every row.
 
 | Crossing | Trim reversals | Largest trim step | Stretch K at code 28 | Jitter | Result |
 |---|---|---|---|---|---|
@@ -29,7 +42,7 @@ The latest run passes every row at every crossing. Its figures are from the sche
 | sf | 0 | 0.481 % | 61.53 | 0.116 LSB | pass |
 | fs | 0 | 0.481 % | 61.42 | 0.114 LSB | pass |
 
-Slow transistors with fast passives give the lowest stretch factor, 57.95 against the 57.6 that the trim range allows, most likely because the fixed wiring and device capacitance on C1 is a larger share of the MIM units at their fast (0.9x) value. A first run, below, failed at fs and is kept as it was recorded.
+Slow transistors with fast passives gave the lowest stretch factor in that run, 57.95 against the 57.6 that the trim range allows, most likely because the fixed wiring and device capacitance on C1, which the steered node then added to, was a larger share of the MIM units at their fast (0.9x) value. A first run, below, failed at fs and is kept as it was recorded.
 
 ### First run
 

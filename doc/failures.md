@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the macro, with its cause and the fix that was taken. The figures come from single-bench runs of `signoff sim` on the schematic on 2026-12-22, at the corner that each entry names (tt where none is named), and from the runs of `.ci/run` that the entries name.
+Each entry is a failure met while building the macro, with its cause and the fix that was taken. The figures come from single-bench runs of `signoff sim` on the schematic on 2026-12-22 and 2026-12-23, at the corner that each entry names (tt where none is named), and from the runs of `.ci/run` that the entries name.
 
 ## Calibration read K = 68 in the whole circuit and 61 in the channel bench
 
@@ -98,9 +98,59 @@ With Gear, the stretch bench at sf still stopped with "timestep too small" at vb
 
 The first extraction of the drawn channel put 45 fF of wiring on C1, 61 fF on the steered I1 node and 130 fF on C2, against the schematic's estimates of 12 fF and 25 fF. With those values in the schematic benches, K at the default code fell from 61.3 to 57.7 at tt, just above the 57.6 that the trim range allows. I1 now has 126 source fingers (21.4 uA) in place of 118, which brought K back to 61.3 at tt, 60.6 at ss_cold and 61.5 at ff_hot. The schematic benches take the channel's wiring from benches/channel_wiring.sp, rounded from the extraction.
 
+## Steered I1 node took a share of I1 as C1 rose
+
+After the leakage and VBC repairs the drift bench still read -1.20 % at 1.08 V and -40 C at tt. A probe of the channel bench there showed the 1 um NMOS switch between the steered node and C1 dropping 16.7 mV at the start of a two-period residue and 49.3 mV at its end (14.6 and 27.6 mV at 1.2 V and 27 C). The steered node, about 120 fF of cascode drain, switch and wiring, therefore rose faster than C1, and its charging current took up to 0.8 % of I1, more at low supply and cold. The same node also carried the dump's 0.17 V into C1 at the start of each residue, which set the offset theta at 6 counts.
+
+Three repairs were tried at tt with the drift bench:
+
+| Steering | 1.08 V, -40 C | 1.32 V, -40 C | 1.32 V, 85 C | theta |
+|---|---|---|---|---|
+| NMOS 1 um, dump held near 0 V | -1.20 % | 0.00 % | +0.46 % | 0.3 count |
+| NMOS 4 um | +0.79 % | -1.17 % | -1.22 % | |
+| NMOS 2 um with a 1 um dummy on C1 | -0.36 % | -0.71 % | -0.53 % | |
+| PMOS pair in saturation | -0.49 % | -0.59 % | +0.23 % | |
+
+A wider NMOS cut the drop but its channel charge, which depends on V1 and on the supply, went into C1 when it opened, and a dummy cancelled only part of it. The steering pair is now two PMOS with their gates on VSS when on, in saturation, so the steered node stays one VSG above VSS whichever side conducts and C1 takes all of I1. K at the default code rose from 61.7 to 66.0 at tt, because I1 no longer charges the steered node, and the chosen code moved from 19 to 36 (drift bench runs at tt on 2026-12-23).
+
+## Comparator coupled the ramp into the held C1
+
+With the PMOS steering, C1 still moved while it held: by 0.13 mV over the one-period ramp and 1.06 mV over the two-period ramp at 1.2 V and 27 C, and by 0.65 and 1.31 mV at 1.08 V and -40 C. In reset the comparator's tail node X floated one VSG above the lower input, so as the C2 ramp rose it lifted X, and X reached C1 through the input device's gate. With X reset to VSS the movement changed sign and shrank, but it still differed between corners (-0.28 mV over the two ramps at 1.2 V and 27 C, +0.09 mV at 1.08 V and -40 C, +0.29 mV at 1.32 V and 85 C), and the drift read +0.26 % at 1.08 V and -40 C and +0.35 % at 1.32 V and 85 C. The likely carriers are the gate current that the kit's PSP model passes through the 2.2 nm oxide and the pair's gate charge at every evaluation; the two were not separated. Halving the pair to 2.5 um2 a side gave +0.03 % at 1.08 V and -40 C, +0.10 % at 1.08 V and 85 C, -0.11 % at 1.32 V and -40 C and +0.14 % at 1.32 V and 85 C, within the row's 0.3 %. The noise bench's jitter at tt read 0.132 LSB after it, against 0.124 LSB in the run of .ci/run on commit f920181.
+
+## Timestep too small at vbp, again
+
+With the new steering, the drift bench at 1.32 V and -40 C stopped with timestep too small at vbp, 723.981 ns into the run. The stop came at the same instant with Gear of order 2, gmin 1e-10, xmu 0.45, vntol 10 uV and abstol 10 pA. It did not come with reltol 1e-4, with trapezoidal integration, or with abstol 0.1 nA. The channel bench now sets abstol to 0.1 nA. That is a twenty-fourth of reltol's share of I2 (2.4 nA). The leakage deck, whose currents are pA, keeps the default. After the unit current was lowered, a run at ff, 1.2 V and 27 C stopped at vbp once more, 2.23 us in, even with abstol at 0.1 nA. It finished with an ideal 5 pF from vbp to VSS or to VDDA, and with abstol at 1 nA, but a 6 pF PMOS decap from VBP to VDD did not cure a stretch run at ss_cold (sample 11) that stopped at vbp. That run finished with the spare source finger taken away, whose drain sat on VDD at vds = 0 with its gate on vbp, and also with both decaps replaced by ideal capacitors. The VBP decap is gone, and the spare finger is now I1's 127th (16.1 uA).
+
+Even so, 5 of 16 stretch mismatch runs at ss_cold then stopped, at vbp, pdo or the clock node of a front-end flip-flop, between 0.62 and 2.26 us. The five were run again with one change each:
+
+| Change | Finished | CPU a run |
+|---|---|---|
+| none | 0 of 5 | |
+| trtol 1 | 5 of 5 | 196 to 209 s |
+| reltol 5e-4 | 5 of 5 | 132 to 157 s |
+| 100 Gohm from every node to ground | 5 of 5 | 111 to 123 s |
+| step limit 1 ns (`.tran 1n`) | 5 of 5 | 106 to 116 s |
+| step limit 1 ns, output grid 10 ns (`.tran 10n 2440n 0 1n`) | 4 of 5 | |
+
+The 1 ns output grid would put the comparator's evaluation halves, with their kick, into the record that the stretch deck reads once a period, so the channel bench now sets the 100 Gohm shunt (`rshunt`). It draws 2.5 pA from C1 at the top of its range, an eightieth of C1's leakage budget. A 1 Tohm shunt had not cured an earlier stop at ff_hot.
+
+The shunt did not end the stops either: in the next run of signoff, 3 other stretch runs of the 48 stopped at vbp (ss_cold samples 4, 12 and 15), and the drift bench's run at tt, 1.32 V and -40 C stopped at vbp. The stretch and drift decks now run a transient that stops once more at reltol 5e-4 and give no figure if it stops again. The three stretch runs each finished that way, with K of 66.93, 67.06 and 67.27. The cause of the stops is still not known.
+
+## Trim step over 0.6 % at the MSB
+
+trim_step read 0.6025 % at ss_cold sample 13, at the step from code 31 to 32, against an ideal 1/239 = 0.42 %. The ladder's MSB split carried the mismatch. With every ladder device doubled to two fingers of 4/8 (twice the area at the same density), the same 16 samples at ss_cold gave at most 0.587 %; with a unit of 4/16 (twice the area at twice the density) they gave at most 0.513 %, at sample 6. The 4/8 pair was dropped for the reason in the next entry. The channel grew from 187 x 174 to 195 x 184 um, because the ladder now takes two rows with a well tap beside every device, as the latch-up rule requires.
+
+## Ramp source out of headroom at ff, 1.08 V and 85 C
+
+With the steering and comparator repairs the drift bench met the row at tt (worst +0.14 %) and nearly at ss_cold (-0.35 % at 1.08 V and 85 C), but read +1.50 % at ff_hot, 1.08 V and 85 C. C1 and C2 reached 0.34 V at the longest calibration residue, and at that corner the m-2m ladder's lowest node sat at 0.34 V, so its LSB legs left saturation as C2 rose: the C2 slope fell 3.9 % over the last part of the two-period ramp, against 0.9 % at 1.2 V and 27 C. The ladder of two 4/8 fingers, at half the density, had lowered every node by about 45 mV. A ladder unit of 4/16 raised the nodes by about 100 mV and gave +0.69 % there. The unit current then went from 169.5 to 126.6 nA (79 reference fingers in place of 59), which brings C1's swing down to 0.25 V; I1 is 16.0 uA and K is unchanged, since every current scales together.
+
+## ngspice ran two threads a run
+
+The whole-circuit deck and the stretch, trim and noise decks did not set num_threads, so ngspice ran its device evaluation on two threads. A 0.4 us whole-circuit run took 55 CPU-seconds in 29 s of wall time on two threads, against 41 CPU-seconds in 41 s on one. The benches run several simulations at once, so the second thread only added CPU time, and every deck now sets one thread, as the project's rules ask. In the next run of signoff on all benches the whole-circuit benches' CPU time did not fall (the conversion bench took 48 to 56 CPU-minutes a corner, against 44 to 51 before), so the saving seen alone does not hold when the machine is full.
+
 ## Misses that the run of .ci/run on commit f920181 exposed
 
-These three are not fixed yet and stand in the pending list.
+These three were open after that run; the entries above on the steered node, the trim step and the stops at vbp give what was done about each, and the pending list what is still open.
 
 - conversion_time read 1.412 us at tt and ff_hot against 1.4 us. The held offset theta grew from 4.2 to 7.8 counts once the channel's wiring went into the schematic. The likely cause, not yet tested, is the 61 fF on the steered I1 node, which carries the dump's 0.17 V into C1 at the start of every residue.
 - trim_step read 0.6025 % at ss_cold sample 13 against 0.6 %. It appeared once the trim bench ran at the corner's 1.08 V (see the entry on the corner supply above).

@@ -1,6 +1,6 @@
 # Records
 
-These runs are too long for CI, or belong outside it, and are started by make targets. Each result names the tree it came from. A record made before a later change of the circuits is kept as it was, and says so.
+These runs are too long for CI, or belong outside it, and are started by make targets. Each result names the tree it came from. A record made before a later change of the circuits is kept as it was, and says so. The two records below predate the circuit changes of 2026-12-23 (PMOS steering pair, comparator tail reset and halved input pair, 4/16 ladder unit, 126.6 nA unit current) and were not repeated on them.
 
 ## Calibration after a power-down
 
