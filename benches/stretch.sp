@@ -7,18 +7,10 @@ stretch: stretch factor of one channel at the default trim code, from its c2 ram
 * one thread: runs go in parallel, and threads only add to their cpu time
 set num_threads=1
 run
-* A run that stops with timestep too small is run once more at reltol 5e-4,
-* which finished every such run tried; one that stops again gives no figure.
 let reached = time[length(time) - 1]
 if reached < 2.4399e-6
-  echo stretch: transient stopped at $&reached s and runs again at reltol 5e-4
-  option reltol=5e-4
-  run
-  let reached = time[length(time) - 1]
-  if reached < 2.4399e-6
-    echo stretch: transient stopped at $&reached s
-    quit 1
-  end
+  echo stretch: transient stopped at $&reached s
+  quit 1
 end
 
 * c2 - c1 once a period, in the comparator's reset half

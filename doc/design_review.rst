@@ -224,8 +224,10 @@ found the cases below.
        Gear at reltol 1e-3 (see the design failures for the comparison).
        Runs still stopped at vbp and in the front end's flip-flops; the
        channel bench now sets abstol to 0.1 nA and a 100 Gohm shunt on every
-       node, and no MOS device sits at vds = 0 on vbp any more.
-     - Covered: stretch_mismatch, 48 runs at three corners.
+       node, and no MOS device sits at vds = 0 on vbp any more. 3 of 48
+       mismatch runs at ss_cold and one drift run at tt still stop.
+     - Open: stretch_mismatch and stretch_drift at tt stand in the pending
+       list as not measured.
    * - R4
      - CI time near the hard limit.
      - blocking

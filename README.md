@@ -48,12 +48,12 @@ Runs outside CI, with their results in doc/crossings.md and doc/records.md: each
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tdc.toml` on the working tree of the commit that first holds this text, on 2026-12-23, with 8 cores. That tree differs from the commit only in the stretch and drift decks, which now run a stopped transient once more at reltol 5e-4; runs that finished are unchanged by it. The schematic runs carry the drawn channel's wiring, rounded from its extraction (benches/channel_wiring.sp). Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `signoff run signoff/tdc.toml` on the working tree of the commit that first holds this text, on 2026-12-23, with 8 cores; a run of `.ci/run` on commit 5e9231e gave the same figures. The schematic runs carry the drawn channel's wiring, rounded from its extraction (benches/channel_wiring.sp). Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | stretch_process, K at code 28 | 57.6 to 70.4 | 67.05 (range 66.85 to 67.05) | tt | schematic | met |
-| stretch_mismatch, mean +-3 sigma | 57.6 to 70.4 | 66.1 to 68.2 from the 45 runs that finished | ss_cold | schematic | not measured in that run: 3 of 48 runs stopped, and each finished when run again at reltol 5e-4 |
+| stretch_mismatch, mean +-3 sigma | 57.6 to 70.4 | 66.1 to 68.2 from the 45 runs that finished | ss_cold | schematic | not measured: 3 of 48 runs stop, and each finished when run again by hand at reltol 5e-4 |
 | trim_low | at most 0.88 | 0.8713 | ff_hot | schematic | met |
 | trim_high | at least 1.12 | 1.1343 | ff_hot | schematic | met |
 | trim_step, 16 samples | at most 0.6 % | 0.521 % | ss_cold sample 6 | schematic | met |

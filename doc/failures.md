@@ -134,7 +134,7 @@ Even so, 5 of 16 stretch mismatch runs at ss_cold then stopped, at vbp, pdo or t
 
 The 1 ns output grid would put the comparator's evaluation halves, with their kick, into the record that the stretch deck reads once a period, so the channel bench now sets the 100 Gohm shunt (`rshunt`). It draws 2.5 pA from C1 at the top of its range, an eightieth of C1's leakage budget. A 1 Tohm shunt had not cured an earlier stop at ff_hot.
 
-The shunt did not end the stops either: in the next run of signoff, 3 other stretch runs of the 48 stopped at vbp (ss_cold samples 4, 12 and 15), and the drift bench's run at tt, 1.32 V and -40 C stopped at vbp. The stretch and drift decks now run a transient that stops once more at reltol 5e-4 and give no figure if it stops again. The three stretch runs each finished that way, with K of 67.27, 67.06 and 66.93 in the same order. The cause of the stops is still not known.
+The shunt did not end the stops either: in the next run of signoff, 3 other stretch runs of the 48 stopped at vbp (ss_cold samples 4, 12 and 15), and the drift bench's run at tt, 1.32 V and -40 C stopped at vbp. Run again by hand at reltol 5e-4, the three stretch runs finished, with K of 67.27, 67.06 and 66.93 in the same order. A deck that ran a stopped transient once more at reltol 5e-4 was tried in a run of `.ci/run` on commit 5e9231e. It was taken back, because signoff voids a run whose log holds a stop, and so does the project's own log check in tools/tdcrun.py, even when the second transient reaches its end. The cause of the stops is still not known, and stretch_mismatch stands in the pending list as not measured.
 
 ## Trim step over 0.6 % at the MSB
 
