@@ -20,7 +20,8 @@ xmcd   VBC VBC VDD VDD sg13_lv_pmos w=2.4u l=8u ng=8
 * vbc decoupling, about 6 pF of pmos gate to vdd
 * Each channel's i1 cascode couples its drain's 0.35 V swing into vbc. Without
 * this vbc rose 28 mV during a two-period residue, which lowered i1 as the
-* residue went on and moved the other channel's ramp current with it.
+* residue went on and moved the other channel's ramp current with it. This was
+* measured with the earlier nmos steering pair, whose cascode drain followed c1.
 xdvbc  VDD VBC VDD VDD sg13_lv_pmos w=50u l=10u ng=5
 
 .ends tdc_bias

@@ -16,9 +16,10 @@ xmi1c  xi1 VBC si1 VDD sg13_lv_pmos w=63u l=0.5u ng=126
 * over a residue at 1.08 V and -40 C, which took 0.8 % of i1.
 xmsc   C1 CHGB xi1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 xmsd   dump CHG xi1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
-* dump load, an nmos in triode, holds the dump switch's drain near 0.17 V
-* (0.10 to 0.31 V over the corners), inside c1's range, so the pair's vds
-* match; a poly resistor here stopped transients with timestep too small
+* dump load, an nmos in triode, holds the dump switch's drain a little above
+* vss, inside c1's range (0.10 to 0.31 V over the corners at the earlier
+* 21.4 uA, not measured again); a poly resistor here stopped transients with
+* timestep too small
 xmdump dump VDD VSS VSS sg13_lv_nmos w=1u l=2.5u
 
 * Thick-oxide resets, because a thin-oxide switch leaks about 7 nA/um at
