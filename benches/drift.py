@@ -17,7 +17,6 @@ POINTS = {NOMINAL: (1.2, 27.0), "1p08_m40": (1.08, -40.0), "1p08_85": (1.08, 85.
 
 HOLD_LEVEL = 0.31
 WORKERS = 2
-MINUTES = 60
 
 
 def place(conditions, name):
@@ -72,7 +71,7 @@ def stretch(meas, conditions, bench, code, name):
     ends, releases = meas.calibration_windows(bench, tdcrun.FIRST_EDGE, tdcrun.PERIOD)
     stop = releases[-1] + tdcrun.PERIOD
     here = place(conditions, name)
-    log = tdcrun.simulate(channel_deck(here, bench, code, stop), name, here.folder, minutes=MINUTES)
+    log = tdcrun.simulate(channel_deck(here, bench, code, stop), name, here.folder)
     check_temperature(log, here.temp, name)
     try:
         t, diff = meas.read_ramps(here.folder / "ramps.txt", tdcrun.PERIOD, stop)
@@ -145,7 +144,7 @@ print supply
 
 def leakage(meas, conditions, name):
     here = place(conditions, f"leak_{name}")
-    log = tdcrun.simulate(leakage_deck(here), f"leak_{name}", here.folder, minutes=MINUTES)
+    log = tdcrun.simulate(leakage_deck(here), f"leak_{name}", here.folder)
     check_temperature(log, here.temp, name)
     try:
         supply = meas.read_figures(log, ["supply"])["supply"]

@@ -15,7 +15,6 @@ GATES = ROOT / "build" / "gates" / "tdc_control.spice"
 PERIOD = tdcrun.PERIOD
 PERIODS = 10
 RAMP_SLOPE = 0.24e6
-MINUTES = 40
 
 
 def bus(name, width):
@@ -202,7 +201,7 @@ def check_conversion(time, vectors, begin, end, vddd):
 
 def main():
     here = tdcrun.Conditions()
-    log = tdcrun.simulate(deck(here, GATES), "supply", here.folder, minutes=MINUTES)
+    log = tdcrun.simulate(deck(here, GATES), "supply", here.folder)
     time, vectors = read_record(here.folder / "supply.txt", STOP_TIME)
     check_conversion(time, vectors, BEGIN, END, here.vdd)
     found = currents(time, vectors, BEGIN, END)

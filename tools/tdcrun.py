@@ -89,8 +89,8 @@ def log_failures(log):
     return bad
 
 
-def simulate(deck, name, folder, minutes=60):
-    """Run one deck in its folder; any ngspice error, crash, time-out or cut transient raises."""
+def simulate(deck, name, folder):
+    """Run one deck in its folder; any ngspice error, crash or cut transient raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -100,15 +100,8 @@ def simulate(deck, name, folder, minutes=60):
         # decks shared with signoff name the project's files through $ROOT
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
                                    env=dict(os.environ, ROOT=str(ROOT)))
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - began > minutes * 60:
-                process.kill()
-                process.wait()
-                raise RunError(f"{name}: ngspice ran past {minutes} minutes")
-            time.sleep(0.5)
+        # no wall-clock limit, so a busy machine cannot fail the run; signoff's bench limit catches a hang
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     print(f"# cpu {name}: {cpu:.0f} s, wall {time.monotonic() - began:.0f} s", flush=True)
@@ -121,10 +114,10 @@ def simulate(deck, name, folder, minutes=60):
     return log
 
 
-def simulate_all(runs, workers=3, minutes=60):
+def simulate_all(runs, workers=3):
     """Run several (deck, name, folder) at once, each ngspice on one thread; the first failure raises."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, deck, name, folder, minutes) for deck, name, folder in runs]
+        futures = [pool.submit(simulate, deck, name, folder) for deck, name, folder in runs]
         return [future.result() for future in futures]
 
 
@@ -168,7 +161,7 @@ let codes = vector(64)
 setscale codes
 wrdata trim_currents.txt i2
 .endc"""
-    simulate(deck, "trim_currents", conditions.folder, minutes=30)
+    simulate(deck, "trim_currents", conditions.folder)
     table = np.loadtxt(conditions.folder / "trim_currents.txt")
     if table.shape != (64, 2):
         raise RunError(f"trim_currents.txt holds {table.shape} values, not 64 codes")
@@ -202,7 +195,7 @@ print factor
 def channel_factor(conditions, code, name, meas):
     """Stretch factor of one channel at a trim code, from the channel testbench."""
     log = simulate(channel_factor_deck(conditions, code, f"{name}: channel at code {code}"), name,
-                   Path(conditions.folder) / name, minutes=60)
+                   Path(conditions.folder) / name)
     return meas.read_figures(log, ["factor"])["factor"]
 
 
@@ -270,14 +263,14 @@ def whole_deck(conditions, codes, stimulus, stop_time, title):
     return "\n".join(lines)
 
 
-def run_whole_all(conditions, runs, workers=3, minutes=60):
+def run_whole_all(conditions, runs, workers=3):
     """Simulate several (deck, name) whole-macro runs at once; returns their records by name."""
     jobs = []
     for deck, name in runs:
         folder = Path(conditions.folder) / name
         prepare_logic(folder)
         jobs.append((deck, name, folder))
-    simulate_all(jobs, workers, minutes)
+    simulate_all(jobs, workers)
     return {name: Record(Path(conditions.folder) / name / "record.txt") for _, name in runs}
 
 
