@@ -377,7 +377,6 @@ if valid > 0
 end
 if $passed = 0 or $failures > 0
   echo FAIL
-  rusage
   quit 1
 end
 
@@ -402,7 +401,7 @@ echo residue_noise_mv = $&residue_noise_mv
 echo ktc_noise_mv = $&ktc_noise_mv
 echo total_noise_mv = $&total_noise_mv
 echo jitter_lsb = $&jitter
-rusage
+shell sh $ROOT/tools/run_cpu.sh
 quit 0
 .endc
 

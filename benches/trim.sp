@@ -2,8 +2,6 @@ trim: ramp current over the 64 trim codes, by dc
 .include $ROOT/circuits/tdc_bias.spice
 .include $ROOT/circuits/tdc_ramp_source.spice
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
-
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
 ibias  vbp 0 10u
@@ -24,12 +22,12 @@ xbt4   t4 tin4 vddd 0 sg13g2_buf_2
 xbt5   t5 tin5 vddd 0 sg13g2_buf_2
 vrmp   rampin 0 {vddd}
 vrmpb  rampbin 0 0
-vt0    tin0 0 {vddd*b0}
-vt1    tin1 0 {vddd*b1}
-vt2    tin2 0 {vddd*b2}
-vt3    tin3 0 {vddd*b3}
-vt4    tin4 0 {vddd*b4}
-vt5    tin5 0 {vddd*b5}
+vt0    tin0 0 0
+vt1    tin1 0 0
+vt2    tin2 0 0
+vt3    tin3 0 0
+vt4    tin4 0 0
+vt5    tin5 0 0
 
 * c2 held at mid-ramp
 vc2    c2 0 0.17
@@ -37,18 +35,20 @@ vc2    c2 0 0.17
 .control
 * one thread: runs go in parallel, and threads only add to their cpu time
 set num_threads=1
+let high = @vddd[dc]
 let i2 = vector(64)
 let code = 0
+
+* bits by alter, since alterparam and reset re-read the kit's libraries for every code
 while code < 64
-  let bits = code
+  let rest = code
   let bit = 0
   while bit < 6
-    let level = bits - 2*floor(bits/2)
-    alterparam b$&bit = $&level
-    let bits = floor(bits/2)
+    let level = high * (rest - 2*floor(rest/2))
+    alter vt$&bit dc = $&level
+    let rest = floor(rest/2)
     let bit = bit + 1
   end
-  reset
   op
   let i2[code] = i(vc2)
   destroy
@@ -60,6 +60,6 @@ setscale codes
 wrdata trim_i2.txt i2
 let i2_default = i2[28]
 print i2_default
-rusage
+shell sh $ROOT/tools/run_cpu.sh
 .endc
 .end

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
@@ -11,9 +12,14 @@ runtimes = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(runtimes)
 
 
-def test_deck_times():
-    log = "Total analysis time (seconds) = 90.5\nTotal elapsed time (seconds) = 91.0 \n"
-    assert runtimes.deck_times(log) == (91.0, 91.0)
+def test_deck_cpu_after_progress_text():
+    log = "factor = 64\n Reference value :  2.4e-06# cpu of this run: 90.5 s\n"
+    assert runtimes.deck_cpu(log) == 90.5
+
+
+def test_deck_cpu_is_not_elapsed_time():
+    log = "Total elapsed time (seconds) = 300.0 \n# cpu of this run: 91.0 s\n"
+    assert runtimes.deck_cpu(log) == 91.0
 
 
 def test_command_times_longest_either_order():
@@ -23,20 +29,31 @@ def test_command_times_longest_either_order():
     assert runtimes.command_times(second) == (40.0, 40.0)
 
 
+def _stamp(tree):
+    # wall times come from file times, which a checkout does not keep
+    for log in tree.rglob("*.log"):
+        command = log.with_name(log.name + ".cmd")
+        os.utime(command, (1000.0, 1000.0))
+        os.utime(log, (1000.0 + 10 * len(log.read_text()), 1000.0 + 10 * len(log.read_text())))
+
+
 def test_collect_tree():
+    _stamp(CASES / "runtimes_tree")
     table = runtimes.collect(CASES / "runtimes_tree")
     cpu, wall, runs = table[("stretch", "tt")]
     assert runs == 2
     assert cpu == pytest.approx(242.0)
-    assert wall == pytest.approx(151.0)
+    longest = max(len((CASES / "runtimes_tree/spec/stretch" / run / "run.log").read_text()) for run in ("tt", "tt_sample_1"))
+    assert wall == pytest.approx(10 * longest)
     cpu, _, runs = table[("function", "tt")]
     assert (cpu, runs) == (345.0, 1)
 
 
-@pytest.mark.parametrize("log", ["", "factor = 1\n", "Total analysis time (seconds) = 9\n"])
-def test_deck_times_missing(log):
+@pytest.mark.parametrize("log", ["", "factor = 1\n", "Total elapsed time (seconds) = 9\n",
+                                 "# cpu of this run: 1 s\n# cpu of this run: 2 s\n"])
+def test_deck_cpu_missing_or_twice(log):
     with pytest.raises(runtimes.TimeError):
-        runtimes.deck_times(log)
+        runtimes.deck_cpu(log)
 
 
 def test_command_times_missing():
@@ -45,14 +62,14 @@ def test_command_times_missing():
 
 
 def test_collect_garbled_and_absent():
-    with pytest.raises(runtimes.TimeError, match="timing"):
+    with pytest.raises(runtimes.TimeError, match="no cpu line"):
         runtimes.collect(CASES / "runtimes_bad")
     with pytest.raises(runtimes.TimeError, match="no such folder"):
         runtimes.collect(CASES / "runtimes_absent")
 
 
 def test_collect_names_a_stopped_run():
-    stopped = []
-    table = runtimes.collect(CASES / "runtimes_tree", stopped)
-    assert stopped == ["stretch ss_cold_sample_2"]
-    assert table[("stretch", "ss_cold")][2] == 1
+    untimed = []
+    table = runtimes.collect(CASES / "runtimes_tree", untimed)
+    assert untimed == ["stretch ss_cold_sample_2"]
+    assert table[("stretch", "ss_cold")][:3] == [0.0, table[("stretch", "ss_cold")][1], 1]

@@ -1,13 +1,12 @@
 #!/usr/bin/python3
-"""CPU and wall time of every bench run under a signoff output folder."""
+"""CPU and wall time of every bench run under signoff output folders."""
 
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
-DECK_WALL = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+DECK_CPU = re.compile(r"# cpu of this run: ([0-9.]+) s$", re.MULTILINE)
 COMMAND_RUN = re.compile(r"^# cpu (\S+): ([0-9.]+) s, wall ([0-9.]+) s$", re.MULTILINE)
 
 
@@ -15,18 +14,12 @@ class TimeError(ValueError):
     pass
 
 
-def deck_times(log):
-    """(cpu, wall) seconds of one deck run from its ngspice log.
-
-    ngspice restarts its analysis clock at every reset, so a deck's CPU is taken as its
-    elapsed time, an upper bound for one thread.
-    """
-    if not DECK_CPU.search(log):
-        raise TimeError("no ngspice timing lines")
-    wall = [float(value) for value in DECK_WALL.findall(log)]
-    if not wall:
-        raise TimeError("no ngspice timing lines")
-    return wall[-1], wall[-1]
+def deck_cpu(log):
+    """CPU seconds of one deck run, from the line that tools/run_cpu.sh prints at its end."""
+    found = DECK_CPU.findall(log)
+    if len(found) != 1:
+        raise TimeError(f"{len(found)} '# cpu of this run' lines, not one")
+    return float(found[0])
 
 
 def command_times(log):
@@ -37,12 +30,17 @@ def command_times(log):
     return sum(cpu for cpu, _ in runs), max(wall for _, wall in runs)
 
 
-def collect(folder, stopped=None):
+def _wall(log):
+    return log.stat().st_mtime - log.with_name(log.name + ".cmd").stat().st_mtime
+
+
+def collect(folder, untimed=None):
     """{(bench, corner): [cpu, wall, runs]} for every run folder under folder/spec.
 
-    Deck runs whose log has no timing (stopped early, or no rusage) are timed from their files and named in stopped.
+    A deck run that stopped before its cpu line is named in untimed and adds no cpu. A command
+    that runs no ngspice (the logic testbench) is one process, so its wall time stands for its cpu.
     """
-    stopped = [] if stopped is None else stopped
+    untimed = [] if untimed is None else untimed
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise TimeError(f"{spec}: no such folder")
@@ -52,21 +50,21 @@ def collect(folder, stopped=None):
         corner = where.split("_sample_")[0]
         if (run / "command.log").is_file():
             text = (run / "command.log").read_text(errors="replace")
-            wall = (run / "command.log").stat().st_mtime - (run / "command.log.cmd").stat().st_mtime
-            # a command that runs no ngspice (the logic testbench) is one process
+            wall = _wall(run / "command.log")
             cpu = command_times(text)[0] if COMMAND_RUN.search(text) else wall
         elif (run / "run.log").is_file():
             text = (run / "run.log").read_text(errors="replace")
-            if "Total analysis time" not in text:
-                # a run that stopped early, or a deck without rusage, prints no timing; its files give the wall time
-                wall = (run / "run.log").stat().st_mtime - (run / "run.log.cmd").stat().st_mtime
-                cpu = wall
-                stopped.append(f"{bench} {where}")
-            else:
+            wall = _wall(run / "run.log")
+            if DECK_CPU.search(text):
                 try:
-                    cpu, wall = deck_times(text)
+                    cpu = deck_cpu(text)
                 except TimeError as error:
                     raise TimeError(f"{run}: {error}") from None
+            elif "stopped at" in text or "imestep too small" in text:
+                cpu = 0.0
+                untimed.append(f"{bench} {where}")
+            else:
+                raise TimeError(f"{run}: no cpu line in run.log")
         else:
             raise TimeError(f"{run}: no run.log or command.log")
         entry = table[(bench, corner)]
@@ -78,20 +76,23 @@ def collect(folder, stopped=None):
     return dict(table)
 
 
-def main(folder):
-    stopped = []
-    table = collect(folder, stopped)
-    print(f"{'bench':<12} {'corner':<8} {'runs':>4} {'cpu min':>8} {'longest wall min':>17}")
-    for (bench, corner), (cpu, wall, runs) in sorted(table.items()):
-        print(f"{bench:<12} {corner:<8} {runs:>4} {cpu / 60:>8.1f} {wall / 60:>17.1f}")
-    print(f"total cpu {sum(entry[0] for entry in table.values()) / 60:.1f} min")
-    for run in stopped:
-        print(f"no timing in its log, timed from its files: {run}")
+def main(folders):
+    total = 0.0
+    untimed = []
+    print(f"{'configuration':<14} {'bench':<12} {'corner':<8} {'runs':>4} {'cpu min':>8} {'longest wall min':>17}")
+    for folder in folders:
+        table = collect(folder, untimed)
+        for (bench, corner), (cpu, wall, runs) in sorted(table.items()):
+            print(f"{Path(folder).name:<14} {bench:<12} {corner:<8} {runs:>4} {cpu / 60:>8.1f} {wall / 60:>17.1f}")
+        total += sum(entry[0] for entry in table.values())
+    print(f"total cpu {total / 60:.1f} min, {total / 120:.1f} min on 2 cores")
+    for run in untimed:
+        print(f"stopped before its cpu line, not counted: {run}")
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tdc")
+        main(sys.argv[1:] or ["build/signoff/channel", "build/signoff/tdc"])
     except (TimeError, OSError) as error:
         print(f"runtimes: {error}", file=sys.stderr)
         sys.exit(1)
