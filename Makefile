@@ -31,9 +31,9 @@ signoff: all layout
 	signoff run signoff/channel.toml
 	signoff run signoff/tdc.toml
 
-# one conversion of the whole macro at typical, with its code
+# production trim and the conversions of the whole macro at typical, with their codes
 convert: all
-	signoff sim signoff/tdc.toml function --corner tt --samples 0
+	signoff sim signoff/tdc.toml conversion --corner tt
 
 # bias, ramp source, channel and comparator noise at the crossings of the corners, outside ci
 crossings:

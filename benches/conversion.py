@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""Whole macro with trim and constants held from 1.2 V and 27 C: 37.3 ns, conversion time and wake-up at the corner."""
+"""Whole macro: production trim at 1.2 V and 27 C from counts alone, then conversions at the corner with it held."""
 
 import sys
 from pathlib import Path
@@ -10,59 +10,91 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import tdcrun  # noqa: E402
 
 LSB = tdcrun.PERIOD / 64
-SHORT = 37.3e-9
-LONG = 1000.3e-9
+TARGET = 64.0
+CHANNELS = tdcrun.CHANNELS
 RAMP_TIME = 1.42e-6
+AWAKE = tdcrun.edge(105)
 
-# Every run powers up with PD high and starts 1 us after PD falls, so each
-# conversion is also a wake-up. The 37.3 ns runs have residues near (17.2, 19.9)
-# and (19.9, 12.6) ns, and the long run a start residue near 2T.
-INTERVALS = {"interval_a": (tdcrun.edge(105) + 2.8e-9, SHORT), "interval_b": (tdcrun.edge(105) + 0.1e-9, SHORT)}
-WAKES = {**INTERVALS, "wake_long": (tdcrun.edge(105) + 0.1e-9, LONG)}
+# Conversions at the corner, a run each, as (start, interval, row). Every run powers up with PD
+# high and its first start comes 1 us after PD falls, so that conversion is also a wake-up. The
+# 37.3 ns pairs have residues near (17.2, 19.9) and (19.9, 12.6) ns, the first the longest stop
+# residue; the 4.1 ns pair falls in one period and the 1000.3 ns pair keeps the stop channel
+# armed for 1 us.
+RUNS = {
+    "interval_a": [(AWAKE + 2.8e-9, 37.3e-9, "interval"), (tdcrun.edge(255) + 2.8e-9, 4.1e-9, "function")],
+    "interval_b": [(AWAKE + 0.1e-9, 37.3e-9, "interval")],
+    "long": [(AWAKE + 7.3e-9, 1000.3e-9, "function")],
+}
 
 
 def main():
     meas = tdcrun.load_meas()
     corner = tdcrun.Conditions()
     trim = corner.at(1.2, 27.0)
+    for name, events in RUNS.items():
+        if events[0][0] - tdcrun.WAKE < 1.0e-6:
+            raise tdcrun.RunError(f"{name} starts {1e9 * (events[0][0] - tdcrun.WAKE):.1f} ns after wake-up, not 1 us")
 
-    # trim at the corner's process, 1.2 V and 27 C
-    code, k_default, extra, ratios = tdcrun.trim_code(trim, meas)
-    print(f"k_default = {k_default:.5f}")
-    print(f"code = {code}")
-    print(f"# one-period calibrations also at codes {', '.join(str(other) for other in extra)}")
+    codes, i2, chosen = tdcrun.production_trim(trim, meas, TARGET)
+    for channel in CHANNELS:
+        print(f"code_{channel} = {chosen[channel]}")
 
-    # constants at 1.2 V and 27 C, conversions at the corner, all at once
-    runs = tdcrun.calibration_runs(trim, code, extra, "conversion: calibration at 1.2 V and 27 C")
-    for name, (first, interval) in WAKES.items():
-        if first - tdcrun.WAKE < 1.0e-6:
-            raise tdcrun.RunError(f"{name} starts {1e9 * (first - tdcrun.WAKE):.1f} ns after wake-up, not 1 us")
-        runs.append((tdcrun.whole_deck(corner, (code, code), tdcrun.event_stimulus([(first, first + interval)]),
-                                       first + interval + RAMP_TIME, f"conversion: {name}"), name))
+    # calibrations at the chosen codes and their neighbours at 1.2 V and 27 C, conversions at the corner
+    neighbours = {channel: meas.neighbour_codes(chosen[channel]) for channel in CHANNELS}
+    runs = []
+    for index, pair in enumerate(zip(neighbours["start"], neighbours["stop"])):
+        runs.append((tdcrun.calibration_deck(trim, pair, f"conversion: calibration at codes {pair[0]} and {pair[1]}"),
+                     f"calibration_{index}"))
+    for name, events in RUNS.items():
+        stimulus = tdcrun.event_stimulus([(first, first + interval) for first, interval, _ in events])
+        last = events[-1][0] + events[-1][1]
+        runs.append((tdcrun.whole_deck(corner, (chosen["start"], chosen["stop"]), stimulus, last + RAMP_TIME,
+                                       f"conversion: {name}"), name))
     records = tdcrun.run_whole_all(corner, runs, workers=3)
 
-    held = tdcrun.held_constants(records, extra, ratios, meas)
-    (k1, theta1, width1), (k2, theta2, width2) = held["start"], held["stop"]
-    for name, value in (("k_start", k1), ("k_stop", k2), ("theta_start", theta1), ("theta_stop", theta2),
-                        ("theta_width_start", width1), ("theta_width_stop", width2)):
-        print(f"{name} = {value:.5f}")
+    # held constants from the counts alone
+    held = {}
+    for channel in CHANNELS:
+        ratios = meas.stretch_ratios(codes, i2, chosen[channel], neighbours[channel])
+        points = []
+        for index, ratio in enumerate(ratios):
+            one, two = tdcrun.calibration_counts(records[f"calibration_{index}"], f"calibration_{index}")[channel]
+            points += [(one, ratio, 1), (two, ratio, 2)]
+        held[channel] = meas.constants_from_counts(points)
+        k, theta, span_one, span_two = held[channel]
+        print(f"k_{channel} = {k:.5f}")
+        print(f"theta_{channel} = {theta:.5f}")
+        print(f"span_one_period_{channel} = {span_one:.4f}")
+        print(f"span_two_periods_{channel} = {span_two:.4f}")
 
-    errors, times = {}, []
-    for name, (first, interval) in WAKES.items():
-        valid_time, coarse, fine_start, fine_stop = tdcrun.conversion(records[name], name)
-        measured = meas.interval_lsb(coarse, fine_start, fine_stop, k1, k2, theta1, theta2)
-        errors[name] = measured - interval / LSB
-        times.append(valid_time - (first + interval))
-        print(f"# {name}: {1e9 * interval:.1f} ns, coarse {coarse}, fine {fine_start} and {fine_stop}, "
-              f"error {errors[name]:.3f} LSB, valid {1e9 * times[-1]:.1f} ns after stop")
+        # K from the ramps at the chosen code, printed beside K from the counts
+        at_code = neighbours[channel].index(chosen[channel])
+        k_ramps = tdcrun.ramp_stretch(records[f"calibration_{at_code}"], meas)[channel]
+        print(f"k_ramps_{channel} = {k_ramps:.5f}")
+        print(f"k_counts_error_pct_{channel} = {100 * (k / k_ramps - 1):.4f}")
 
-    for name in INTERVALS:
-        print(f"interval_error_lsb = {errors[name]:.4f}")
+    (k1, theta1, _, _), (k2, theta2, _, _) = held["start"], held["stop"]
+    errors, wakes, times = {"interval": [], "function": []}, [], []
+    for name, events in RUNS.items():
+        for index, ((first, interval, row), (valid_time, coarse, fine_start, fine_stop)) in enumerate(
+                zip(events, tdcrun.conversions(records[name], name, len(events)))):
+            error = meas.interval_lsb(coarse, fine_start, fine_stop, k1, k2, theta1, theta2) - interval / LSB
+            errors[row].append(error)
+            if index == 0:
+                wakes.append(error)
+            times.append(valid_time - (first + interval))
+            print(f"# {name}: {1e9 * interval:.1f} ns, coarse {coarse}, fine {fine_start} and {fine_stop}, "
+                  f"error {error:.3f} LSB, valid {1e9 * times[-1]:.1f} ns after stop")
+
+    for error in errors["interval"]:
+        print(f"interval_error_lsb = {error:.4f}")
+    for error in errors["function"]:
+        print(f"function_error_lsb = {error:.4f}")
     print(f"conversion_time_us = {1e6 * max(times):.4f}")
-    print(f"wake_error_lsb = {meas.worst([errors[name] for name in WAKES]):.4f}")
+    print(f"wake_error_lsb = {meas.worst(wakes):.4f}")
 
     # VBP, the reference pin, 0.9 us after release against its level at the end of the long run
-    record = records["wake_long"]
+    record = records["long"]
     settled = record["ibias"][-1]
     print(f"vbp_error_mv = {1e3 * (np.interp(tdcrun.WAKE + 0.9e-6, record.time, record['ibias']) - settled):.3f}")
 

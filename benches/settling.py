@@ -26,20 +26,22 @@ def stimulus():
 def main():
     meas = tdcrun.load_meas()
     here = tdcrun.Conditions()
-    code, k_default, _, _ = tdcrun.trim_code(here, meas)
-    print(f"k_default = {k_default:.5f}")
-    print(f"code = {code}")
+    _, _, chosen = tdcrun.production_trim(here, meas)
+    codes = (chosen["start"], chosen["stop"])
+    print(f"code_start = {codes[0]}")
+    print(f"code_stop = {codes[1]}")
 
-    deck = tdcrun.whole_deck(here, (code, code), stimulus(), AGAIN + tdcrun.CALIBRATION_TIME,
+    deck = tdcrun.whole_deck(here, codes, stimulus(), AGAIN + tdcrun.CALIBRATION_TIME,
                              "settling: calibration at power-up and after a power-down")
     record = tdcrun.run_whole_all(here, [(deck, "settling")], workers=1)["settling"]
 
-    first = tdcrun.calibration(record, meas)
-    second = tdcrun.calibration(record, meas, after=AGAIN)
-    for channel in ("start", "stop"):
-        k_first, k_second = first[channel][0], second[channel][0]
-        counts = [point[0] for point in first[channel][1]], [point[0] for point in second[channel][1]]
-        print(f"# {channel}: K {k_first:.4f} at power-up, {k_second:.4f} after power-down, counts {counts[0]} and {counts[1]}")
+    first = tdcrun.ramp_stretch(record, meas)
+    second = tdcrun.ramp_stretch(record, meas, after=AGAIN)
+    counts = tdcrun.calibration_counts(record, "settling"), tdcrun.calibration_counts(record, "settling", after=AGAIN)
+    for channel in tdcrun.CHANNELS:
+        k_first, k_second = first[channel], second[channel]
+        print(f"# {channel}: K {k_first:.4f} at power-up, {k_second:.4f} after power-down, "
+              f"counts {counts[0][channel]} and {counts[1][channel]}")
         print(f"k_repeat_pct_{channel} = {100 * (k_second / k_first - 1):.4f}")
 
     # top of the trim ladder 1 us after PD falls, against its level just before power-down

@@ -196,44 +196,56 @@ def test_stretch_factor_bad_input():
         tdcmeas.stretch_factor(math.nan, 1267.4e-9, T, 2 * T)
 
 
-# comparator offset
+# constants from counts
 
-POINT_A = (65, 64.0, 1.0)
-POINT_B = (81, 64.0, 1.25390625)
-POINT_C = (81, 64.0, 80.6 / 64)
-
-
-def test_theta_hand_values():
-    middle, width = tdcmeas.theta_from_counts([POINT_A, POINT_B])
-    assert (middle, width) == pytest.approx((0.375, 0.75), rel=1e-12)
+def counts(k, theta, plan):
+    return [(math.ceil(k * ratio * periods + theta), ratio, periods) for ratio, periods in plan]
 
 
-def test_theta_both_orders():
-    for points in ([POINT_A, POINT_B, POINT_C], [POINT_C, POINT_B, POINT_A]):
-        middle, width = tdcmeas.theta_from_counts(points)
-        assert middle == pytest.approx(0.2, rel=1e-9)
-        assert width == pytest.approx(0.4, rel=1e-9)
+NEIGHBOURS = [(ratio, periods) for ratio in (238 / 237, 1.0, 238 / 239) for periods in (1, 2)]
 
 
-def test_theta_from_simulated_counts():
-    theta = 0.4375
-    residues = np.linspace(1.0, 2.0, 41)
-    points = [(math.ceil(K * r + theta), K, r) for r in residues]
-    middle, width = tdcmeas.theta_from_counts(points)
-    assert abs(middle - theta) <= width / 2
-    assert width < 0.05
+def test_constants_hand_values():
+    # 64 < K + theta <= 65 and 128 < 2 K + theta <= 129
+    k, theta, one, two = tdcmeas.constants_from_counts([(65, 1.0, 1), (129, 1.0, 2)])
+    assert (k, theta, one, two) == pytest.approx((64.0, 0.5, 1.0, 1.0), abs=1e-9)
+
+
+def test_constants_follow_the_counts():
+    # one count more at two periods is half a count more of K, and none of theta at zero periods
+    k, theta, _, _ = tdcmeas.constants_from_counts([(65, 1.0, 1), (131, 1.0, 2)])
+    assert (k, theta) == pytest.approx((66.0, -1.5), abs=1e-9)
+    k, theta, _, _ = tdcmeas.constants_from_counts([(33, 1.0, 1), (65, 1.0, 2)])
+    assert (k, theta) == pytest.approx((32.0, 0.5), abs=1e-9)
+
+
+def test_constants_any_order():
+    points = counts(64.3, 0.37, NEIGHBOURS)
+    first = tdcmeas.constants_from_counts(points)
+    second = tdcmeas.constants_from_counts(points[::-1])
+    assert first == pytest.approx(second, abs=1e-9)
+
+
+@pytest.mark.parametrize("k", [62.9, 63.55, 64.0, 64.31, 65.2])
+@pytest.mark.parametrize("theta", [-0.4, 0.05, 0.77])
+def test_constants_bound_the_residues(k, theta):
+    found_k, found_theta, one, two = tdcmeas.constants_from_counts(counts(k, theta, NEIGHBOURS))
+    assert max(one, two) <= 0.5 + 1e-9
+    for residue in (1.0, 1.37, 2.0):
+        assert abs(found_k * residue + found_theta - (k * residue + theta)) <= max(one, two) / 2 + 1e-9
 
 
 @pytest.mark.parametrize("points, message", [
-    ([(66, 64.0, 1.0), POINT_B], "empty"),
-    ([POINT_A, (64, 64.0, 1.0)], "empty"),
-    ([], "no counts"),
-    ([(65.5, 64.0, 1.0)], "integer"),
-    ([(65, math.nan, 1.0)], "non-finite"),
+    ([(65, 1.0, 1), (129, 1.0, 2), (67, 1.0, 1)], "disagree"),
+    ([(65, 1.0, 1), (65, 1.0, 1)], "two different"),
+    ([(65.5, 1.0, 1), (129, 1.0, 2)], "integer"),
+    ([(65, math.nan, 1), (129, 1.0, 2)], "not positive"),
+    ([(65, 1.0, -1), (129, 1.0, 2)], "not positive"),
+    ([], "two different"),
 ])
-def test_theta_bad_counts(points, message):
+def test_constants_bad_counts(points, message):
     with pytest.raises(MeasureError, match=message):
-        tdcmeas.theta_from_counts(points)
+        tdcmeas.constants_from_counts(points)
 
 
 # trim
@@ -328,46 +340,22 @@ def test_pick_code_bad_input():
 
 
 
-def test_largest_gap_wraps_the_circle():
-    assert tdcmeas.largest_gap([0.1, 0.6]) == pytest.approx(0.5)
-    assert tdcmeas.largest_gap([0.9, 1.1]) == pytest.approx(0.8)
-    assert tdcmeas.largest_gap([3.25, 64.5, 0.75, 2.0]) == pytest.approx(0.25)
-    assert tdcmeas.largest_gap([5.3]) == pytest.approx(1.0)
-    with pytest.raises(MeasureError):
-        tdcmeas.largest_gap([])
-    with pytest.raises(MeasureError):
-        tdcmeas.largest_gap([0.2, float("nan")])
-
-
-def test_calibration_codes_spread_the_counts():
+def test_stretch_ratios_follow_the_law():
     codes, i2 = ideal_law()
-    # K of 63.7 at code 28 moves about 0.27 a code, so the two neighbours leave a gap near 0.43
-    neighbours = tdcmeas.largest_gap([63.7, 127.4, 63.7 * 238 / 237, 63.7 * 238 / 239])
-    assert neighbours > 0.4
-    extra, k_extra, width = tdcmeas.calibration_codes(28, 63.7, codes, i2)
-    assert len(set(extra)) == 3 and 28 not in extra
-    assert all(abs(other - 28) <= 5 for other in extra)
-    assert k_extra == [pytest.approx(63.7 * 238 / (210 + other), rel=1e-12) for other in extra]
-    assert width < 0.3 and width < neighbours
-    assert width == pytest.approx(tdcmeas.largest_gap([63.7, 127.4] + k_extra))
-
-
-def test_calibration_codes_at_the_ends_of_the_range():
-    codes, i2 = ideal_law()
-    extra, _, _ = tdcmeas.calibration_codes(0, 60.0, codes, i2)
-    assert all(0 < other <= 5 for other in extra)
-    extra, _, _ = tdcmeas.calibration_codes(63, 68.0, codes, i2)
-    assert all(58 <= other < 63 for other in extra)
-
-
-def test_calibration_codes_bad_input():
-    codes, i2 = ideal_law()
+    assert tdcmeas.stretch_ratios(codes, i2, 28, [27, 28, 40]) == pytest.approx([238 / 237, 1.0, 238 / 250])
     with pytest.raises(MeasureError):
-        tdcmeas.calibration_codes(64, 64.0, codes, i2)
+        tdcmeas.stretch_ratios(codes, i2, 28, [64])
     with pytest.raises(MeasureError):
-        tdcmeas.calibration_codes(28, -1.0, codes, i2)
+        tdcmeas.stretch_ratios(codes[:60], i2[:60], 28, [27])
+
+
+def test_neighbour_codes_inside_the_range():
+    assert tdcmeas.neighbour_codes(30) == [29, 30, 31]
+    assert tdcmeas.neighbour_codes(0) == [0, 1, 2]
+    assert tdcmeas.neighbour_codes(63) == [61, 62, 63]
     with pytest.raises(MeasureError):
-        tdcmeas.calibration_codes(28, 64.0, codes[:60], i2[:60])
+        tdcmeas.neighbour_codes(64)
+
 
 # conversion
 

@@ -108,24 +108,51 @@ def test_whole_deck_generates_stimulus_only(tmp_path, monkeypatch):
     assert ".tran" not in deck and ".control" not in deck
 
 
-def test_one_period_counts(tmp_path):
-    record = tdcrun.Record(record_file(tmp_path, [(300e-9, 1, 0, 66, 65)]))
-    assert tdcrun.one_period_counts(record, "one") == (66, 65)
+def test_calibration_counts(tmp_path):
     record = tdcrun.Record(record_file(tmp_path, [(300e-9, 1, 0, 66, 65), (400e-9, 0, 0, 0, 0), (500e-9, 1, 0, 130, 129)]))
-    with pytest.raises(tdcrun.RunError):
-        tdcrun.one_period_counts(record, "two")
-    record = tdcrun.Record(record_file(tmp_path, [(300e-9, 1, 2, 66, 65)]))
-    with pytest.raises(tdcrun.RunError):
-        tdcrun.one_period_counts(record, "coarse")
+    assert tdcrun.calibration_counts(record, "two") == {"start": (66, 130), "stop": (65, 129)}
+    assert tdcrun.calibration_counts(record, "later", after=250e-9)["stop"] == (65, 129)
+    with pytest.raises(tdcrun.RunError, match="expected two"):
+        tdcrun.calibration_counts(record, "after", after=350e-9)
 
 
-def test_conversion_takes_one_result(tmp_path):
-    record = tdcrun.Record(record_file(tmp_path, [(300e-9, 1, 3, 115, 86)]))
-    valid_time, coarse, fine_start, fine_stop = tdcrun.conversion(record, "one")
-    assert (coarse, fine_start, fine_stop) == (3, 115, 86)
-    assert valid_time == pytest.approx(300e-9)
+@pytest.mark.parametrize("words, message", [
+    ([(300e-9, 1, 0, 66, 65)], "expected two"),
+    ([(300e-9, 1, 2, 66, 65), (400e-9, 0, 0, 0, 0), (500e-9, 1, 0, 130, 129)], "expected two"),
+    ([(300e-9, 1, 0, 130, 129), (400e-9, 0, 0, 0, 0), (500e-9, 1, 0, 66, 65)], "counted 130 at one period and 66 at two"),
+])
+def test_calibration_counts_bad(tmp_path, words, message):
+    with pytest.raises(tdcrun.RunError, match=message):
+        tdcrun.calibration_counts(tdcrun.Record(record_file(tmp_path, words)), "bad")
+
+
+def test_conversions_take_every_result(tmp_path):
+    record = tdcrun.Record(record_file(tmp_path, [(300e-9, 1, 3, 115, 86), (400e-9, 0, 0, 0, 0), (500e-9, 1, 0, 40, 12)]))
+    found = tdcrun.conversions(record, "two", 2)
+    assert [result[1:] for result in found] == [(3, 115, 86), (0, 40, 12)]
+    assert found[0][0] == pytest.approx(300e-9) and found[1][0] == pytest.approx(500e-9)
+    with pytest.raises(tdcrun.RunError, match="not 1"):
+        tdcrun.conversions(record, "one", 1)
     with pytest.raises(tdcrun.RunError):
-        tdcrun.conversion(tdcrun.Record(record_file(tmp_path, [])), "none")
+        tdcrun.conversions(tdcrun.Record(record_file(tmp_path, [])), "none", 1)
+
+
+def test_trim_deck_body(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27"), ("PDK_ROOT", tmp_path)):
+        monkeypatch.setenv(name, str(value))
+    decks = []
+
+    def fake(deck, name, folder):
+        decks.append(deck)
+        table = np.column_stack([np.arange(64), 1e-6 * (208 + np.arange(64))])
+        np.savetxt(Path(folder) / "trim_i2.txt", table)
+    monkeypatch.setattr(tdcrun, "simulate", fake)
+    codes, i2 = tdcrun.trim_currents(tdcrun.Conditions())
+    assert list(codes) == list(range(64)) and i2[28] == pytest.approx(236e-6)
+    assert decks[0].startswith("trim: ") and "$ROOT" not in decks[0]
+    assert f'{tdcrun.ROOT}/circuits/tdc_ramp_source.spice' in decks[0]
+    assert not decks[0].rstrip().endswith(".end")
 
 
 def test_record_garbled(tmp_path):

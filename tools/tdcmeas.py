@@ -130,7 +130,7 @@ def ramp_duration(t_samples, diff_samples, t_start):
     return crossing(t, diff, 0.0, "rise") - t_start
 
 
-# stretch factor and offset
+# stretch factor
 
 def stretch_factor(duration_a, duration_b, r_a, r_b):
     values = (duration_a, duration_b, r_a, r_b)
@@ -139,27 +139,6 @@ def stretch_factor(duration_a, duration_b, r_a, r_b):
     if r_b == r_a:
         raise MeasureError("calibration residues are equal")
     return (duration_b - duration_a) / (r_b - r_a)
-
-
-def theta_from_counts(points):
-    low, high = -math.inf, math.inf
-    count = 0
-    for n, k, r_over_t in points:
-        if not (math.isfinite(n) and n == int(n)):
-            raise MeasureError(f"count {n} is not an integer")
-        if not (math.isfinite(k) and math.isfinite(r_over_t)):
-            raise MeasureError("non-finite stretch factor or residue")
-        stretched = k * r_over_t
-        low = max(low, n - 1 - stretched)
-        high = min(high, n - stretched)
-        count += 1
-
-    if count == 0:
-        raise MeasureError("no counts given")
-    # the lower bound is open
-    if low >= high:
-        raise MeasureError(f"counts disagree, theta range ({low}, {high}] is empty")
-    return (low + high) / 2, high - low
 
 
 # trim
@@ -206,37 +185,67 @@ def pick_code(k_default, codes, i2, target=64.0):
     return code, float(k[code])
 
 
-def largest_gap(values):
-    """Largest gap between the fractional parts of values, taken around the unit circle."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasureError("no values, or a non-finite one")
-    points = np.sort(np.mod(values, 1.0))
-    return float(np.diff(np.append(points, points[0] + 1.0)).max())
-
-
-def calibration_codes(code, k_code, codes, i2, reach=5, count=3):
-    """(extra codes, their K, width): one-period calibrations near the chosen code that bracket theta best.
-
-    A count brackets theta to one count, placed by the fractional part of K r. The chosen code's
-    calibrations at one and two periods and one period at each extra code leave theta within the
-    largest gap between those fractional parts, so the extra codes are picked for the smallest
-    largest gap, nearer codes first on a tie. K at an extra code follows the trim table.
-    """
+def stretch_ratios(codes, i2, code, others):
+    """K at each of the other codes over K at code, from the trim table."""
     current = _trim_currents(codes, i2)
+    for each in (code, *others):
+        if not 0 <= each < TRIM_CODES:
+            raise MeasureError(f"trim code {each} is outside 0 to {TRIM_CODES - 1}")
+    return [float(current[code] / current[other]) for other in others]
+
+
+def neighbour_codes(code, count=3):
+    """count adjacent trim codes around code, shifted inside the range at its ends."""
     if not 0 <= code < TRIM_CODES:
         raise MeasureError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
-    if not (math.isfinite(k_code) and k_code > 0):
-        raise MeasureError(f"stretch factor {k_code} is not positive")
-    k = k_code * current[code] / current
-    near = [other for other in range(code - reach, code + reach + 1) if other != code and 0 <= other < TRIM_CODES]
+    first = min(max(code - count // 2, 0), TRIM_CODES - count)
+    return list(range(first, first + count))
 
-    def width(extra):
-        return largest_gap([k_code, 2 * k_code] + [k[other] for other in extra])
 
-    best = min(itertools.combinations(near, count),
-               key=lambda extra: (round(width(extra), 9), sum(abs(other - code) for other in extra), extra))
-    return best, [float(k[other]) for other in best], width(best)
+def _vertices(lines):
+    """Corners of the polygon where every (a, b, c) holds a K + b theta <= c."""
+    scale = max(abs(c) for _, _, c in lines) + 1
+    corners = []
+    for (a1, b1, c1), (a2, b2, c2) in itertools.combinations(lines, 2):
+        det = a1 * b2 - a2 * b1
+        if abs(det) < 1e-12:
+            continue
+        k = (c1 * b2 - c2 * b1) / det
+        theta = (a1 * c2 - a2 * c1) / det
+        if all(a * k + b * theta <= c + 1e-9 * scale for a, b, c in lines):
+            corners.append((k, theta))
+    return np.array(corners)
+
+
+def constants_from_counts(points):
+    """(K, theta, span at one period, span at two periods) of a channel from its calibration counts alone.
+
+    Each point (count, ratio, periods) holds count - 1 < K ratio periods + theta <= count, where ratio is
+    K at that calibration's trim code over K at the chosen code. K + theta and 2 K + theta, the stretched
+    counts of one- and two-period residues at the chosen code, are set to the middle of their spans over
+    the polygon that the points leave, so a residue between one and two periods reads at most half the
+    larger span off.
+    """
+    lines = []
+    for count, ratio, periods in points:
+        if not (math.isfinite(count) and count == int(count)):
+            raise MeasureError(f"count {count} is not an integer")
+        if not (math.isfinite(ratio) and ratio > 0 and math.isfinite(periods) and periods > 0):
+            raise MeasureError(f"ratio {ratio} or periods {periods} is not positive")
+        slope = ratio * periods
+        lines += [(slope, 1.0, float(count)), (-slope, -1.0, 1.0 - count)]
+    if len({round(line[0], 12) for line in lines[::2]}) < 2:
+        raise MeasureError("the counts need calibrations of two different stretches")
+
+    corners = _vertices(lines)
+    if len(corners) == 0:
+        raise MeasureError("counts disagree, no K and theta meet them all")
+    one = corners[:, 0] + corners[:, 1]
+    two = 2 * corners[:, 0] + corners[:, 1]
+    middle_one = (one.min() + one.max()) / 2
+    middle_two = (two.min() + two.max()) / 2
+    return (float(middle_two - middle_one), float(2 * middle_one - middle_two),
+            float(np.ptp(one)), float(np.ptp(two)))
 
 
 # conversion

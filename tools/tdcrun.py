@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
 FIRST_EDGE = 2.5e-9
 DEFAULT_CODE = 28
+CHANNELS = ("start", "stop")
 
 _ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                      r"unknown subckt|could not find|^\s*no such vector|cannot open")
@@ -123,94 +124,20 @@ def simulate_all(runs, workers=3):
 
 # trim currents by dc
 
+TRIM_BENCH = ROOT / "benches" / "trim.sp"
+
+
 def trim_currents(conditions):
-    """I2 of a ramp source with its own bias over the 64 codes, as (codes, i2)."""
-    deck = conditions.preamble("trim currents over the 64 codes") + f"""
-.include "{ROOT}/circuits/tdc_bias.spice"
-.include "{ROOT}/circuits/tdc_ramp_source.spice"
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-ibias vbp 0 10u
-ribias vbp 0 10meg
-cibias vbp 0 1p
-xbias vbp vbc vdda 0 tdc_bias
-xrs vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
-xbrmp ramp vddd vddd 0 sg13g2_buf_2
-xbrmpb rampb 0 vddd 0 sg13g2_buf_2
-""" + "".join(f"vt{k} tin{k} 0 {{vddd*b{k}}}\nxbt{k} t{k} tin{k} vddd 0 sg13g2_buf_2\n" for k in range(6)) + """vc2 c2 0 0.17
-.control
-let i2 = vector(64)
-let code = 0
-while code < 64
-  let rest = code
-  let bit = 0
-  while bit < 6
-    let level = rest - 2*floor(rest/2)
-    alterparam b$&bit = $&level
-    let rest = floor(rest/2)
-    let bit = bit + 1
-  end
-  reset
-  op
-  let i2[code] = i(vc2)
-  destroy
-  let code = code + 1
-end
-let codes = vector(64)
-setscale codes
-wrdata trim_currents.txt i2
-.endc"""
-    simulate(deck, "trim_currents", conditions.folder)
-    table = np.loadtxt(conditions.folder / "trim_currents.txt")
+    """I2 of a ramp source with its own bias over the 64 codes, as (codes, i2), from the trim deck."""
+    title, body = TRIM_BENCH.read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT)).rstrip()
+    if body.endswith(".end"):
+        body = body[:-len(".end")]
+    simulate(conditions.preamble(title) + "\n" + body, "trim_currents", conditions.folder)
+    table = np.loadtxt(Path(conditions.folder) / "trim_i2.txt")
     if table.shape != (64, 2):
-        raise RunError(f"trim_currents.txt holds {table.shape} values, not 64 codes")
+        raise RunError(f"trim_i2.txt holds {table.shape} values, not 64 codes")
     return table[:, 0].round().astype(int), table[:, 1]
-
-
-# one channel
-
-def channel_factor_deck(conditions, code, title):
-    """The channel testbench at one trim code; it prints factor, the stretch from its two calibration ramps."""
-    return conditions.preamble(title) + f"""
-.include "{ROOT}/benches/channel_tb.sp"
-.param code={code}
-.tran 10n 2440n
-.control
-run
-let reached = time[length(time) - 1]
-if reached < 2.4399e-6
-  echo error: transient stopped at $&reached s
-  quit 1
-end
-linearize v(xch.c2) v(xch.c1)
-let diff = v(xch.c2) - v(xch.c1)
-meas tran cross_one_period when diff=0 rise=1 from=70n to=840n
-meas tran cross_two_periods when diff=0 rise=1 from=940n to=2430n
-let factor = ((cross_two_periods - 932.5e-9) - (cross_one_period - 62.5e-9)) / 10e-9
-print factor
-.endc"""
-
-
-def channel_factor(conditions, code, name, meas):
-    """Stretch factor of one channel at a trim code, from the channel testbench."""
-    log = simulate(channel_factor_deck(conditions, code, f"{name}: channel at code {code}"), name,
-                   Path(conditions.folder) / name)
-    return meas.read_figures(log, ["factor"])["factor"]
-
-
-def trim_code(conditions, meas):
-    """(code, K at the default code, extra codes, their K over the chosen code's): the code whose K is nearest 64.
-
-    K at the default code comes from the channel testbench, which has the netlist of each
-    channel of the whole circuit; the whole-circuit benches run no mismatch, so one code serves both.
-    The extra codes are calibrated for one period each, to bracket theta more closely.
-    """
-    codes, i2 = trim_currents(conditions)
-    k_default = channel_factor(conditions, DEFAULT_CODE, "default_code", meas)
-    code, k_code = meas.pick_code(k_default, codes, i2)
-    extra, k_extra, _ = meas.calibration_codes(code, k_code, codes, i2)
-    return code, k_default, extra, [k / k_code for k in k_extra]
 
 
 # whole circuit
@@ -334,7 +261,6 @@ class Record:
 WAKE = 50e-9
 CALIBRATION_BEGIN = 150e-9
 CALIBRATION_TIME = 2.5e-6
-ONE_PERIOD_TIME = 850e-9
 
 
 def power_up(release=WAKE):
@@ -359,63 +285,64 @@ def edge(index):
     return FIRST_EDGE + index * PERIOD
 
 
-def calibration_runs(conditions, code, extra, title):
-    """The calibration at the chosen code, and a one-period calibration at each extra code, both channels alike."""
-    runs = [(whole_deck(conditions, (code, code), calibration_stimulus(), CALIBRATION_TIME, f"{title} at code {code}"),
-             "calibration")]
-    one_period = dict(power_up(), cal0=[(CALIBRATION_BEGIN, 1), (CALIBRATION_BEGIN + 200e-9, 0)])
-    for other in extra:
-        runs.append((whole_deck(conditions, (other, other), one_period, CALIBRATION_BEGIN + ONE_PERIOD_TIME,
-                                f"{title}, one period at code {other}"), f"calibration_{other}"))
-    return runs
+def calibration_deck(conditions, codes, title, stop_time=CALIBRATION_TIME):
+    """A one- and a two-period calibration of both channels after power-up, at trim codes (start, stop)."""
+    return whole_deck(conditions, codes, calibration_stimulus(), stop_time, title)
 
 
-def one_period_counts(record, name):
-    """(start count, stop count) of the one one-period calibration in a record."""
-    results = record.results()
-    if len(results) != 1 or results[0][1] or results[0][2] != 0:
-        raise RunError(f"{name}: expected one one-period calibration with coarse 0, got {results}")
-    return results[0][3], results[0][4]
-
-
-def calibration(record, meas, after=0.0):
-    """K of each channel from the first two calibrations after a time, with their counts: {channel: (k, points)}."""
+def calibration_counts(record, name, after=0.0):
+    """{channel: (one-period count, two-period count)} from the first two results after a time."""
     results = [result for result in record.results() if result[0] > after]
-    if len(results) < 2 or results[0][2] != 0 or results[1][2] != 0:
-        raise RunError(f"expected two calibration results with coarse 0, got {results[:2]}")
+    if len(results) < 2 or any(result[1] or result[2] != 0 for result in results[:2]):
+        raise RunError(f"{name}: expected two calibration results with coarse 0, got {results[:2]}")
     found = {}
     for channel, column in (("start", 3), ("stop", 4)):
+        one, two = results[0][column], results[1][column]
+        if not 0 < one < two:
+            raise RunError(f"{name}: the {channel} channel counted {one} at one period and {two} at two")
+        found[channel] = (one, two)
+    return found
+
+
+def ramp_stretch(record, meas, after=0.0):
+    """{channel: K} from C2 - C1 of the first two calibration ramps after a time; a record, never a held constant."""
+    found = {}
+    for channel in ("start", "stop"):
         starts = [time for time in record.ramp_starts(channel) if time > after][:2]
         if len(starts) < 2:
             raise RunError(f"the {channel} channel ran {len(starts)} calibration ramps, not 2")
         one, two = (record.ramp_duration(channel, start, meas) for start in starts)
-        k = meas.stretch_factor(one, two, PERIOD, 2 * PERIOD)
-        found[channel] = (k, [(results[0][column], k, 1.0), (results[1][column], k, 2.0)])
+        found[channel] = meas.stretch_factor(one, two, PERIOD, 2 * PERIOD)
     return found
 
 
-def held_constants(records, extra, ratios, meas):
-    """{channel: (k, theta, width)}: K at the chosen code, theta bracketed by its counts and those at the extra codes."""
-    found = calibration(records["calibration"], meas)
-    counts = [one_period_counts(records[f"calibration_{other}"], f"calibration_{other}") for other in extra]
-    held = {}
-    for channel, (k, points) in found.items():
-        column = ("start", "stop").index(channel)
-        more = [(count[column], k * ratio, 1.0) for count, ratio in zip(counts, ratios)]
-        theta, width = meas.theta_from_counts(points + more)
-        held[channel] = (k, theta, width)
-    return held
-
-
-def conversion(record, name):
-    """(valid time, coarse, fine_start, fine_stop) of the one conversion in a record."""
+def conversions(record, name, count):
+    """[(valid time, coarse, fine_start, fine_stop)] of the count conversions in a record."""
     results = record.results()
-    if len(results) != 1:
-        raise RunError(f"{name} gave {len(results)} results, not one: {results}")
-    valid_time, overflow, coarse, fine_start, fine_stop = results[0]
-    if overflow:
-        raise RunError(f"{name} raised overflow")
-    return valid_time, coarse, fine_start, fine_stop
+    if len(results) != count:
+        raise RunError(f"{name} gave {len(results)} results, not {count}: {results}")
+    if any(overflow for _, overflow, _, _, _ in results):
+        raise RunError(f"{name} raised overflow: {results}")
+    return [(valid_time, coarse, fine_start, fine_stop) for valid_time, _, coarse, fine_start, fine_stop in results]
+
+
+def production_trim(trim, meas, target=64.0):
+    """(codes, i2, {channel: code}): the trim table, and each channel's code from its counts at the default code."""
+    default = calibration_deck(trim, (DEFAULT_CODE,) * 2, "calibration at the default code")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        table = pool.submit(trim_currents, trim)
+        records = pool.submit(run_whole_all, trim, [(default, "default_code")], 1)
+        codes, i2 = table.result()
+        counts = calibration_counts(records.result()["default_code"], "default_code")
+
+    chosen = {}
+    for channel in CHANNELS:
+        one, two = counts[channel]
+        k_default = meas.constants_from_counts([(one, 1.0, 1), (two, 1.0, 2)])[0]
+        chosen[channel], k_predicted = meas.pick_code(k_default, codes, i2, target)
+        print(f"# {channel}: counts {one} and {two} at code {DEFAULT_CODE}, K {k_default:.2f} there, "
+              f"code {chosen[channel]} for K {k_predicted:.2f}")
+    return codes, i2, chosen
 
 
 def load_meas():
