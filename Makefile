@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 BUILD := build
 export PDK ?= ihp-sg13g2
 
-.PHONY: all test unit logic cosim signoff convert crossings settling drift_extracted layout clean
+.PHONY: all test unit logic cosim signoff convert crossings settling drift_extracted gds layout clean
 all: rtl gates
 
 include rtl/rules.mk
@@ -43,14 +43,18 @@ crossings:
 settling: all
 	signoff run -j 3 records/settling.toml
 
-# drift of the extracted channel at the three corners, outside ci
-drift_extracted: all layout
-	signoff run -j 3 records/channel_drift.toml
+# drift of the extracted channel at the three corners, the bench of signoff/channel.toml alone
+drift_extracted: gds
+	signoff sim -j 3 signoff/channel.toml drift
 
-# the drawn channel, from the kit's PCells and standard cells
-layout:
+# the drawn channel, from the kit's PCells and standard cells, and its picture
+gds:
 	$(PYTHON_EXE) layout/tdc_channel.py
 	$(PYTHON_EXE) doc/plot_layout.py
+
+# the drawn channel and the schematic's copy of its extracted wiring
+layout: gds
+	$(PYTHON) layout/channel_wiring.py
 
 clean:
 	rm -rf $(BUILD)

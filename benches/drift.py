@@ -2,6 +2,7 @@
 """Trimmed stretch factor of one channel over supply and temperature, with trim and reference held from 1.2 V and 27 C."""
 
 import concurrent.futures
+import os
 import re
 import resource
 import sys
@@ -78,6 +79,83 @@ def stretch(meas, conditions, bench, code, name):
         return meas.calibration_stretch(t, diff, ends, releases, tdcrun.PERIOD)
     except meas.MeasureError as error:
         raise tdcrun.RunError(f"{name}: {error}") from None
+
+
+MOS = re.compile(r"(?i)sg13_(lv|hv)_[np]mos")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+AREAS = ("ad", "as", "pd", "ps")
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([munpfa]?)", word.lower())
+    if not match:
+        raise tdcrun.RunError(f"{word} is not a number")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def merge_fingers(netlist):
+    """The netlist with each set of parallel MOS fingers of one size written as one device of m copies.
+
+    Magic writes every finger as a device of its own, and the 127 I1 and 126 cascode fingers
+    then take half of a run's time. A merged device carries the mean of its fingers' junction
+    areas and perimeters, each on the node where it lies, so the sum is kept.
+    """
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
+    groups, order = {}, []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xX" or not MOS.fullmatch(words[5]):
+            order.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        params = {}
+        for word in words[6:]:
+            key, equals, value = word.partition("=")
+            if not equals:
+                raise tdcrun.RunError(f"device parameter {word} has no value: {line}")
+            params[key.lower()] = value
+        if "m" in params:
+            raise tdcrun.RunError(f"device already has m: {line}")
+        size = tuple(sorted((key, value) for key, value in params.items() if key not in AREAS))
+        key = (model.lower(), gate, bulk, tuple(sorted((drain, source))), size)
+        if key not in groups:
+            groups[key] = {"line": words[:6], "size": size, "count": 0, **{area: 0.0 for area in AREAS}}
+            order.append(key)
+        group = groups[key]
+        group["count"] += 1
+        areas = {area: spice_number(params.get(area, "0")) for area in AREAS}
+        if drain != group["line"][1]:
+            areas = {"ad": areas["as"], "as": areas["ad"], "pd": areas["ps"], "ps": areas["pd"]}
+        for area in AREAS:
+            group[area] += areas[area]
+
+    merged = []
+    for item in order:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        group = groups[item]
+        count = group["count"]
+        words = group["line"] + [f"{area}={group[area] / count:.9g}" for area in AREAS]
+        words += [f"{key}={value}" for key, value in group["size"]]
+        if count > 1:
+            words.append(f"m={count}")
+        merged.append(" ".join(words))
+    return "\n".join(merged) + "\n"
+
+
+def with_merged_fingers(conditions):
+    """Conditions whose channel netlist has its parallel fingers merged, for the extracted channel without mismatch.
+
+    Copies made with m share one mismatch draw, so a sample keeps the fingers apart.
+    """
+    if not extracted(conditions) or os.environ.get("SIGNOFF_SEED"):
+        return conditions
+    merged = Path(conditions.folder) / "channel_merged.spice"
+    merged.write_text(merge_fingers(Path(conditions.netlist).read_text()))
+    other = conditions.at(conditions.vdd, conditions.temp)
+    other.netlist = merged
+    return other
 
 
 # leakage deck wiring by port name, so a reordered subcircuit cannot be miswired
@@ -161,6 +239,8 @@ def main():
     meas = tdcrun.load_meas()
     corner = tdcrun.Conditions()
     at = {name: corner.at(*point) for name, point in POINTS.items()}
+    channel = with_merged_fingers(corner)
+    channel_at = {name: channel.at(*point) for name, point in POINTS.items()}
     bench = channel_bench()
 
     # testbench timing checked before any run
@@ -170,14 +250,14 @@ def main():
     try:
         # trim at the corner's process, 1.2 V and 27 C
         trim = pool.submit(tdcrun.trim_currents, place(at[NOMINAL], "trim"))
-        default = pool.submit(stretch, meas, at[NOMINAL], bench, tdcrun.DEFAULT_CODE, "k_default")
+        default = pool.submit(stretch, meas, channel_at[NOMINAL], bench, tdcrun.DEFAULT_CODE, "k_default")
         leaks = {name: pool.submit(leakage, meas, at[name], name) for name in POINTS}
         codes, i2 = trim.result()
         k_default = default.result()
         code, k_predicted = meas.pick_code(k_default, codes, i2)
 
         # chosen code held at every point
-        runs = {name: pool.submit(stretch, meas, at[name], bench, code, f"k_{name}") for name in POINTS
+        runs = {name: pool.submit(stretch, meas, channel_at[name], bench, code, f"k_{name}") for name in POINTS
                 if name != NOMINAL or code != tdcrun.DEFAULT_CODE}
         k = {name: run.result() for name, run in runs.items()}
         k.setdefault(NOMINAL, k_default)

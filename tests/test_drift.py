@@ -200,3 +200,57 @@ def test_channel_deck_leaves_wiring_to_an_extracted_channel(tmp_path):
         assert (".subckt tdc_channel_wiring" in deck) == empty
         if empty:
             assert deck.index(".subckt tdc_channel_wiring") < deck.index("* bench")
+
+
+# parallel fingers
+
+def merged_lines():
+    text = drift.merge_fingers((CASES / "drift_fingers.spice").read_text())
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def parameters(words):
+    return dict(word.split("=") for word in words[6:])
+
+
+def test_fingers_merged_with_their_areas():
+    lines = merged_lines()
+    assert [words[0] for words in lines] == ["X0", "X3", "X4", "X5"]
+    source = parameters(lines[0])
+    assert lines[0][1:6] == ["VDDA", "VBP", "si1", "VDDA", "sg13_lv_pmos"]
+    assert source["m"] == "3" and source["w"] == "0.3u"
+    # the swapped finger's areas follow their nodes: VDDA side 57, 57 and 30 fF
+    assert float(source["ad"]) == pytest.approx(48e-15, rel=1e-9)
+    assert float(source["as"]) == pytest.approx(102e-15, rel=1e-9)
+    assert float(source["pd"]) == pytest.approx((0.68 + 0.68 + 0.4) / 3 * 1e-6, rel=1e-9)
+    assert float(source["ps"]) == pytest.approx(1.28e-6, rel=1e-9)
+
+
+def test_fingers_of_other_size_or_kind_kept_apart():
+    lines = merged_lines()
+    assert "m" not in parameters(lines[1]) and parameters(lines[1])["w"] == "0.5u"
+    assert lines[2][3] == "cap_cmim"
+    shorted = parameters(lines[3])
+    assert shorted["m"] == "2" and float(shorted["ad"]) == pytest.approx(2e-15, rel=1e-9)
+
+
+def test_merged_fingers_in_either_order():
+    text = (CASES / "drift_fingers.spice").read_text()
+    lines = text.splitlines()
+    first, second = lines.index(next(line for line in lines if line.startswith("X0 "))), 3
+    lines[first], lines[second] = lines[second], lines[first]
+    words = next(line.split() for line in drift.merge_fingers("\n".join(lines)).splitlines() if line.startswith("X1 "))
+    assert words[1:4] == ["si1", "VBP", "VDDA"]
+    assert float(parameters(words)["as"]) == pytest.approx(48e-15, rel=1e-9)
+    assert float(parameters(words)["ad"]) == pytest.approx(102e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X9 a g b VSS sg13_lv_nmos w=1u l=1u m=2", "already has m"),
+    ("X9 a g b VSS sg13_lv_nmos w=1u l=1u ad=1x", "not a number"),
+    ("X9 a g b VSS sg13_lv_nmos w=1u l=1u 5", "no value"),
+])
+def test_merge_bad_device(line, message):
+    with pytest.raises(drift.tdcrun.RunError, match=message):
+        drift.merge_fingers(".subckt tdc_channel a g b VSS\n" + line + "\n.ends\n")
+
