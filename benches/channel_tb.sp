@@ -8,12 +8,12 @@
 
 .param period=10n code=28
 
-* Solver aids against timestep too small, each found on runs that stopped:
-* current tolerance 0.1 nA, a twenty-fourth of reltol's share of i2 (2.4 nA),
-* for a run at 1.32 V and -40 C that stopped at vbp at the same instant whatever
-* the integration order, gmin, xmu or vntol; and 100 Gohm from every node to
-* ground, 2.5 pA at c1's top, an eightieth of its leakage budget, for 5 of 16
-* mismatch runs at ss_cold that stopped at vbp, pdo or a flip-flop's clock.
+* Current tolerance 0.1 nA, a twenty-fourth of reltol's share of i2 (2.4 nA),
+* and 100 Gohm from every node to ground, 2.5 pA at c1's top. The shunt holds the
+* inner nodes of off transistor stacks in the kit cells, which have almost no dc
+* conductance at ss and -40 C. Without it the operating point of a mismatch
+* sample at ss_cold failed. Neither keeps a transient from stopping with
+* timestep too small while a comparator latches.
 .option abstol=1e-10 rshunt=1e11
 
 * supplies and bias pin
@@ -47,16 +47,12 @@ xbsync sync syncin vddd 0 sg13g2_buf_2
 xbclr  clr clrin vddd 0 sg13g2_buf_2
 
 * static pins: event and arm idle, power on, trim code from its parameter
-xblow  low 0 vddd 0 sg13g2_buf_2
-vt0    tin0 0 {vddd*(floor(code/1)-2*floor(code/2))}
-xbt0   t0 tin0 vddd 0 sg13g2_buf_2
-vt1    tin1 0 {vddd*(floor(code/2)-2*floor(code/4))}
-xbt1   t1 tin1 vddd 0 sg13g2_buf_2
-vt2    tin2 0 {vddd*(floor(code/4)-2*floor(code/8))}
-xbt2   t2 tin2 vddd 0 sg13g2_buf_2
-vt3    tin3 0 {vddd*(floor(code/8)-2*floor(code/16))}
-xbt3   t3 tin3 vddd 0 sg13g2_buf_2
-vt4    tin4 0 {vddd*(floor(code/16)-2*floor(code/32))}
-xbt4   t4 tin4 vddd 0 sg13g2_buf_2
-vt5    tin5 0 {vddd*(floor(code/32)-2*floor(code/64))}
-xbt5   t5 tin5 vddd 0 sg13g2_buf_2
+* These pins only hold a level and no row reads their drive, so they take their
+* levels straight from sources. The seven buffers cost 8 % of a run's cpu time.
+vlow   low 0 0
+vt0    t0 0 {vddd*(floor(code/1)-2*floor(code/2))}
+vt1    t1 0 {vddd*(floor(code/2)-2*floor(code/4))}
+vt2    t2 0 {vddd*(floor(code/4)-2*floor(code/8))}
+vt3    t3 0 {vddd*(floor(code/8)-2*floor(code/16))}
+vt4    t4 0 {vddd*(floor(code/16)-2*floor(code/32))}
+vt5    t5 0 {vddd*(floor(code/32)-2*floor(code/64))}
