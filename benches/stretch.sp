@@ -1,6 +1,7 @@
 stretch: stretch factor of one channel at the default trim code, from its c2 ramps
 .include $ROOT/benches/channel_tb.sp
 
+.save v(xch.c1) v(xch.c2)
 .tran 10n 2440n
 
 .control
