@@ -108,7 +108,7 @@ def deck(conditions, gates):
              f'.include "{ROOT}/circuits/tdc_core.spice"',
              f'.include "{gates}"',
              f'.include "{ROOT}/benches/core_wiring.sp"',
-             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vread vread 0 {vddd}",
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}",
              "ibias ibias 0 10u", "ribias ibias 0 10meg", "cibias ibias 0 1p",
              f"vclk clksrc 0 pulse(0 {{vddd}} {tdcrun.FIRST_EDGE:g} 100p 100p 4.9n {PERIOD:g})", "rclk clksrc clkin 50",
              "xbclk clk clkin vddd 0 sg13g2_buf_4"]
@@ -116,9 +116,10 @@ def deck(conditions, gates):
     for pin in ("start", "stop", "rst_n", "pd", "cal1", "cal0"):
         lines += [f"v{pin} {pin}src 0 {pwl(*STIMULUS[pin])}", f"r{pin} {pin}src {pin}in 50",
                   f"xb{pin} {pin} {pin}in vddd 0 sg13g2_buf_2"]
+    # trim pins held at their levels; a static buffer costs as much at every time point as a switching one
     for side in ("ts", "tp"):
         for bit, level in enumerate(tdcrun.bits(tdcrun.DEFAULT_CODE)):
-            lines.append(f"xb{side}{bit} {side}{bit} {'vddd' if level else '0'} vddd 0 sg13g2_buf_2")
+            lines.append(f"v{side}{bit} {side}{bit} 0 {'{vddd}' if level else '0'}")
 
     trims = " ".join(f"{side}{bit}" for side in ("ts", "tp") for bit in range(6))
     lines += [f"xcore start stop clk ibias pd {' '.join(CONTROLS)} {trims}",
@@ -126,12 +127,12 @@ def deck(conditions, gates):
     connections = " ".join(node(pin) for pin in PORTS)
     lines += [f"xlogic {connections} tdc_control_gates"]
 
-    # outputs are read on their own supply, so vddd carries the macro alone
-    lines += [f"xr{node(pin)} {node(pin)}_read {node(pin)} vread 0 sg13g2_buf_2" for pin in RESULTS]
-
-    # KLU would halve the run, but on this netlist its operating point or its transient fails
+    # The result outputs hold still through the window, so they drive no read buffers.
+    # KLU halves the run on this netlist of 29,000 equations. noopiter skips the direct
+    # attempt at the operating point, which fails here and ends in gmin stepping anyway.
     saved = " ".join(RECORDED.values())
-    lines += [f".save {saved}", f".tran 1n {STOP_TIME:.6g}", ".control", "set num_threads=1", "run",
+    lines += [".options klu noopiter", f".save {saved}", f".tran 1n {STOP_TIME:.6g}", ".control", "set num_threads=1",
+              "run",
               f"meas tran vdda_avg avg i(vdda) from={BEGIN:.6g} to={END:.6g}",
               f"meas tran vddd_avg avg i(vddd) from={BEGIN:.6g} to={END:.6g}",
               f"wrdata supply.txt {saved}", ".endc"]

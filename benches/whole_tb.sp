@@ -17,25 +17,20 @@ vclk   clksrc 0 pulse(0 {vddd} 2.5n 100p 100p 4.9n 10n)
 rclk   clksrc clkin 50
 xbclk  clk clkin vddd 0 sg13g2_buf_4
 
-* input pins through kit buffers
+* input pins into the core through kit buffers
 rstart startsrc startin 50
 xbstart start startin vddd 0 sg13g2_buf_2
 rstop  stopsrc stopin 50
 xbstop stop stopin vddd 0 sg13g2_buf_2
-rrst   rst_nsrc rst_nin 50
-xbrst  rst_n rst_nin vddd 0 sg13g2_buf_2
 rpd    pdsrc pdin 50
 xbpd   pd pdin vddd 0 sg13g2_buf_2
-rcal1  cal1src cal1in 50
-xbcal1 cal1 cal1in vddd 0 sg13g2_buf_2
-rcal0  cal0src cal0in 50
-xbcal0 cal0 cal0in vddd 0 sg13g2_buf_2
 
-* trim registers
-* One register output drives every high trim pin and one every low pin. The
-* including deck ties each pin to one of them.
-xbhigh high vddd vddd 0 sg13g2_buf_2
-xblow  low 0 vddd 0 sg13g2_buf_2
+* trim register levels
+* The including deck ties each trim pin to one of them. They are sources, not
+* kit buffers, because a static cell costs as much at every time point as a
+* switching one.
+vhigh  high 0 {vddd}
+vlow   low 0 0
 
 * analog core
 xcore  start stop clk ibias pd arm_start arm_stop calgo sync_start sync_stop clr_start clr_stop
@@ -52,7 +47,8 @@ xcore  start stop clk ibias pd arm_start arm_stop calgo sync_start sync_stop clr
 .model to_record dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=50p t_fall=50p)
 .model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=10p
 
-abridge [clk rst_n pd cal1 cal0 beg_start beg_stop cmp_start cmp_stop]
+* RST_N and CAL reach only the logic, so they are bridged from their sources.
+abridge [clk rst_nsrc pd cal1src cal0src beg_start beg_stop cmp_start cmp_stop]
 + [d_clk d_rst_n d_pd d_cal1 d_cal0 d_beg_start d_beg_stop d_cmp_start d_cmp_stop] to_logic
 alogic [d_clk d_rst_n d_pd d_cal1 d_cal0 d_beg_start d_beg_stop d_cmp_start d_cmp_stop]
 + [d_arm_start d_arm_stop d_calgo d_sync_start d_sync_stop d_clr_start d_clr_stop
@@ -89,6 +85,9 @@ arecord [d_valid d_busy d_overflow d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c
 .control
 * one thread: runs go in parallel, and threads only add to their cpu time
 set num_threads=1
+* With any XSPICE device in the deck ngspice lowers trtol from 7 to 1 for the
+* whole circuit. Leave it there (no xtrtol): at 2 the calibration's K at tt
+* moved by 0.24 %, and at 7 by 0.64 % with a one-period count 5 lower.
 run
 let reached = time[length(time) - 1]
 if reached < tstop * (1 - 1e-6)
