@@ -8,13 +8,16 @@
 
 .param period=10n code=28
 
+* Truncation tolerance 1, as ngspice sets it for every deck with an XSPICE
+* device, so the channel decks integrate like the whole circuit. At the
+* default 7 the comparator's latch grew by up to e^3.6 in one accepted step
+* and some runs stopped with a NaN solution while it latched.
 * Current tolerance 0.1 nA, a twenty-fourth of reltol's share of i2 (2.4 nA),
 * and 100 Gohm from every node to ground, 2.5 pA at c1's top. The shunt holds the
 * inner nodes of off transistor stacks in the kit cells, which have almost no dc
 * conductance at ss and -40 C. Without it the operating point of a mismatch
-* sample at ss_cold failed. Neither keeps a transient from stopping with
-* timestep too small while a comparator latches.
-.option abstol=1e-10 rshunt=1e11
+* sample at ss_cold failed.
+.option trtol=1 abstol=1e-10 rshunt=1e11
 
 * supplies and bias pin
 vdda   vdda 0 {vdd}

@@ -12,30 +12,35 @@ import tdcrun  # noqa: E402
 LSB = tdcrun.PERIOD / 64
 TARGET = 64.0
 CHANNELS = tdcrun.CHANNELS
-RAMP_TIME = 1.42e-6
 AWAKE = tdcrun.edge(105)
+EARLY = tdcrun.edge(14)
 
 # Conversions at the corner, a run each, as (start, interval, row). Every run powers up with PD
-# high and its first start comes 1 us after PD falls, so that conversion is also a wake-up. The
-# 37.3 ns pairs have residues near (17.2, 19.9) and (19.9, 12.6) ns, the first the longest stop
-# residue; the 4.1 ns pair falls in one period and the 1000.3 ns pair keeps the stop channel
-# armed for 1 us.
+# high. The wake run's start comes 1 us after PD falls; the others start 100 ns after it, once
+# the logic has armed, which a calibration at power-up and another after a power-down show to be
+# settled. The 37.3 ns pairs have residues near (17.2, 19.9) and (19.9, 12.6) ns, the first the
+# longest stop residue; the 4.1 ns pair falls in one period, and the 1000.3 ns pair keeps the stop
+# channel armed for 1.1 us.
 RUNS = {
-    "interval_a": [(AWAKE + 2.8e-9, 37.3e-9, "interval"), (tdcrun.edge(255) + 2.8e-9, 4.1e-9, "function")],
-    "interval_b": [(AWAKE + 0.1e-9, 37.3e-9, "interval")],
-    "long": [(AWAKE + 7.3e-9, 1000.3e-9, "function")],
+    "wake": [(AWAKE + 2.8e-9, 37.3e-9, "interval")],
+    "interval_b": [(EARLY + 0.1e-9, 37.3e-9, "interval")],
+    "short": [(EARLY + 2.8e-9, 4.1e-9, "function")],
+    "long": [(EARLY + 7.3e-9, 1000.3e-9, "function")],
 }
+WAKE_RUNS = ("wake",)
 
 
 def main():
     meas = tdcrun.load_meas()
     corner = tdcrun.Conditions()
     trim = corner.at(1.2, 27.0)
-    for name, events in RUNS.items():
-        if events[0][0] - tdcrun.WAKE < 1.0e-6:
-            raise tdcrun.RunError(f"{name} starts {1e9 * (events[0][0] - tdcrun.WAKE):.1f} ns after wake-up, not 1 us")
+    for name in WAKE_RUNS:
+        if RUNS[name][0][0] - tdcrun.WAKE < 1.0e-6:
+            raise tdcrun.RunError(f"{name} starts {1e9 * (RUNS[name][0][0] - tdcrun.WAKE):.1f} ns after wake-up, not 1 us")
 
-    codes, i2, chosen = tdcrun.production_trim(trim, meas, TARGET)
+    codes, i2, trimmed = tdcrun.production_trim(trim, meas, TARGET)
+    chosen = {channel: trimmed[channel][0] for channel in CHANNELS}
+    longest = max(k for _, k in trimmed.values()) + 2
     for channel in CHANNELS:
         print(f"code_{channel} = {chosen[channel]}")
 
@@ -43,13 +48,13 @@ def main():
     neighbours = {channel: meas.neighbour_codes(chosen[channel]) for channel in CHANNELS}
     runs = []
     for index, pair in enumerate(zip(neighbours["start"], neighbours["stop"])):
-        runs.append((tdcrun.calibration_deck(trim, pair, f"conversion: calibration at codes {pair[0]} and {pair[1]}"),
-                     f"calibration_{index}"))
+        runs.append((tdcrun.calibration_deck(trim, pair, f"conversion: calibration at codes {pair[0]} and {pair[1]}",
+                                             tdcrun.calibration_end(longest)), f"calibration_{index}"))
     for name, events in RUNS.items():
         stimulus = tdcrun.event_stimulus([(first, first + interval) for first, interval, _ in events])
         last = events[-1][0] + events[-1][1]
-        runs.append((tdcrun.whole_deck(corner, (chosen["start"], chosen["stop"]), stimulus, last + RAMP_TIME,
-                                       f"conversion: {name}"), name))
+        runs.append((tdcrun.whole_deck(corner, (chosen["start"], chosen["stop"]), stimulus,
+                                       tdcrun.conversion_end(last, longest), f"conversion: {name}"), name))
     records = tdcrun.run_whole_all(corner, runs, workers=3)
 
     # held constants from the counts alone
@@ -80,7 +85,7 @@ def main():
                 zip(events, tdcrun.conversions(records[name], name, len(events)))):
             error = meas.interval_lsb(coarse, fine_start, fine_stop, k1, k2, theta1, theta2) - interval / LSB
             errors[row].append(error)
-            if index == 0:
+            if name in WAKE_RUNS and index == 0:
                 wakes.append(error)
             times.append(valid_time - (first + interval))
             print(f"# {name}: {1e9 * interval:.1f} ns, coarse {coarse}, fine {fine_start} and {fine_stop}, "
@@ -93,8 +98,8 @@ def main():
     print(f"conversion_time_us = {1e6 * max(times):.4f}")
     print(f"wake_error_lsb = {meas.worst(wakes):.4f}")
 
-    # VBP, the reference pin, 0.9 us after release against its level at the end of the long run
-    record = records["long"]
+    # VBP, the reference pin, 0.9 us after release against its level at the end of the wake run
+    record = records["wake"]
     settled = record["ibias"][-1]
     print(f"vbp_error_mv = {1e3 * (np.interp(tdcrun.WAKE + 0.9e-6, record.time, record['ibias']) - settled):.3f}")
 

@@ -27,7 +27,7 @@ def main():
     meas = tdcrun.load_meas()
     here = tdcrun.Conditions()
     _, _, chosen = tdcrun.production_trim(here, meas)
-    codes = (chosen["start"], chosen["stop"])
+    codes = (chosen["start"][0], chosen["stop"][0])
     print(f"code_start = {codes[0]}")
     print(f"code_stop = {codes[1]}")
 

@@ -23,6 +23,6 @@ meas tran cross_one_period when diff=0 rise=1 from=70n to=840n
 meas tran cross_two_periods when diff=0 rise=1 from=940n to=2430n
 let factor = ((cross_two_periods - 932.5e-9) - (cross_one_period - 62.5e-9)) / 10e-9
 print factor
-rusage
+shell sh $ROOT/tools/run_cpu.sh
 .endc
 .end

@@ -137,6 +137,21 @@ def test_conversions_take_every_result(tmp_path):
         tdcrun.conversions(tdcrun.Record(record_file(tmp_path, [])), "none", 1)
 
 
+@pytest.mark.parametrize("offset, expected", [(0.1e-9, 19.9e-9), (7.3e-9, 12.7e-9), (9.9e-9, 10.1e-9)])
+def test_residue_ends_on_the_second_edge(offset, expected):
+    assert tdcrun.residue(tdcrun.edge(40) + offset) == pytest.approx(expected, abs=1e-15)
+    assert tdcrun.residue(tdcrun.edge(3)) == pytest.approx(2 * tdcrun.PERIOD, abs=1e-15)
+
+
+def test_run_ends_grow_with_k():
+    # the two-period calibration at K = 64 ends near 2.28 us, and a 19.9 ns stop residue 1.33 us after its event
+    assert 2.28e-6 < tdcrun.calibration_end(66) < 2.4e-6
+    assert tdcrun.calibration_end(70) > tdcrun.calibration_end(66)
+    stop = tdcrun.edge(40) + 0.1e-9
+    assert 1.33e-6 < tdcrun.conversion_end(stop, 66) - stop < 1.45e-6
+    assert tdcrun.conversion_end(stop, 66) - tdcrun.conversion_end(stop + 7e-9, 66) > 0.4e-6
+
+
 def test_trim_deck_body(tmp_path, monkeypatch):
     for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
                         ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27"), ("PDK_ROOT", tmp_path)):

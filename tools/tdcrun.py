@@ -1,6 +1,7 @@
 """Whole-circuit and block runs for the command benches: decks, ngspice, and their records."""
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -285,6 +286,24 @@ def edge(index):
     return FIRST_EDGE + index * PERIOD
 
 
+def residue(event):
+    """Time from an event to the second rising clock edge after it."""
+    phase = (event - FIRST_EDGE) / PERIOD
+    return (math.floor(phase + 1e-9) + 2) * PERIOD - (event - FIRST_EDGE)
+
+
+# A run ends a little after its last valid code, which comes about K r after the last residue;
+# k is the predicted K plus two, and the fixed terms hold the logic's few periods.
+def calibration_end(k):
+    """Stop time of a one- and two-period calibration whose K is at most k."""
+    return CALIBRATION_BEGIN + 3 * k * PERIOD + 250e-9
+
+
+def conversion_end(stop, k):
+    """Stop time of a run whose last stop event comes at stop, at a stretch of at most k."""
+    return stop + residue(stop) * k + 100e-9
+
+
 def calibration_deck(conditions, codes, title, stop_time=CALIBRATION_TIME):
     """A one- and a two-period calibration of both channels after power-up, at trim codes (start, stop)."""
     return whole_deck(conditions, codes, calibration_stimulus(), stop_time, title)
@@ -327,7 +346,7 @@ def conversions(record, name, count):
 
 
 def production_trim(trim, meas, target=64.0):
-    """(codes, i2, {channel: code}): the trim table, and each channel's code from its counts at the default code."""
+    """(codes, i2, {channel: (code, predicted K)}): the trim table, and each channel's code from its counts at the default code."""
     default = calibration_deck(trim, (DEFAULT_CODE,) * 2, "calibration at the default code")
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         table = pool.submit(trim_currents, trim)
@@ -339,9 +358,9 @@ def production_trim(trim, meas, target=64.0):
     for channel in CHANNELS:
         one, two = counts[channel]
         k_default = meas.constants_from_counts([(one, 1.0, 1), (two, 1.0, 2)])[0]
-        chosen[channel], k_predicted = meas.pick_code(k_default, codes, i2, target)
+        chosen[channel] = meas.pick_code(k_default, codes, i2, target)
         print(f"# {channel}: counts {one} and {two} at code {DEFAULT_CODE}, K {k_default:.2f} there, "
-              f"code {chosen[channel]} for K {k_predicted:.2f}")
+              f"code {chosen[channel][0]} for K {chosen[channel][1]:.2f}")
     return codes, i2, chosen
 
 
