@@ -155,3 +155,40 @@ These three were open after that run; the entries above on the steered node, the
 - conversion_time read 1.412 us at tt and ff_hot against 1.4 us. The held offset theta grew from 4.2 to 7.8 counts once the channel's wiring went into the schematic. The likely cause, not yet tested, is the 61 fF on the steered I1 node, which carries the dump's 0.17 V into C1 at the start of every residue.
 - trim_step read 0.6025 % at ss_cold sample 13 against 0.6 %. It appeared once the trim bench ran at the corner's 1.08 V (see the entry on the corner supply above).
 - 4 of 48 stretch mismatch runs still stop with timestep too small, at vbp or at the clock node inside the calibration flip-flop. The stops come at the same time with a tighter abstol and with a 1 Tohm shunt on every node, so they are not chance. Their cause is not found.
+
+## Timestep too small: the named node is only the first on ngspice's list
+
+The stops reported at vbp, and earlier at ibias, xbias.nref, pdo or a flip-flop's clock, did not come from those nodes. With `set ngdebug` the stopped stretch runs printed "non-convergence, node vbp is nan" at every retry down to a step of 1.25e-20 s: the whole solution had become NaN, and ngspice names the first node of its list that fails its test (vbp in the channel testbench, ibias in the whole circuit). vbp itself stayed at its level to 10 uV. The kit's PSP transistors are OSDI models, which ngspice evaluates at the previous Newton iterate, so once one iterate is NaN every retry starts from it. Seven of eight stops came while a comparator latched, 1.4 to 2.9 ns after a rising clock edge, and one on the first step after a clock breakpoint. At the default truncation tolerance (trtol 7) the latch's difference |OP - ON| grew by up to e^3.6 within one accepted step. Where the first NaN arises was not found. An isolated RC node with no electrical effect let three stopped samples finish, so any change to the step sequence moves which runs stop, and this is why each earlier cure (a 5 pF capacitor, abstol, the shunt) held only for some runs.
+
+| Setting, Gear, static pins from sources | Runs | Stopped | CPU a finished run |
+|---|---|---|---|
+| abstol 0.1 nA, 100 Gohm shunt (buffered pins) | 17 at ss_cold | 3 | 139 to 172 s |
+| no abstol, no shunt | 11 | 1 | 148 to 186 s |
+| reltol 5e-4, no abstol, no shunt | 14 | 1, and one failed operating point | 186 to 237 s |
+| abstol 0.1 nA, 100 Gohm shunt | 51 | 3 | 132 to 148 s |
+| the same with trtol 1 | the 6 stopped runs above | 0 | 272 to 380 s, 7 runs at once |
+
+A tighter reltol or chgtol and a breakpoint every 150 ps during evaluation narrowed the latch's growth per step but did not remove it, and moved K by 0.2 to 0.4 %. Without the shunt the operating point of a mismatch sample at ss_cold failed, because the inner nodes of off stacks in the kit cells have almost no dc conductance at -40 C, so the shunt stays. ngspice lowers trtol to 1 for every deck that holds an XSPICE device, so the whole circuit has always run at 1. The channel decks now set trtol 1 too, which costs about twice the CPU of a run at 7; the comparison over all 48 stretch samples is in the next entry.
+
+## The co-simulation was not what doubled a whole-circuit run
+
+A review had found that a 0.6 us idle whole-circuit run took about twice the CPU with the logic in d_cosim as with the logic's idle levels from DC sources, and took that as the cost of the co-simulation. It was the truncation tolerance: ngspice sets trtol to 1 for every deck with an XSPICE device and leaves it at 7 otherwise. Side by side at tt (0.6 us idle, one thread each):
+
+| Deck | trtol | CPU | Time points |
+|---|---|---|---|
+| logic from DC sources | 7 | 51.4 s | 3,047 |
+| logic from DC sources | 1 | 86.9 s | 5,861 |
+| d_cosim with Icarus, earlier testbench | 1 | 102.7 s | 5,913 |
+| d_cosim with Icarus, bridges on the logic's nets only, trim levels from sources | 1 | 92.1 s | 5,896 |
+| d_cosim with the logic built by Verilator | 1 | 98.4 s | 5,913 |
+| d_cosim with Icarus, xtrtol 7 | 7 | 49.0 s | 3,082 |
+
+The co-simulation itself adds about 6 to 18 %, and the present testbench, which bridges only the logic's own nets and takes the trim levels from sources, saves 10 % of an idle run and 5 % of a 2.5 us calibration (633.5 against 665.7 CPU-s, the same counts, K within 0.003 %). Raising the tolerance again (xtrtol) would halve the run, but the calibration then read K 0.24 % higher at xtrtol 2, and 0.64 % higher with a one-period count 5 lower at 7, so the whole circuit stays at trtol 1 and a whole-circuit microsecond costs about 250 CPU-s at tt while both channels ramp.
+
+## Extracted drift run shortened by merging fingers
+
+The drift bench on the extracted channel took 270 to 316 CPU-s a run at tt with KLU, and 1,776 CPU-s a corner. Magic writes each of the 127 I1 and 126 cascode fingers as a device of its own, and device evaluation took 137 of 157 s of a run. A run stopped 180 ns earlier, after the last crossing, had 6 % fewer time points but took the same CPU, because idle points converge in few iterations. The bench now merges exactly parallel fingers of one size into one kit device with m, keeping the summed junction areas, which cut a run from 320 to 173 CPU-s at trtol 7. The merged netlist's operating point matched the separate one's to 3 nV, but its drift at 1.32 V and 85 C read +0.110 % against -0.013 %, and a 10 % change of reltol moved K there by 0.076 % on the separate netlist alone, so about 0.1 % of the drift figure is the solver's. A mismatch sample keeps the fingers apart, because copies made with m share one draw.
+
+## Supply bench over 10 CPU-minutes
+
+The supply bench's one simulation, with the logic as 642 kit cells (about 29,000 equations), took 1,090 CPU-s at tt. KLU failed its operating point until the direct attempt was skipped (noopiter), which ends in gmin stepping either way, and then took 765 CPU-s with the same 1,707 time points, the matrix factor time falling from 204 to 32 s. The 47 buffers that read the result word were removed, since those outputs hold still through the window. Device evaluation takes 625 of the 765 s, so the run stays over the 10-minute aim.
