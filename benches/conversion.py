@@ -54,7 +54,7 @@ def main():
         stimulus = tdcrun.event_stimulus([(first, first + interval) for first, interval, _ in events])
         last = events[-1][0] + events[-1][1]
         runs.append((tdcrun.whole_deck(corner, (chosen["start"], chosen["stop"]), stimulus,
-                                       tdcrun.conversion_end(last, longest), f"conversion: {name}"), name))
+                                       tdcrun.conversion_end(events[-1][0], last, longest), f"conversion: {name}"), name))
     records = tdcrun.run_whole_all(corner, runs, workers=3)
 
     # held constants from the counts alone
@@ -72,11 +72,14 @@ def main():
         print(f"span_one_period_{channel} = {span_one:.4f}")
         print(f"span_two_periods_{channel} = {span_two:.4f}")
 
-        # K from the ramps at the chosen code, printed beside K from the counts
-        at_code = neighbours[channel].index(chosen[channel])
-        k_ramps = tdcrun.ramp_stretch(records[f"calibration_{at_code}"], meas)[channel]
-        print(f"k_ramps_{channel} = {k_ramps:.5f}")
-        print(f"k_counts_error_pct_{channel} = {100 * (k / k_ramps - 1):.4f}")
+        # K from the ramps beside K from the counts, at each calibrated code; a record, never a held constant
+        for index, (code, ratio) in enumerate(zip(neighbours[channel], ratios)):
+            k_ramps = tdcrun.ramp_stretch(records[f"calibration_{index}"], meas)[channel]
+            print(f"# {channel} at code {code}: K {k * ratio:.4f} from counts, {k_ramps:.4f} from ramps, "
+                  f"{100 * (k * ratio / k_ramps - 1):+.3f} %")
+            if code == chosen[channel]:
+                print(f"k_ramps_{channel} = {k_ramps:.5f}")
+                print(f"k_counts_error_pct_{channel} = {100 * (k / k_ramps - 1):.4f}")
 
     (k1, theta1, _, _), (k2, theta2, _, _) = held["start"], held["stop"]
     errors, wakes, times = {"interval": [], "function": []}, [], []

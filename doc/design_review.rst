@@ -336,10 +336,14 @@ the runs that stopped, on the schematic at tt unless named.
        one and two periods is read at most half the larger span off, and an
        interval at most the sum of both channels' halves. At tt the spans were
        0.25 and 0.47 count, so at most 0.24 LSB a channel and 0.47 LSB an
-       interval, inside the plan's 0.5 LSB for constants. K from the ramps is
-       printed beside it as a record (0.05 % apart at tt).
+       interval, against the plan's 0.3 LSB for the offset constants. A wider
+       set of codes narrows the spans only slowly (in a model of ideal counts,
+       seven codes three apart still leave spans up to 0.32 count), because K
+       moves by a quarter count a code. K from the ramps is printed beside it as a record (0.05 % apart
+       at tt).
      - Covered: the conversion bench prints each channel's spans, K from
-       counts and from ramps.
+       counts and from ramps. The bound over 0.3 LSB stands in the pending list
+       as constants_bracket.
    * - R15
      - Wall-clock time-outs inside the benches failed CI when the machine was
        busy.

@@ -148,8 +148,12 @@ def test_run_ends_grow_with_k():
     assert 2.28e-6 < tdcrun.calibration_end(66) < 2.4e-6
     assert tdcrun.calibration_end(70) > tdcrun.calibration_end(66)
     stop = tdcrun.edge(40) + 0.1e-9
-    assert 1.33e-6 < tdcrun.conversion_end(stop, 66) - stop < 1.45e-6
-    assert tdcrun.conversion_end(stop, 66) - tdcrun.conversion_end(stop + 7e-9, 66) > 0.4e-6
+    assert 1.33e-6 < tdcrun.conversion_end(stop - 2e-9, stop, 66) - stop < 1.45e-6
+    assert tdcrun.conversion_end(stop - 2e-9, stop, 66) - tdcrun.conversion_end(stop + 5e-9, stop + 7e-9, 66) > 0.3e-6
+    # a start residue near two periods ends after a short stop residue 37 ns later
+    start = tdcrun.edge(40) + 0.1e-9
+    assert tdcrun.conversion_end(start, start + 37.3e-9, 66) == pytest.approx(start + 19.9e-9 * 66 + 100e-9)
+    assert tdcrun.conversion_end(start + 37.3e-9, start, 66) == tdcrun.conversion_end(start, start + 37.3e-9, 66)
 
 
 def test_trim_deck_body(tmp_path, monkeypatch):

@@ -299,9 +299,9 @@ def calibration_end(k):
     return CALIBRATION_BEGIN + 3 * k * PERIOD + 250e-9
 
 
-def conversion_end(stop, k):
-    """Stop time of a run whose last stop event comes at stop, at a stretch of at most k."""
-    return stop + residue(stop) * k + 100e-9
+def conversion_end(start, stop, k):
+    """Stop time of a run whose last conversion has these events, at a stretch of at most k; either ramp may end last."""
+    return max(event + residue(event) * k for event in (start, stop)) + 100e-9
 
 
 def calibration_deck(conditions, codes, title, stop_time=CALIBRATION_TIME):
