@@ -28,7 +28,7 @@ The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, Icarus Verilog 13
 
 Sign-off needs the `signoff` command. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
-One conversion of the whole macro at typical (trim, calibration, then 4.1 ns and 300.3 ns), printing the codes and errors:
+The production trim and the conversions of the whole macro at typical (a calibration at the default code, calibrations at the chosen code and its two neighbours, then 37.3 ns twice, 4.1 ns and 1000.3 ns), printing the constants, codes and errors:
 
     make convert
 
@@ -36,11 +36,11 @@ All tests: measurement code, the logic testbench, the logic in ngspice behind ki
 
     make test
 
-The drawn channel (build/layout/tdc_channel.gds) and its picture in doc/:
+The drawn channel (build/layout/tdc_channel.gds), its picture in doc/, and benches/channel_wiring.sp, the schematic's copy of its extracted wiring, which layout/channel_wiring.py writes from `signoff extract`:
 
     make layout
 
-Runs outside CI, with their results in doc/crossings.md and doc/records.md: each block's shortest bench at the crossings of the corners (slow and cold with fast passives, fast and hot at low supply, sf and fs), the calibration at power-up against one after a power-down, and the drift of the extracted channel at the three corners:
+Runs outside CI, with their results in doc/crossings.md and doc/records.md: each block's shortest bench at the crossings of the corners (slow and cold with fast passives, fast and hot at low supply, sf and fs), and the calibration at power-up against one after a power-down. `make drift_extracted` runs the extracted channel's drift bench of CI alone.
 
     make crossings
     make settling
