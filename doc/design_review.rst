@@ -286,7 +286,9 @@ the runs that stopped, on the schematic at tt unless named.
        testbench now bridges only the logic's own nets and takes the trim
        levels from sources, 10 % less on an idle run and 5 % on a
        calibration. The 40 % asked for was not reached: the only lever that
-       large is a looser tolerance, which moved K by 0.24 to 0.64 %.
+       large is a looser tolerance, which moved K by 0.24 to 0.64 %. Verilator
+       and KLU saved nothing; the transistors' evaluation took 93 % of
+       a channel run.
      - Open: listed as cosim_cost. ``make cosim`` still covers DR1.
    * - R10
      - The conversion and function benches each trimmed and calibrated at

@@ -185,6 +185,18 @@ A review had found that a 0.6 us idle whole-circuit run took about twice the CPU
 
 The co-simulation itself adds about 6 to 18 %, and the present testbench, which bridges only the logic's own nets and takes the trim levels from sources, saves 10 % of an idle run and 5 % of a 2.5 us calibration (633.5 against 665.7 CPU-s, the same counts, K within 0.003 %). Raising the tolerance again (xtrtol) would halve the run, but the calibration then read K 0.24 % higher at xtrtol 2, and 0.64 % higher with a one-period count 5 lower at 7, so the whole circuit stays at trtol 1 and a whole-circuit microsecond costs about 250 CPU-s at tt while both channels ramp.
 
+KLU was tried last, side by side on a quiet machine on 2026-12-23: the same 0.6 us idle run at tt took 48 CPU-s with `.options klu` and 47 s with Sparse 1.3 (3,581 rows each; both at ngspice's default trapezoidal integration, since that sitting's header lacked the Gear option, and neither is comparable with the table above, which ran beside other loads). The channel's stretch deck shows why: with `rusage all` its matrix load, the transistors' evaluation, took 164 of 176 s, and factor and solve under 4 %. What is left of a whole-circuit microsecond is the evaluation of the kit's PSP transistors at trtol 1's time points, so no lever of the co-simulation reaches the 40 % asked for.
+
+The same sitting ran the stretch deck at tt without mismatch at three truncation tolerances, three at once:
+
+| trtol | CPU | Accepted time points | Stretch factor |
+|---|---|---|---|
+| 1 | 176.6 s | 27,112 | 67.09729 |
+| 3 | 118.7 s | 19,231 | 67.10306 |
+| 7 | 107.2 s | 14,629 | 67.09728 |
+
+At this sample trtol 7 read the same factor to 1e-7 and trtol 3 read it 0.009 % higher, but trtol 7 stops some mismatch samples (the table in the entry above), and trtol 3 was not run over the 48 samples, so the channel decks stay at 1 with the whole circuit.
+
 ## Extracted drift run shortened by merging fingers
 
 The drift bench on the extracted channel took 270 to 316 CPU-s a run at tt with KLU, and 1,776 CPU-s a corner. Magic writes each of the 127 I1 and 126 cascode fingers as a device of its own, and device evaluation took 137 of 157 s of a run. A run stopped 180 ns earlier, after the last crossing, had 6 % fewer time points but took the same CPU, because idle points converge in few iterations. The bench now merges exactly parallel fingers of one size into one kit device with m, keeping the summed junction areas, which cut a run from 320 to 173 CPU-s at trtol 7. The merged netlist's operating point matched the separate one's to 3 nV, but its drift at 1.32 V and 85 C read +0.110 % against -0.013 %, and a 10 % change of reltol moved K there by 0.076 % on the separate netlist alone, so about 0.1 % of the drift figure is the solver's. A mismatch sample keeps the fingers apart, because copies made with m share one draw.
