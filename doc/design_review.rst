@@ -37,8 +37,8 @@ Plan review
      - serious
      - V(C2) - V(C1) is sampled once a period in the comparator's reset half
        and interpolated.
-     - Covered: the stretch deck and the whole-circuit benches read K this
-       way. The comparison with K from counts over several trim codes is later.
+     - Covered: the stretch deck reads K this way. The conversion bench
+       prints it beside K from counts at three trim codes (see R14).
    * - DR3
      - 37.3 ns with the channels trimmed to opposite sides of 64. A code
        formula with 64 leaves 0.65 LSB.
@@ -341,8 +341,10 @@ the runs that stopped, on the schematic at tt unless named.
        interval, against the plan's 0.3 LSB for the offset constants. A wider
        set of codes narrows the spans only slowly (in a model of ideal counts,
        seven codes three apart still leave spans up to 0.32 count), because K
-       moves by a quarter count a code. K from the ramps is printed beside it as a record (0.05 % apart
-       at tt).
+       moves by a quarter count a code. K from the ramps is printed beside it
+       as a record. In the run of ``.ci/run`` on ab6b82a the two agreed within
+       0.07 % at tt and ss_cold, and at ff_hot the counts read 0.41 % lower,
+       with a one-period span of 0.49 count.
      - Covered: the conversion bench prints each channel's spans, K from
        counts and from ramps. The bound over 0.3 LSB stands in the pending list
        as constants_bracket.

@@ -48,33 +48,40 @@ Runs outside CI, with their results in doc/crossings.md and doc/records.md: each
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tdc.toml` on the working tree of the commit that first holds this text, on 2026-12-23, with 8 cores; a run of `.ci/run` on commit 5e9231e gave the same figures. The schematic runs carry the drawn channel's wiring, rounded from its extraction (benches/channel_wiring.sp). Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit ab6b82a with an empty HOME, on 2026-12-23 with 8 cores. Later commits change only the documents and the pending list's wording. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| stretch_process, K at code 28 | 57.6 to 70.4 | 67.05 (range 66.85 to 67.05) | tt | schematic | met |
-| stretch_mismatch, mean +-3 sigma | 57.6 to 70.4 | 66.1 to 68.2 from the 45 runs that finished | ss_cold | schematic | not measured: 3 of 48 runs stop, and each finished when run again by hand at reltol 5e-4 |
-| trim_low | at most 0.88 | 0.8713 | ff_hot | schematic | met |
-| trim_high | at least 1.12 | 1.1343 | ff_hot | schematic | met |
-| trim_step, 16 samples | at most 0.6 % | 0.521 % | ss_cold sample 6 | schematic | met |
-| trim_monotonic, 16 samples | 0 | 0 | every corner | schematic | met |
-| stretch_drift | +-0.3 % | -0.352 % | ss_cold, 1.08 V, -40 C | schematic | missed at ss_cold; ff_hot within 0.09 %; the tt run stopped |
-| drift_extracted | +-0.3 % | -0.61 % | ss_cold, 1.08 V, -40 C | extracted, earlier layout and circuit (doc/records.md) | missed, outside CI |
-| interval, 37.3 ns | +-2 LSB | -0.70 LSB | tt | schematic | met |
-| conversion_time | at most 1.4 us | 1.332 us | tt and ff_hot | schematic | met |
-| wake_up | +-2 LSB | -0.70 LSB | tt | schematic | met |
-| supply_current | at most 0.5 mA | 0.429 mA | tt | schematic | met |
-| function_typical | +-2 LSB | -0.27 LSB | tt | schematic | met |
-| function_corners | +-2 LSB | +0.75 LSB | ff_hot | schematic | met |
-| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7045, 0 | Icarus | RTL | met |
-| jitter (stretch row, estimate) | at most 0.3 LSB | 0.186 LSB | ff_hot | schematic | met |
-| model_agreement, flow rows | | | | | not built |
+| Row | Limit | Worst | Range | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| stretch_process, K at code 28 | 57.6 to 70.4 | 67.097 | 67.025 to 67.097 | tt | schematic | met |
+| stretch_mismatch, mean +-3 sigma of 16 samples | 57.6 to 70.4 | 67.958 | 66.324 to 67.958 | ss_cold | schematic | met, all 51 runs finished |
+| trim_low | at most 0.88 | 0.8713 | 0.8712 to 0.8713 | ff_hot | schematic | met |
+| trim_high | at least 1.12 | 1.1343 | 1.1343 to 1.1347 | ff_hot | schematic | met |
+| trim_step, 16 samples | at most 0.6 % | 0.521 % | 0.477 to 0.521 % | ss_cold sample 6 | schematic | met |
+| trim_monotonic, 16 samples | 0 | 0 | 0 | every corner | schematic | met |
+| drift_extracted, trimmed K over 1.08 to 1.32 V and -40 to 85 C | +-0.3 % | +0.188 % | -0.154 to +0.188 % | ff_hot, 1.08 V, 85 C | extracted | met (tt -0.119 %, ss_cold -0.108 %) |
+| interval, 37.3 ns at two start phases | +-2 LSB | +0.746 LSB | -0.689 to +0.746 LSB | ss_cold | schematic | met |
+| conversion_time | at most 1.4 us | 1.332 us | 1.302 to 1.332 us | tt and ff_hot | schematic | met |
+| wake_up, start 1 us after PD falls | +-2 LSB | -0.689 LSB | -0.689 to +0.211 LSB | tt | schematic | met |
+| supply_current | at most 0.5 mA | 0.429 mA | | tt | schematic, logic as kit cells | met |
+| function_typical, 4.1 ns and 1000.3 ns | +-2 LSB | -0.922 LSB | -0.922 to -0.285 LSB | tt | schematic | met |
+| function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | -0.992 LSB | -0.992 to +0.869 LSB | ss_cold | schematic | met |
+| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7045, 0 | | Icarus | RTL | met |
+| jitter (stretch row, estimate) | at most 0.3 LSB | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | met |
+| model_agreement, flow rows | | | | | | not built |
 
-The conversion bench brackets each channel's offset theta with its calibrations at the chosen code and one-period calibrations at three codes near it. The bracket was 0.251 count wide at tt, 0.257 at ss_cold and 0.244 at ff_hot in that run, against 0.25 asked for (theta_bracket in the pending list). The supply current counts the logic as its gate-level netlist of kit cells. The jitter is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
+Every interval, wake-up and function figure is converted with the trim code and constants found at 1.2 V and 27 C, as production test would store them. The conversion bench trims each channel from a calibration at code 28 and the DC trim table, then takes K and theta from the counts of one- and two-period calibrations at the chosen code and its two neighbours. No analog node enters the stored constants. The channels have no mismatch in this bench, so both read alike.
+
+| Corner | Code | K from counts | K from the ramps | Theta, counts | Span of K + theta | Span of 2K + theta |
+|---|---|---|---|---|---|---|
+| tt | 39 | 64.110 | 64.124 (-0.023 %) | 0.016 | 0.252 | 0.471 |
+| ss_cold | 43 | 63.372 | 63.329 (+0.068 %) | -0.501 | 0.259 | 0.485 |
+| ff_hot | 39 | 63.743 | 64.007 (-0.413 %) | 0.753 | 0.489 | 0.478 |
+
+The spans are the widths of the count brackets, in counts. An interval can carry up to half a span of each channel from the constants, which the plan budgets at 0.3 LSB (constants_bracket in the pending list). At ff_hot the counts read K 0.41 % below the ramps, where tt and ss_cold agree within 0.07 %. That difference is the record of K from counts against K from the ramps, and its cause has not been traced. The supply current counts the logic as its gate-level netlist of kit cells. The jitter is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
 
 ## Layout
 
-tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 195 x 184 um. C1 and C2 share a 6 x 6 array of cap_cmim units with C1's four at the centre, inside a ring of dummies. The I1 and I2 source fingers share one common-centroid row with end dummies, and the comparator's input pair is a cross-coupled quad. In `signoff run signoff/channel.toml` on the same working tree the drawn channel had no DRC error and matched its schematic, its extraction gave 1,536 fF of wiring, and the planted layout fault (C1's centre one unit off) was caught by LVS.
+tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 195 x 184 um. C1 and C2 share a 6 x 6 array of cap_cmim units with C1's four at the centre, inside a ring of dummies. The I1 and I2 source fingers share one common-centroid row with end dummies, and the comparator's input pair is a cross-coupled quad. In the same run of `.ci/run` the drawn channel had no DRC error and matched its schematic, and the planted layout fault (C1's centre one unit off) was caught by LVS. Its extraction puts 675 fF of wiring on the 13 nets that the schematic benches carry, and the drift bench simulated the whole extracted netlist at the three corners (trim code 44).
 
 ![tdc_channel](doc/tdc_channel_layout.png)
 
@@ -82,20 +89,19 @@ The picture is generated from the GDS by doc/plot_layout.py (`make layout`).
 
 ## Run times
 
-CPU and longest wall time per bench and corner in the same run, as `tools/runtimes.py` reports them. A command bench runs up to three ngspice processes at once. The tdc configuration took 54 minutes of wall time and 387 CPU-minutes, over the 45-minute aim for the whole of `.ci/run` (ci_time in the pending list).
+CPU (each run's rusage) and longest wall time per bench and corner in the same run, as `tools/runtimes.py` printed them. A command bench runs up to three ngspice processes at once, and every ngspice process runs one thread.
 
-| Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot | Longest wall |
-|---|---|---|---|---|---|
-| stretch (2.44 us of one channel) | 17 | 27.4 min | 27.6 min | 28.2 min | 1.9 min |
-| trim (DC, 64 codes) | 17 | 5.1 min | 6.9 min | 6.5 min | 0.5 min |
-| drift (trim and six channel runs) | 1 | 10.5 min, stopped | 12.4 min | 12.1 min | 16.1 min |
-| conversion (trim, four calibrations, three conversions) | 1 | 49.0 min | 55.7 min | 47.9 min | 41.2 min |
-| function (trim, calibration, two conversions) | 1 | 22.9 min | 29.9 min | 23.6 min | 24.1 min |
-| supply (gate-level logic, 0.2 us) | 1 | 17.1 min | | | 33.3 min |
-| noise (.noise) | 1 | 0.7 min | 1.1 min | 0.8 min | 1.1 min |
-| logic (Icarus) | 1 | 1.1 min | | | 1.1 min |
+| Configuration | Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot | Longest wall |
+|---|---|---|---|---|---|---|
+| channel | drift (extracted, trim and six runs) | 1 | 14.1 min | 14.6 min | 14.8 min | 9.4 min |
+| tdc | stretch (2.44 us of one channel) | 17 | 46.1 min | 45.5 min | 43.6 min | 3.1 min |
+| tdc | trim (DC, 64 codes) | 17 | 2.2 min | 3.0 min | 2.1 min | 0.2 min |
+| tdc | conversion (trim, four calibrations, four conversions) | 1 | 46.5 min | 52.4 min | 44.9 min | 28.0 min |
+| tdc | supply (gate-level logic, 0.2 us) | 1 | 8.3 min | | | 9.1 min |
+| tdc | noise (.noise) | 1 | 0.2 min | 0.3 min | 0.2 min | 0.3 min |
+| tdc | logic (Icarus) | 1 | 0.3 min | | | 0.3 min |
 
-A whole-circuit run costs about 190 CPU-seconds a simulated microsecond at tt, idle or converting, so one calibration of 2.5 us takes about 8 CPU-minutes and one conversion run of 2.5 us about the same. The conversion bench is the longest chain, and the supply bench's single simulation takes 17.1 CPU-minutes, over the 10-minute aim.
+The whole of `.ci/run` took 56 minutes of wall time and 341.6 CPU-minutes on 8 cores (339.2 of them in the benches), so a 2-core machine would need about 171 minutes, over CI's 120. Both are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 366 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes: the longest were the supply bench's run (498 CPU-s) and the wake-up conversion at ss_cold (481 CPU-s).
 
 ## Layout of the repository
 
