@@ -212,8 +212,14 @@ found the cases below.
        comparator's tail node is reset to VSS with the inner nodes and its
        input pair is halved to 2.5 um2 a side, which stopped the C2 ramp
        reaching the held C1 through the floating tail (see the design
-       failures); the kick itself was not measured again.
-     - Later: listed as comparator_kickback and comparator_offset_drift.
+       failures). Measured again on the stretch deck at tt with the
+       comparator's output saved, each evaluation now lifts C1 by 16.4 mV and
+       C2 by 3.0 to 3.2 mV, of which at most 0.9 mV is its own ramp. The first
+       trips of both ramps came at 734.793 and 2284.692 ns with a 10 ns step
+       limit and at 734.796 and 2284.693 ns with 1 ns, and K from the ramps moved by
+       0.0025 %.
+     - Later: the offset's change with V1 has no bench yet. Listed as
+       comparator_kickback and comparator_offset_drift.
    * - R3
      - Mismatch runs of the stretch bench stopped with "timestep too small",
        and a deck printed a figure from a cut waveform.
