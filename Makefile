@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 BUILD := build
 export PDK ?= ihp-sg13g2
 
-.PHONY: all test unit logic cosim signoff convert crossings settling drift_extracted gds layout clean
+.PHONY: all test unit logic cosim flow signoff convert crossings settling drift_extracted gds layout clean
 all: rtl gates
 
 include rtl/rules.mk
@@ -26,6 +26,10 @@ cosim: $(BUILD)/rtl/tdc_control.vvp
 	cd $(BUILD)/cosim && ngspice -b ../../benches/logic_cosim.sp > logic_cosim.log 2>&1 || { tail -20 logic_cosim.log; exit 1; }
 	grep 'logic_cosim:' $(BUILD)/cosim/logic_cosim.log
 	grep -q '^logic_cosim: pass$$' $(BUILD)/cosim/logic_cosim.log
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	flow/run.sh
 
 signoff: all layout
 	signoff run signoff/channel.toml

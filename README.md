@@ -26,11 +26,17 @@ where Nc is the signed difference of the coarse counts captured at the two end e
 
 The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, Icarus Verilog 13 and Yosys on the path. Debian's python3-numpy and python3-pytest serve the benches and the tests, and `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the channel.
 
+The logic's place and route needs OpenROAD-flow-scripts, with `$FLOW_HOME` naming its flow folder, and OpenROAD on the path.
+
 Sign-off needs the `signoff` command. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 The production trim and the conversions of the whole macro at typical (a calibration at the default code, calibrations at the chosen code and its two neighbours, then 37.3 ns twice, 4.1 ns and 1000.3 ns), printing the constants, codes and errors:
 
     make convert
+
+tdc_control through the stock OpenROAD flow at the slow and fast Liberty corners, into build/flow, printing its violations and its worst setup and hold slack with a 5 % derate on cells and nets:
+
+    make flow
 
 All tests: measurement code, the logic testbench, the logic in ngspice behind kit buffers, and `signoff run` on every configuration in `signoff/`:
 
@@ -68,9 +74,10 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the wor
 | function_corners | +-2 LSB | +0.75 LSB | ff_hot | schematic | met |
 | logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7045, 0 | Icarus | RTL | met |
 | jitter (stretch row, estimate) | at most 0.3 LSB | 0.186 LSB | ff_hot | schematic | met |
-| model_agreement, flow rows | | | | | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.49 ns, 0.124 ns, 5 % | slow and fast Liberty | routed | met |
+| model_agreement | | | | | not built |
 
-The conversion bench brackets each channel's offset theta with its calibrations at the chosen code and one-period calibrations at three codes near it. The bracket was 0.251 count wide at tt, 0.257 at ss_cold and 0.244 at ff_hot in that run, against 0.25 asked for (theta_bracket in the pending list). The supply current counts the logic as its gate-level netlist of kit cells. The jitter is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
+The conversion bench brackets each channel's offset theta with its calibrations at the chosen code and one-period calibrations at three codes near it. The bracket was 0.251 count wide at tt, 0.257 at ss_cold and 0.244 at ff_hot in that run, against 0.25 asked for (theta_bracket in the pending list). The flow rows come from `signoff sim signoff/tdc.toml flow` alone, on the working tree of the commit that adds them. The worst setup slack is at the slow corner and the worst hold slack at the fast one, and ORFS's own synthesis gave 940 cells, 1,027 after placement, clock tree and repair. The supply current counts the logic as its gate-level netlist of kit cells. The jitter is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
 
 ## Layout
 
@@ -103,6 +110,7 @@ A whole-circuit run costs about 190 CPU-seconds a simulated microsecond at tt, i
 |---|---|
 | circuits/ | one SPICE subcircuit a block (sg13_lv devices and kit cells) |
 | rtl/ | tdc_control in SystemVerilog, its Icarus build and its Yosys synthesis to kit cells |
+| flow/ | tdc_control's set-up for the stock OpenROAD flow and its timing at the slow and fast corners |
 | benches/ | ngspice decks and the command benches that run them |
 | tools/ | deck assembly, measurement and run-time code used by the benches |
 | tests/ | unit tests of the measurement code, the logic testbench and the planted faults |
