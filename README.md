@@ -26,11 +26,17 @@ where Nc is the signed difference of the coarse counts captured at the two end e
 
 The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, Icarus Verilog 13 and Yosys on the path. Debian's python3-numpy and python3-pytest serve the benches and the tests, and `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the channel.
 
+The logic's place and route needs OpenROAD-flow-scripts, with `$FLOW_HOME` naming its flow folder, and OpenROAD on the path.
+
 Sign-off needs the `signoff` command. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 The production trim and the conversions of the whole macro at typical (a calibration at the default code, calibrations at the chosen code and its two neighbours, then 37.3 ns twice, 4.1 ns and 1000.3 ns), printing the constants, codes and errors:
 
     make convert
+
+tdc_control through the stock OpenROAD flow at the slow and fast Liberty corners, into build/flow, printing its violations and its worst setup and hold slack with a 5 % derate on cells and nets:
+
+    make flow
 
 All tests: measurement code, the logic testbench, the logic in ngspice behind kit buffers, and `signoff run` on every configuration in `signoff/`:
 
@@ -67,7 +73,8 @@ The figures below come from one run of `.ci/run` on a clean clone of commit ab6b
 | function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | -0.992 LSB | -0.992 to +0.869 LSB | ss_cold | schematic | met |
 | logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7045, 0 | | Icarus | RTL | met |
 | jitter (stretch row, estimate) | at most 0.3 LSB | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | met |
-| model_agreement, flow rows | | | | | | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.49 ns, 0.124 ns, 5 % | | slow and fast Liberty | routed | met |
+| model_agreement | | | | | | not built |
 
 Every interval, wake-up and function figure is converted with the trim code and constants found at 1.2 V and 27 C, as production test would store them. The conversion bench trims each channel from a calibration at code 28 and the DC trim table, then takes K and theta from the counts of one- and two-period calibrations at the chosen code and its two neighbours. No analog node enters the stored constants. The channels have no mismatch in this bench, so both read alike.
 
@@ -109,6 +116,7 @@ The whole of `.ci/run` took 56 minutes of wall time and 341.6 CPU-minutes on 8 c
 |---|---|
 | circuits/ | one SPICE subcircuit a block (sg13_lv devices and kit cells) |
 | rtl/ | tdc_control in SystemVerilog, its Icarus build and its Yosys synthesis to kit cells |
+| flow/ | tdc_control's set-up for the stock OpenROAD flow and its timing at the slow and fast corners |
 | benches/ | ngspice decks and the command benches that run them |
 | tools/ | deck assembly, measurement and run-time code used by the benches |
 | tests/ | unit tests of the measurement code, the logic testbench and the planted faults |
