@@ -61,6 +61,16 @@ logged=$(sed -nE 's/.*DRT-0199\].*Number of violations = ([0-9]+).*/\1/p' "$logs
 [[ $logged =~ ^[0-9]+$ ]] || fail "no violation count in $logs/5_2_route.log"
 [ "$reported" -eq "$logged" ] || fail "the report lists $reported violations, the log $logged"
 
+# cpu of the flow and timing processes, from their rusage
+# times runs in this shell, as in a pipe it would see no children
+times > "$work/times.txt"
+cpu=$(awk 'NR == 2 {
+    seconds = 0
+    for (field = 1; field <= 2; field++) { split($field, part, /[ms]/); seconds += part[1] * 60 + part[2] }
+    printf "%.0f", seconds }' "$work/times.txt")
+[[ $cpu =~ ^[0-9]+$ ]] || fail "no cpu time from times"
+echo "# cpu flow: $cpu s, wall $SECONDS s"
+
 echo "violations = $((logged + antennas))"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
