@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 BUILD := build
 export PDK ?= ihp-sg13g2
 
-.PHONY: all test unit logic cosim flow signoff convert crossings settling drift_extracted gds layout clean
+.PHONY: all test unit logic cosim flow signoff convert crossings settling offset_stress drift_extracted gds layout clean
 all: rtl gates
 
 include rtl/rules.mk
@@ -46,6 +46,15 @@ crossings:
 # calibration at power-up and again after a power-down, outside ci
 settling: all
 	signoff run -j 3 records/settling.toml
+
+# conversion bench at ss_cold with a 3 sigma comparator offset, in a patched copy, outside ci
+offset_stress:
+	rm -rf $(BUILD)/offset_stress
+	mkdir -p $(BUILD)/offset_stress
+	rsync -a --exclude /build --exclude /.git ./ $(BUILD)/offset_stress/
+	cd $(BUILD)/offset_stress && patch -p1 < records/offset_stress.patch
+	$(MAKE) -C $(BUILD)/offset_stress all
+	cd $(BUILD)/offset_stress && signoff sim signoff/tdc.toml conversion --corner ss_cold
 
 # drift of the extracted channel at the three corners, the bench of signoff/channel.toml alone
 drift_extracted: gds

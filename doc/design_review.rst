@@ -81,7 +81,8 @@ Plan review
      - Offset at most 5 mV at 3 sigma and VALID without an extra register
        period.
      - conversion_time at every corner is covered. The stress run with a
-       +3 sigma offset is later.
+       +3 sigma offset at ss_cold (``make offset_stress``) read 1.332 us
+       against 1.302 us without it (records).
    * - DR9
      - 10,235 ns with r1 = 11 ns and r2 = 16 ns needs Nc = 1024.
      - serious

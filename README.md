@@ -46,15 +46,16 @@ The drawn channel (build/layout/tdc_channel.gds), its picture in doc/, and bench
 
     make layout
 
-Runs outside CI, with their results in doc/crossings.md and doc/records.md: each block's shortest bench at the crossings of the corners (slow and cold with fast passives, fast and hot at low supply, sf and fs), and the calibration at power-up against one after a power-down. `make drift_extracted` runs the extracted channel's drift bench of CI alone.
+Runs outside CI, with their results in doc/crossings.md and doc/records.md: each block's shortest bench at the crossings of the corners (slow and cold with fast passives, fast and hot at low supply, sf and fs), the calibration at power-up against one after a power-down, and the conversion at ss_cold with a 3 sigma comparator offset in a patched copy. `make drift_extracted` runs the extracted channel's drift bench of CI alone.
 
     make crossings
     make settling
+    make offset_stress
     make drift_extracted
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ab6b82a with an empty HOME, on 2026-12-23 with 8 cores. Later commits change only the documents and the pending list's wording. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 206970e with an empty HOME, on 2026-12-23 with 8 cores. An earlier run on ab6b82a, before the flow bench, gave the same figures for every other row. Later commits change only the documents, the pending list's wording and a record's make target. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -73,7 +74,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit ab6b
 | function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | -0.992 LSB | -0.992 to +0.869 LSB | ss_cold | schematic | met |
 | logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7045, 0 | | Icarus | RTL | met |
 | jitter (stretch row, estimate) | at most 0.3 LSB | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | met |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.49 ns, 0.124 ns, 5 % | | slow and fast Liberty | routed | met |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.493 ns, 0.124 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | met |
 | model_agreement | | | | | | not built |
 
 Every interval, wake-up and function figure is converted with the trim code and constants found at 1.2 V and 27 C, as production test would store them. The conversion bench trims each channel from a calibration at code 28 and the DC trim table, then takes K and theta from the counts of one- and two-period calibrations at the chosen code and its two neighbours. No analog node enters the stored constants. The channels have no mismatch in this bench, so both read alike.
@@ -85,6 +86,8 @@ Every interval, wake-up and function figure is converted with the trim code and 
 | ff_hot | 39 | 63.743 | 64.007 (-0.413 %) | 0.753 | 0.489 | 0.478 |
 
 The spans are the widths of the count brackets, in counts. An interval can carry up to half a span of each channel from the constants, which the plan budgets at 0.3 LSB (constants_bracket in the pending list). At ff_hot the counts read K 0.41 % below the ramps, where tt and ss_cold agree within 0.07 %. That difference is the record of K from counts against K from the ramps, and its cause has not been traced. The supply current counts the logic as its gate-level netlist of kit cells. The jitter is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
+
+The flow bench runs the stock OpenROAD flow on tdc_control with its own synthesis, at 45 % core utilisation, and times the routed design with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Its violations are the detailed router's DRC count and the antenna nets of the routed design. In a run of the flow bench alone on the commit that added it, the flow's synthesis gave 940 cells, and 1,027 after placement, clock tree and repair.
 
 ## Layout
 
@@ -100,15 +103,16 @@ CPU (each run's rusage) and longest wall time per bench and corner in the same r
 
 | Configuration | Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot | Longest wall |
 |---|---|---|---|---|---|---|
-| channel | drift (extracted, trim and six runs) | 1 | 14.1 min | 14.6 min | 14.8 min | 9.4 min |
-| tdc | stretch (2.44 us of one channel) | 17 | 46.1 min | 45.5 min | 43.6 min | 3.1 min |
-| tdc | trim (DC, 64 codes) | 17 | 2.2 min | 3.0 min | 2.1 min | 0.2 min |
-| tdc | conversion (trim, four calibrations, four conversions) | 1 | 46.5 min | 52.4 min | 44.9 min | 28.0 min |
-| tdc | supply (gate-level logic, 0.2 us) | 1 | 8.3 min | | | 9.1 min |
-| tdc | noise (.noise) | 1 | 0.2 min | 0.3 min | 0.2 min | 0.3 min |
-| tdc | logic (Icarus) | 1 | 0.3 min | | | 0.3 min |
+| channel | drift (extracted, trim and six runs) | 1 | 14.6 min | 15.0 min | 15.0 min | 9.7 min |
+| tdc | stretch (2.44 us of one channel) | 17 | 44.6 min | 47.5 min | 45.0 min | 3.2 min |
+| tdc | trim (DC, 64 codes) | 17 | 2.4 min | 3.1 min | 2.4 min | 0.2 min |
+| tdc | conversion (trim, four calibrations, four conversions) | 1 | 45.0 min | 50.3 min | 44.0 min | 26.6 min |
+| tdc | supply (gate-level logic, 0.2 us) | 1 | 8.6 min | | | 9.2 min |
+| tdc | noise (.noise) | 1 | 0.3 min | 0.4 min | 0.3 min | 0.4 min |
+| tdc | logic (Icarus) | 1 | 0.4 min | | | 0.4 min |
+| tdc | flow (stock OpenROAD flow and timing) | 1 | 3.5 min | | | 3.5 min |
 
-The whole of `.ci/run` took 56 minutes of wall time and 341.6 CPU-minutes on 8 cores (339.2 of them in the benches), so a 2-core machine would need about 171 minutes, over CI's 120. Both are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 366 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes: the longest were the supply bench's run (498 CPU-s) and the wake-up conversion at ss_cold (481 CPU-s).
+The whole of `.ci/run` took 55 minutes of wall time and 344.7 CPU-minutes on 8 cores (342.5 of them in the benches), so a 2-core machine would need about 172 minutes, over CI's 120. A record run at nice 19 shared the machine in that run's second half. The run on ab6b82a took 56 minutes and 341.6 CPU-minutes without the flow bench. Both are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes: the longest were the supply bench's run (8.6 CPU-minutes) and the wake-up conversion at ss_cold (7.4 CPU-minutes).
 
 ## Layout of the repository
 
