@@ -34,33 +34,6 @@ if ! RESULTS_DIR=$results \
     fail "timing stopped, see $work/timing.log"
 fi
 
-figures() {
-    awk -v name="$1" '$1 == "figure" && $2 == name { print $NF }' "$work/timing.log"
-}
-
-worst() {
-    local values count
-    values=$(figures "$1")
-    count=$(echo "$values" | grep -cE '^-?[0-9.]+(e[-+]?[0-9]+)?$' || true)
-    [ "$count" -eq 2 ] || fail "expected $1 slack at two corners, found: $values"
-    echo "$values" | sort -g | head -n 1
-}
-
-setup=$(worst setup)
-hold=$(worst hold)
-antennas=$(figures antenna_nets)
-derate=$(figures derate_pct)
-[[ $antennas =~ ^[0-9]+$ ]] || fail "no antenna count in $work/timing.log"
-[[ $derate =~ ^[0-9]+$ ]] || fail "no derate in $work/timing.log"
-
-# detailed route violations, from the report and from the log's last iteration
-[ -f "$reports/5_route_drc.rpt" ] || fail "no $reports/5_route_drc.rpt"
-[ -f "$logs/5_2_route.log" ] || fail "no $logs/5_2_route.log"
-reported=$(grep -cE '^[[:space:]]*violation type' "$reports/5_route_drc.rpt" || true)
-logged=$(sed -nE 's/.*DRT-0199\].*Number of violations = ([0-9]+).*/\1/p' "$logs/5_2_route.log" | tail -n 1)
-[[ $logged =~ ^[0-9]+$ ]] || fail "no violation count in $logs/5_2_route.log"
-[ "$reported" -eq "$logged" ] || fail "the report lists $reported violations, the log $logged"
-
 # cpu of the flow and timing processes, from their rusage
 # times runs in this shell, as in a pipe it would see no children
 times > "$work/times.txt"
@@ -71,7 +44,4 @@ cpu=$(awk 'NR == 2 {
 [[ $cpu =~ ^[0-9]+$ ]] || fail "no cpu time from times"
 echo "# cpu flow: $cpu s, wall $SECONDS s"
 
-echo "violations = $((logged + antennas))"
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
-echo "derate_pct = $derate"
+"$root/flow/figures.sh" "$work/timing.log" "$reports/5_route_drc.rpt" "$logs/5_2_route.log"
