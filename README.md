@@ -55,7 +55,7 @@ Runs outside CI, with their results in doc/crossings.md and doc/records.md: each
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 206970e with an empty HOME, on 2026-12-23 with 8 cores. An earlier run on ab6b82a, before the flow bench, gave the same figures for every other row. Later commits change only the documents, the pending list's wording and a record's make target. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 206970e with an empty HOME, on 2026-12-23 with 8 cores. An earlier run on ab6b82a, before the flow bench, gave the same figures for every other row, and a later run on 55e3fa8, whose flow script reads its figures in a script of its own, gave the same figures for every row. Later commits change only the documents, the pending list's wording and a record's make target. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ CPU (each run's rusage) and longest wall time per bench and corner in the same r
 | tdc | logic (Icarus) | 1 | 0.4 min | | | 0.4 min |
 | tdc | flow (stock OpenROAD flow and timing) | 1 | 3.5 min | | | 3.5 min |
 
-The whole of `.ci/run` took 55 minutes of wall time and 344.7 CPU-minutes on 8 cores (342.5 of them in the benches), so a 2-core machine would need about 172 minutes, over CI's 120. A record run at nice 19 shared the machine in that run's second half. The run on ab6b82a took 56 minutes and 341.6 CPU-minutes without the flow bench. Both are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes: the longest were the supply bench's run (8.6 CPU-minutes) and the wake-up conversion at ss_cold (7.4 CPU-minutes).
+The whole of `.ci/run` took 55 minutes of wall time and 344.7 CPU-minutes on 8 cores (342.5 of them in the benches), so a 2-core machine would need about 172 minutes, over CI's 120. A record run at nice 19 shared the machine in that run's second half. The run on ab6b82a took 56 minutes and 341.6 CPU-minutes without the flow bench, and the run on 55e3fa8 53 minutes and 335.7 CPU-minutes with it, about 168 minutes on 2 cores. Both are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes: the longest were the supply bench's run (8.6 CPU-minutes) and the wake-up conversion at ss_cold (7.4 CPU-minutes).
 
 ## Layout of the repository
 
