@@ -8,6 +8,8 @@ results=$work/results/ihp-sg13g2/tdc_control/base
 logs=$work/logs/ihp-sg13g2/tdc_control/base
 reports=$work/reports/ihp-sg13g2/tdc_control/base
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
+slow_lib=$lib/sg13g2_stdcell_slow_1p08V_125C.lib
+fast_lib=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 fail() {
     echo "flow: $*" >&2
@@ -20,15 +22,15 @@ mkdir -p "$work"
 
 # stock flow
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" FLOW_HOME="$FLOW_HOME" \
-        WORK_HOME="$work" > "$work/flow.log" 2>&1; then
+        WORK_HOME="$work" SLOW_LIB_FILES="$slow_lib" FAST_LIB_FILES="$fast_lib" > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     fail "the flow stopped, see $work/flow.log"
 fi
 
 # slack with derate, antennas
 if ! RESULTS_DIR=$results \
-        SLOW_LIB_FILE=$lib/sg13g2_stdcell_slow_1p08V_125C.lib \
-        FAST_LIB_FILE=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
+        SLOW_LIB_FILE=$slow_lib \
+        FAST_LIB_FILE=$fast_lib \
         openroad -exit -no_init -no_splash "$root/flow/timing.tcl" > "$work/timing.log" 2>&1; then
     tail -n 20 "$work/timing.log" >&2
     fail "timing stopped, see $work/timing.log"
