@@ -237,10 +237,11 @@ found the cases below.
    * - R4
      - CI time near the hard limit.
      - blocking
-     - Each bench simulates only what its rows need, every run but the supply
-       bench's stays under 10 CPU-minutes, and the function bench calibrates
-       at the chosen code alone.
+     - Each bench simulates only what its rows need, every run stays under 10
+       CPU-minutes (the supply bench's longest, 8.6 in the run of ``.ci/run``
+       on 206970e), and the conversion bench carries the function rows.
      - Covered: ``.ci/run`` prints the CPU and wall time of every bench run.
+       The 45 minutes asked for are not met (ci_time).
    * - R5
      - Two calibration counts bracket each channel's theta only to within one
        count.

@@ -205,6 +205,8 @@ The drift bench on the extracted channel took 270 to 316 CPU-s a run at tt with 
 
 The supply bench's one simulation, with the logic as 642 kit cells (about 29,000 equations), took 1,090 CPU-s at tt. KLU failed its operating point until the direct attempt was skipped (noopiter), which ends in gmin stepping either way, and then took 765 CPU-s with the same 1,707 time points, the matrix factor time falling from 204 to 32 s. The 47 buffers that read the result word were removed, since those outputs hold still through the window. Device evaluation takes 625 of the 765 s, so the run stays over the 10-minute aim.
 
+In the three runs of `.ci/run` on 2026-12-23 (ab6b82a, 206970e and 55e3fa8, 8 cores) the same simulation took 8.3, 8.6 and 7.6 CPU-minutes, inside the 10-minute aim, so it has left the pending list. The 765 CPU-s above were measured with another run beside it, and a run's CPU time grows with the machine's load.
+
 ## Flow figures that could have read as met
 
 Two ways for the flow script to pass a failing layout were found before it was committed. A slack printed with `%g` can come out as `-2.1e-05`, and one rounded to four decimals as `-0.0000`, which passes a minimum of 0, so slacks are printed with six fixed decimals. The router's DRC report is empty when no violation is left, and its entries begin with two spaces ("  violation type:"), so a count anchored at the line's start would read 0 on a report full of violations. The script counts entries after any leading space and fails unless the count equals the last violation count in the detailed router's log. It also empties build/flow first, because the stock flow keeps earlier results and a stale route would hide a change to the RTL.
