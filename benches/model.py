@@ -1,0 +1,153 @@
+#!/usr/bin/python3
+"""Real-number model on block figures of the corner, against the transistor stretch deck of the same corner."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import tdcrun  # noqa: E402
+
+ROOT = tdcrun.ROOT
+V_REF = 0.17
+LEVELS = (0.10, 0.25)
+MODEL_SOURCES = [ROOT / "model" / "tdc_model.sv", ROOT / "model" / "model_stretch_tb.sv"]
+_FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$", re.I)
+
+
+def printed(text, names, source):
+    """{name: value} of 'name = value' lines; a missing, repeated or non-finite name raises."""
+    found = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match and match[1].lower() in names:
+            name = match[1].lower()
+            if name in found:
+                raise tdcrun.RunError(f"{source} prints {name} twice")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise tdcrun.RunError(f"{source} prints {name} = {match[2]}") from None
+            if not np.isfinite(value):
+                raise tdcrun.RunError(f"{source} prints {name} = {match[2]}")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise tdcrun.RunError(f"{source} does not print {', '.join(missing)}")
+    return found
+
+
+def deck_body(path):
+    title, body = Path(path).read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT)).rstrip()
+    if body.endswith(".end"):
+        body = body[:-len(".end")]
+    return title, body
+
+
+# block decks and the names each prints
+DECKS = {
+    "blocks": ("model_blocks.sp", ["i1_low", "i1_high", "i2_low", "i2_high", "c1_total", "c2_total", "leak1"]),
+    "edges": ("model_edges.sp", ["event_delay", "cal_delay", "end_delay", "ramp_delay", "sample_delay"]),
+    "comparator": ("model_comparator.sp", ["offset_low", "offset_high", "cmp_delay_low", "cmp_delay_high"]),
+    "stretch": ("stretch.sp", ["factor"]),
+}
+
+
+def run_decks(conditions, names, workers=3):
+    """{deck: {name: value}} of the named decks, run side by side at the corner."""
+    runs = []
+    for deck in names:
+        title, body = deck_body(ROOT / "benches" / DECKS[deck][0])
+        runs.append((conditions.preamble(title) + "\n" + body, deck, conditions.folder))
+    logs = tdcrun.simulate_all(runs, workers)
+    return {deck: printed(log, DECKS[deck][1], deck) for deck, log in zip(names, logs)}
+
+
+def trim_law(codes, i2):
+    """(base, six bit currents, largest residual over i2) of i2 = base + sum of bit k times its current."""
+    codes = np.asarray(codes)
+    i2 = np.asarray(i2, dtype=float)
+    if codes.shape != (64,) or i2.shape != (64,) or sorted(codes.tolist()) != list(range(64)):
+        raise tdcrun.RunError("the trim table does not hold the 64 codes once each")
+    if not np.all(np.isfinite(i2)) or np.any(i2 <= 0):
+        raise tdcrun.RunError("the trim table holds a current that is not positive")
+    design = np.column_stack([np.ones(64)] + [(codes >> bit) & 1 for bit in range(6)])
+    weights = np.linalg.lstsq(design, i2, rcond=None)[0]
+    residual = np.max(np.abs(design @ weights - i2) / i2)
+    return weights[0], weights[1:], residual
+
+
+def at_reference(low, high):
+    """(value at V_REF, fall per volt) of a current measured at the two levels."""
+    slope = (high - low) / (LEVELS[1] - LEVELS[0])
+    return low + slope * (V_REF - LEVELS[0]), -slope
+
+
+def model_parameters(figures, base, bit_currents):
+    """The model's parameters, named as in model/tdc_model.sv, from the block decks and the trim law."""
+    blocks, edges, comparator = figures["blocks"], figures["edges"], figures["comparator"]
+    i1, g1 = at_reference(blocks["i1_low"], blocks["i1_high"])
+    _, g2 = at_reference(blocks["i2_low"], blocks["i2_high"])
+    offset, falling = at_reference(comparator["offset_low"], comparator["offset_high"])
+    found = {"I1": i1, "G1": g1, "C1": blocks["c1_total"], "LEAK1": blocks["leak1"], "C2": blocks["c2_total"],
+             "I2_BASE": base, "G2": g2, "OFFSET": offset, "OFFSET_SLOPE": -falling,
+             "CMP_DELAY": max(comparator["cmp_delay_low"], comparator["cmp_delay_high"])}
+    found.update({f"I2_BIT{bit}": value for bit, value in enumerate(bit_currents)})
+    found.update({name.upper(): value for name, value in edges.items()})
+    return found
+
+
+def run_model(folder, parameters):
+    """The model's stretch factor on the stretch deck's sequence, with these parameters."""
+    folder = Path(folder)
+    lines = ["module corner_parameters;"]
+    lines += [f"    defparam model_stretch_tb.model.{name} = {value:.9e};" for name, value in parameters.items()]
+    lines += ["endmodule", ""]
+    (folder / "corner_parameters.sv").write_text("\n".join(lines))
+    build = subprocess.run(["iverilog", "-g2012", "-o", "model_stretch.vvp"] + [str(path) for path in MODEL_SOURCES]
+                           + ["corner_parameters.sv"], cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise tdcrun.RunError(f"iverilog failed on the model: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", "model_stretch.vvp"], cwd=folder, capture_output=True, text=True)
+    (folder / "model_stretch.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise tdcrun.RunError(f"the model run failed: {run.stderr.strip()}")
+    return printed(run.stdout, ["model_factor", "model_equation_factor", "model_theta_calibration",
+                                 "model_count_one", "model_count_two"],
+                   "the model run")
+
+
+def main():
+    corner = tdcrun.Conditions()
+
+    figures = run_decks(corner, ["stretch", "blocks", "edges", "comparator"])
+    codes, i2 = tdcrun.trim_currents(corner)
+    base, bit_currents, residual = trim_law(codes, i2)
+    parameters = model_parameters(figures, base, bit_currents)
+
+    print(f"i1_ua = {1e6 * parameters['I1']:.5f}")
+    print(f"c1_pf = {1e12 * parameters['C1']:.5f}")
+    print(f"c2_pf = {1e12 * parameters['C2']:.5f}")
+    print(f"i2_default_ua = {1e6 * i2[list(codes).index(tdcrun.DEFAULT_CODE)]:.5f}")
+    print(f"leak1_pa = {1e12 * parameters['LEAK1']:.3f}")
+    print(f"trim_law_residual_pct = {100 * residual:.4f}")
+    print(f"offset_mv = {1e3 * parameters['OFFSET']:.4f}")
+    print(f"offset_slope_mv_per_v = {1e3 * parameters['OFFSET_SLOPE']:.3f}")
+    for name in DECKS["edges"][1]:
+        print(f"{name}_ns = {parameters[name.upper()]:.4f}")
+
+    model = run_model(corner.folder, parameters)
+    transistors = figures["stretch"]["factor"]
+
+    print(f"theta_calibration = {model['model_theta_calibration']:.4f}")
+    print(f"model_factor = {model['model_factor']:.5f}")
+    print(f"transistor_factor = {transistors:.5f}")
+    print(f"stretch_error_pct = {100 * (model['model_factor'] / transistors - 1):.4f}")
+
+
+if __name__ == "__main__":
+    tdcrun.run_bench("model", main)

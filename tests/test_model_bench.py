@@ -1,0 +1,70 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT / "tools"))
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model)
+BLOCKS = model.DECKS["blocks"][1]
+
+
+def test_block_figures_read_by_name():
+    found = model.printed((CASES / "blocks.log").read_text(), BLOCKS, "blocks")
+    assert found["i1_low"] == pytest.approx(16.17198e-6, rel=1e-9)
+    assert found["i2_high"] == pytest.approx(1.878251e-6, rel=1e-9)
+    assert found["c2_total"] == pytest.approx(10.64929e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["blocks_missing.log", "blocks_garbled.log", "blocks_nan.log"])
+def test_bad_block_figures_fail(case):
+    with pytest.raises(model.tdcrun.RunError):
+        model.printed((CASES / case).read_text(), BLOCKS, "blocks")
+
+
+def test_repeated_figure_fails():
+    text = (CASES / "blocks.log").read_text() + "c1_total = 1.4e-12\n"
+    with pytest.raises(model.tdcrun.RunError):
+        model.printed(text, BLOCKS, "blocks")
+
+
+def test_trim_law_known_weights():
+    codes = np.arange(64)
+    weights = [1.70e-6, 8.1e-9, 16.0e-9, 32.3e-9, 63.5e-9, 128.9e-9, 255.0e-9]
+    i2 = weights[0] + sum(((codes >> bit) & 1) * weights[bit + 1] for bit in range(6))
+    base, bits, residual = model.trim_law(codes[::-1], i2[::-1])
+    assert base == pytest.approx(weights[0], rel=1e-9)
+    assert bits == pytest.approx(weights[1:], rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_trim_law_residual_of_a_bent_table():
+    codes = np.arange(64)
+    i2 = 1.7e-6 + 10e-9 * codes
+    i2[40] *= 1.01
+    assert model.trim_law(codes, i2)[2] > 0.004
+
+
+@pytest.mark.parametrize("codes, i2", [
+    (np.arange(63), np.ones(63)),
+    (np.r_[np.arange(63), 5], np.ones(64)),
+    (np.arange(64), np.r_[np.ones(63), np.nan]),
+    (np.arange(64), np.r_[np.ones(63), -1.0]),
+])
+def test_bad_trim_table_fails(codes, i2):
+    with pytest.raises(model.tdcrun.RunError):
+        model.trim_law(codes, i2)
+
+
+def test_reference_level_and_slope_sign():
+    # 16 uA at 0.10 V falling 1 nA/V: 15.99993 uA at 0.17 V, fall +1 nA/V
+    value, fall = model.at_reference(16.0e-6, 16.0e-6 - 0.15e-9)
+    assert value == pytest.approx(16.0e-6 - 0.07e-9, rel=1e-12)
+    assert fall == pytest.approx(1.0e-9, rel=1e-9)
+    value, fall = model.at_reference(16.0e-6, 16.0e-6 + 0.15e-9)
+    assert fall == pytest.approx(-1.0e-9, rel=1e-9)
