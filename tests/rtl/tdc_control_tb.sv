@@ -104,6 +104,12 @@ module tdc_control_tb;
         endcase
     endfunction
 
+    function automatic string outcome(input int mode);
+        if (mode == EARLY)
+            return "early";
+        return "late";
+    endfunction
+
     function automatic real corrected_lsb(input int coarse_value, input int start_count, input int stop_count);
         return LSB_PER_PERIOD * coarse_value
              + LSB_PER_PERIOD * (start_count - THETA_START) / K_START
@@ -340,6 +346,104 @@ module tdc_control_tb;
               $sformatf("%s: re-armed %0d edges after release", label, edges));
     endtask
 
+    task automatic check_quiet(input int periods, input string label);
+        logic [18:0] code_before;
+        bit          valid_before, overflow_before;
+        int          busy_edges;
+
+        code_before = code;
+        valid_before = valid;
+        overflow_before = overflow;
+        busy_edges = 0;
+        repeat (periods) begin
+            @(negedge clk);
+            busy_edges += busy;
+        end
+        check(busy_edges == 0 && valid == valid_before && overflow == overflow_before && code == code_before,
+              $sformatf("%s: %0d quiet periods, busy at %0d, valid %b overflow %b code %0d", label, periods,
+                        busy_edges, valid, overflow, $signed(code)));
+    endtask
+
+    // A stop with no start must leave the flags and the result alone, and its channel
+    // must be cleared and rearmed while BUSY is high.
+    task automatic stray_stop(input realtime offset, input string label);
+        bit          ok, valid_before, overflow_before;
+        realtime     slot;
+        logic [18:0] code_before;
+        logic [11:0] coarse_before;
+
+        wait_ready(ok);
+        check(ok, {label, ": ready"});
+        next_slot(slot);
+        valid_before = valid;
+        overflow_before = overflow;
+        code_before = code;
+        coarse_before = coarse;
+        fork
+            stop_frontend.fire(slot + offset, visible_time(slot + offset, NATURAL));
+        join_none
+
+        ok = 1'b0;
+        for (int n = 0; n < 20; n++) begin
+            @(negedge clk);
+            if (clr_stop) begin
+                ok = busy && !arm_stop;
+                break;
+            end
+        end
+        check(ok, {label, ": stop channel cleared while busy"});
+
+        repeat (10) @(negedge clk);
+        check(valid == valid_before && overflow == overflow_before && !clr_start,
+              $sformatf("%s: no conversion, valid %b overflow %b kept", label, valid, overflow));
+        check(code == code_before && coarse == coarse_before, {label, ": result kept"});
+        check(arm_stop && !clr_stop && !busy, {label, ": stop channel re-armed"});
+    endtask
+
+    // Stop placed just ahead of an edge near the timeout edge, 1027 periods after the
+    // start's end edge. Only a stop whose end edge comes before the timeout edge
+    // converts, and every case ends with OVERFLOW.
+    task automatic stop_at_timeout(input int periods, input int mode, input string label);
+        bit          ok, converts;
+        realtime     slot, start_time, stop_time, timeout_edge, clear_edge;
+        logic [18:0] code_before;
+        logic [11:0] coarse_before;
+        logic [7:0]  start_before, stop_before;
+
+        wait_ready(ok);
+        check(ok, {label, ": ready"});
+        next_slot(slot);
+        code_before = code;
+        coarse_before = coarse;
+        start_before = fine_start;
+        stop_before = fine_stop;
+        start_time = slot + 2.5;
+        timeout_edge = slot + (2 + 1027) * PERIOD;
+        stop_time = timeout_edge + periods * PERIOD - 0.003;
+        converts = periods + int'(mode == LATE) <= -2;
+        fork
+            start_frontend.fire(start_time, visible_time(start_time, NATURAL));
+            stop_frontend.fire(stop_time, visible_time(stop_time, mode));
+        join_none
+
+        wait_clear(1200, ok, clear_edge);
+        check(ok, {label, ": conversion ended"});
+        if (!ok)
+            return;
+        check(overflow && !valid, $sformatf("%s: valid %b overflow %b", label, valid, overflow));
+        if (converts) begin
+            check($signed(coarse) == 1026, $sformatf("%s: coarse %0d, 1026 expected", label, $signed(coarse)));
+            check_result(stop_time - start_time, label);
+        end else begin
+            check($abs(clear_edge - timeout_edge) < 0.001,
+                  $sformatf("%s: timed out %0.3f ns from the timeout edge", label, clear_edge - timeout_edge));
+            check(code == code_before && coarse == coarse_before && fine_start == start_before && fine_stop == stop_before,
+                  {label, ": result kept"});
+        end
+        wait_rearm(clear_edge, label);
+        check_quiet(20, label);
+    endtask
+
     // test sequence
 
     initial begin : sequence_main
@@ -350,6 +454,7 @@ module tdc_control_tb;
         real     phase, interval;
         real     offsets[5];
         int      modes[2];
+        string   label;
 
         // corrected interval against hand values
         check($abs(corrected_lsb(10, 65, 68) - 640.217121) < 1e-4, "corrected interval, known case");
@@ -409,8 +514,14 @@ module tdc_control_tb;
         cal = 2'b00;
 
         // full range
-        for (int i = 0; i < 16; i++)
+        for (int i = 0; i < 16; i++) begin
             convert((i + 0.37) * PERIOD / 16, 10235.0, $sformatf("10235 ns phase %0d", i));
+            check(valid && !overflow, $sformatf("10235 ns phase %0d is valid", i));
+        end
+        for (int i = 0; i < 16; i++) begin
+            convert((i + 0.83) * PERIOD / 16, 10239.0, $sformatf("10239 ns phase %0d", i));
+            check(valid && !overflow, $sformatf("10239 ns phase %0d is valid", i));
+        end
         wait_ready(ok);
         next_slot(slot);
         run_pair(slot + 0.8 * PERIOD, slot + 0.8 * PERIOD + 10235.0, NATURAL, NATURAL, "10235 ns r1 1.2T r2 1.7T");
@@ -422,6 +533,8 @@ module tdc_control_tb;
             convert((i + 0.61) * PERIOD / 16, 10245.0, $sformatf("10245 ns phase %0d", i));
             check(overflow && !valid, $sformatf("10245 ns phase %0d raises overflow", i));
         end
+        stray_stop(3.7, "stop after a code overflow");
+        convert(2.22, 2222.2, "pair after a code overflow");
 
         // edges within 20 ps, each synchronizer outcome
         offsets = '{-0.020, -0.007, 0.0, 0.007, 0.020};
@@ -432,10 +545,11 @@ module tdc_control_tb;
                     foreach (modes[n]) begin
                         wait_ready(ok);
                         next_slot(slot);
-                        run_pair(slot + offsets[a], slot + offsets[b], modes[m], modes[n],
-                                 $sformatf("edge start %0.0f ps %s, stop %0.0f ps %s",
-                                           offsets[a] * 1000, modes[m] == EARLY ? "early" : "late",
-                                           offsets[b] * 1000, modes[n] == EARLY ? "early" : "late"));
+                        label = $sformatf("edge start %0.0f ps %s, stop %0.0f ps %s",
+                                          offsets[a] * 1000, outcome(modes[m]), offsets[b] * 1000, outcome(modes[n]));
+                        run_pair(slot + offsets[a], slot + offsets[b], modes[m], modes[n], label);
+                        check($signed(coarse) == int'(modes[n] == LATE) - int'(modes[m] == LATE),
+                              $sformatf("%s: coarse %0d from the synchronizer outcomes", label, $signed(coarse)));
                     end
 
         // missing stop, then a late stop, then a good pair
@@ -453,24 +567,14 @@ module tdc_control_tb;
               $sformatf("missing stop: ended %0.3f periods after the start end edge",
                         (clear_edge - start_frontend.end_time) / PERIOD));
         wait_rearm(clear_edge, "missing stop");
-        wait_ready(ok);
-        next_slot(slot);
-        fork
-            stop_frontend.fire(slot + 6.0, visible_time(slot + 6.0, NATURAL));
-        join_none
-        ok = 1'b0;
-        for (int n = 0; n < 20; n++) begin
-            @(negedge clk);
-            if (clr_stop) begin
-                ok = busy && !arm_stop;
-                break;
-            end
-        end
-        check(ok, "late stop: stop channel cleared while busy");
-        repeat (10) @(negedge clk);
-        check(overflow && !valid && !clr_start, "late stop: no conversion, overflow kept");
-        check(arm_stop && !clr_stop && !busy, "late stop: stop channel re-armed");
+        stray_stop(6.0, "late stop");
         convert(7.77, 777.7, "pair after late stop");
+
+        // stop on either side of the timeout edge
+        for (int k = -2; k <= 0; k++)
+            foreach (modes[m])
+                stop_at_timeout(k, modes[m], $sformatf("stop %0d periods from the timeout edge, %s", k, outcome(modes[m])));
+        convert(3.03, 303.3, "pair after the timeout cases");
 
         // stop before start is dropped, the next stop converts
         wait_ready(ok);
@@ -521,7 +625,31 @@ module tdc_control_tb;
         #1.3;
         pd = 1'b0;
         check_release("power-down release");
+        check_quiet(1100, "after power-down during ramp");
         convert(6.06, 606.06, "first pair after power-down");
+
+        // power-down during the start ramp, its stop while powered down
+        wait_ready(ok);
+        next_slot(slot);
+        fork
+            start_frontend.fire(slot + 4.4, visible_time(slot + 4.4, NATURAL));
+        join_none
+        while (start_frontend.ramp_edge < 30)
+            @(negedge clk);
+        #1;
+        pd = 1'b1;
+        #0.1;
+        check_aborted("power-down during start ramp");
+        fork
+            stop_frontend.fire($realtime + 47.0, $realtime + 47.04);
+        join_none
+        repeat (10) @(negedge clk);
+        check_aborted("stop while powered down");
+        #2.6;
+        pd = 1'b0;
+        check_release("power-down release after start ramp");
+        check_quiet(1100, "after power-down during start ramp");
+        convert(4.04, 4040.4, "first pair after start ramp power-down");
 
         // power-down during a calibration
         wait_ready(ok);
