@@ -69,5 +69,10 @@ gds:
 layout: gds
 	$(PYTHON) layout/channel_wiring.py
 
+# datasheet figures in doc/ from the build folder of a finished sign-off run, as in make plots RUN=build
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
+
 clean:
 	rm -rf $(BUILD)
