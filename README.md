@@ -2,6 +2,8 @@
 
 fourfold-interval is a time-to-digital converter macro for the IHP SG13G2 process. It timestamps the interval between a START and a STOP edge with an LSB of 156.25 ps over 10.24 us, from a 100 MHz clock, for the ranging block of a duty-cycled radio. It uses Nutt's method: a coarse counter counts whole clock periods, and two dual-slope interpolators stretch the start and stop residues by 64 so that the same clock can count them. Each interpolator's stretch factor is trimmed at production test and held, so the macro needs no calibration at wake-up.
 
+The [datasheet](doc/datasheet.md) gives the pins, timing, production trim and results for integration.
+
 ```
  IBIAS 10 uA --> tdc_bias --VBP,VBC--+----------------------------------+
  PD ----------> tdc_powerdown --PDO->|  tdc_channel (start, stop)       |

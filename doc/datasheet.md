@@ -1,0 +1,187 @@
+# fourfold-interval time-to-digital converter
+
+fourfold-interval measures the time from a rising edge on START to a rising edge on STOP with an LSB of 156.25 ps (T/64 at a 100 MHz clock) over 0 to 10.24 us. It is built in IHP SG13G2 for the ranging block of a duty-cycled radio and runs from 1.2 V.
+
+The macro uses Nutt's method. A coarse counter counts whole clock periods, 1024 of them over the range, and is 12 bits wide so that its signed difference holds every interval at every phase. Two dual-slope interpolators, one for START and one for STOP, measure the residue from each event to the second rising clock edge after it (T < r ≤ 2T). During the residue a cascoded PMOS source of 16.1 uA charges C1 = 1.3 pF of cap_cmim to at most 0.25 V. From the end edge a second source of about I1/8.5 ramps C2 = 8·C1 from zero until a PMOS-input StrongARM comparator, clocked by CLK, sees C2 pass C1. The fine counter counts the clock edges of the ramp, so each residue is stretched by K ≈ 64 and counted by the same clock. Each channel's ramp current has a 6-bit trim. The trim codes and each channel's stretch factor and offset are found once at production test and then held, so the macro needs no calibration at wake-up.
+
+## Block diagram
+
+```
+                   +------------------- tdc_core (transistors) -------------------+
+ IBIAS, 10 uA ---->| tdc_bias            VBP and VBC to every source              |
+ PD ------------+->| tdc_powerdown       PDO to every front end                   |
+ START ---------|->| tdc_channel, start                                           |
+                |  |   tdc_frontend      event, calibration and end flip-flops    |
+                |  |   tdc_interpolator  I1, C1 and C2                            |
+ TRIM_START ----|->|   tdc_ramp_source   I2 and its 6-bit trim                    |
+                |  |   tdc_comparator    C2 against C1                            |
+ STOP ----------|->| tdc_channel, stop, with the same blocks                      |
+ TRIM_STOP -----|->|                                                              |
+ CLK ---------+-|->| both channels                                                |
+              | |  +--------------------^----------------------------+------------+
+              | |                       | ARM, SYNC, CLR of          | BEG, CMP of
+              | |                       | each channel, CALGO        | each channel
+              | |  +--------------------+----------------------------v------------+
+              +-+->| tdc_control (logic)                                          |
+ RST_N, CAL ------>|   second synchronizer stages, coarse counter, sequencer,     |--> COARSE, FINE_START,
+                   |   fine counters, calibration pulses                          |    FINE_STOP, CODE,
+                   +--------------------------------------------------------------+    VALID, BUSY, OVERFLOW
+```
+
+The macro is made of two parts. tdc_core holds the bias, the power-down driver and both channels as transistors, and tdc_channel is its drawn block (195 x 184 um). tdc_control is the SystemVerilog logic, which goes through the stock OpenROAD flow on kit standard cells. The event and end flip-flops of each channel are kit cells inside tdc_frontend, so both edges of every residue are timed in the core and the start and stop paths match.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA | supply | analog supply of the bias, the sources and the comparators |
+| VDDD | supply | supply of the front-end cells and the logic |
+| VSS | ground | common ground |
+| IBIAS | analog | 10 uA reference, sunk from the pin to VSS by the integrator. The pin is the gate line (VBP) of every current source, so it must be a quiet net. |
+| CLK | input | 100 MHz clock; its rising edges end the residues and clock the comparators and the logic |
+| RST_N | input | asynchronous reset of the logic, active low |
+| PD | input | power-down, active high |
+| START, STOP | input | events, rising edge |
+| CAL[1:0] | input | 00 measure, 01 one-period calibration, 10 two-period calibration; 11 acts as 00 |
+| TRIM_START[5:0], TRIM_STOP[5:0] | input | static trim code of each channel's ramp current, bit 0 the LSB (TS0 to TS5 and TP0 to TP5 on tdc_core); 28 is the untrimmed default |
+| COARSE[11:0] | output | Nc, the signed difference of the coarse counts captured at the two end edges |
+| FINE_START[7:0], FINE_STOP[7:0] | output | N1 and N2, the fine counts of the start and stop ramps |
+| CODE[18:0] | output | 64·COARSE + FINE_START − FINE_STOP, two's complement |
+| VALID | output | a result is held on the outputs |
+| BUSY | output | a conversion or calibration is running, or the channels are being cleared |
+| OVERFLOW | output | the interval exceeded the range |
+
+tdc_core and tdc_control are joined by the nets below. CLK and PD go to both parts.
+
+| Net | From | To | Function |
+|---|---|---|---|
+| ARM_START, ARM_STOP | tdc_control | tdc_core | arm the event flip-flop of a channel |
+| SYNC_START, SYNC_STOP | tdc_control | tdc_core | second synchronizer stage, the data input of the end flip-flop |
+| CLR_START, CLR_STOP | tdc_control | tdc_core | clear a channel's front end |
+| CALGO | tdc_control | tdc_core | start both calibration residues |
+| BEG_START, BEG_STOP | tdc_core | tdc_control | residue has begun |
+| CMP_START, CMP_STOP | tdc_core | tdc_control | comparator decision, C2 has passed C1 |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | −40 | 27 | 85 | C |
+| CLK frequency | | 100 | | MHz |
+| IBIAS | | 10 | | uA |
+
+VDDA and VDDD were equal in every simulation. The benches drive CLK through 50 ohm and an sg13g2_buf_4 with 100 ps edges, the other inputs through 50 ohm and an sg13g2_buf_2, and IBIAS from a 10 uA source with 10 Mohm and 1 pF in parallel. START and STOP are 20 ns pulses in every transistor bench, and shorter pulses have not been simulated. The trim codes and constants are found at 1.2 V and 27 C and hold over the whole range above.
+
+## Conversion
+
+A channel's fine count for a residue r is
+
+    N = ceil(K·r/T + θ)
+
+where K is the channel's stretch factor and θ its offset in counts (switch timing, charge injection, comparator offset and delay). With K1, θ1, K2 and θ2 the stored constants of the start and stop channels, the interval is
+
+    t/LSB = 64·Nc + 64·(N1 − θ1)/K1 − 64·(N2 − θ2)/K2
+
+| Symbol | Source |
+|---|---|
+| Nc | COARSE, signed |
+| N1 | FINE_START |
+| N2 | FINE_STOP |
+| K1, θ1 | stored constants of the start channel |
+| K2, θ2 | stored constants of the stop channel |
+| LSB | T/64 = 156.25 ps |
+
+CODE is the same sum with K = 64 and equal offsets. It is meant for a quick look, and every accuracy figure in this datasheet uses the formula above with the stored constants.
+
+## Conversion timing
+
+The logic arms both channels on the sixth rising CLK edge after RST_N and PD are both released. The release is synchronized over two edges and the channels are then cleared for four, and events before that are ignored.
+
+1. A rising edge on START sets the start channel's event flip-flop, and C1 charges from that moment. BUSY rises at the next rising CLK edge.
+2. The second rising CLK edge after START ends the residue, captures the coarse counter and starts the C2 ramp, and VALID and OVERFLOW fall. The ramp lasts about K·r, from 0.64 to 1.28 us.
+3. STOP runs the stop channel in the same way. A STOP whose start has not been seen is discarded, except one whose synchronizer resolves one edge ahead of the start's, which gives a small code.
+4. The comparator of each channel is clocked from its end edge until it trips, and its fine counter stops there (it saturates at 255).
+5. At the rising CLK edge after both fine counts are complete, COARSE, FINE_START, FINE_STOP and CODE are loaded and VALID rises. They hold until the next START is captured.
+6. Both channels are then cleared for four clock periods, after which BUSY falls and the channels are armed again. A START while BUSY is high is ignored.
+
+The conversion time, from STOP to VALID, is at most 1.4 us for any residue (the specification's limit). It depends on the later of the two ramps, and it grows with K, so it holds only with the trim set.
+
+OVERFLOW rises in place of VALID when no stop has ended 1027 periods after the start's end edge, or when CODE would exceed 65,536 (10.24 us). The channels are then cleared as after a result.
+
+## Calibration
+
+CAL requests a calibration while BUSY is low. Both channels are disarmed, the logic raises CALGO for one period, the calibration flip-flop of each channel starts its residue on a clock edge, and the end flip-flop ends it one (CAL = 01) or two (CAL = 10) periods later. The ramps then run as in a conversion, and VALID rises with COARSE = 0 and the counts N(T) or N(2T) on FINE_START and FINE_STOP. CAL must return to 00 before BUSY falls, or the calibration runs again. START and STOP are ignored during a calibration, and an event that arrives as it begins aborts it without a result.
+
+Calibration pulses take the same path through the front end as events. Their offset from the event path is the same in both channels, so it cancels in an interval.
+
+## Production trim
+
+The trim sets each channel's K near 64 and stores the constants of the formula. It is run once, at 1.2 V and 27 C, and the whole-circuit conversion bench runs it in the same steps at every process corner before it converts at that corner's supply and temperature.
+
+1. Apply VDDA = VDDD = 1.2 V at 27 C with PD high and RST_N low, then release both.
+2. Set TRIM_START and TRIM_STOP to 28. Take a one-period calibration (CAL = 01) and a two-period calibration (CAL = 10), and read FINE_START and FINE_STOP of each.
+3. For each channel, every count N bounds K and θ by N − 1 < p·K + θ ≤ N, with p = 1 or 2 periods. K at code 28 is taken from these bounds.
+4. Scale K to every code by the trim ratio K(code)/K(28) = I2(28)/I2(code), and choose for each channel the code whose K is nearest 64. Set TRIM_START and TRIM_STOP to the chosen codes.
+5. Take one- and two-period calibrations at the chosen code c and at c − 1 and c + 1 (the three nearest codes inside 0 to 63 at the ends). This gives six counts a channel, each bounding N − 1 < p·ρ·K + θ ≤ N, where ρ is the trim ratio of that calibration's code to c.
+6. The six bounds leave a polygon of (K, θ). K + θ and 2K + θ are set to the middle of their ranges over it, which gives each channel's K and θ to a fraction of a count.
+7. Store the two trim codes and K1, θ1, K2 and θ2. They are held at every supply and temperature.
+
+No analog node enters the stored constants. The bench takes the trim ratios from a DC simulation of the ramp source over the 64 codes at the same process, 1.2 V and 27 C. A tester has no such table, and the nominal trim law, K(code)/K(28) = 236/(208 + code), is the alternative. Trimming with the law in place of the table has not been simulated.
+
+The bench's channels carry no mismatch, so both channels trim alike. At each corner of the run on commit 55e3fa8 the trim gave the following.
+
+| Corner | Code | K from counts | K from the ramps | θ, counts | Span of K + θ | Span of 2K + θ |
+|---|---|---|---|---|---|---|
+| tt | 39 | 64.110 | 64.124 (−0.023 %) | 0.016 | 0.252 | 0.471 |
+| ss_cold | 43 | 63.372 | 63.329 (+0.068 %) | −0.501 | 0.259 | 0.485 |
+| ff_hot | 39 | 63.743 | 64.007 (−0.413 %) | 0.753 | 0.489 | 0.478 |
+
+The spans are the widths of the count bounds in counts, and an interval can carry up to half a span of each channel from the constants. K from the ramps is read from V(C2) − V(C1) in the simulation and is a record, never a stored constant. At ff_hot the counts read K 0.41 % below the ramps, where tt and ss_cold agree within 0.07 %, and the cause has not been traced.
+
+## Power-down and wake-up
+
+PD high holds every front-end flip-flop in reset, so C1 and C2 stay reset and the comparator clocks stop. It also aborts the logic asynchronously, so a conversion in progress is discarded and VALID, BUSY and OVERFLOW fall. The bias, both I1 sources and both ramp sources keep running into their dumps, and CLK is not gated inside the macro. The sources stay on because cutting I1 at its cascode disturbed VBP on wake-up. The clock is not gated because a gate delays the front end's clock behind the logic's, and SYNC then races the end flip-flop.
+
+Power-down therefore stops only the comparators' clocks and the activity of the front ends and the logic. No bench measures the current in power-down. The supply current while both ramps run is 0.429 mA at tt, with the logic as its gate-level netlist on kit cells.
+
+Because no source stops, no bias has to settle after PD falls. The logic arms on the sixth CLK edge, and the stored constants apply at once. The wake-up row converts 37.3 ns with the start 1 us after PD falls, and the other conversions of the same bench start about 100 ns after PD falls and meet the interval and function rows. A calibration 1 us after a 1 us power-down agreed with the one at power-up at tt (Records, Calibration after a power-down).
+
+## Results
+
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 55e3fa8 on 2026-12-23, which gave the same figures as the run on 206970e. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C) and ff_hot (1.32 V, 85 C). Interval, wake-up and function figures use the trim codes and constants found at 1.2 V and 27 C. The schematic runs carry the drawn channel's extracted wiring.
+
+| Row | Limit | Worst | Range | Corner of the worst | Netlist | Run |
+|---|---|---|---|---|---|---|
+| stretch_process, K at code 28 | 57.6 to 70.4 | 67.097 | 67.025 to 67.097 | tt | schematic | 55e3fa8 |
+| stretch_mismatch, mean ±3σ of 16 samples | 57.6 to 70.4 | 67.958 | 66.324 to 67.958 | ss_cold | schematic | 55e3fa8 |
+| trim_low, least K over K at code 28 | at most 0.88 | 0.8713 | 0.8712 to 0.8713 | ff_hot | schematic | 55e3fa8 |
+| trim_high, greatest K over K at code 28 | at least 1.12 | 1.1343 | 1.1343 to 1.1347 | ff_hot | schematic | 55e3fa8 |
+| trim_step, 16 samples | at most 0.6 % | 0.521 % | 0.477 to 0.521 % | ss_cold, sample 6 | schematic | 55e3fa8 |
+| trim_monotonic, reversals in 16 samples | 0 | 0 | 0 | every corner | schematic | 55e3fa8 |
+| drift_extracted, trimmed K over 1.08 to 1.32 V and −40 to 85 C | ±0.3 % | +0.188 % | −0.154 to +0.188 % | ff_hot at 1.08 V, 85 C | extracted | 55e3fa8 |
+| interval, 37.3 ns at two start phases | ±2 LSB | +0.746 LSB | −0.689 to +0.746 LSB | ss_cold | schematic | 55e3fa8 |
+| conversion_time, STOP to VALID | at most 1.4 us | 1.332 us | 1.302 to 1.332 us | tt and ff_hot | schematic | 55e3fa8 |
+| wake_up, start 1 us after PD falls | ±2 LSB | −0.689 LSB | −0.689 to +0.211 LSB | tt | schematic | 55e3fa8 |
+| supply_current while converting | at most 0.5 mA | 0.429 mA | | tt | schematic, logic as kit cells | 55e3fa8 |
+| function_typical, 4.1 ns and 1000.3 ns | ±2 LSB | −0.922 LSB | −0.922 to −0.285 LSB | tt | schematic | 55e3fa8 |
+| function_corners, 4.1 ns and 1000.3 ns | ±2 LSB | −0.992 LSB | −0.992 to +0.869 LSB | ss_cold | schematic | 55e3fa8 |
+| jitter, single shot (estimate, stretch row) | at most 0.3 LSB rms | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | 55e3fa8 |
+| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7045, 0 | | Icarus | RTL | 55e3fa8 |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.493 ns, 0.124 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | 55e3fa8 |
+| model_agreement, K of the model against the transistors | ±0.5 % | see signoff/pending | | | model | pending |
+
+The jitter is an estimate from .noise of the comparator and the ramp source at held operating points, because ngspice has no periodic noise analysis. The transistor benches are noiseless, so the interval figures carry no noise. The model of the macro is being built, and its agreement row stands in the pending list until it is. The pending list also holds three open items that bear on accuracy: the change of the comparator offset over supply and temperature under mismatch, an interval with the channels trimmed to opposite sides of 64, and the width of the constants' bounds against the 0.3 LSB budgeted for them.
+
+## Figures
+
+The figures are drawn from the build folder of a finished sign-off run by `make plots RUN=build`. Each names its corners and its netlist in the title and the run folder that it was read from in a caption line and in the PNG's Source text.
+
+| Figure | Content | Read from |
+|---|---|---|
+| doc/trim_ratio.png | K(code)/K(28) and the step between adjacent codes at tt, ss_cold and ff_hot, schematic | the trim bench's trim_i2.txt of each corner |
+| doc/drift_extracted.png | trimmed K over supply and temperature against its value at 1.2 V and 27 C, extracted channel | the drift bench's log of each corner |
+| doc/interval_error.png | error of every conversion against its interval, wake-up case marked, schematic | the conversion bench's log of each corner |
+| doc/tdc_channel_layout.png | the drawn channel | the run's GDS of tdc_channel |
+
+![tdc_channel](tdc_channel_layout.png)
