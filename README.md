@@ -26,7 +26,7 @@ where Nc is the signed difference of the coarse counts captured at the two end e
 
 ## Set-up
 
-The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, Icarus Verilog 13 and Yosys on the path. Debian's python3-numpy and python3-pytest serve the benches and the tests, and `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the channel.
+The PDK must be under `$PDK_ROOT/ihp-sg13g2`, with ngspice 45, Icarus Verilog 13 and Yosys on the path. Debian's python3-numpy, python3-pytest and python3-matplotlib serve the benches, the tests and the datasheet's plots, and `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the channel.
 
 The logic's place and route needs OpenROAD-flow-scripts, with `$FLOW_HOME` naming its flow folder, and OpenROAD on the path.
 
