@@ -8,6 +8,6 @@ $(BUILD)/rtl/tdc_control.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $(RTL_SOURCES)
 
-$(BUILD)/rtl/tdc_control_tb.vvp: $(RTL_SOURCES) tests/rtl/tdc_control_tb.sv tests/rtl/frontend_model.sv
+$(BUILD)/rtl/tdc_control_tb.vvp: $(RTL_SOURCES) tests/rtl/tdc_control_tb.sv model/tdc_model.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s tdc_control_tb $^

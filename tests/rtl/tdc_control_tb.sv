@@ -4,10 +4,7 @@ module tdc_control_tb;
 
     localparam realtime PERIOD = 10.0;
     localparam real     LSB_PER_PERIOD = 64.0;
-    localparam real     K_START = 63.1;
-    localparam real     THETA_START = 1.3;
-    localparam real     K_STOP = 65.4;
-    localparam real     THETA_STOP = 2.2;
+    localparam logic [5:0] TRIM = 6'd28;
     localparam int      CODE_LIMIT = 65536;
 
     localparam int NATURAL = 0;
@@ -51,25 +48,47 @@ module tdc_control_tb;
         .code       (code)
     );
 
-    frontend_model #(.K(K_START), .THETA(THETA_START)) start_frontend (
-        .clk   (clk),
-        .arm   (arm_start),
-        .calgo (calgo),
-        .sync  (sync_start),
-        .clr   (clr_start),
-        .beg   (beg_start),
-        .cmp   (cmp_start)
+    // The two channels are set apart, K near 63.1 and 65.4 and theta near 1.3 and
+    // 2.2 counts, so a swapped channel or constant shows in the checks.
+    tdc_model #(
+        .START_I1_SCALE (0.941),
+        .STOP_I1_SCALE  (0.975),
+        .START_OFFSET   (1.7e-3),
+        .STOP_OFFSET    (3.2e-3)
+    ) model (
+        .clk        (clk),
+        .start      (1'b0),
+        .stop       (1'b0),
+        .pd         (pd),
+        .arm_start  (arm_start),
+        .arm_stop   (arm_stop),
+        .calgo      (calgo),
+        .sync_start (sync_start),
+        .sync_stop  (sync_stop),
+        .clr_start  (clr_start),
+        .clr_stop   (clr_stop),
+        .trim_start (TRIM),
+        .trim_stop  (TRIM),
+        .beg_start  (beg_start),
+        .beg_stop   (beg_stop),
+        .cmp_start  (cmp_start),
+        .cmp_stop   (cmp_stop)
     );
 
-    frontend_model #(.K(K_STOP), .THETA(THETA_STOP)) stop_frontend (
-        .clk   (clk),
-        .arm   (arm_stop),
-        .calgo (calgo),
-        .sync  (sync_stop),
-        .clr   (clr_stop),
-        .beg   (beg_stop),
-        .cmp   (cmp_stop)
-    );
+    // each channel's stored constants, from the model's equations
+    real k_start, theta_start, theta_cal_start;
+    real k_stop, theta_stop, theta_cal_stop;
+
+    initial begin
+        k_start = model.start_channel.stretch(TRIM);
+        theta_start = model.start_channel.theta(TRIM, 1'b0);
+        theta_cal_start = model.start_channel.theta(TRIM, 1'b1);
+        k_stop = model.stop_channel.stretch(TRIM);
+        theta_stop = model.stop_channel.theta(TRIM, 1'b0);
+        theta_cal_stop = model.stop_channel.theta(TRIM, 1'b1);
+        $display("# start channel: K %0.3f, theta %0.3f, %0.3f in calibration", k_start, theta_start, theta_cal_start);
+        $display("# stop channel: K %0.3f, theta %0.3f, %0.3f in calibration", k_stop, theta_stop, theta_cal_stop);
+    end
 
     // rising edges at 5 ns + k * 10 ns
     always #(PERIOD / 2) clk = ~clk;
@@ -110,10 +129,15 @@ module tdc_control_tb;
         return "late";
     endfunction
 
-    function automatic real corrected_lsb(input int coarse_value, input int start_count, input int stop_count);
+    function automatic real corrected(input int coarse_value, input int start_count, input int stop_count,
+                                      input real k1, input real theta1, input real k2, input real theta2);
         return LSB_PER_PERIOD * coarse_value
-             + LSB_PER_PERIOD * (start_count - THETA_START) / K_START
-             - LSB_PER_PERIOD * (stop_count - THETA_STOP) / K_STOP;
+             + LSB_PER_PERIOD * (start_count - theta1) / k1
+             - LSB_PER_PERIOD * (stop_count - theta2) / k2;
+    endfunction
+
+    function automatic real corrected_lsb(input int coarse_value, input int start_count, input int stop_count);
+        return corrected(coarse_value, start_count, stop_count, k_start, theta_start, k_stop, theta_stop);
     endfunction
 
     // unknown outputs after reset
@@ -215,16 +239,16 @@ module tdc_control_tb;
 
         coarse_value = $signed(coarse);
         code_value = $signed(code);
-        expected_coarse = $rtoi($floor((stop_frontend.end_time - start_frontend.end_time) / PERIOD + 0.5));
-        expected_code = 64 * expected_coarse + start_frontend.trip_edge - stop_frontend.trip_edge;
+        expected_coarse = $rtoi($floor((model.stop_channel.end_time - model.start_channel.end_time) / PERIOD + 0.5));
+        expected_code = 64 * expected_coarse + model.start_channel.trip_edge - model.stop_channel.trip_edge;
         expected_overflow = expected_code > CODE_LIMIT;
 
         check(coarse_value == expected_coarse,
               $sformatf("%s: coarse %0d, expected %0d", label, coarse_value, expected_coarse));
-        check(fine_start == start_frontend.trip_edge,
-              $sformatf("%s: fine_start %0d, expected %0d", label, fine_start, start_frontend.trip_edge));
-        check(fine_stop == stop_frontend.trip_edge,
-              $sformatf("%s: fine_stop %0d, expected %0d", label, fine_stop, stop_frontend.trip_edge));
+        check(fine_start == model.start_channel.trip_edge,
+              $sformatf("%s: fine_start %0d, expected %0d", label, fine_start, model.start_channel.trip_edge));
+        check(fine_stop == model.stop_channel.trip_edge,
+              $sformatf("%s: fine_stop %0d, expected %0d", label, fine_stop, model.stop_channel.trip_edge));
         check(code_value == 64 * coarse_value + fine_start - fine_stop,
               $sformatf("%s: code %0d against coarse %0d and fines %0d %0d", label, code_value,
                         coarse_value, fine_start, fine_stop));
@@ -243,8 +267,8 @@ module tdc_control_tb;
         realtime clear_edge;
 
         fork
-            start_frontend.fire(start_time, visible_time(start_time, start_mode));
-            stop_frontend.fire(stop_time, visible_time(stop_time, stop_mode));
+            model.start_channel.fire(start_time, visible_time(start_time, start_mode));
+            model.stop_channel.fire(stop_time, visible_time(stop_time, stop_mode));
         join_none
 
         wait_clear(1500, ok, clear_edge);
@@ -252,8 +276,8 @@ module tdc_control_tb;
         if (!ok)
             return;
         check(busy, {label, ": busy at completion"});
-        check($abs(start_frontend.begin_time - start_time) < 0.0005
-              && $abs(stop_frontend.begin_time - stop_time) < 0.0005,
+        check($abs(model.start_channel.begin_time - start_time) < 0.0005
+              && $abs(model.stop_channel.begin_time - stop_time) < 0.0005,
               {label, ": residues began at the intended events"});
         check_result(stop_time - start_time, label);
         wait_rearm(clear_edge, label);
@@ -300,22 +324,22 @@ module tdc_control_tb;
         if (!ok)
             return;
 
-        residue_start = start_frontend.residue;
-        residue_stop = stop_frontend.residue;
+        residue_start = model.start_channel.residue;
+        residue_stop = model.stop_channel.residue;
         check(residue_start > periods * PERIOD - 0.001 && residue_start < periods * PERIOD + 0.001,
               $sformatf("%s: start residue %0.4f ns", label, residue_start));
         check(residue_stop > periods * PERIOD - 0.001 && residue_stop < periods * PERIOD + 0.001,
               $sformatf("%s: stop residue %0.4f ns", label, residue_stop));
         check(coarse == 12'd0, $sformatf("%s: coarse %0d", label, coarse));
-        check(fine_start == start_frontend.trip_edge && fine_stop == stop_frontend.trip_edge,
+        check(fine_start == model.start_channel.trip_edge && fine_stop == model.stop_channel.trip_edge,
               $sformatf("%s: fines %0d %0d, expected %0d %0d", label, fine_start, fine_stop,
-                        start_frontend.trip_edge, stop_frontend.trip_edge));
+                        model.start_channel.trip_edge, model.stop_channel.trip_edge));
         check($signed(code) == int'(fine_start) - int'(fine_stop),
               $sformatf("%s: code %0d", label, $signed(code)));
         check(valid && !overflow, $sformatf("%s: valid %b overflow %b", label, valid, overflow));
-        check($abs(fine_start - (periods * K_START + THETA_START)) <= 1.0,
+        check($abs(fine_start - (periods * k_start + theta_cal_start)) <= 1.0,
               $sformatf("%s: fine_start %0d far from K + theta", label, fine_start));
-        check($abs(fine_stop - (periods * K_STOP + THETA_STOP)) <= 1.0,
+        check($abs(fine_stop - (periods * k_stop + theta_cal_stop)) <= 1.0,
               $sformatf("%s: fine_stop %0d far from K + theta", label, fine_stop));
         start_count = fine_start;
         stop_count = fine_stop;
@@ -380,7 +404,7 @@ module tdc_control_tb;
         code_before = code;
         coarse_before = coarse;
         fork
-            stop_frontend.fire(slot + offset, visible_time(slot + offset, NATURAL));
+            model.stop_channel.fire(slot + offset, visible_time(slot + offset, NATURAL));
         join_none
 
         ok = 1'b0;
@@ -422,8 +446,8 @@ module tdc_control_tb;
         stop_time = timeout_edge + periods * PERIOD - 0.003;
         converts = periods + int'(mode == LATE) <= -2;
         fork
-            start_frontend.fire(start_time, visible_time(start_time, NATURAL));
-            stop_frontend.fire(stop_time, visible_time(stop_time, mode));
+            model.start_channel.fire(start_time, visible_time(start_time, NATURAL));
+            model.stop_channel.fire(stop_time, visible_time(stop_time, mode));
         join_none
 
         wait_clear(1200, ok, clear_edge);
@@ -457,9 +481,10 @@ module tdc_control_tb;
         string   label;
 
         // corrected interval against hand values
-        check($abs(corrected_lsb(10, 65, 68) - 640.217121) < 1e-4, "corrected interval, known case");
-        check($abs(corrected_lsb(10, 68, 65) - 640.217121) > 2.0, "corrected interval, swapped fines differ");
-        check($abs(corrected_lsb(-1, 130, 66) - 4.101407) < 1e-4, "corrected interval, negative coarse");
+        check($abs(corrected(10, 65, 68, 63.1, 1.3, 65.4, 2.2) - 640.217121) < 1e-4, "corrected interval, known case");
+        check($abs(corrected(10, 68, 65, 63.1, 1.3, 65.4, 2.2) - 640.217121) > 2.0,
+              "corrected interval, swapped fines differ");
+        check($abs(corrected(-1, 130, 66, 63.1, 1.3, 65.4, 2.2) - 4.101407) < 1e-4, "corrected interval, negative coarse");
 
         // reset
         #1;
@@ -480,14 +505,14 @@ module tdc_control_tb;
             convert(uniform() * PERIOD, 200.0 + uniform() * 1800.0, $sformatf("medium %0d", i));
         for (int i = 0; i < 100; i++)
             convert(uniform() * PERIOD, 2000.0 + uniform() * 8200.0, $sformatf("long %0d", i));
-        check(start_frontend.faults == 0 && stop_frontend.faults == 0, "front ends saw no event while disarmed");
+        check(model.start_channel.faults == 0 && model.stop_channel.faults == 0, "front ends saw no event while disarmed");
 
         // calibration
         run_calibration(2'b01, one_start, one_stop);
         run_calibration(2'b10, two_start, two_stop);
-        check($abs((two_start - one_start) - K_START) <= 1.0,
+        check($abs((two_start - one_start) - k_start) <= 1.0,
               $sformatf("start stretch from calibration %0d", two_start - one_start));
-        check($abs((two_stop - one_stop) - K_STOP) <= 1.0,
+        check($abs((two_stop - one_stop) - k_stop) <= 1.0,
               $sformatf("stop stretch from calibration %0d", two_stop - one_stop));
 
         // a held calibration request repeats
@@ -525,9 +550,9 @@ module tdc_control_tb;
         wait_ready(ok);
         next_slot(slot);
         run_pair(slot + 0.8 * PERIOD, slot + 0.8 * PERIOD + 10235.0, NATURAL, NATURAL, "10235 ns r1 1.2T r2 1.7T");
-        check(start_frontend.residue > 11.99 && start_frontend.residue < 12.01
-              && stop_frontend.residue > 16.99 && stop_frontend.residue < 17.01,
-              $sformatf("residues %0.3f %0.3f ns", start_frontend.residue, stop_frontend.residue));
+        check(model.start_channel.residue > 11.99 && model.start_channel.residue < 12.01
+              && model.stop_channel.residue > 16.99 && model.stop_channel.residue < 17.01,
+              $sformatf("residues %0.3f %0.3f ns", model.start_channel.residue, model.stop_channel.residue));
         check($signed(coarse) == 1024, $sformatf("coarse %0d, 1024 expected", $signed(coarse)));
         for (int i = 0; i < 16; i++) begin
             convert((i + 0.61) * PERIOD / 16, 10245.0, $sformatf("10245 ns phase %0d", i));
@@ -557,15 +582,15 @@ module tdc_control_tb;
         next_slot(slot);
         start_time = slot + 2.5;
         fork
-            start_frontend.fire(start_time, visible_time(start_time, NATURAL));
+            model.start_channel.fire(start_time, visible_time(start_time, NATURAL));
         join_none
         wait_clear(1200, ok, clear_edge);
         check(ok, "missing stop: conversion ended");
         check(overflow && !valid, "missing stop: overflow");
-        check(clear_edge > start_frontend.end_time + 1027 * PERIOD - 0.001
-              && clear_edge < start_frontend.end_time + 1027 * PERIOD + 0.001,
+        check(clear_edge > model.start_channel.end_time + 1027 * PERIOD - 0.001
+              && clear_edge < model.start_channel.end_time + 1027 * PERIOD + 0.001,
               $sformatf("missing stop: ended %0.3f periods after the start end edge",
-                        (clear_edge - start_frontend.end_time) / PERIOD));
+                        (clear_edge - model.start_channel.end_time) / PERIOD));
         wait_rearm(clear_edge, "missing stop");
         stray_stop(6.0, "late stop");
         convert(7.77, 777.7, "pair after late stop");
@@ -581,7 +606,7 @@ module tdc_control_tb;
         next_slot(slot);
         start_time = slot + 35.0;
         fork
-            stop_frontend.fire(slot + 1.0, visible_time(slot + 1.0, NATURAL));
+            model.stop_channel.fire(slot + 1.0, visible_time(slot + 1.0, NATURAL));
         join_none
         run_pair(start_time, start_time + 432.1, NATURAL, NATURAL, "stray stop before start");
 
@@ -589,18 +614,18 @@ module tdc_control_tb;
         wait_ready(ok);
         next_slot(slot);
         fork
-            start_frontend.fire(slot + 15.0, visible_time(slot + 15.0, NATURAL));
-            stop_frontend.fire(slot + 412.0, visible_time(slot + 412.0, NATURAL));
+            model.start_channel.fire(slot + 15.0, visible_time(slot + 15.0, NATURAL));
+            model.stop_channel.fire(slot + 412.0, visible_time(slot + 412.0, NATURAL));
         join_none
         run_pair(slot + 3.3, slot + 345.6, NATURAL, NATURAL, "second edges during residue");
         wait_ready(ok);
         next_slot(slot);
         fork
-            start_frontend.fire(slot + 650.0, visible_time(slot + 650.0, NATURAL));
-            stop_frontend.fire(slot + 800.0, visible_time(slot + 800.0, NATURAL));
+            model.start_channel.fire(slot + 650.0, visible_time(slot + 650.0, NATURAL));
+            model.stop_channel.fire(slot + 800.0, visible_time(slot + 800.0, NATURAL));
         join_none
         run_pair(slot + 5.5, slot + 208.8, NATURAL, NATURAL, "second edges during ramp");
-        check(start_frontend.faults == 0 && stop_frontend.faults == 0, "second edges found both channels armed");
+        check(model.start_channel.faults == 0 && model.stop_channel.faults == 0, "second edges found both channels armed");
 
         // power-down during a ramp
         convert(1.11, 111.1, "before power-down");
@@ -608,17 +633,17 @@ module tdc_control_tb;
         wait_ready(ok);
         next_slot(slot);
         fork
-            start_frontend.fire(slot + 2.2, visible_time(slot + 2.2, NATURAL));
-            stop_frontend.fire(slot + 402.2, visible_time(slot + 402.2, NATURAL));
+            model.start_channel.fire(slot + 2.2, visible_time(slot + 2.2, NATURAL));
+            model.stop_channel.fire(slot + 402.2, visible_time(slot + 402.2, NATURAL));
         join_none
-        while (stop_frontend.ramp_edge < 20)
+        while (model.stop_channel.ramp_edge < 20)
             @(negedge clk);
         #1;
         pd = 1'b1;
         #0.1;
         check_aborted("power-down during ramp");
         fork
-            start_frontend.fire($realtime + 53.0, $realtime + 53.04);
+            model.start_channel.fire($realtime + 53.0, $realtime + 53.04);
         join_none
         repeat (20) @(negedge clk);
         check_aborted("power-down held");
@@ -632,16 +657,16 @@ module tdc_control_tb;
         wait_ready(ok);
         next_slot(slot);
         fork
-            start_frontend.fire(slot + 4.4, visible_time(slot + 4.4, NATURAL));
+            model.start_channel.fire(slot + 4.4, visible_time(slot + 4.4, NATURAL));
         join_none
-        while (start_frontend.ramp_edge < 30)
+        while (model.start_channel.ramp_edge < 30)
             @(negedge clk);
         #1;
         pd = 1'b1;
         #0.1;
         check_aborted("power-down during start ramp");
         fork
-            stop_frontend.fire($realtime + 47.0, $realtime + 47.04);
+            model.stop_channel.fire($realtime + 47.0, $realtime + 47.04);
         join_none
         repeat (10) @(negedge clk);
         check_aborted("stop while powered down");
@@ -671,10 +696,10 @@ module tdc_control_tb;
         wait_ready(ok);
         next_slot(slot);
         fork
-            start_frontend.fire(slot + 8.8, visible_time(slot + 8.8, NATURAL));
-            stop_frontend.fire(slot + 90.0, visible_time(slot + 90.0, NATURAL));
+            model.start_channel.fire(slot + 8.8, visible_time(slot + 8.8, NATURAL));
+            model.stop_channel.fire(slot + 90.0, visible_time(slot + 90.0, NATURAL));
         join_none
-        while (start_frontend.ramp_edge < 5)
+        while (model.start_channel.ramp_edge < 5)
             @(negedge clk);
         #3;
         rst_n = 1'b0;
@@ -688,8 +713,8 @@ module tdc_control_tb;
 
         // summary
         check(busy_gaps == 0, $sformatf("busy low with the start seen at %0d edges", busy_gaps));
-        check(start_frontend.faults == 0 && stop_frontend.faults == 0,
-              $sformatf("front-end faults %0d %0d", start_frontend.faults, stop_frontend.faults));
+        check(model.start_channel.faults == 0 && model.stop_channel.faults == 0,
+              $sformatf("front-end faults %0d %0d", model.start_channel.faults, model.stop_channel.faults));
         check(unknown_mask == '0, $sformatf("unknown output bits %b", unknown_mask));
         finish();
     end
