@@ -31,9 +31,12 @@ cosim: $(BUILD)/rtl/tdc_control.vvp
 flow:
 	flow/run.sh
 
+# The two configurations run side by side; the channel's log follows the core's.
 signoff: all layout
-	signoff run signoff/channel.toml
-	signoff run signoff/tdc.toml
+	signoff run signoff/channel.toml > $(BUILD)/signoff_channel.log 2>&1 & channel=$$!; \
+	signoff run signoff/tdc.toml; core=$$?; \
+	wait $$channel; status=$$?; cat $(BUILD)/signoff_channel.log; \
+	[ $$core -eq 0 ] && [ $$status -eq 0 ]
 
 # production trim and the conversions of the whole macro at typical, with their codes
 convert: all

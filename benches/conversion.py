@@ -55,7 +55,9 @@ def main():
         last = events[-1][0] + events[-1][1]
         runs.append((tdcrun.whole_deck(corner, (chosen["start"], chosen["stop"]), stimulus,
                                        tdcrun.conversion_end(events[-1][0], last, longest), f"conversion: {name}"), name))
-    records = tdcrun.run_whole_all(corner, runs, workers=3)
+    # The conversions need only the trim codes, so every run starts at once and the chain after
+    # the trim is one run long.
+    records = tdcrun.run_whole_all(corner, runs, workers=len(runs))
 
     # held constants from the counts alone
     held = {}
