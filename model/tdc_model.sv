@@ -3,34 +3,33 @@
 // One interpolator channel. Currents in A, capacitances in F, voltages in V,
 // times in ns. I1 charges C1 over the residue, C1 holds, and I2 ramps C2 from
 // zero until the clocked comparator finds C2 above C1. Every number comes from
-// block simulations at the corner (benches/model.py); the defaults are tt.
+// block simulations at the corner (benches/model.py); the defaults are its
+// figures at tt.
 module tdc_model_channel #(
     parameter real     I1           = 16.172e-6,
-    parameter real     G1           = 1.0e-9,
+    parameter real     G1           = 1.07e-9,
     parameter real     C1           = 1.3668e-12,
-    parameter real     LEAK1        = 8.8e-12,
+    parameter real     LEAK1        = 8.84e-12,
     parameter real     C2           = 10.649e-12,
-    parameter real     I2_BASE      = 1.658e-6,
-    parameter real     I2_BIT0      = 7.85e-9,
-    parameter real     I2_BIT1      = 15.7e-9,
-    parameter real     I2_BIT2      = 31.4e-9,
-    parameter real     I2_BIT3      = 62.8e-9,
-    parameter real     I2_BIT4      = 125.6e-9,
-    parameter real     I2_BIT5      = 251.2e-9,
-    parameter real     G2           = 3.2e-9,
+    parameter real     I2_BASE      = 1.6558e-6,
+    parameter real     I2_BIT0      = 8.048e-9,
+    parameter real     I2_BIT1      = 16.035e-9,
+    parameter real     I2_BIT2      = 31.993e-9,
+    parameter real     I2_BIT3      = 63.814e-9,
+    parameter real     I2_BIT4      = 127.183e-9,
+    parameter real     I2_BIT5      = 253.306e-9,
+    parameter real     G2           = 3.24e-9,
     parameter real     V_REF        = 0.17,
     parameter real     OFFSET       = 0.0,
     parameter real     OFFSET_SLOPE = 0.0,
-    parameter real     KICK1        = 0.0,
-    parameter real     KICK2        = 0.0,
     parameter real     NOISE        = 0.0,
     parameter int      SEED         = 1,
-    parameter realtime EVENT_DELAY  = 0.20,
-    parameter realtime CAL_DELAY    = 0.25,
-    parameter realtime END_DELAY    = 0.25,
-    parameter realtime RAMP_DELAY   = 0.20,
-    parameter realtime SAMPLE_DELAY = 0.10,
-    parameter realtime CMP_DELAY    = 0.30,
+    parameter realtime EVENT_DELAY  = 0.463,
+    parameter realtime CAL_DELAY    = 0.467,
+    parameter realtime END_DELAY    = 0.307,
+    parameter realtime RAMP_DELAY   = 0.384,
+    parameter realtime SAMPLE_DELAY = 0.364,
+    parameter realtime CMP_DELAY    = 2.32,
     parameter realtime CLK_TO_Q     = 0.04
 ) (
     input  logic       clk,
@@ -103,23 +102,15 @@ module tdc_model_channel #(
     int      faults = 0;
     int      seed = SEED;
 
-    // c1 and c2 at a time after the end edge, with the charge of each evaluation before it
-    function automatic int evaluations_before(input realtime t);
-        int edges;
-        if (t <= end_time + SAMPLE_DELAY)
-            return 0;
-        edges = $rtoi($floor((t - end_time - SAMPLE_DELAY) / PERIOD)) + 1;
-        return (trip_edge >= 0 && edges > trip_edge + 1) ? trip_edge + 1 : edges;
-    endfunction
-
+    // c1 droops by its leakage while it holds, c2 ramps from zero
     function automatic real v1_at(input realtime t);
-        return v1_held - (LEAK1 * (t - charge_off) * NS - KICK1 * evaluations_before(t)) / C1;
+        return v1_held - LEAK1 * (t - charge_off) * NS / C1;
     endfunction
 
     function automatic real v2_at(input realtime t);
         if (t <= ramp_on)
             return 0.0;
-        return charged(ramp_current, G2, C2, (t - ramp_on) * NS) + KICK2 * evaluations_before(t) / C2;
+        return charged(ramp_current, G2, C2, (t - ramp_on) * NS);
     endfunction
 
     // where c2 crosses c1, by bisection over the longest ramp
@@ -245,30 +236,28 @@ endmodule
 // holds its level. The scales and offsets set the two channels apart.
 module tdc_model #(
     parameter real     I1             = 16.172e-6,
-    parameter real     G1             = 1.0e-9,
+    parameter real     G1             = 1.07e-9,
     parameter real     C1             = 1.3668e-12,
-    parameter real     LEAK1          = 8.8e-12,
+    parameter real     LEAK1          = 8.84e-12,
     parameter real     C2             = 10.649e-12,
-    parameter real     I2_BASE        = 1.658e-6,
-    parameter real     I2_BIT0        = 7.85e-9,
-    parameter real     I2_BIT1        = 15.7e-9,
-    parameter real     I2_BIT2        = 31.4e-9,
-    parameter real     I2_BIT3        = 62.8e-9,
-    parameter real     I2_BIT4        = 125.6e-9,
-    parameter real     I2_BIT5        = 251.2e-9,
-    parameter real     G2             = 3.2e-9,
+    parameter real     I2_BASE        = 1.6558e-6,
+    parameter real     I2_BIT0        = 8.048e-9,
+    parameter real     I2_BIT1        = 16.035e-9,
+    parameter real     I2_BIT2        = 31.993e-9,
+    parameter real     I2_BIT3        = 63.814e-9,
+    parameter real     I2_BIT4        = 127.183e-9,
+    parameter real     I2_BIT5        = 253.306e-9,
+    parameter real     G2             = 3.24e-9,
     parameter real     OFFSET         = 0.0,
     parameter real     OFFSET_SLOPE   = 0.0,
-    parameter real     KICK1          = 0.0,
-    parameter real     KICK2          = 0.0,
     parameter real     NOISE          = 0.0,
     parameter int      SEED           = 1,
-    parameter realtime EVENT_DELAY    = 0.20,
-    parameter realtime CAL_DELAY      = 0.25,
-    parameter realtime END_DELAY      = 0.25,
-    parameter realtime RAMP_DELAY     = 0.20,
-    parameter realtime SAMPLE_DELAY   = 0.10,
-    parameter realtime CMP_DELAY      = 0.30,
+    parameter realtime EVENT_DELAY    = 0.463,
+    parameter realtime CAL_DELAY      = 0.467,
+    parameter realtime END_DELAY      = 0.307,
+    parameter realtime RAMP_DELAY     = 0.384,
+    parameter realtime SAMPLE_DELAY   = 0.364,
+    parameter realtime CMP_DELAY      = 2.32,
     parameter real     START_I1_SCALE = 1.0,
     parameter real     STOP_I1_SCALE  = 1.0,
     parameter real     START_OFFSET   = 0.0,
@@ -297,7 +286,7 @@ module tdc_model #(
         .I1 (I1 * START_I1_SCALE), .G1 (G1), .C1 (C1), .LEAK1 (LEAK1), .C2 (C2),
         .I2_BASE (I2_BASE), .I2_BIT0 (I2_BIT0), .I2_BIT1 (I2_BIT1), .I2_BIT2 (I2_BIT2),
         .I2_BIT3 (I2_BIT3), .I2_BIT4 (I2_BIT4), .I2_BIT5 (I2_BIT5), .G2 (G2),
-        .OFFSET (OFFSET + START_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE), .KICK1 (KICK1), .KICK2 (KICK2),
+        .OFFSET (OFFSET + START_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE),
         .NOISE (NOISE), .SEED (SEED),
         .EVENT_DELAY (EVENT_DELAY), .CAL_DELAY (CAL_DELAY), .END_DELAY (END_DELAY),
         .RAMP_DELAY (RAMP_DELAY), .SAMPLE_DELAY (SAMPLE_DELAY), .CMP_DELAY (CMP_DELAY)
@@ -318,7 +307,7 @@ module tdc_model #(
         .I1 (I1 * STOP_I1_SCALE), .G1 (G1), .C1 (C1), .LEAK1 (LEAK1), .C2 (C2),
         .I2_BASE (I2_BASE), .I2_BIT0 (I2_BIT0), .I2_BIT1 (I2_BIT1), .I2_BIT2 (I2_BIT2),
         .I2_BIT3 (I2_BIT3), .I2_BIT4 (I2_BIT4), .I2_BIT5 (I2_BIT5), .G2 (G2),
-        .OFFSET (OFFSET + STOP_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE), .KICK1 (KICK1), .KICK2 (KICK2),
+        .OFFSET (OFFSET + STOP_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE),
         .NOISE (NOISE), .SEED (SEED + 7919),
         .EVENT_DELAY (EVENT_DELAY), .CAL_DELAY (CAL_DELAY), .END_DELAY (END_DELAY),
         .RAMP_DELAY (RAMP_DELAY), .SAMPLE_DELAY (SAMPLE_DELAY), .CMP_DELAY (CMP_DELAY)

@@ -48,8 +48,8 @@ module tdc_control_tb;
         .code       (code)
     );
 
-    // The two channels are set apart, K near 63.1 and 65.4 and theta near 1.3 and
-    // 2.2 counts, so a swapped channel or constant shows in the checks.
+    // The two channels are set apart, K near 63.1 and 65.4 and theta near 0 and
+    // 0.8 counts, so a swapped channel or constant shows in the checks.
     tdc_model #(
         .START_I1_SCALE (0.941),
         .STOP_I1_SCALE  (0.975),
