@@ -1,0 +1,38 @@
+# Real-number model
+
+model/tdc_model.sv models tdc_core for the logic's testbench and for the records that are too long for transistors. Each channel (tdc_model_channel) holds C1 and C2 as real voltages and moves them by its equations at the events that matter, with no time step.
+
+## Equations
+
+The residue begins when the event flip-flop (or, in calibration, the calibration flip-flop) sets BEG and I1 is steered into C1, and it ends when the end flip-flop steers I1 to its dump and starts the ramp. With r the time from the event (or calibration edge) to the end edge,
+
+    V1 = I1 (r + t_end - t_begin) / C1
+    V2(t) = I2(code) (t - t_end_edge - t_ramp) / C2
+    I2(code) = I2_base + sum over bits k of b_k I2_bit_k
+
+Both sources have an output conductance (G1, G2) about 0.17 V, so C1 and C2 charge along an exponential in place of a line. C1 droops by its leakage while it holds. At every rising clock edge from the end edge on, the comparator samples C2 - C1 at t_sample after the edge and trips when it exceeds its offset (plus a Gaussian noise term when NOISE is set). The fine count N is the number of that edge, so
+
+    N = ceil(K r / T + theta),  K = (C2/C1) (I1/I2)
+    theta = K (t_end - t_begin)/T + (t_ramp - t_sample)/T + V_offset C2 / (I2 T)
+
+The functions stretch() and theta() of each channel return these two, and the logic's testbench uses them as the stored constants. PD clears the front ends as CLR does. The bias and the power-down switches are not modelled, because no source is cut in power-down.
+
+## Parameters and where they come from
+
+The model bench (`signoff sim signoff/tdc.toml model --corner CORNER`, benches/model.py) runs four decks at the corner and writes the parameters as defparam lines for the model.
+
+| Parameter | Meaning | Deck |
+|---|---|---|
+| I1, G1 | I1 at 0.17 V on C1 and its fall per volt, from 0.10 and 0.25 V | model_blocks.sp (.op) |
+| C1, C2 | all capacitance on each node at 1 MHz, residue and ramp switch levels, with the channel's extracted wiring and the comparator in reset | model_blocks.sp (.ac) |
+| LEAK1 | current out of C1 while it holds | model_blocks.sp (.op) |
+| I2_BASE, I2_BIT0 to I2_BIT5, G2 | the trim law fitted to the trim deck's 64 currents; G2 at code 28 | trim.sp, model_blocks.sp |
+| EVENT_DELAY, CAL_DELAY, END_DELAY, RAMP_DELAY, SAMPLE_DELAY | CLK or event at mid-supply to CHGB, RAMP and CKC at mid-supply | model_edges.sp (transient of the channel) |
+| OFFSET, OFFSET_SLOPE, CMP_DELAY | trip point of C2 against C1 held at 0.10 and 0.25 V, and CK to OUT at the trip | model_comparator.sp (transient, 0.02 mV a period) |
+| NOISE | comparator input noise, V rms | set by a record from the noise bench, 0 in the model bench |
+
+The defaults in the file are the bench's figures at tt. CMP_DELAY is taken at the smallest overdrive that the slow ramp gives, so it is longer than in a conversion, where the overdrive is up to one ramp step.
+
+## Agreement with the transistors
+
+The bench runs the model on the stretch deck's sequence (a one-period and a two-period calibration at code 28) and reads its stretch factor from the crossings of C2 and C1, as benches/stretch.sp reads it from the transistors. It runs that deck at the same corner and prints model.stretch_error_pct, the model's factor over the transistors' less one, for the row model_agreement (at most 0.5 % either way).
