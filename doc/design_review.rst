@@ -168,8 +168,12 @@ Second review of the plan
      - Drift of the held comparator offsets under mismatch has no budget.
      - serious
      - Not fixed yet.
-     - Later: a comparator mismatch row for the offset change from 1.2 V and
-       27 C to each supply and temperature extreme.
+     - Covered, not met: comparator_offset_drift, 16 samples at tt,
+       ss_cold and ff_hot. The run ``signoff sim -j 3 signoff/tdc.toml comparator --corner
+       tt,ss_cold,ff_hot --samples 16`` read -0.03 +- 2.24 mV at tt and
+       0.18 +- 2.79 mV at ff_hot (mean +- 3 sigma, limit 0.25 mV), and
+       comparator_offset 3.48 +- 8.53 mV at ff_hot (limit 5 mV). Both are
+       pending.
 
 Review of the first landing
 ---------------------------
@@ -219,8 +223,13 @@ found the cases below.
        trips of both ramps came at 734.793 and 2284.692 ns with a 10 ns step
        limit and at 734.796 and 2284.693 ns with 1 ns, and K from the ramps moved by
        0.0025 %.
-     - Later: the offset's change with V1 has no bench yet. Listed as
-       comparator_kickback and comparator_offset_drift.
+     - Covered, not met: the comparator bench measures it, and ``signoff sim -j 3
+       signoff/tdc.toml comparator --corner tt,ss_cold,ff_hot --samples 16``
+       read comparator_threshold_v1 as 0.20 and 0.24 mV at tt (from V1 =
+       0.15 V to 0.31 and 0.34 V, limit 0.1 mV), comparator_kick_c1 as 0.12
+       to 0.33 uV at tt and 1.34 to 2.57 uV at ff_hot (limit 0.42 uV),
+       comparator_kick_c2 as at most 0.35 uV (met) and comparator_kick_v1
+       as -1.23 uV at ff_hot. The missed rows are pending.
    * - R3
      - Mismatch runs of the stretch bench stopped with "timestep too small",
        and a deck printed a figure from a cut waveform.

@@ -210,3 +210,24 @@ In the three runs of `.ci/run` on 2026-12-23 (ab6b82a, 206970e and 55e3fa8, 8 co
 ## Flow figures that could have read as met
 
 Two ways for the flow script to pass a failing layout were found before it was committed. A slack printed with `%g` can come out as `-2.1e-05`, and one rounded to four decimals as `-0.0000`, which passes a minimum of 0, so slacks are printed with six fixed decimals. The router's DRC report is empty when no violation is left, and its entries begin with two spaces ("  violation type:"), so a count anchored at the line's start would read 0 on a report full of violations. The script counts entries after any leading space and fails unless the count equals the last violation count in the detailed router's log. It also empties build/flow first, because the stock flow keeps earlier results and a stale route would hide a change to the RTL.
+
+## Comparator trip point moves with V1, supply and temperature
+
+The comparator bench (benches/comparator.py) finds the trip point of C2 against a held C1 by bisection, one evaluation a probe, on the interpolator's capacitors with the channel's wire loads and the clock through a kit buffer and the front end's and3 gate. It also reads the net charge that one evaluation leaves on C1 and C2. The run `signoff sim -j 3 signoff/tdc.toml comparator --corner tt,ss_cold,ff_hot --samples 16` on the schematic gave:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| trip point at V1 = 0.15 V, no mismatch | 3.805 mV | 3.194 mV | 4.612 mV | |
+| change to V1 = 0.31 and 0.34 V | 0.203, 0.241 mV | 0.163, 0.181 mV | 0.162, 0.200 mV | 0.1 mV |
+| trip point, mean +- 3 sigma of 16 samples | 3.03 +- 6.62 mV | 2.55 +- 5.01 mV | 3.48 +- 8.53 mV | 5 mV |
+| largest change to a supply and temperature extreme, mean +- 3 sigma | -0.03 +- 2.24 mV | -0.06 +- 2.09 mV | 0.18 +- 2.79 mV | 0.25 mV |
+| net kick on C1 an evaluation, V1 = 0.15 to 0.34 V | 0.12 to 0.33 uV | -0.004 to 0.021 uV | 1.34 to 2.57 uV | 0.42 uV |
+| net kick on C2 an evaluation | 0.017 to 0.045 uV | 0 to 0.003 uV | 0.18 to 0.35 uV | 0.42 uV |
+
+Only the net kick on C2 is met. The systematic trip point of 3 to 5 mV most likely comes from the kick: an evaluation lifts the 1.3 pF C1 about five times as far as the 10.4 pF C2, and the input pair decides while both move. How far C1 is lifted depends on the pair's gate charge, and so on V1, which is likely what moves the trip point by 0.2 mV over V1. The mismatch drift of up to 1.4 mV in single samples is larger than the input pair's own share would suggest. The latch devices (W/L = 1/0.3 um, about 7 mV of threshold mismatch a device for the NMOS) are referred to the input through the pair's gain during integration, and that gain changes with supply and temperature. Neither cause has been separated by a run. At ff_hot the net charge on C1 grows tenfold, most likely the thin-oxide gate current of the input device while its channel is on.
+
+Nothing has been changed in the circuit yet. The sampled-input comparator withdrawn earlier moved its offset by about 2 mV with supply, temperature and V1 in its one sample, so it is not the cure. A longer latch, or a preamplifier in front of the latch, would lower the latch's share and the kick. Each costs noise budget or power, and both need a plan review.
+
+Two things were checked on the bench itself, in an early version that set the plates by initial condition. Three tolerance sets (reltol 1e-3, 1e-4 and 1e-5) bracketed the trip point at tt within the same 3.805 to 3.813 mV, so the bisection runs at the project's tolerance. The net kick needs reltol 1e-5: a held C1 lost 10 uV an evaluation at reltol 1e-3, 0.45 uV at 1e-4 and gained 0.28 uV at 1e-5, the same as with tighter charge and voltage tolerances (reltol 1e-6 stopped with timestep too small). Each probe is one evaluation from the reset state, because every inner node and the tail are reset each cycle. It has not been compared with an evaluation that follows others on a ramp. The channel decks run at reltol 1e-3, so their ramps may carry a solver drift of C1 of this kind. The stretch deck's K moved by 0.05 % between reltol 1e-3 and 1e-4 (the solver entry above), far less than 10 uV an evaluation would give, so this was not followed further.
+
+The bench took 624 CPU-s at all three corners with 16 samples (3 jobs at a time beside other work): 32 s for each run without mismatch, and 164, 176 and 188 s for the 16 samples at tt, ss_cold and ff_hot. About 40 % of each probe is its operating point, which ngspice reaches only through gmin stepping.
