@@ -195,7 +195,9 @@ The same sitting ran the stretch deck at tt without mismatch at three truncation
 | 3 | 118.7 s | 19,231 | 67.10306 |
 | 7 | 107.2 s | 14,629 | 67.09728 |
 
-At this sample trtol 7 read the same factor to 1e-7 and trtol 3 read it 0.009 % higher, but trtol 7 stops some mismatch samples (the table in the entry above), and trtol 3 was not run over the 48 samples, so the channel decks stay at 1 with the whole circuit.
+At this sample trtol 7 read the same factor to 1e-7 and trtol 3 read it 0.009 % higher, but trtol 7 stops some mismatch samples (the table in the entry above).
+
+trtol 3 was then run over the stretch samples on 2026-12-24 (`signoff sim -j 3 signoff/tdc.toml stretch` in a copy of commit 8219068 with benches/channel_tb.sp at trtol 3). Of the three corners and the first 15 samples at tt, samples 4 and 9 stopped with timestep too small at vbp (at 0.734 and 2.284 us), and the others took 107 to 140 CPU-s a run against about 160 s at trtol 1. The run was stopped there, and the channel decks stay at trtol 1 with the whole circuit.
 
 ## Extracted drift run shortened by merging fingers
 
