@@ -1,6 +1,8 @@
 #!/usr/bin/python3
 """Real-number model on block figures of the corner, against the transistor stretch deck of the same corner."""
 
+import concurrent.futures
+import importlib.util
 import re
 import subprocess
 import sys
@@ -52,7 +54,7 @@ def deck_body(path):
 DECKS = {
     "blocks": ("model_blocks.sp", ["i1_low", "i1_high", "i2_low", "i2_high", "c1_total", "c2_total", "leak1"]),
     "edges": ("model_edges.sp", ["event_delay", "cal_delay", "end_delay", "ramp_delay", "sample_delay"]),
-    "comparator": ("model_comparator.sp", ["offset_low", "offset_high", "cmp_delay_low", "cmp_delay_high"]),
+    "comparator": ("model_comparator.sp", ["cmp_delay"]),
     "stretch": ("stretch.sp", ["factor"]),
 }
 
@@ -87,15 +89,50 @@ def at_reference(low, high):
     return low + slope * (V_REF - LEVELS[0]), -slope
 
 
-def model_parameters(figures, base, bit_currents):
+def comparator_figures(conditions):
+    """({V1: trip point of C2 against C1}, {V1: (net step of C1, of C2) an evaluation}), in V, at V1 = 0.15
+    and 0.31 V, by the comparator bench's own runs on the interpolator's capacitors, so the channel's loads
+    and kickback are in them."""
+    spec = importlib.util.spec_from_file_location("comparator_bench", ROOT / "benches" / "comparator.py")
+    comparator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(comparator)
+    vdd, temp = conditions.vdd, conditions.temp
+    _, probes, kicks = comparator.run_deck(conditions, comparator.plain_control(vdd, temp), "comparator_block",
+                                           f"model: comparator trip points and kickback, {vdd:g} V, {temp:g} C")
+    levels = comparator.LEVELS
+    trips = comparator.settle(conditions, probes, {name: ("corner", vdd, temp, level) for name, level in levels.items()})
+    comparator.resolution(trips)
+    steps = {}
+    for name in ("low", "high"):
+        if name not in kicks:
+            raise tdcrun.RunError(f"the comparator's kickback at {name} printed nothing")
+        try:
+            c1, c2, _ = comparator.kick_per_evaluation(kicks[name])
+        except comparator.MeasureError as error:
+            raise tdcrun.RunError(f"the comparator's kickback at {name}: {error}") from None
+        steps[levels[name]] = (1e-6 * c1, 1e-6 * c2)
+    return {levels[name]: 1e-3 * trips[name][0] for name in ("low", "high")}, steps
+
+
+def offset_line(trips):
+    """(value at V_REF, its rise per volt of V1) through a figure at two levels of V1."""
+    (v_low, low), (v_high, high) = sorted(trips.items())
+    slope = (high - low) / (v_high - v_low)
+    return low + slope * (V_REF - v_low), slope
+
+
+def model_parameters(figures, comparator, base, bit_currents):
     """The model's parameters, named as in model/tdc_model.sv, from the block decks and the trim law."""
-    blocks, edges, comparator = figures["blocks"], figures["edges"], figures["comparator"]
+    blocks, edges = figures["blocks"], figures["edges"]
+    trips, steps = comparator
     i1, g1 = at_reference(blocks["i1_low"], blocks["i1_high"])
     _, g2 = at_reference(blocks["i2_low"], blocks["i2_high"])
-    offset, falling = at_reference(comparator["offset_low"], comparator["offset_high"])
+    offset, slope = offset_line(trips)
     found = {"I1": i1, "G1": g1, "C1": blocks["c1_total"], "LEAK1": blocks["leak1"], "C2": blocks["c2_total"],
-             "I2_BASE": base, "G2": g2, "OFFSET": offset, "OFFSET_SLOPE": -falling,
-             "CMP_DELAY": max(comparator["cmp_delay_low"], comparator["cmp_delay_high"])}
+             "I2_BASE": base, "G2": g2, "OFFSET": offset, "OFFSET_SLOPE": slope,
+             "CMP_DELAY": figures["comparator"]["cmp_delay"],
+             "KICK1": offset_line({level: step[0] for level, step in steps.items()})[0],
+             "KICK2": offset_line({level: step[1] for level, step in steps.items()})[0]}
     found.update({f"I2_BIT{bit}": value for bit, value in enumerate(bit_currents)})
     found.update({name.upper(): value for name, value in edges.items()})
     return found
@@ -124,10 +161,14 @@ def run_model(folder, parameters):
 def main():
     corner = tdcrun.Conditions()
 
-    figures = run_decks(corner, ["stretch", "blocks", "edges", "comparator"])
-    codes, i2 = tdcrun.trim_currents(corner)
-    base, bit_currents, residual = trim_law(codes, i2)
-    parameters = model_parameters(figures, base, bit_currents)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        decks = pool.submit(run_decks, corner, ["stretch", "blocks", "edges", "comparator"], 2)
+        comparator = pool.submit(comparator_figures, corner).result()
+        table = tdcrun.trim_currents(corner)
+        figures = decks.result()
+    base, bit_currents, residual = trim_law(*table)
+    parameters = model_parameters(figures, comparator, base, bit_currents)
+    codes, i2 = table
 
     print(f"i1_ua = {1e6 * parameters['I1']:.5f}")
     print(f"c1_pf = {1e12 * parameters['C1']:.5f}")
@@ -137,6 +178,8 @@ def main():
     print(f"trim_law_residual_pct = {100 * residual:.4f}")
     print(f"offset_mv = {1e3 * parameters['OFFSET']:.4f}")
     print(f"offset_slope_mv_per_v = {1e3 * parameters['OFFSET_SLOPE']:.3f}")
+    print(f"kick_c1_uv = {1e6 * parameters['KICK1']:.4f}")
+    print(f"kick_c2_uv = {1e6 * parameters['KICK2']:.4f}")
     for name in DECKS["edges"][1]:
         print(f"{name}_ns = {parameters[name.upper()]:.4f}")
 

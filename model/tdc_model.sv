@@ -22,6 +22,8 @@ module tdc_model_channel #(
     parameter real     V_REF        = 0.17,
     parameter real     OFFSET       = 0.0,
     parameter real     OFFSET_SLOPE = 0.0,
+    parameter real     KICK1        = 0.0,
+    parameter real     KICK2        = 0.0,
     parameter real     NOISE        = 0.0,
     parameter int      SEED         = 1,
     parameter realtime EVENT_DELAY  = 0.463,
@@ -102,15 +104,24 @@ module tdc_model_channel #(
     int      faults = 0;
     int      seed = SEED;
 
+    // evaluations of the comparator before a time, each leaving its net kick on c1 and c2
+    function automatic int evaluations(input realtime t);
+        int edges;
+        if (t <= end_time + SAMPLE_DELAY)
+            return 0;
+        edges = $rtoi($floor((t - end_time - SAMPLE_DELAY) / PERIOD)) + 1;
+        return (trip_edge >= 0 && edges > trip_edge + 1) ? trip_edge + 1 : edges;
+    endfunction
+
     // c1 droops by its leakage while it holds, c2 ramps from zero
     function automatic real v1_at(input realtime t);
-        return v1_held - LEAK1 * (t - charge_off) * NS / C1;
+        return v1_held - LEAK1 * (t - charge_off) * NS / C1 + KICK1 * evaluations(t);
     endfunction
 
     function automatic real v2_at(input realtime t);
         if (t <= ramp_on)
             return 0.0;
-        return charged(ramp_current, G2, C2, (t - ramp_on) * NS);
+        return charged(ramp_current, G2, C2, (t - ramp_on) * NS) + KICK2 * evaluations(t);
     endfunction
 
     // where c2 crosses c1, by bisection over the longest ramp
@@ -250,6 +261,8 @@ module tdc_model #(
     parameter real     G2             = 3.24e-9,
     parameter real     OFFSET         = 0.0,
     parameter real     OFFSET_SLOPE   = 0.0,
+    parameter real     KICK1          = 0.0,
+    parameter real     KICK2          = 0.0,
     parameter real     NOISE          = 0.0,
     parameter int      SEED           = 1,
     parameter realtime EVENT_DELAY    = 0.463,
@@ -286,7 +299,7 @@ module tdc_model #(
         .I1 (I1 * START_I1_SCALE), .G1 (G1), .C1 (C1), .LEAK1 (LEAK1), .C2 (C2),
         .I2_BASE (I2_BASE), .I2_BIT0 (I2_BIT0), .I2_BIT1 (I2_BIT1), .I2_BIT2 (I2_BIT2),
         .I2_BIT3 (I2_BIT3), .I2_BIT4 (I2_BIT4), .I2_BIT5 (I2_BIT5), .G2 (G2),
-        .OFFSET (OFFSET + START_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE),
+        .OFFSET (OFFSET + START_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE), .KICK1 (KICK1), .KICK2 (KICK2),
         .NOISE (NOISE), .SEED (SEED),
         .EVENT_DELAY (EVENT_DELAY), .CAL_DELAY (CAL_DELAY), .END_DELAY (END_DELAY),
         .RAMP_DELAY (RAMP_DELAY), .SAMPLE_DELAY (SAMPLE_DELAY), .CMP_DELAY (CMP_DELAY)
@@ -307,7 +320,7 @@ module tdc_model #(
         .I1 (I1 * STOP_I1_SCALE), .G1 (G1), .C1 (C1), .LEAK1 (LEAK1), .C2 (C2),
         .I2_BASE (I2_BASE), .I2_BIT0 (I2_BIT0), .I2_BIT1 (I2_BIT1), .I2_BIT2 (I2_BIT2),
         .I2_BIT3 (I2_BIT3), .I2_BIT4 (I2_BIT4), .I2_BIT5 (I2_BIT5), .G2 (G2),
-        .OFFSET (OFFSET + STOP_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE),
+        .OFFSET (OFFSET + STOP_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE), .KICK1 (KICK1), .KICK2 (KICK2),
         .NOISE (NOISE), .SEED (SEED + 7919),
         .EVENT_DELAY (EVENT_DELAY), .CAL_DELAY (CAL_DELAY), .END_DELAY (END_DELAY),
         .RAMP_DELAY (RAMP_DELAY), .SAMPLE_DELAY (SAMPLE_DELAY), .CMP_DELAY (CMP_DELAY)

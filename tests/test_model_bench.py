@@ -68,3 +68,18 @@ def test_reference_level_and_slope_sign():
     assert fall == pytest.approx(1.0e-9, rel=1e-9)
     value, fall = model.at_reference(16.0e-6, 16.0e-6 + 0.15e-9)
     assert fall == pytest.approx(-1.0e-9, rel=1e-9)
+
+
+def test_offset_line_known_and_in_either_order():
+    # 3.8 mV at 0.15 V rising to 4.0 mV at 0.31 V: 1.25 mV/V, 3.825 mV at 0.17 V
+    for trips in ({0.15: 3.8e-3, 0.31: 4.0e-3}, {0.31: 4.0e-3, 0.15: 3.8e-3}):
+        offset, slope = model.offset_line(trips)
+        assert offset == pytest.approx(3.825e-3, rel=1e-9)
+        assert slope == pytest.approx(1.25e-3, rel=1e-9)
+    offset, slope = model.offset_line({0.15: 4.0e-3, 0.31: 3.8e-3})
+    assert slope == pytest.approx(-1.25e-3, rel=1e-9)
+
+
+def test_offset_line_needs_two_levels():
+    with pytest.raises(ValueError):
+        model.offset_line({0.15: 3.8e-3})

@@ -10,7 +10,7 @@ The residue begins when the event flip-flop (or, in calibration, the calibration
     V2(t) = I2(code) (t - t_end_edge - t_ramp) / C2
     I2(code) = I2_base + sum over bits k of b_k I2_bit_k
 
-Both sources have an output conductance (G1, G2) about 0.17 V, so C1 and C2 charge along an exponential in place of a line. C1 droops by its leakage while it holds. At every rising clock edge from the end edge on, the comparator samples C2 - C1 at t_sample after the edge and trips when it exceeds its offset (plus a Gaussian noise term when NOISE is set). The fine count N is the number of that edge, so
+Both sources have an output conductance (G1, G2) about 0.17 V, so C1 and C2 charge along an exponential in place of a line. C1 droops by its leakage while it holds, and every evaluation of the comparator leaves a net step on C1 and C2. At every rising clock edge from the end edge on, the comparator samples C2 - C1 at t_sample after the edge and trips when it exceeds its offset (plus a Gaussian noise term when NOISE is set). The fine count N is the number of that edge, so
 
     N = ceil(K r / T + theta),  K = (C2/C1) (I1/I2)
     theta = K (t_end - t_begin)/T + (t_ramp - t_sample)/T + V_offset C2 / (I2 T)
@@ -19,7 +19,7 @@ The functions stretch() and theta() of each channel return these two, and the lo
 
 ## Parameters and where they come from
 
-The model bench (`signoff sim signoff/tdc.toml model --corner CORNER`, benches/model.py) runs four decks at the corner and writes the parameters as defparam lines for the model.
+The model bench (`signoff sim signoff/tdc.toml model --corner CORNER`, benches/model.py) runs its block decks, the trim deck and the comparator bench's nominal runs at the corner, and writes the parameters as defparam lines for the model.
 
 | Parameter | Meaning | Deck |
 |---|---|---|
@@ -28,10 +28,12 @@ The model bench (`signoff sim signoff/tdc.toml model --corner CORNER`, benches/m
 | LEAK1 | current out of C1 while it holds | model_blocks.sp (.op) |
 | I2_BASE, I2_BIT0 to I2_BIT5, G2 | the trim law fitted to the trim deck's 64 currents; G2 at code 28 | trim.sp, model_blocks.sp |
 | EVENT_DELAY, CAL_DELAY, END_DELAY, RAMP_DELAY, SAMPLE_DELAY | CLK or event at mid-supply to CHGB, RAMP and CKC at mid-supply | model_edges.sp (transient of the channel) |
-| OFFSET, OFFSET_SLOPE, CMP_DELAY | trip point of C2 against C1 held at 0.10 and 0.25 V, and CK to OUT at the trip | model_comparator.sp (transient, 0.02 mV a period) |
+| OFFSET, OFFSET_SLOPE | trip point of C2 against C1 at V1 = 0.15 and 0.31 V, carried to 0.17 V, with the interpolator's capacitors and the channel's loads on the comparator | benches/comparator.py (bisection, one evaluation a probe) |
+| KICK1, KICK2 | net step that one evaluation leaves on C1 and on C2, leakage taken off, at 0.17 V | benches/comparator.py (three evaluations) |
+| CMP_DELAY | CK to OUT at half a ramp step of overdrive | model_comparator.sp (transient) |
 | NOISE | comparator input noise, V rms | set by a record from the noise bench, 0 in the model bench |
 
-The defaults in the file are the bench's figures at tt. CMP_DELAY is taken at the smallest overdrive that the slow ramp gives, so it is longer than in a conversion, where the overdrive is up to one ramp step.
+The defaults in the file are the bench's figures at tt.
 
 ## Agreement with the transistors
 
