@@ -3,6 +3,7 @@ BUILD := build
 export PDK ?= ihp-sg13g2
 
 .PHONY: all test unit logic cosim flow signoff convert crossings settling offset_stress drift_extracted gds layout clean
+.PHONY: model_phases model_mismatch
 all: rtl gates
 
 include rtl/rules.mk
@@ -55,6 +56,22 @@ offset_stress:
 	cd $(BUILD)/offset_stress && patch -p1 < records/offset_stress.patch
 	$(MAKE) -C $(BUILD)/offset_stress all
 	cd $(BUILD)/offset_stress && signoff sim signoff/tdc.toml conversion --corner ss_cold
+
+# the model at tt on 37.3 ns over 1000 start phases and on the range, with comparator noise from the noise bench, outside ci
+model_phases:
+	signoff sim -j 2 signoff/tdc.toml model noise --corner tt --out $(BUILD)/records/model_tt
+	mkdir -p $(BUILD)/records/phases
+	$(PYTHON) records/model_records.py phases --out $(BUILD)/records/phases \
+		--parameters $(BUILD)/records/model_tt/spec/model/tt/corner_parameters.sv \
+		--noise $(BUILD)/records/model_tt/spec/noise/tt/run.log > $(BUILD)/records/phases.log \
+		|| { cat $(BUILD)/records/phases.log; exit 1; }
+	cat $(BUILD)/records/phases.log
+
+# production trim of the model on 100 mismatch samples of both channels at tt, outside ci
+# a failed sample fails the summary, which still reads the others
+model_mismatch:
+	-signoff sim -j 3 records/model_mismatch.toml mismatch --corner tt --out $(BUILD)/records/model_mismatch
+	$(PYTHON) records/model_records.py mismatch --run $(BUILD)/records/model_mismatch
 
 # drift of the extracted channel at the three corners, the bench of signoff/channel.toml alone
 drift_extracted: gds
