@@ -36,3 +36,47 @@ The drift of the extracted channel now runs in CI through signoff/channel.toml (
 ## Corner crossings
 
 doc/crossings.md holds the crossings of the corners (`make crossings`).
+
+## The model over start phase and mismatch
+
+Both records drive the real-number model (model/tdc_model.sv) through the conversion logic (rtl/tdc_control.sv) in Icarus, from model/model_records_tb.sv, and records/model_records.py converts the codes. The production trim is that of benches/conversion.py, fed with the model's counts at 1.2 V and 27 C. A calibration pair at the default code gives each channel's K there, the model's trim law picks the code nearest 64, and calibrations at that code and its two neighbours bracket K and theta (tools/tdcmeas.py), which are then held. Every figure below comes from the model at tt, where the trim and the conversions both take place. Supply and temperature are not swept.
+
+### Interval error over the start phase
+
+`make model_phases` runs the model and noise benches of signoff/tdc.toml at tt, then the model on the parameters that the model bench wrote (corner_parameters.sv). The comparator noise is total_noise_mv of that noise run, 0.308 mV rms, an estimate from .noise, added to every comparator decision of both channels with fixed seeds. The 37.3 ns interval is converted at 1000 start phases 10 ps apart, the first 5 ps after a rising clock edge, and 256 intervals spread evenly up to 10.235 us are converted at 16 phases each. The trim and the 37.3 ns phases are then run again without noise, as a noiseless transistor bench would see them. The figures come from one run on 2026-12-24 on the tree of commit 18dd92c (284 CPU-s, of which the model took about 50 s).
+
+| Figure | 37.3 ns, with noise | Range, with noise | 37.3 ns, without noise |
+|---|---|---|---|
+| trim code, both channels | 39 | 39 | 43 |
+| held K, start and stop | 64.110 and 64.368 | 64.110 and 64.368 | 63.119 and 63.119 |
+| model K at that code | 64.116 | 64.116 | 63.094 |
+| worst error | +1.298 LSB | -1.796 LSB (4557.8 ns) | -0.971 LSB |
+| rms error | 0.521 LSB | 0.485 LSB | 0.208 LSB |
+| mean +-3 sigma | -1.645 to +1.345 LSB | -1.531 to +1.266 LSB | -0.623 to +0.623 LSB |
+| worst start phase | 3.035 ns | 5.285 ns | 6.375 ns |
+
+Every conversion is within +-2 LSB. With noise the errors lean by -0.15 LSB on average, because the stop channel's held K reads 64.368 against the model's 64.116 (+0.39 %). One noisy count moved its bracket. Repeating each calibration at production test and keeping the most frequent count would remove this, but no such run was made.
+
+Without noise the error takes four values only (-0.971, -0.078, +0.043 and +0.936 LSB), the quantization of the two fine counts. 44 of the 1000 phases reach 0.94 LSB or more, in a comb with a pitch of one count of residue (about 0.16 ns) across the period. The two 37.3 ns phases of benches/conversion.py, 0.1 ns (interval_b) and 2.8 ns (wake), read -0.078 and +0.043 LSB on the model, so both fall on small-error steps and neither shows the quantization worst case. The model's worst phase is 6.375 ns (residues 13.6 and 16.3 ns) at -0.971 LSB. The comb moves by a whole pitch when theta changes by one count, so a phase taken from the model finds the worst case on transistors only if the model's theta matches theirs to a small part of a count, which model_agreement does not check. The conversion bench should therefore keep its two phases, which cover DR3's residue pairs, and add 6.375 ns only together with a check of theta against the transistors. benches/conversion.py is unchanged.
+
+### Production trim over mismatch
+
+`make model_mismatch` runs records/model_mismatch.toml, a configuration of kind models with one command bench at tt, through `signoff sim`, which gives each of its 100 samples the kit's mismatch sections and its own fixed seed. Each sample runs one deck, records/model_mismatch.sp, which holds both channels on one bias, so every device is drawn once and the bias is common to both channels. The deck gives each channel's I1 and I2 at two levels, C1 and C2, the leakage of C1, I2 at code 0, at the six single-bit codes and at code 63 (the trim law's base and bits, with code 63 as a check), and the comparator offset at V_REF from a C2 ramp of 0.6 mV a period. No stretch deck or edges deck is run. The switching delays keep the model's defaults, which are the same in both channels and cancel in an interval, and OFFSET_SLOPE keeps its default of zero. The model then runs the production trim without noise, converts 37.3 ns at 200 phases and 32 intervals up to 10.235 us at 4 phases each, and for comparison also picks a code from the calibrations at all 64 codes (the mean of each code's count difference, scaled by the trim law).
+
+The figures come from one run on 2026-12-24 on the tree of commit 18dd92c. It took 39.2 CPU-minutes (13.8 minutes on 3 jobs), over the 30 CPU-minute aim, because each sample's deck took 13 to 16 CPU-s. Sample 9 stopped in the comparator transient with a time step too small at the start channel's clock node, so the target fails. It was not rerun.
+
+| Figure (198 channels of 99 samples) | Value |
+|---|---|
+| K at the default code, mean and sigma | 67.088, 0.27 % |
+| code from the default-code calibration (channels) | 35 (1), 36 (6), 39 (161), 40 (4), 43 (26) |
+| K at that code against 64, worst and rms | +1.528 %, 0.542 % |
+| code from the calibrations at all codes | 37 to 41 |
+| K at that code against 64, worst and rms | +0.263 %, 0.121 % |
+| held K against the model's K at the code, worst and rms | +0.582 %, 0.272 % |
+| 37.3 ns over 200 phases, worst of the samples | +1.205 LSB |
+| 37.3 ns, rms over every sample and phase | 0.437 LSB |
+| range, worst of the samples | +1.289 LSB |
+| samples whose channels trim to opposite sides of 64 | 40 |
+| 37.3 ns, worst of those | +1.194 LSB (sample 55, K +0.275 % and -0.349 %) |
+
+No sample exceeds +-2 LSB. The codes gather on 39 and 43 because one calibration pair at the default code reads K only to a whole count (67 or 68 there), so the chosen code's K lies up to 1.5 % off 64, against the 0.24 % that half a trim step allows. The held constants carry the actual K, so the interval error stays within +-1.3 LSB, but the conversion time grows with K. A code fitted to the counts at every code keeps K within 0.27 % of 64. The held K from the three-code bracket is off the model's K by up to 0.58 %, consistent with the spans listed under constants_bracket in signoff/pending.
