@@ -55,9 +55,18 @@ Runs outside CI, with their results in doc/crossings.md and doc/records.md: each
     make offset_stress
     make drift_extracted
 
+Records on the real-number model (doc/records.md): the interval error over 1000 start phases of 37.3 ns and across the range with the noise bench's comparator noise, and the production trim over 100 mismatch samples, each sample's model parameters from the block decks with its mismatch draw:
+
+    make model_phases
+    make model_mismatch
+
+The model bench alone at one corner, which simulates the blocks, runs the model on their figures and compares its stretch factor with the stretch deck's (doc/model.md):
+
+    signoff sim signoff/tdc.toml model --corner tt
+
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 206970e with an empty HOME, on 2026-12-23 with 8 cores. An earlier run on ab6b82a, before the flow bench, gave the same figures for every other row, and a later run on 55e3fa8, whose flow script reads its figures in a script of its own, gave the same figures for every row. Later commits change only the documents, the pending list's wording and a record's make target. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 100fe6b with an empty HOME, on 2026-12-24 with 8 cores. Every row that the earlier runs on 206970e and 55e3fa8 (2026-12-23) also judged gave the same figure, except the logic bench's count of checks, which grew with its new cases. Later commits change only the documents, the datasheet's plots and the pending list's wording. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -74,10 +83,30 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 2069
 | supply_current | at most 0.5 mA | 0.429 mA | | tt | schematic, logic as kit cells | met |
 | function_typical, 4.1 ns and 1000.3 ns | +-2 LSB | -0.922 LSB | -0.922 to -0.285 LSB | tt | schematic | met |
 | function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | -0.992 LSB | -0.992 to +0.869 LSB | ss_cold | schematic | met |
-| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7045, 0 | | Icarus | RTL | met |
+| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7502, 0 | | Icarus | RTL around the model | met |
 | jitter (stretch row, estimate) | at most 0.3 LSB | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.493 ns, 0.124 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | met |
-| model_agreement | | | | | | not built |
+| model_agreement, K of the model against the transistors | +-0.5 % | +0.249 % | -0.111 to +0.249 % | ss_cold | model on block figures against the schematic's stretch deck | met (tt -0.036 %) |
+
+The comparator rows below are the project's own, from the plan's budgets for the comparator (signoff/tdc.toml gives the reason for each limit). They are measured by benches/comparator.py on the interpolator's capacitors with the channel's loads, and five of the six are missed.
+
+| Row | Limit | Worst | Range | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| comparator_offset, trip point at V1 = 0.15 V, mean +-3 sigma of 16 samples | +-5 mV | 12.007 mV | -5.051 to 12.007 mV | ff_hot | schematic | missed, pending |
+| comparator_threshold_v1, trip point from V1 = 0.15 V to 0.31 and 0.34 V | +-0.1 mV | 0.241 mV | 0.162 to 0.241 mV | tt | schematic | missed, pending |
+| comparator_offset_drift, from 1.2 V and 27 C to each extreme, 16 samples | +-0.25 mV | 2.967 mV | -2.614 to 2.967 mV | ff_hot | schematic | missed, pending |
+| comparator_kick_c1, net step on C1 an evaluation | +-0.42 uV | 2.572 uV | -0.004 to 2.572 uV | ff_hot | schematic | missed, pending |
+| comparator_kick_c2, net step on C2 an evaluation | +-0.42 uV | 0.350 uV | 0 to 0.350 uV | ff_hot | schematic | met |
+| comparator_kick_v1, change of the net step over V1 | +-0.42 uV | -1.230 uV | -1.230 to -0.003 uV | ff_hot | schematic | missed, pending |
+
+Four faults are planted as patches on a copy, and the same run caught each:
+
+| Fault | Caught by | Figure in the patched copy |
+|---|---|---|
+| trim bits reversed in the ramp source | trim_high | 1.067 at every corner |
+| the ramp source's base one finger short, which moves the model's I2 | stretch_process | 71.838 to 71.953 |
+| the stray-stop filter drops a stop that resolves one edge ahead of its start | logic_failures | 125 failures |
+| C1's centre one unit off in the layout (channel configuration) | LVS | mismatch |
 
 Every interval, wake-up and function figure is converted with the trim code and constants found at 1.2 V and 27 C, as production test would store them. The conversion bench trims each channel from a calibration at code 28 and the DC trim table, then takes K and theta from the counts of one- and two-period calibrations at the chosen code and its two neighbours. No analog node enters the stored constants. The channels have no mismatch in this bench, so both read alike.
 
@@ -101,20 +130,22 @@ The picture is generated from the GDS by doc/plot_layout.py (`make layout`).
 
 ## Run times
 
-CPU (each run's rusage) and longest wall time per bench and corner in the same run, as `tools/runtimes.py` printed them. A command bench runs up to three ngspice processes at once, and every ngspice process runs one thread.
+CPU (each run's rusage) and longest wall time per bench and corner in the same run, as `tools/runtimes.py` printed them. The two configurations run side by side. A command bench runs up to three ngspice processes at once, except the conversion bench, which starts all seven runs after its trim together, and every ngspice process runs one thread.
 
 | Configuration | Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot | Longest wall |
 |---|---|---|---|---|---|---|
-| channel | drift (extracted, trim and six runs) | 1 | 14.6 min | 15.0 min | 15.0 min | 9.7 min |
-| tdc | stretch (2.44 us of one channel) | 17 | 44.6 min | 47.5 min | 45.0 min | 3.2 min |
-| tdc | trim (DC, 64 codes) | 17 | 2.4 min | 3.1 min | 2.4 min | 0.2 min |
-| tdc | conversion (trim, four calibrations, four conversions) | 1 | 45.0 min | 50.3 min | 44.0 min | 26.6 min |
-| tdc | supply (gate-level logic, 0.2 us) | 1 | 8.6 min | | | 9.2 min |
+| channel | drift (extracted, trim and six runs) | 1 | 14.1 min | 14.7 min | 14.6 min | 15.0 min |
+| tdc | stretch (2.44 us of one channel) | 17 | 43.5 min | 46.7 min | 41.2 min | 5.0 min |
+| tdc | trim (DC, 64 codes) | 17 | 2.6 min | 3.2 min | 2.1 min | 0.3 min |
+| tdc | conversion (trim, three calibrations, four conversions) | 1 | 46.9 min | 51.6 min | 46.2 min | 23.5 min |
+| tdc | model (block decks, comparator, stretch deck, model) | 1 | 3.8 min | 3.7 min | 3.5 min | 3.2 min |
+| tdc | comparator (bisection and kickback) | 17 | 3.7 min | 3.3 min | 3.5 min | 1.4 min |
+| tdc | supply (gate-level logic, 0.2 us) | 1 | 8.2 min | | | 12.2 min |
 | tdc | noise (.noise) | 1 | 0.3 min | 0.4 min | 0.3 min | 0.4 min |
-| tdc | logic (Icarus) | 1 | 0.4 min | | | 0.4 min |
-| tdc | flow (stock OpenROAD flow and timing) | 1 | 3.5 min | | | 3.5 min |
+| tdc | logic (Icarus, around the model) | 1 | 0.7 min | | | 0.7 min |
+| tdc | flow (stock OpenROAD flow and timing) | 1 | 3.4 min | | | 3.5 min |
 
-The whole of `.ci/run` took 55 minutes of wall time and 344.7 CPU-minutes on 8 cores (342.5 of them in the benches), so a 2-core machine would need about 172 minutes, over CI's 120. A record run at nice 19 shared the machine in that run's second half. The run on ab6b82a took 56 minutes and 341.6 CPU-minutes without the flow bench, and the run on 55e3fa8 53 minutes and 335.7 CPU-minutes with it, about 168 minutes on 2 cores. Both are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes: the longest were the supply bench's run (8.6 CPU-minutes) and the wake-up conversion at ss_cold (7.4 CPU-minutes).
+The whole of `.ci/run` took 52 minutes of wall time and 372.7 CPU-minutes on 8 cores (362.2 of them in the benches), so a 2-core machine would need about 186 minutes, over CI's 120. The tdc configuration's stretch runs took its first 24 minutes, beside the channel's drift, then the conversion bench 23.5 minutes beside the other benches, and the four faults 5 minutes. Before the configurations ran side by side and the conversion bench started its runs together, the run on 55e3fa8 took 53 minutes and 335.7 CPU-minutes without the model and comparator benches and two of the faults. Both are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes.
 
 ## Layout of the repository
 
@@ -122,6 +153,7 @@ The whole of `.ci/run` took 55 minutes of wall time and 344.7 CPU-minutes on 8 c
 |---|---|
 | circuits/ | one SPICE subcircuit a block (sg13_lv devices and kit cells) |
 | rtl/ | tdc_control in SystemVerilog, its Icarus build and its Yosys synthesis to kit cells |
+| model/ | the real-number model of tdc_core and the testbenches that run it for the model bench and the records |
 | flow/ | tdc_control's set-up for the stock OpenROAD flow and its timing at the slow and fast corners |
 | benches/ | ngspice decks and the command benches that run them |
 | tools/ | deck assembly, measurement and run-time code used by the benches |
@@ -129,4 +161,4 @@ The whole of `.ci/run` took 55 minutes of wall time and 344.7 CPU-minutes on 8 c
 | layout/ | tdc_channel drawn by one KLayout script from the kit's PCells and standard cells |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | records/ | configurations of the runs kept outside CI |
-| doc/ | design review table, design failures, corner crossings, records and the layout's picture |
+| doc/ | datasheet, model reference, design review table, design failures, corner crossings, records, plots and the layout's picture |

@@ -38,3 +38,13 @@ The defaults in the file are the bench's figures at tt.
 ## Agreement with the transistors
 
 The bench runs the model on the stretch deck's sequence (a one-period and a two-period calibration at code 28) and reads its stretch factor from the crossings of C2 and C1, as benches/stretch.sp reads it from the transistors. It runs that deck at the same corner and prints model.stretch_error_pct, the model's factor over the transistors' less one, for the row model_agreement (at most 0.5 % either way).
+
+In the run of `.ci/run` on a clean clone of commit 100fe6b (2026-12-24, schematic with the drawn channel's wiring):
+
+| Corner | Model | Transistors | Error | Offset at 0.17 V | Net kick on C1 | Model's counts at code 28 | Whole circuit's counts at code 28 |
+|---|---|---|---|---|---|---|---|
+| tt | 67.073 | 67.097 | -0.036 % | 3.83 mV | 0.31 uV | 69 and 136 | 68 and 135 |
+| ss_cold | 67.192 | 67.025 | +0.249 % | 3.21 mV | 0.02 uV | 68 and 135 | 67 and 135 |
+| ff_hot | 67.004 | 67.078 | -0.111 % | 4.63 mV | 2.44 uV | 69 and 136 | 68 and 135 |
+
+The whole circuit's counts come from the conversion bench's calibration at code 28 in the run of `.ci/run` on commit 55e3fa8, whose circuits are the same. The model counts one more than the whole circuit at code 28, so its theta lies about one count high. Its theta adds the switching delays at mid-supply to a comparator offset read on static plates, and the charge that the residue's edges put on C1 (the reset's release and the steering pair's gates) is not in it. Before the net kick was added, the model read -0.22 % at ff_hot, where the comparator leaves 2.4 uV on C1 at each evaluation. At ss_cold the model reads 0.25 % above the transistors, and that difference has not been traced.

@@ -39,7 +39,7 @@ doc/crossings.md holds the crossings of the corners (`make crossings`).
 
 ## The model over start phase and mismatch
 
-Both records drive the real-number model (model/tdc_model.sv) through the conversion logic (rtl/tdc_control.sv) in Icarus, from model/model_records_tb.sv, and records/model_records.py converts the codes. The production trim is that of benches/conversion.py, fed with the model's counts at 1.2 V and 27 C. A calibration pair at the default code gives each channel's K there, the model's trim law picks the code nearest 64, and calibrations at that code and its two neighbours bracket K and theta (tools/tdcmeas.py), which are then held. Every figure below comes from the model at tt, where the trim and the conversions both take place. Supply and temperature are not swept.
+Both records drive the real-number model (model/tdc_model.sv) through the conversion logic (rtl/tdc_control.sv) in Icarus, from model/model_records_tb.sv, and records/model_records.py converts the codes. The production trim is that of benches/conversion.py, fed with the model's counts at 1.2 V and 27 C. A calibration pair at the default code gives each channel's K there, the model's trim law picks the code nearest 64, and calibrations at that code and its two neighbours bracket K and theta (tools/tdcmeas.py), which are then held. Every figure below comes from the model at tt, where the trim and the conversions both take place. Supply and temperature are not swept. These records ran on the model of commit 18dd92c, whose comparator had no offset and no net kick. The model has since taken both from the comparator bench's runs on the interpolator's capacitors (3.8 mV and 0.31 uV at tt), which raises its theta by about two counts, and the records have not been run again on it.
 
 ### Interval error over the start phase
 
