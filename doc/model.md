@@ -47,4 +47,4 @@ In the run of `.ci/run` on a clean clone of commit 100fe6b (2026-12-24, schemati
 | ss_cold | 67.192 | 67.025 | +0.249 % | 3.21 mV | 0.02 uV | 68 and 135 | 67 and 135 |
 | ff_hot | 67.004 | 67.078 | -0.111 % | 4.63 mV | 2.44 uV | 69 and 136 | 68 and 135 |
 
-The whole circuit's counts come from the conversion bench's calibration at code 28 in the run of `.ci/run` on commit 55e3fa8, whose circuits are the same. The model counts one more than the whole circuit at code 28, so its theta lies about one count high. Its theta adds the switching delays at mid-supply to a comparator offset read on static plates, and the charge that the residue's edges put on C1 (the reset's release and the steering pair's gates) is not in it. Before the net kick was added, the model read -0.22 % at ff_hot, where the comparator leaves 2.4 uV on C1 at each evaluation. At ss_cold the model reads 0.25 % above the transistors, and that difference has not been traced.
+The whole circuit's counts come from the conversion bench's calibration at code 28 in the run of `.ci/run` on commit 55e3fa8, whose circuits are the same. The model counts one more than the whole circuit at code 28, so its theta lies about one count high. Its theta adds the switching delays at mid-supply to a comparator offset read on static plates, and the charge that the residue's edges put on C1 (the reset's release and the steering pair's gates) is not in it. A probe of the edges deck at tt on 2026-12-24 held C1 at 226.7 mV after a 19.52 ns event residue, 2.3 mV (3.2 fC) below I1 r/C1 with the measured delays. Taken into the model, that charge would lower theta by about 1.3 counts, to one count below the whole circuit's, so it was left out until the comparator's decision on a moving C2 is measured too. Before the net kick was added, the model read -0.22 % at ff_hot, where the comparator leaves 2.4 uV on C1 at each evaluation. At ss_cold the model reads 0.25 % above the transistors, and that difference has not been traced.
