@@ -228,7 +228,9 @@ The comparator bench (benches/comparator.py) finds the trip point of C2 against 
 
 Only the net kick on C2 is met. The systematic trip point of 3 to 5 mV most likely comes from the kick: an evaluation lifts the 1.3 pF C1 about five times as far as the 10.4 pF C2, and the input pair decides while both move. How far C1 is lifted depends on the pair's gate charge, and so on V1, which is likely what moves the trip point by 0.2 mV over V1. The mismatch drift of up to 1.4 mV in single samples is larger than the input pair's own share would suggest. The latch devices (W/L = 1/0.3 um, about 7 mV of threshold mismatch a device for the NMOS) are referred to the input through the pair's gain during integration, and that gain changes with supply and temperature. Neither cause has been separated by a run. At ff_hot the net charge on C1 grows tenfold, most likely the thin-oxide gate current of the input device while its channel is on.
 
-Nothing has been changed in the circuit yet. The sampled-input comparator withdrawn earlier moved its offset by about 2 mV with supply, temperature and V1 in its one sample, so it is not the cure. A longer latch, or a preamplifier in front of the latch, would lower the latch's share and the kick. Each costs noise budget or power, and both need a plan review.
+A larger latch was tried on 2026-12-24 in a copy of commit 173e7a8: the four latch devices at W/L = 4/0.6 um in two fingers in place of 1/0.3 um (eight times the area, so about a third of the threshold mismatch). `signoff sim -j 4 signoff/tdc.toml comparator --corner tt` read the trip point at -4.44 to 11.67 mV (mean +-3 sigma), the change over V1 at 0.203 and 0.222 mV, and the change to an extreme at -2.48 to 3.25 mV, no better than the small latch, while the net kick on C1 fell to 0.09 to 0.22 uV. So the latch is not the main carrier of the drift, and the circuit was left as it was.
+
+Nothing else has been changed in the circuit yet. The sampled-input comparator withdrawn earlier moved its offset by about 2 mV with supply, temperature and V1 in its one sample, so it is not the cure. A longer latch, or a preamplifier in front of the latch, would lower the latch's share and the kick. Each costs noise budget or power, and both need a plan review.
 
 Two things were checked on the bench itself, in an early version that set the plates by initial condition. Three tolerance sets (reltol 1e-3, 1e-4 and 1e-5) bracketed the trip point at tt within the same 3.805 to 3.813 mV, so the bisection runs at the project's tolerance. The net kick needs reltol 1e-5: a held C1 lost 10 uV an evaluation at reltol 1e-3, 0.45 uV at 1e-4 and gained 0.28 uV at 1e-5, the same as with tighter charge and voltage tolerances (reltol 1e-6 stopped with timestep too small). Each probe is one evaluation from the reset state, because every inner node and the tail are reset each cycle. It has not been compared with an evaluation that follows others on a ramp. The channel decks run at reltol 1e-3, so their ramps may carry a solver drift of C1 of this kind. The stretch deck's K moved by 0.05 % between reltol 1e-3 and 1e-4 (the solver entry above), far less than 10 uV an evaluation would give, so this was not followed further.
 
