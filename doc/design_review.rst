@@ -88,15 +88,15 @@ Plan review
      - serious
      - The coarse counter keeps a carry bit, and OVERFLOW is raised past
        10.24 us.
-     - Covered: the logic testbench (10,235 ns at 16 phases, 10,245 ns raises
-       OVERFLOW).
+     - Covered: the logic testbench (10,235 and 10,239 ns at 16 phases,
+       10,245 ns raises OVERFLOW).
    * - DR10
      - START and STOP within a few ps of one edge resolve differently.
      - minor
      - A free-running counter is captured at each end edge and Nc is their
        signed difference.
      - Covered: the logic testbench, both events within 20 ps of an edge with
-       each synchronizer outcome.
+       each synchronizer outcome, COARSE checked against the outcome.
    * - DR11
      - CI time of the benches near the hard limit.
      - serious
@@ -147,23 +147,29 @@ Second review of the plan
      - A stop whose start is not seen by the edge after its end edge is
        discarded, its channel cleared and rearmed while BUSY is high.
      - Covered: the logic testbench (late stop after OVERFLOW, stray stop
-       before START).
+       before START, stray stop after a code overflow, stops two, one and no
+       periods before the timeout edge). The planted fault
+       early_stop_discarded is caught by it.
    * - PR3
      - The logic does not see PD, so a conversion cut by power-down ends with
        a false code after wake-up.
      - serious
      - PD is an asynchronous abort of tdc_control with synchronized release.
      - Covered: the logic testbench (power-down during a ramp and during a
-       calibration).
+       calibration, and during the start ramp with the stop arriving while
+       powered down, each followed by 1100 quiet periods).
    * - PR4
      - A short interval in the wake-up bench hides bias settling that spoils
        a long one.
      - serious
      - Power-down no longer cuts any source, so no bias settles after
-       wake-up. Every conversion of the conversion bench starts 1 us after PD
-       falls, and the wake-up figure is the worst of the two 37.3 ns
-       intervals and a start residue near 2T with its stop 1 us later.
-     - Covered: the conversion bench's two wake-up runs.
+       wake-up. The conversion bench's wake run starts its 37.3 ns interval
+       1 us after PD falls. Its other runs start 100 ns after PD falls,
+       because a calibration at power-up and another 1 us after a power-down
+       agreed within 0.005 % at tt, and the 1000.3 ns interval keeps the stop
+       channel armed for 1.1 us.
+     - Covered: the conversion bench's wake run (wake_up) and the settling
+       record.
    * - PR5
      - Drift of the held comparator offsets under mismatch has no budget.
      - serious
