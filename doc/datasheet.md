@@ -181,7 +181,7 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit 10
 
 The jitter is an estimate from .noise of the comparator and the ramp source at held operating points, because ngspice has no periodic noise analysis. The transistor benches are noiseless, so the interval figures carry no noise. The model's agreement is judged on the stretch factor alone (the model reference in doc/model.md gives its parameters and its counts). The comparator rows are the project's own, set from the plan's budgets, and five of them are missed: under mismatch the comparator's offset reaches 12 mV at 3 sigma and moves by up to 3 mV between 1.2 V and 27 C and the extremes, which shifts a channel's theta by about 1.7 counts after the constants are stored. The interval rows on the schematic carry no mismatch, so they do not see it, and the pending list holds these rows with the width of the constants' bounds against the 0.3 LSB budgeted for them.
 
-On the model at tt (records of the model, doc/records.md, run on the tree of commit 18dd92c, before the model took the comparator's offset and net kick), 37.3 ns over 1000 start phases with 0.308 mV rms of comparator noise read at worst +1.298 LSB and 0.521 LSB rms, and after the production trim of 99 mismatch samples at worst +1.205 LSB over 200 phases.
+On the model at tt (records of the model, doc/records.md, run on the tree of commit 18dd92c, before the model took the comparator's offset and net kick), 37.3 ns over 1000 start phases with 0.308 mV rms of comparator noise read at worst +1.298 LSB and 0.521 LSB rms, and after the production trim of 99 mismatch samples at worst +1.205 LSB over 200 phases. The same phase record run again on the present model stopped at the stored constants, because one calibration a code under that noise gave counts that no K and θ meet, so the production trim must repeat its calibrations (pending).
 
 ## Figures
 

@@ -55,6 +55,8 @@ Both records drive the real-number model (model/tdc_model.sv) through the conver
 | mean +-3 sigma | -1.645 to +1.345 LSB | -1.531 to +1.266 LSB | -0.623 to +0.623 LSB |
 | worst start phase | 3.035 ns | 5.285 ns | 6.375 ns |
 
+`make model_phases` was run again on 2026-12-24 on the tree of commit 704a3d4, with the model's comparator offset and net kick (3.83 mV and 0.31 uV at tt). It failed at the held constants of the noisy chain. With 0.308 mV rms of noise, a fifth of a count at the 1.79 mV ramp step, the start channel counted 65, 64 and 65 at codes 42, 43 and 44 in one-period calibrations, so no K and theta meet all six counts and the bracket of tools/tdcmeas.py is empty. One calibration a code is therefore not enough on a comparator with this noise, and the production trim must repeat each calibration and take the counts' mean or majority (trim_under_noise in the pending list). The noiseless chain was not reached in that run.
+
 Every conversion is within +-2 LSB. With noise the errors lean by -0.15 LSB on average, because the stop channel's held K reads 64.368 against the model's 64.116 (+0.39 %). One noisy count moved its bracket. Repeating each calibration at production test and keeping the most frequent count would remove this, but no such run was made.
 
 Without noise the error takes four values only (-0.971, -0.078, +0.043 and +0.936 LSB), the quantization of the two fine counts. 44 of the 1000 phases reach 0.94 LSB or more, in a comb with a pitch of one count of residue (about 0.16 ns) across the period. The two 37.3 ns phases of benches/conversion.py, 0.1 ns (interval_b) and 2.8 ns (wake), read -0.078 and +0.043 LSB on the model, so both fall on small-error steps and neither shows the quantization worst case. The model's worst phase is 6.375 ns (residues 13.6 and 16.3 ns) at -0.971 LSB. The comb moves by a whole pitch when theta changes by one count, so a phase taken from the model finds the worst case on transistors only if the model's theta matches theirs to a small part of a count, which model_agreement does not check. The conversion bench should therefore keep its two phases, which cover DR3's residue pairs, and add 6.375 ns only together with a check of theta against the transistors. benches/conversion.py is unchanged.
