@@ -230,6 +230,17 @@ Only the net kick on C2 is met. The systematic trip point of 3 to 5 mV most like
 
 A larger latch was tried on 2026-12-24 in a copy of commit 173e7a8: the four latch devices at W/L = 4/0.6 um in two fingers in place of 1/0.3 um (eight times the area, so about a third of the threshold mismatch). `signoff sim -j 4 signoff/tdc.toml comparator --corner tt` read the trip point at -4.44 to 11.67 mV (mean +-3 sigma), the change over V1 at 0.203 and 0.222 mV, and the change to an extreme at -2.48 to 3.25 mV, no better than the small latch, while the net kick on C1 fell to 0.09 to 0.22 uV. So the latch is not the main carrier of the drift, and the circuit was left as it was.
 
+Two more changes were run the same way at tt on 2026-12-24, each in its own copy of commit 704a3d4:
+
+| Change | Trip point, no mismatch | Trip point, mean +-3 sigma | Change over V1 | Change to an extreme, mean +-3 sigma | Net kick on C1 |
+|---|---|---|---|---|---|
+| as drawn (run of `.ci/run` on 100fe6b) | 3.81 mV | -3.59 to 9.65 mV | 0.203, 0.241 mV | -2.27 to 2.21 mV | 0.12 to 0.33 uV |
+| latch 4/0.6 um in two fingers | | -4.44 to 11.67 mV | 0.203, 0.222 mV | -2.48 to 3.25 mV | 0.09 to 0.22 uV |
+| input pair 20/0.5 um in eight fingers, four times the area | 8.99 mV | not measured: 4 of 16 samples ran past the bisection's bracket | 0.283, 0.301 mV | not measured | 0.17 to 0.56 uV |
+| P and Q loads three times larger (9/1 um in three fingers) | 3.84 mV | -2.45 to 8.86 mV | 0.163, 0.181 mV | -1.87 to 1.91 mV | 0.04 to 0.17 uV |
+
+The larger pair lifts C1 further at each evaluation, so its systematic trip point doubles. The larger loads lengthen the integration and lower every figure a little, but the drift stays near eight times its 0.25 mV limit. A dynamic pair's offset holds its threshold mismatch plus its current-factor mismatch times half its overdrive, and that overdrive changes with supply and temperature, so no sizing of this comparator reaches the limit. The cure is an architecture change (a preamplifier at a fixed gm/Id ahead of the latch, or offset storage), which needs a plan review, and none of the three changes was taken.
+
 Nothing else has been changed in the circuit yet. The sampled-input comparator withdrawn earlier moved its offset by about 2 mV with supply, temperature and V1 in its one sample, so it is not the cure. A longer latch, or a preamplifier in front of the latch, would lower the latch's share and the kick. Each costs noise budget or power, and both need a plan review.
 
 Two things were checked on the bench itself, in an early version that set the plates by initial condition. Three tolerance sets (reltol 1e-3, 1e-4 and 1e-5) bracketed the trip point at tt within the same 3.805 to 3.813 mV, so the bisection runs at the project's tolerance. The net kick needs reltol 1e-5: a held C1 lost 10 uV an evaluation at reltol 1e-3, 0.45 uV at 1e-4 and gained 0.28 uV at 1e-5, the same as with tighter charge and voltage tolerances (reltol 1e-6 stopped with timestep too small). Each probe is one evaluation from the reset state, because every inner node and the tail are reset each cycle. It has not been compared with an evaluation that follows others on a ramp. The channel decks run at reltol 1e-3, so their ramps may carry a solver drift of C1 of this kind. The stretch deck's K moved by 0.05 % between reltol 1e-3 and 1e-4 (the solver entry above), far less than 10 uV an evaluation would give, so this was not followed further.
