@@ -235,7 +235,7 @@ Two more changes were run the same way at tt on 2026-12-24, each in its own copy
 | Change | Trip point, no mismatch | Trip point, mean +-3 sigma | Change over V1 | Change to an extreme, mean +-3 sigma | Net kick on C1 |
 |---|---|---|---|---|---|
 | as drawn (run of `.ci/run` on 100fe6b) | 3.81 mV | -3.59 to 9.65 mV | 0.203, 0.241 mV | -2.27 to 2.21 mV | 0.12 to 0.33 uV |
-| latch 4/0.6 um in two fingers | | -4.44 to 11.67 mV | 0.203, 0.222 mV | -2.48 to 3.25 mV | 0.09 to 0.22 uV |
+| latch 4/0.6 um in two fingers | 3.89 mV | -4.44 to 11.67 mV | 0.203, 0.222 mV | -2.48 to 3.25 mV | 0.09 to 0.22 uV |
 | input pair 20/0.5 um in eight fingers, four times the area | 8.99 mV | not measured: 4 of 16 samples ran past the bisection's bracket | 0.283, 0.301 mV | not measured | 0.17 to 0.56 uV |
 | P and Q loads three times larger (9/1 um in three fingers) | 3.84 mV | -2.45 to 8.86 mV | 0.163, 0.181 mV | -1.87 to 1.91 mV | 0.04 to 0.17 uV |
 
