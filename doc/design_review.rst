@@ -45,7 +45,9 @@ Plan review
      - serious
      - The result uses each channel's stored K and offset.
      - Covered: the conversion bench at (r1, r2) near (17.3, 20) and
-       (20, 12.7) ns. The mismatch sample with opposite trims is later.
+       (20, 12.7) ns. Recorded on the model (``make model_mismatch``): of 99
+       mismatch samples at tt, 40 trimmed their channels to opposite sides of
+       64, and their worst 37.3 ns error was +1.194 LSB.
    * - DR4
      - Wake-up with 50 to 140 pF on VBP pulled to VDDA in power-down. At 1 us
        the sources are barely on.
@@ -73,7 +75,14 @@ Plan review
      - serious
      - Stored K, noise below 0.25 mV rms a channel, offsets from three trim
        codes.
-     - Later: the model sweep over 1000 start phases.
+     - Recorded on the model (``make model_phases``): 37.3 ns over 1000
+       start phases with the noise bench's 0.308 mV rms read at worst +1.298
+       LSB, 0.521 LSB rms, on the model before it took the comparator's offset
+       and kick. On the present model the record stops at the constants,
+       because one calibration a code under that noise gives counts that no K
+       and theta meet (trim_under_noise). The conversion bench keeps its two
+       phases, because the model's theta lies about a count from the whole
+       circuit's (record_phase_sweep).
    * - DR8
      - conversion_time at ss_cold with a 10 mV comparator offset reaches
        1.41 us.
