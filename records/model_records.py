@@ -162,31 +162,68 @@ def trim_law(parameters):
     return codes, i2
 
 
-def production_trim(model, laws, target=TARGET):
+def production_trim(model, laws, target=TARGET, repeats=1):
     """Each channel's code and held (K, theta) from the model's calibration counts at 1.2 V and 27 C.
 
     A calibration at the default code gives K there, the trim law gives the code nearest the
-    target, and calibrations at that code and its neighbours bracket K and theta, as in
-    benches/conversion.py. laws maps each channel to its (codes, i2).
+    target, and calibrations at that code and its neighbours give K and theta. With one
+    calibration each, the counts bracket K and theta, as in benches/conversion.py. With noise
+    one count can disagree with the others, so every calibration is repeated and the mean
+    counts are fitted (constants_from_mean_counts). laws maps each channel to its (codes, i2).
     """
     default = tdcmeas.DEFAULT_CODE
-    (row,), _, _ = model.run(calibrations=[(default, default)])
-    counts = {"start": (row[2], row[4]), "stop": (row[3], row[5])}
+    rows = repeated(model, [(default, default)], repeats)
     chosen, held, k_default = {}, {}, {}
-    for channel in CHANNELS:
-        one, two = counts[channel]
-        k_default[channel] = tdcmeas.constants_from_counts([(one, 1.0, 1), (two, 1.0, 2)])[0]
+    for column, channel in enumerate(CHANNELS):
+        one, two = (np.mean([row[0][2 * periods + column] for row in rows]) for periods in (1, 2))
+        if repeats == 1:
+            k_default[channel] = tdcmeas.constants_from_counts([(one, 1.0, 1), (two, 1.0, 2)])[0]
+        else:
+            k_default[channel] = float(two - one)
         chosen[channel] = tdcmeas.pick_code(k_default[channel], *laws[channel], target)[0]
 
     neighbours = {channel: tdcmeas.neighbour_codes(chosen[channel]) for channel in CHANNELS}
-    rows, _, _ = model.run(calibrations=list(zip(neighbours["start"], neighbours["stop"])))
+    rows = repeated(model, list(zip(neighbours["start"], neighbours["stop"])), repeats)
     for column, channel in enumerate(CHANNELS):
         ratios = tdcmeas.stretch_ratios(*laws[channel], chosen[channel], neighbours[channel])
         points = []
-        for ratio, row in zip(ratios, rows):
-            points += [(row[2 + column], ratio, 1), (row[4 + column], ratio, 2)]
-        held[channel] = tdcmeas.constants_from_counts(points)[:2]
+        for index, ratio in enumerate(ratios):
+            for periods in (1, 2):
+                counts = [row[index][2 * periods + column] for row in rows]
+                points.append((float(np.mean(counts)), ratio, periods))
+        if repeats == 1:
+            held[channel] = tdcmeas.constants_from_counts(points)[:2]
+        else:
+            held[channel] = constants_from_mean_counts(points)
     return chosen, held, k_default
+
+
+def repeated(model, calibrations, repeats):
+    """The rows of the same calibrations run repeats times, each run with its own noise."""
+    if repeats < 1:
+        raise MeasureError(f"{repeats} repeats of a calibration")
+    return [model.run(calibrations=calibrations)[0] for _ in range(repeats)]
+
+
+def constants_from_mean_counts(points):
+    """(K, theta) from mean counts of repeated calibrations, (mean count, ratio, periods) each.
+
+    The comparator's noise dithers the count about K ratio periods + theta, so its mean lies
+    half a count above that line when the noise spans a good part of a count; a least-squares
+    line through the means gives K and theta. Without noise use the bracket of tools/tdcmeas.py.
+    """
+    if len(points) < 2:
+        raise MeasureError(f"{len(points)} mean counts, at least two needed")
+    stretch, means = [], []
+    for mean, ratio, periods in points:
+        if not all(math.isfinite(value) for value in (mean, ratio, periods)) or ratio <= 0 or periods <= 0:
+            raise MeasureError(f"mean count {mean}, ratio {ratio} or periods {periods} is not usable")
+        stretch.append(ratio * periods)
+        means.append(mean)
+    if np.ptp(stretch) < 0.5:
+        raise MeasureError("the mean counts need calibrations of one and two periods")
+    slope, intercept = np.polyfit(stretch, means, 1)
+    return float(slope), float(intercept - 0.5)
 
 
 def fit_stretch(counts, ratios):
@@ -254,11 +291,11 @@ def range_conversions(intervals, phases):
 
 # phase sweep at one corner
 
-def chain(folder, name, parameters, noise_v, seed, conversions):
+def chain(folder, name, parameters, noise_v, seed, conversions, repeats=1):
     """Trim, then conversions with the constants held; returns (codes, held, k_default, stretch, errors)."""
     model = Model(folder, name, defparam_text(parameters, noise_v=noise_v), seed)
     law = trim_law(parameters)
-    chosen, held, k_default = production_trim(model, {channel: law for channel in CHANNELS})
+    chosen, held, k_default = production_trim(model, {channel: law for channel in CHANNELS}, repeats=repeats)
     _, rows, stretch = model.run(conversions=conversions, codes=(chosen["start"], chosen["stop"]))
     return chosen, held, k_default, stretch[-1], interval_errors(rows, held)
 
@@ -290,6 +327,7 @@ def phase_sweep(arguments):
     noise_v = 1e-3 * noise_mv
     folder = Path(arguments.out)
     print(f"noise_mv = {noise_mv:.5f}")
+    print(f"calibration_repeats = {arguments.repeats}")
 
     phases = phase_grid(arguments.phases)
     interval = [(phase, INTERVAL_NS) for phase in phases]
@@ -298,7 +336,8 @@ def phase_sweep(arguments):
     # with noise: trim, 37.3 ns over the phases, then the range
     chosen, held, k_default, stretch, errors = chain(folder, "noise", parameters, noise_v, arguments.seed,
                                                      interval + range_conversions(arguments.intervals,
-                                                                                  arguments.range_phases))
+                                                                                  arguments.range_phases),
+                                                     arguments.repeats)
     print_trim("with noise", chosen, held, k_default, stretch)
     print_statistics("interval", errors[:len(interval)])
     phase, _, error = worst_case(errors[:len(interval)])
@@ -407,6 +446,7 @@ def main(argv=None):
     sweep.add_argument("--intervals", type=int, default=256)
     sweep.add_argument("--range-phases", type=int, default=16)
     sweep.add_argument("--seed", type=int, default=1)
+    sweep.add_argument("--repeats", type=int, default=16, help="runs of each calibration with noise")
     summary = commands.add_parser("mismatch", help="trim and interval error over the samples of a mismatch run")
     summary.add_argument("--run", required=True, help="output folder of signoff sim on records/model_mismatch.toml")
     summary.add_argument("--limit", type=float, default=2.0, help="interval error limit, LSB")

@@ -237,3 +237,59 @@ def test_summary_fails_beyond_the_limit(tmp_path):
 def test_summary_without_samples_fails(tmp_path):
     with pytest.raises(SystemExit):
         records.main(["mismatch", "--run", str(tmp_path)])
+
+
+def test_mean_counts_known_line():
+    # means half a count above K s + theta, as a full dither gives them
+    points = [(64.3 * ratio * periods + 0.7 + 0.5, ratio, periods)
+              for ratio in (1.004, 1.0, 0.996) for periods in (1, 2)]
+    k, theta = records.constants_from_mean_counts(points)
+    assert k == pytest.approx(64.3, rel=1e-9)
+    assert theta == pytest.approx(0.7, abs=1e-9)
+
+
+def test_mean_counts_with_periods_swapped_read_another_line():
+    points = [(64.3 * ratio * periods + 1.2, ratio, 3 - periods) for ratio in (1.004, 1.0, 0.996) for periods in (1, 2)]
+    k, _ = records.constants_from_mean_counts(points)
+    assert k < 0
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(65.2, 1.0, 1)],
+    [(65.2, 1.0, 1), (65.0, 1.004, 1), (65.4, 0.996, 1)],
+    [(65.2, 1.0, 1), (float("nan"), 1.0, 2)],
+    [(65.2, 1.0, 1), (129.6, -1.0, 2)],
+])
+def test_bad_mean_counts_fail(points):
+    with pytest.raises(records.MeasureError):
+        records.constants_from_mean_counts(points)
+
+
+class NoisyCountingModel(CountingModel):
+    """CountingModel with Gaussian noise of the given rms, in counts, on every decision."""
+
+    def __init__(self, scales, thetas, noise, seed):
+        super().__init__(scales, thetas)
+        self.noise = noise
+        self.random = np.random.default_rng(seed)
+
+    def count(self, column, code, periods):
+        k = self.scales[column] * 64 * 236 / (208 + code)
+        return math.ceil(k * periods + self.thetas[column] + self.noise * self.random.standard_normal())
+
+
+def test_repeated_trim_under_noise():
+    law = records.trim_law(ideal_parameters())
+    model = NoisyCountingModel((1.047, 1 / 1.047), (0.3, -0.6), 0.4, 7)
+    chosen, held, _ = records.production_trim(model, {"start": law, "stop": law}, repeats=64)
+    for column, channel in enumerate(records.CHANNELS):
+        k_true = model.scales[column] * 64 * 236 / (208 + chosen[channel])
+        assert held[channel][0] == pytest.approx(k_true, abs=0.15)
+        assert held[channel][1] == pytest.approx(model.thetas[column], abs=0.2)
+
+
+def test_no_repeats_fail():
+    law = records.trim_law(ideal_parameters())
+    with pytest.raises(records.MeasureError):
+        records.production_trim(CountingModel((1.0, 1.0), (0.0, 0.0)), {"start": law, "stop": law}, repeats=0)
