@@ -78,9 +78,10 @@ Plan review
      - Recorded on the model (``make model_phases``): 37.3 ns over 1000
        start phases with the noise bench's 0.308 mV rms read at worst +1.298
        LSB, 0.521 LSB rms, on the model before it took the comparator's offset
-       and kick. On the present model the record stops at the constants,
-       because one calibration a code under that noise gives counts that no K
-       and theta meet (trim_under_noise). The conversion bench keeps its two
+       and kick. On the present model one calibration a code under that
+       noise gave counts that no K and theta meet, so the record repeats each
+       calibration 16 times and fits the mean counts: worst +1.279 LSB, 0.492
+       LSB rms (commit 3100ac9). The conversion bench keeps its two
        phases, because the model's theta lies about a count from the whole
        circuit's (record_phase_sweep).
    * - DR8

@@ -125,6 +125,8 @@ The trim sets each channel's K near 64 and stores the constants of the formula. 
 4. Scale K to every code by the trim ratio K(code)/K(28) = I2(28)/I2(code), and choose for each channel the code whose K is nearest 64. Set TRIM_START and TRIM_STOP to the chosen codes.
 5. Take one- and two-period calibrations at the chosen code c and at c − 1 and c + 1 (the three nearest codes inside 0 to 63 at the ends). This gives six counts a channel, each bounding N − 1 < p·ρ·K + θ ≤ N, where ρ is the trim ratio of that calibration's code to c.
 6. The six bounds leave a polygon of (K, θ). K + θ and 2K + θ are set to the middle of their ranges over it, which gives each channel's K and θ to a fraction of a count.
+
+   On silicon the comparator's noise (about 0.3 mV rms, a fifth of a count) makes single counts disagree, so that no (K, θ) meets all six. There, each calibration of steps 2 and 5 is repeated 16 times, K at code 28 is the difference of the mean counts, and a straight line through the six mean counts against p·ρ gives K as its slope and θ as its intercept less half a count. The noiseless transistor benches take one calibration each.
 7. Store the two trim codes and K1, θ1, K2 and θ2. They are held at every supply and temperature.
 
 Step 2 reads K at code 28 only to a whole count, so the chosen code can leave K a little away from 64. This costs conversion time but no accuracy, because the stored K is measured at the chosen code. On the model at tt over 99 mismatch samples, K after trim lay up to 1.53 % from 64 (0.54 % rms), and 0.26 % when the code was picked from calibrations at all 64 codes (records of the model, production trim over mismatch).
@@ -181,7 +183,7 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit 10
 
 The jitter is an estimate from .noise of the comparator and the ramp source at held operating points, because ngspice has no periodic noise analysis. The transistor benches are noiseless, so the interval figures carry no noise. The model's agreement is judged on the stretch factor alone (the model reference in doc/model.md gives its parameters and its counts). The comparator rows are the project's own, set from the plan's budgets, and five of them are missed: under mismatch the comparator's offset reaches 12 mV at 3 sigma and moves by up to 3 mV between 1.2 V and 27 C and the extremes, which shifts a channel's theta by about 1.7 counts after the constants are stored. The interval rows on the schematic carry no mismatch, so they do not see it, and the pending list holds these rows with the width of the constants' bounds against the 0.3 LSB budgeted for them.
 
-On the model at tt (records of the model, doc/records.md, run on the tree of commit 18dd92c, before the model took the comparator's offset and net kick), 37.3 ns over 1000 start phases with 0.308 mV rms of comparator noise read at worst +1.298 LSB and 0.521 LSB rms, and after the production trim of 99 mismatch samples at worst +1.205 LSB over 200 phases. The same phase record run again on the present model stopped at the stored constants, because one calibration a code under that noise gave counts that no K and θ meet, so the production trim must repeat its calibrations (pending).
+On the model at tt (records of the model, doc/records.md, run on the tree of commit 18dd92c, before the model took the comparator's offset and net kick), 37.3 ns over 1000 start phases with 0.308 mV rms of comparator noise read at worst +1.298 LSB and 0.521 LSB rms, and after the production trim of 99 mismatch samples at worst +1.205 LSB over 200 phases. On the present model, with each calibration repeated 16 times under that noise (commit 3100ac9), 37.3 ns over 1000 phases read at worst +1.279 LSB and 0.492 LSB rms, and 256 intervals up to 10.235 us at worst −1.411 LSB.
 
 ## Figures
 

@@ -55,9 +55,26 @@ Both records drive the real-number model (model/tdc_model.sv) through the conver
 | mean +-3 sigma | -1.645 to +1.345 LSB | -1.531 to +1.266 LSB | -0.623 to +0.623 LSB |
 | worst start phase | 3.035 ns | 5.285 ns | 6.375 ns |
 
-`make model_phases` was run again on 2026-12-24 on the tree of commit 704a3d4, with the model's comparator offset and net kick (3.83 mV and 0.31 uV at tt). It failed at the held constants of the noisy chain. With 0.308 mV rms of noise, a fifth of a count at the 1.79 mV ramp step, the start channel counted 65, 64 and 65 at codes 42, 43 and 44 in one-period calibrations, so no K and theta meet all six counts and the bracket of tools/tdcmeas.py is empty. One calibration a code is therefore not enough on a comparator with this noise, and the production trim must repeat each calibration and take the counts' mean or majority (trim_under_noise in the pending list). The noiseless chain was not reached in that run.
+`make model_phases` was run again on 2026-12-24 on the tree of commit 704a3d4, with the model's comparator offset and net kick (3.83 mV and 0.31 uV at tt). It failed at the held constants of the noisy chain. With 0.308 mV rms of noise, a fifth of a count at the 1.79 mV ramp step, the start channel counted 65, 64 and 65 at codes 42, 43 and 44 in one-period calibrations, so no K and theta meet all six counts and the bracket of tools/tdcmeas.py is empty. The noiseless chain was not reached in that run.
 
-Every conversion is within +-2 LSB. With noise the errors lean by -0.15 LSB on average, because the stop channel's held K reads 64.368 against the model's 64.116 (+0.39 %). One noisy count moved its bracket. Repeating each calibration at production test and keeping the most frequent count would remove this, but no such run was made.
+With noise the production trim of the record now repeats every calibration 16 times, each with its own noise, and fits a line to the mean counts of the three codes, whose intercept lies half a count above theta. Without noise it keeps the bracket of one calibration a code. `make model_phases` on the tree of commit 3100ac9 (2026-12-24) then gave:
+
+| Figure | 37.3 ns, with noise | Range, with noise | 37.3 ns, without noise |
+|---|---|---|---|
+| trim code, both channels | 40 | 40 | 39 |
+| held K, start and stop | 64.045 and 64.003 | 64.045 and 64.003 | 64.110 and 64.110 |
+| held theta, start and stop | 0.812 and 0.853 | 0.812 and 0.853 | 1.016 and 1.016 |
+| model K at that code | 63.865 | 63.865 | 64.116 |
+| worst error | +1.279 LSB | -1.411 LSB (1159.4 ns) | -0.799 LSB |
+| rms error | 0.492 LSB | 0.470 LSB | 0.441 LSB |
+| mean +-3 sigma | -1.513 to +1.424 LSB | -1.428 to +1.388 LSB | -1.323 to +1.323 LSB |
+| worst start phase | 9.835 ns | 1.202 ns | 0.065 ns |
+
+Every conversion is within +-2 LSB. The mean counts read K 0.28 % high with noise, because 0.17 count rms of noise dithers the counts only in part, so the mean lies less than half a count above the line where the line's fraction is small and more where it is large. Without noise the held constants equal those of the whole circuit's conversion bench at tt in the run of `.ci/run` on 100fe6b (code 39, K 64.110) except theta, which reads 1.016 against 0.016, the model's one count of theta (doc/model.md). The two phases of benches/conversion.py read +0.199 LSB (0.1 ns) and +0.309 LSB (2.8 ns) on this model.
+
+The first run's notes follow.
+
+Every conversion is within +-2 LSB. With noise the errors lean by -0.15 LSB on average, because the stop channel's held K reads 64.368 against the model's 64.116 (+0.39 %). One noisy count moved its bracket. The repeated calibrations above replaced that bracket under noise.
 
 Without noise the error takes four values only (-0.971, -0.078, +0.043 and +0.936 LSB), the quantization of the two fine counts. 44 of the 1000 phases reach 0.94 LSB or more, in a comb with a pitch of one count of residue (about 0.16 ns) across the period. The two 37.3 ns phases of benches/conversion.py, 0.1 ns (interval_b) and 2.8 ns (wake), read -0.078 and +0.043 LSB on the model, so both fall on small-error steps and neither shows the quantization worst case. The model's worst phase is 6.375 ns (residues 13.6 and 16.3 ns) at -0.971 LSB. The comb moves by a whole pitch when theta changes by one count, so a phase taken from the model finds the worst case on transistors only if the model's theta matches theirs to a small part of a count, which model_agreement does not check. The conversion bench should therefore keep its two phases, which cover DR3's residue pairs, and add 6.375 ns only together with a check of theta against the transistors. benches/conversion.py is unchanged.
 
