@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import importlib.util
+import math
 import re
 import subprocess
 import sys
@@ -16,6 +17,10 @@ import tdcrun  # noqa: E402
 ROOT = tdcrun.ROOT
 V_REF = 0.17
 LEVELS = (0.10, 0.25)
+DELAYS = ("event_delay", "cal_delay", "end_delay", "ramp_delay", "sample_delay")
+# the edges deck reads C1 7.5 ns after each end edge, after one evaluation; its calibration residue is one period
+EDGES_HOLD_NS = 7.5
+CAL_RESIDUE_NS = 10.0
 MODEL_SOURCES = [ROOT / "model" / "tdc_model.sv", ROOT / "model" / "model_stretch_tb.sv"]
 _FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$", re.I)
 
@@ -53,7 +58,8 @@ def deck_body(path):
 # block decks and the names each prints
 DECKS = {
     "blocks": ("model_blocks.sp", ["i1_low", "i1_high", "i2_low", "i2_high", "c1_total", "c2_total", "leak1"]),
-    "edges": ("model_edges.sp", ["event_delay", "cal_delay", "end_delay", "ramp_delay", "sample_delay"]),
+    "edges": ("model_edges.sp", ["event_delay", "cal_delay", "end_delay", "ramp_delay", "sample_delay",
+                                 "event_v1", "cal_v1", "event_residue"]),
     "comparator": ("model_comparator.sp", ["cmp_delay"]),
     "stretch": ("stretch.sp", ["factor"]),
 }
@@ -134,8 +140,32 @@ def model_parameters(figures, comparator, base, bit_currents):
              "KICK1": offset_line({level: step[0] for level, step in steps.items()})[0],
              "KICK2": offset_line({level: step[1] for level, step in steps.items()})[0]}
     found.update({f"I2_BIT{bit}": value for bit, value in enumerate(bit_currents)})
-    found.update({name.upper(): value for name, value in edges.items()})
+    found.update({name.upper(): edges[name] for name in DELAYS})
+    found["EVENT_CHARGE"] = edge_charge(found, edges["event_v1"], edges["event_residue"], found["EVENT_DELAY"])
+    found["CAL_CHARGE"] = edge_charge(found, edges["cal_v1"], CAL_RESIDUE_NS, found["CAL_DELAY"])
     return found
+
+
+def charged(i, g, c, t):
+    """The model's charge of c from zero by a source of i at V_REF and output conductance g, for t seconds."""
+    rate = (i + g * V_REF) / c
+    x = g * t / c
+    if abs(x) < 1e-6:
+        return rate * t * (1 - 0.5 * x)
+    return rate * c / g * (1 - math.exp(-x))
+
+
+def edge_charge(parameters, v1, residue_ns, begin_delay_ns):
+    """Charge that a residue's edges leave on C1: the held C1 of the edges deck less what the model's
+    source, delays, leakage and one evaluation's kick give."""
+    c1 = parameters["C1"]
+    charging = (residue_ns + parameters["END_DELAY"] - begin_delay_ns) * 1e-9
+    hold = (EDGES_HOLD_NS - parameters["END_DELAY"]) * 1e-9
+    expected = (charged(parameters["I1"], parameters["G1"], c1, charging) - parameters["LEAK1"] * hold / c1
+                + parameters["KICK1"])
+    if not (math.isfinite(v1) and 0 < v1 < 1):
+        raise tdcrun.RunError(f"C1 held at {v1} V after a residue")
+    return c1 * (v1 - expected)
 
 
 def run_model(folder, parameters):
@@ -180,8 +210,10 @@ def main():
     print(f"offset_slope_mv_per_v = {1e3 * parameters['OFFSET_SLOPE']:.3f}")
     print(f"kick_c1_uv = {1e6 * parameters['KICK1']:.4f}")
     print(f"kick_c2_uv = {1e6 * parameters['KICK2']:.4f}")
-    for name in DECKS["edges"][1]:
+    for name in DELAYS:
         print(f"{name}_ns = {parameters[name.upper()]:.4f}")
+    print(f"event_charge_fc = {1e15 * parameters['EVENT_CHARGE']:.4f}")
+    print(f"cal_charge_fc = {1e15 * parameters['CAL_CHARGE']:.4f}")
 
     model = run_model(corner.folder, parameters)
     transistors = figures["stretch"]["factor"]

@@ -26,10 +26,10 @@ vclk   clkin 0 pulse(0 {vddd} 2.5n 100p 100p 4.9n 10n)
 rclk   clkin clkr 50
 xbclk  clk clkr vddd 0 sg13g2_buf_4
 
-* event at 33 ns, end edge at 52.5 ns; clear; calibration edge at 92.5 ns
+* event at 33 ns, end edge at 52.5 ns; clear; calibration edge at 92.5 ns, end edge at 102.5 ns
 vevt   evtin 0 pwl(0 0 33n 0 33.1n {vddd} 43n {vddd} 43.1n 0)
 varm   armin 0 pwl(0 0 25n 0 25.1n {vddd} 60n {vddd} 60.1n 0)
-vsync  syncin 0 pwl(0 0 45n 0 45.1n {vddd} 70n {vddd} 70.1n 0)
+vsync  syncin 0 pwl(0 0 45n 0 45.1n {vddd} 70n {vddd} 70.1n 0 95n 0 95.1n {vddd})
 vclr   clrin 0 pwl(0 {vddd} 20n {vddd} 20.1n 0 70n 0 70.1n {vddd} 80n {vddd} 80.1n 0)
 vcalgo calgoin 0 pwl(0 0 85n 0 85.1n {vddd} 95n {vddd} 95.1n 0)
 xbevt  evt evtin vddd 0 sg13g2_buf_2
@@ -46,13 +46,13 @@ vt3    t3 0 {vddd*(floor(code/8)-2*floor(code/16))}
 vt4    t4 0 {vddd*(floor(code/16)-2*floor(code/32))}
 vt5    t5 0 {vddd*(floor(code/32)-2*floor(code/64))}
 
-.tran 50p 100n
+.tran 50p 115n
 
 .control
 set num_threads=1
 run
 let reached = time[length(time) - 1]
-if reached < 99.9e-9
+if reached < 114.9e-9
   echo model_edges: transient stopped at $&reached s
   quit 1
 end
@@ -73,6 +73,14 @@ let ramp_delay = 1e9 * (ramp_on - end_edge)
 let sample_delay = 1e9 * (sample_on - end_edge)
 let cal_delay = 1e9 * (cal_on - cal_edge)
 print event_delay end_delay ramp_delay sample_delay cal_delay
+
+* c1 held after each residue, in the comparator's reset half
+meas tran c1_event find v(xch.c1) at=60n
+meas tran c1_cal find v(xch.c1) at=110n
+let event_v1 = c1_event
+let cal_v1 = c1_cal
+let event_residue = 1e9 * (end_edge - event_at)
+print event_v1 cal_v1 event_residue
 shell sh $ROOT/tools/run_cpu.sh
 .endc
 .end

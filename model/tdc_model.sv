@@ -20,10 +20,12 @@ module tdc_model_channel #(
     parameter real     I2_BIT5      = 253.306e-9,
     parameter real     G2           = 3.24e-9,
     parameter real     V_REF        = 0.17,
-    parameter real     OFFSET       = 0.0,
-    parameter real     OFFSET_SLOPE = 0.0,
-    parameter real     KICK1        = 0.0,
-    parameter real     KICK2        = 0.0,
+    parameter real     OFFSET       = 3.83e-3,
+    parameter real     OFFSET_SLOPE = 1.27e-3,
+    parameter real     KICK1        = 0.31e-6,
+    parameter real     KICK2        = 0.042e-6,
+    parameter real     EVENT_CHARGE = -3.22e-15,
+    parameter real     CAL_CHARGE   = -3.04e-15,
     parameter real     NOISE        = 0.0,
     parameter int      SEED         = 1,
     parameter realtime EVENT_DELAY  = 0.463,
@@ -31,7 +33,7 @@ module tdc_model_channel #(
     parameter realtime END_DELAY    = 0.307,
     parameter realtime RAMP_DELAY   = 0.384,
     parameter realtime SAMPLE_DELAY = 0.364,
-    parameter realtime CMP_DELAY    = 2.32,
+    parameter realtime CMP_DELAY    = 2.03,
     parameter realtime CLK_TO_Q     = 0.04
 ) (
     input  logic       clk,
@@ -72,10 +74,11 @@ module tdc_model_channel #(
     endfunction
 
     function automatic real theta(input logic [5:0] code, input bit calibration);
-        real begin_delay;
+        real begin_delay, charge;
         begin_delay = calibration ? CAL_DELAY : EVENT_DELAY;
+        charge = calibration ? CAL_CHARGE : EVENT_CHARGE;
         return stretch(code) * (END_DELAY - begin_delay) / PERIOD + (RAMP_DELAY - SAMPLE_DELAY) / PERIOD
-               + OFFSET * C2 / (i2_of(code) * PERIOD * NS);
+               + (OFFSET + charge / C1) * C2 / (i2_of(code) * PERIOD * NS);
     endfunction
 
     logic event_q = 1'b0;
@@ -98,6 +101,7 @@ module tdc_model_channel #(
     realtime cross_time = 0.0;
     real     residue = 0.0;
     real     v1_held = 0.0;
+    real     edge_charge = 0.0;
     real     ramp_current = 0.0;
     int      ramp_edge = -1;
     int      trip_edge = -1;
@@ -179,6 +183,7 @@ module tdc_model_channel #(
             running    = 1'b1;
             begin_time = t_physical;
             charge_on  = t_physical + EVENT_DELAY;
+            edge_charge = EVENT_CHARGE;
         end
         #(t_visible - $realtime);
         if (!reset)
@@ -199,6 +204,7 @@ module tdc_model_channel #(
                 running    = 1'b1;
                 begin_time = $realtime;
                 charge_on  = $realtime + CAL_DELAY;
+                edge_charge = CAL_CHARGE;
             end
             cal_q <= #CLK_TO_Q calgo | cal_q;
 
@@ -212,7 +218,7 @@ module tdc_model_channel #(
                 residue      = end_time - begin_time;
                 charge_off   = end_time + END_DELAY;
                 ramp_on      = end_time + RAMP_DELAY;
-                v1_held      = charged(I1, G1, C1, (charge_off - charge_on) * NS);
+                v1_held      = charged(I1, G1, C1, (charge_off - charge_on) * NS) + edge_charge / C1;
                 ramp_current = i2_of(trim);
                 ramp_edge    = 0;
                 trip_edge    = -1;
@@ -259,10 +265,12 @@ module tdc_model #(
     parameter real     I2_BIT4        = 127.183e-9,
     parameter real     I2_BIT5        = 253.306e-9,
     parameter real     G2             = 3.24e-9,
-    parameter real     OFFSET         = 0.0,
-    parameter real     OFFSET_SLOPE   = 0.0,
-    parameter real     KICK1          = 0.0,
-    parameter real     KICK2          = 0.0,
+    parameter real     OFFSET         = 3.83e-3,
+    parameter real     OFFSET_SLOPE   = 1.27e-3,
+    parameter real     KICK1          = 0.31e-6,
+    parameter real     KICK2          = 0.042e-6,
+    parameter real     EVENT_CHARGE   = -3.22e-15,
+    parameter real     CAL_CHARGE     = -3.04e-15,
     parameter real     NOISE          = 0.0,
     parameter int      SEED           = 1,
     parameter realtime EVENT_DELAY    = 0.463,
@@ -270,7 +278,7 @@ module tdc_model #(
     parameter realtime END_DELAY      = 0.307,
     parameter realtime RAMP_DELAY     = 0.384,
     parameter realtime SAMPLE_DELAY   = 0.364,
-    parameter realtime CMP_DELAY      = 2.32,
+    parameter realtime CMP_DELAY      = 2.03,
     parameter real     START_I1_SCALE = 1.0,
     parameter real     STOP_I1_SCALE  = 1.0,
     parameter real     START_OFFSET   = 0.0,
@@ -300,6 +308,7 @@ module tdc_model #(
         .I2_BASE (I2_BASE), .I2_BIT0 (I2_BIT0), .I2_BIT1 (I2_BIT1), .I2_BIT2 (I2_BIT2),
         .I2_BIT3 (I2_BIT3), .I2_BIT4 (I2_BIT4), .I2_BIT5 (I2_BIT5), .G2 (G2),
         .OFFSET (OFFSET + START_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE), .KICK1 (KICK1), .KICK2 (KICK2),
+        .EVENT_CHARGE (EVENT_CHARGE), .CAL_CHARGE (CAL_CHARGE),
         .NOISE (NOISE), .SEED (SEED),
         .EVENT_DELAY (EVENT_DELAY), .CAL_DELAY (CAL_DELAY), .END_DELAY (END_DELAY),
         .RAMP_DELAY (RAMP_DELAY), .SAMPLE_DELAY (SAMPLE_DELAY), .CMP_DELAY (CMP_DELAY)
@@ -321,6 +330,7 @@ module tdc_model #(
         .I2_BASE (I2_BASE), .I2_BIT0 (I2_BIT0), .I2_BIT1 (I2_BIT1), .I2_BIT2 (I2_BIT2),
         .I2_BIT3 (I2_BIT3), .I2_BIT4 (I2_BIT4), .I2_BIT5 (I2_BIT5), .G2 (G2),
         .OFFSET (OFFSET + STOP_OFFSET), .OFFSET_SLOPE (OFFSET_SLOPE), .KICK1 (KICK1), .KICK2 (KICK2),
+        .EVENT_CHARGE (EVENT_CHARGE), .CAL_CHARGE (CAL_CHARGE),
         .NOISE (NOISE), .SEED (SEED + 7919),
         .EVENT_DELAY (EVENT_DELAY), .CAL_DELAY (CAL_DELAY), .END_DELAY (END_DELAY),
         .RAMP_DELAY (RAMP_DELAY), .SAMPLE_DELAY (SAMPLE_DELAY), .CMP_DELAY (CMP_DELAY)

@@ -83,3 +83,31 @@ def test_offset_line_known_and_in_either_order():
 def test_offset_line_needs_two_levels():
     with pytest.raises(ValueError):
         model.offset_line({0.15: 3.8e-3})
+
+
+def edge_parameters():
+    return {"I1": 16e-6, "G1": 0.0, "C1": 1.4e-12, "END_DELAY": 0.3, "LEAK1": 0.0, "KICK1": 0.0}
+
+
+def test_edge_charge_known_and_sign():
+    # 16 uA for 9.8 ns on 1.4 pF is 112 mV; C1 held 2 mV lower carries -2.8 fC
+    assert model.edge_charge(edge_parameters(), 0.110, 10.0, 0.5) == pytest.approx(-2.8e-15, rel=1e-6)
+    assert model.edge_charge(edge_parameters(), 0.114, 10.0, 0.5) == pytest.approx(2.8e-15, rel=1e-6)
+
+
+def test_edge_charge_takes_off_leakage_and_kick():
+    parameters = dict(edge_parameters(), LEAK1=1.4e-6, KICK1=1e-3)
+    # 1.4 uA over the 7.2 ns hold takes 7.2 mV off C1, one evaluation puts 1 mV on
+    assert model.edge_charge(parameters, 0.1058, 10.0, 0.5) == pytest.approx(0.0, abs=1e-21)
+
+
+def test_charged_follows_the_source_conductance():
+    assert model.charged(16e-6, 0.0, 1.4e-12, 9.8e-9) == pytest.approx(0.112, rel=1e-9)
+    # a falling current (g > 0) with V_REF above the node gives more than i t / c at first
+    assert model.charged(16e-6, 1e-6, 1.4e-12, 9.8e-9) < (16e-6 + 1e-6 * 0.17) * 9.8e-9 / 1.4e-12
+
+
+@pytest.mark.parametrize("v1", [float("nan"), -0.01, 1.5])
+def test_edge_charge_bad_level_fails(v1):
+    with pytest.raises(model.tdcrun.RunError):
+        model.edge_charge(edge_parameters(), v1, 10.0, 0.5)

@@ -48,9 +48,19 @@ module tdc_control_tb;
         .code       (code)
     );
 
-    // The two channels are set apart, K near 63.1 and 65.4 and theta near 0 and
-    // 0.8 counts, so a swapped channel or constant shows in the checks.
+    // The two channels are set apart, K near 63.1 and 65.4 and theta near 0.8 and
+    // 1.6 counts, so a swapped channel or constant shows in the checks. The
+    // model's terms that move a count with the residue (output conductance,
+    // leakage, kick and the offset's slope) are set to zero, so its counts follow
+    // N = ceil(K r / T + theta) exactly and a corrected interval stays within
+    // one LSB.
     tdc_model #(
+        .G1             (0.0),
+        .G2             (0.0),
+        .LEAK1          (0.0),
+        .KICK1          (0.0),
+        .KICK2          (0.0),
+        .OFFSET_SLOPE   (0.0),
         .START_I1_SCALE (0.941),
         .STOP_I1_SCALE  (0.975),
         .START_OFFSET   (1.7e-3),

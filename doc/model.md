@@ -4,16 +4,16 @@ model/tdc_model.sv models tdc_core for the logic's testbench and for the records
 
 ## Equations
 
-The residue begins when the event flip-flop (or, in calibration, the calibration flip-flop) sets BEG and I1 is steered into C1, and it ends when the end flip-flop steers I1 to its dump and starts the ramp. With r the time from the event (or calibration edge) to the end edge,
+The residue begins when the event flip-flop (or, in calibration, the calibration flip-flop) sets BEG and I1 is steered into C1, and it ends when the end flip-flop steers I1 to its dump and starts the ramp. Q_edge is the charge that the residue's edges leave on C1 (the reset's release and the steering pair's gates), one figure for an event's residue and one for a calibration's. With r the time from the event (or calibration edge) to the end edge,
 
-    V1 = I1 (r + t_end - t_begin) / C1
+    V1 = I1 (r + t_end - t_begin) / C1 + Q_edge / C1
     V2(t) = I2(code) (t - t_end_edge - t_ramp) / C2
     I2(code) = I2_base + sum over bits k of b_k I2_bit_k
 
 Both sources have an output conductance (G1, G2) about 0.17 V, so C1 and C2 charge along an exponential in place of a line. C1 droops by its leakage while it holds, and every evaluation of the comparator leaves a net step on C1 and C2. At every rising clock edge from the end edge on, the comparator samples C2 - C1 at t_sample after the edge and trips when it exceeds its offset (plus a Gaussian noise term when NOISE is set). The fine count N is the number of that edge, so
 
     N = ceil(K r / T + theta),  K = (C2/C1) (I1/I2)
-    theta = K (t_end - t_begin)/T + (t_ramp - t_sample)/T + V_offset C2 / (I2 T)
+    theta = K (t_end - t_begin)/T + (t_ramp - t_sample)/T + (V_offset + Q_edge/C1) C2 / (I2 T)
 
 The functions stretch() and theta() of each channel return these two, and the logic's testbench uses them as the stored constants. PD clears the front ends as CLR does. The bias and the power-down switches are not modelled, because no source is cut in power-down.
 
@@ -28,6 +28,7 @@ The model bench (`signoff sim signoff/tdc.toml model --corner CORNER`, benches/m
 | LEAK1 | current out of C1 while it holds | model_blocks.sp (.op) |
 | I2_BASE, I2_BIT0 to I2_BIT5, G2 | the trim law fitted to the trim deck's 64 currents; G2 at code 28 | trim.sp, model_blocks.sp |
 | EVENT_DELAY, CAL_DELAY, END_DELAY, RAMP_DELAY, SAMPLE_DELAY | CLK or event at mid-supply to CHGB, RAMP and CKC at mid-supply | model_edges.sp (transient of the channel) |
+| EVENT_CHARGE, CAL_CHARGE | C1 held 7.5 ns after an event's residue of 19.5 ns and a calibration's of one period, less what the source, delays, leakage and one kick give | model_edges.sp |
 | OFFSET, OFFSET_SLOPE | trip point of C2 against C1 at V1 = 0.15 and 0.31 V, carried to 0.17 V, with the interpolator's capacitors and the channel's loads on the comparator | benches/comparator.py (bisection, one evaluation a probe) |
 | KICK1, KICK2 | net step that one evaluation leaves on C1 and on C2, leakage taken off, at 0.17 V | benches/comparator.py (three evaluations) |
 | CMP_DELAY | CK to OUT at half a ramp step of overdrive | model_comparator.sp (transient) |
@@ -47,4 +48,4 @@ In the run of `.ci/run` on a clean clone of commit 100fe6b (2026-12-24, schemati
 | ss_cold | 67.192 | 67.025 | +0.249 % | 3.21 mV | 0.02 uV | 68 and 135 | 67 and 135 |
 | ff_hot | 67.004 | 67.078 | -0.111 % | 4.63 mV | 2.44 uV | 69 and 136 | 68 and 135 |
 
-The whole circuit's counts come from the conversion bench's calibration at code 28 in the run of `.ci/run` on commit 55e3fa8, whose circuits are the same. The model counts one more than the whole circuit at code 28, so its theta lies about one count high. Its theta adds the switching delays at mid-supply to a comparator offset read on static plates, and the charge that the residue's edges put on C1 (the reset's release and the steering pair's gates) is not in it. A probe of the edges deck at tt on 2026-12-24 held C1 at 226.7 mV after a 19.52 ns event residue, 2.3 mV (3.2 fC) below I1 r/C1 with the measured delays. Taken into the model, that charge would lower theta by about 1.3 counts, to one count below the whole circuit's, so it was left out until the comparator's decision on a moving C2 is measured too. Before the net kick was added, the model read -0.22 % at ff_hot, where the comparator leaves 2.4 uV on C1 at each evaluation. At ss_cold the model reads 0.25 % above the transistors, and that difference has not been traced.
+The whole circuit's counts come from the conversion bench's calibration at code 28 in the run of `.ci/run` on commit 55e3fa8, whose circuits are the same. That model had no edge charge and counted one more than the whole circuit at code 28, so its theta lay about one count high. The edges deck then found C1 2.3 mV (3.2 fC) below I1 r/C1 after an event's residue and 2.2 mV after a calibration's at tt, and with those charges the model counts 67 and 135 at code 28 at tt, one count low on the one-period calibration, so its theta now lies about 0.1 count below the lowest that the whole circuit's counts allow. Before the net kick was added, the model read -0.22 % at ff_hot, where the comparator leaves 2.4 uV on C1 at each evaluation. At ss_cold the model reads 0.25 % above the transistors, and that difference has not been traced.
