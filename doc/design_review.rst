@@ -80,8 +80,8 @@ Plan review
        LSB, 0.521 LSB rms, on the model before it took the comparator's offset
        and kick. On the present model one calibration a code under that
        noise gave counts that no K and theta meet, so the record repeats each
-       calibration 16 times and fits the mean counts: worst +1.279 LSB, 0.492
-       LSB rms (commit 3100ac9). The conversion bench keeps its two
+       calibration 16 times and fits the mean counts: worst +1.302 LSB, 0.475
+       LSB rms (commit 74586e3). The conversion bench keeps its two
        phases, because the model's theta lies about a count from the whole
        circuit's (record_phase_sweep).
    * - DR8

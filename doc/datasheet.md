@@ -183,7 +183,7 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit 10
 
 The jitter is an estimate from .noise of the comparator and the ramp source at held operating points, because ngspice has no periodic noise analysis. The transistor benches are noiseless, so the interval figures carry no noise. The model's agreement is judged on the stretch factor alone (the model reference in doc/model.md gives its parameters and its counts). The comparator rows are the project's own, set from the plan's budgets, and five of them are missed: under mismatch the comparator's offset reaches 12 mV at 3 sigma and moves by up to 3 mV between 1.2 V and 27 C and the extremes, which shifts a channel's theta by about 1.7 counts after the constants are stored. The interval rows on the schematic carry no mismatch, so they do not see it, and the pending list holds these rows with the width of the constants' bounds against the 0.3 LSB budgeted for them.
 
-On the model at tt (records of the model, doc/records.md, run on the tree of commit 18dd92c, before the model took the comparator's offset and net kick), 37.3 ns over 1000 start phases with 0.308 mV rms of comparator noise read at worst +1.298 LSB and 0.521 LSB rms, and after the production trim of 99 mismatch samples at worst +1.205 LSB over 200 phases. On the present model, with each calibration repeated 16 times under that noise (commit 3100ac9), 37.3 ns over 1000 phases read at worst +1.279 LSB and 0.492 LSB rms, and 256 intervals up to 10.235 us at worst −1.411 LSB.
+On the model at tt (records of the model, doc/records.md, run on the tree of commit 18dd92c, before the model took the comparator's offset and net kick), 37.3 ns over 1000 start phases with 0.308 mV rms of comparator noise read at worst +1.298 LSB and 0.521 LSB rms, and after the production trim of 99 mismatch samples at worst +1.205 LSB over 200 phases. On the present model, with each calibration repeated 16 times under that noise (commit 74586e3), 37.3 ns over 1000 phases read at worst +1.302 LSB and 0.475 LSB rms, and 256 intervals up to 10.235 us at worst −1.413 LSB.
 
 ## Figures
 

@@ -57,20 +57,20 @@ Both records drive the real-number model (model/tdc_model.sv) through the conver
 
 `make model_phases` was run again on 2026-12-24 on the tree of commit 704a3d4, with the model's comparator offset and net kick (3.83 mV and 0.31 uV at tt). It failed at the held constants of the noisy chain. With 0.308 mV rms of noise, a fifth of a count at the 1.79 mV ramp step, the start channel counted 65, 64 and 65 at codes 42, 43 and 44 in one-period calibrations, so no K and theta meet all six counts and the bracket of tools/tdcmeas.py is empty. The noiseless chain was not reached in that run.
 
-With noise the production trim of the record now repeats every calibration 16 times, each with its own noise, and fits a line to the mean counts of the three codes, whose intercept lies half a count above theta. Without noise it keeps the bracket of one calibration a code. `make model_phases` on the tree of commit 3100ac9 (2026-12-24) then gave:
+With noise the production trim of the record now repeats every calibration 16 times, each with its own noise, and fits a line to the mean counts of the three codes, whose intercept lies half a count above theta. Without noise it keeps the bracket of one calibration a code. `make model_phases` on the tree of commit 74586e3 (2026-12-24), whose model also carries the charge that each residue's edges leave on C1 (-3.2 fC for an event, -3.0 fC for a calibration at tt), gave:
 
 | Figure | 37.3 ns, with noise | Range, with noise | 37.3 ns, without noise |
 |---|---|---|---|
-| trim code, both channels | 40 | 40 | 39 |
-| held K, start and stop | 64.045 and 64.003 | 64.045 and 64.003 | 64.110 and 64.110 |
-| held theta, start and stop | 0.812 and 0.853 | 0.812 and 0.853 | 1.016 and 1.016 |
-| model K at that code | 63.865 | 63.865 | 64.116 |
-| worst error | +1.279 LSB | -1.411 LSB (1159.4 ns) | -0.799 LSB |
-| rms error | 0.492 LSB | 0.470 LSB | 0.441 LSB |
-| mean +-3 sigma | -1.513 to +1.424 LSB | -1.428 to +1.388 LSB | -1.323 to +1.323 LSB |
-| worst start phase | 9.835 ns | 1.202 ns | 0.065 ns |
+| trim code, both channels | 40 | 40 | 43 |
+| held K, start and stop | 64.045 and 64.085 | 64.045 and 64.085 | 63.372 and 63.372 |
+| held theta, start and stop | -0.417 and -0.478 | -0.417 and -0.478 | -0.501 and -0.501 |
+| model K at that code | 63.865 | 63.865 | 63.094 |
+| worst error | +1.302 LSB | -1.413 LSB (7236.5 ns) | -0.898 LSB |
+| rms error | 0.475 LSB | 0.475 LSB | 0.280 LSB |
+| mean +-3 sigma | -1.403 to +1.442 LSB | -1.421 to +1.427 LSB | -0.839 to +0.839 LSB |
+| worst start phase | 4.945 ns | 1.165 ns | 3.175 ns |
 
-Every conversion is within +-2 LSB. The mean counts read K 0.28 % high with noise, because 0.17 count rms of noise dithers the counts only in part, so the mean lies less than half a count above the line where the line's fraction is small and more where it is large. Without noise the held constants equal those of the whole circuit's conversion bench at tt in the run of `.ci/run` on 100fe6b (code 39, K 64.110) except theta, which reads 1.016 against 0.016, the model's one count of theta (doc/model.md). The two phases of benches/conversion.py read +0.199 LSB (0.1 ns) and +0.309 LSB (2.8 ns) on this model.
+Every conversion is within +-2 LSB. The mean counts read K about 0.3 % high with noise, because 0.17 count rms of noise dithers the counts only in part, so the mean lies less than half a count above the line where the line's fraction is small and more where it is large. Without noise the model counts 67 and 135 at code 28, one fewer on the one-period calibration than the whole circuit's conversion bench at tt in the run of `.ci/run` on 100fe6b, so it picks code 43 where the whole circuit picked 39 (doc/model.md). The two phases of benches/conversion.py read -0.264 LSB (0.1 ns) and +0.112 LSB (2.8 ns) on this model. Before the edge charge, on the tree of commit 3100ac9, the same target gave a worst of +1.279 LSB with noise and -0.799 LSB without, at code 40 and 39.
 
 The first run's notes follow.
 
