@@ -55,7 +55,7 @@ Runs outside CI, with their results in doc/crossings.md and doc/records.md: each
     make offset_stress
     make drift_extracted
 
-Records on the real-number model (doc/records.md): the interval error over 1000 start phases of 37.3 ns and across the range with the noise bench's comparator noise, and the production trim over 100 mismatch samples, each sample's model parameters from the block decks with its mismatch draw:
+Records on the real-number model (doc/records.md): the interval error over 1000 start phases of 37.3 ns and across the range with the noise bench's comparator noise and every calibration repeated 16 times, and the production trim over 100 mismatch samples, each sample's model parameters from the block decks with its mismatch draw:
 
     make model_phases
     make model_mismatch
@@ -66,7 +66,7 @@ The model bench alone at one corner, which simulates the blocks, runs the model 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 100fe6b with an empty HOME, on 2026-12-24 with 8 cores. Every row that the earlier runs on 206970e and 55e3fa8 (2026-12-23) also judged gave the same figure, except the logic bench's count of checks, which grew with its new cases. Later commits change only the documents, the datasheet's plots and the pending list's wording. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 7926e3c with an empty HOME, on 2026-12-24 with 8 cores. The run on 100fe6b earlier that day gave the same figures for every row but model_agreement, whose model had no edge charge then, and every row that the runs on 206970e and 55e3fa8 (2026-12-23) also judged gave the same figure, except the logic bench's count of checks, which grew with its new cases. Later commits change only the documents, the datasheet's plots and the pending list's wording. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 100f
 | logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7502, 0 | | Icarus | RTL around the model | met |
 | jitter (stretch row, estimate) | at most 0.3 LSB | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.493 ns, 0.124 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | met |
-| model_agreement, K of the model against the transistors | +-0.5 % | +0.249 % | -0.111 to +0.249 % | ss_cold | model on block figures against the schematic's stretch deck | met (tt -0.036 %) |
+| model_agreement, K of the model against the transistors | +-0.5 % | +0.249 % | -0.112 to +0.249 % | ss_cold | model on block figures against the schematic's stretch deck | met (tt -0.037 %) |
 
 The comparator rows below are the project's own, from the plan's budgets for the comparator (signoff/tdc.toml gives the reason for each limit). They are measured by benches/comparator.py on the interpolator's capacitors with the channel's loads, and five of the six are missed.
 
@@ -130,7 +130,7 @@ The picture is generated from the GDS by doc/plot_layout.py (`make layout`).
 
 ## Run times
 
-CPU (each run's rusage) and longest wall time per bench and corner in the same run, as `tools/runtimes.py` printed them. The two configurations run side by side. A command bench runs up to three ngspice processes at once, except the conversion bench, which starts all seven runs after its trim together, and every ngspice process runs one thread.
+CPU (each run's rusage) and longest wall time per bench and corner in the run of `.ci/run` on 100fe6b, as `tools/runtimes.py` printed them. The two configurations run side by side. A command bench runs up to three ngspice processes at once, except the conversion bench, which starts all seven runs after its trim together, and every ngspice process runs one thread.
 
 | Configuration | Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot | Longest wall |
 |---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ CPU (each run's rusage) and longest wall time per bench and corner in the same r
 | tdc | logic (Icarus, around the model) | 1 | 0.7 min | | | 0.7 min |
 | tdc | flow (stock OpenROAD flow and timing) | 1 | 3.4 min | | | 3.5 min |
 
-The whole of `.ci/run` took 52 minutes of wall time and 372.7 CPU-minutes on 8 cores (362.2 of them in the benches), so a 2-core machine would need about 186 minutes, over CI's 120. The tdc configuration's stretch runs took its first 24 minutes, beside the channel's drift, then the conversion bench 23.5 minutes beside the other benches, and the four faults 5 minutes. Before the configurations ran side by side and the conversion bench started its runs together, the run on 55e3fa8 took 53 minutes and 335.7 CPU-minutes without the model and comparator benches and two of the faults. Both are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes.
+The whole of `.ci/run` took 52 minutes of wall time and 372.7 CPU-minutes on 8 cores (362.2 of them in the benches), so a 2-core machine would need about 186 minutes, over CI's 120. The tdc configuration's stretch runs took its first 24 minutes, beside the channel's drift, then the conversion bench 23.5 minutes beside the other benches, and the four faults 5 minutes. Before the configurations ran side by side and the conversion bench started its runs together, the run on 55e3fa8 took 53 minutes and 335.7 CPU-minutes without the model and comparator benches and two of the faults. The run on 7926e3c, whose benches are those of 100fe6b but for the model's edge charge, took 62 minutes and 444.2 CPU-minutes (431.3 in the benches, about 222 minutes on 2 cores): every bench took 15 to 26 % more CPU for the same decks and figures, so the machine ran slower that hour. All of these are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes.
 
 ## Layout of the repository
 

@@ -153,33 +153,33 @@ Because no source stops, no bias has to settle after PD falls. The logic arms on
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 100fe6b on 2026-12-24. The runs on 206970e and 55e3fa8 (2026-12-23) gave the same figures for every row they judged, except the logic bench's count of checks. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C) and ff_hot (1.32 V, 85 C). Interval, wake-up and function figures use the trim codes and constants found at 1.2 V and 27 C. The schematic runs carry the drawn channel's extracted wiring.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 7926e3c on 2026-12-24. The run on 100fe6b that day gave the same figures but for model_agreement, and the runs on 206970e and 55e3fa8 (2026-12-23) the same for every row they judged, except the logic bench's count of checks. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C) and ff_hot (1.32 V, 85 C). Interval, wake-up and function figures use the trim codes and constants found at 1.2 V and 27 C. The schematic runs carry the drawn channel's extracted wiring.
 
 | Row | Limit | Worst | Range | Corner of the worst | Netlist | Run |
 |---|---|---|---|---|---|---|
-| stretch_process, K at code 28 | 57.6 to 70.4 | 67.097 | 67.025 to 67.097 | tt | schematic | 100fe6b |
-| stretch_mismatch, mean ±3σ of 16 samples | 57.6 to 70.4 | 67.958 | 66.324 to 67.958 | ss_cold | schematic | 100fe6b |
-| trim_low, least K over K at code 28 | at most 0.88 | 0.8713 | 0.8712 to 0.8713 | ff_hot | schematic | 100fe6b |
-| trim_high, greatest K over K at code 28 | at least 1.12 | 1.1343 | 1.1343 to 1.1347 | ff_hot | schematic | 100fe6b |
-| trim_step, 16 samples | at most 0.6 % | 0.521 % | 0.477 to 0.521 % | ss_cold, sample 6 | schematic | 100fe6b |
-| trim_monotonic, reversals in 16 samples | 0 | 0 | 0 | every corner | schematic | 100fe6b |
-| drift_extracted, trimmed K over 1.08 to 1.32 V and −40 to 85 C | ±0.3 % | +0.188 % | −0.154 to +0.188 % | ff_hot at 1.08 V, 85 C | extracted | 100fe6b |
-| interval, 37.3 ns at two start phases | ±2 LSB | +0.746 LSB | −0.689 to +0.746 LSB | ss_cold | schematic | 100fe6b |
-| conversion_time, STOP to VALID | at most 1.4 us | 1.332 us | 1.302 to 1.332 us | tt and ff_hot | schematic | 100fe6b |
-| wake_up, start 1 us after PD falls | ±2 LSB | −0.689 LSB | −0.689 to +0.211 LSB | tt | schematic | 100fe6b |
-| supply_current while converting | at most 0.5 mA | 0.429 mA | | tt | schematic, logic as kit cells | 100fe6b |
-| function_typical, 4.1 ns and 1000.3 ns | ±2 LSB | −0.922 LSB | −0.922 to −0.285 LSB | tt | schematic | 100fe6b |
-| function_corners, 4.1 ns and 1000.3 ns | ±2 LSB | −0.992 LSB | −0.992 to +0.869 LSB | ss_cold | schematic | 100fe6b |
-| jitter, single shot (estimate, stretch row) | at most 0.3 LSB rms | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | 100fe6b |
-| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7502, 0 | | Icarus | RTL around the model | 100fe6b |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.493 ns, 0.124 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | 100fe6b |
-| model_agreement, K of the model against the transistors | ±0.5 % | +0.249 % | −0.111 to +0.249 % | ss_cold | model against the schematic | 100fe6b |
-| comparator_offset, 16 samples (own row) | ±5 mV | 12.007 mV | −5.051 to 12.007 mV | ff_hot | schematic, missed | 100fe6b |
-| comparator_threshold_v1, over V1 (own row) | ±0.1 mV | 0.241 mV | 0.162 to 0.241 mV | tt | schematic, missed | 100fe6b |
-| comparator_offset_drift, 16 samples (own row) | ±0.25 mV | 2.967 mV | −2.614 to 2.967 mV | ff_hot | schematic, missed | 100fe6b |
-| comparator_kick_c1, net step an evaluation (own row) | ±0.42 uV | 2.572 uV | −0.004 to 2.572 uV | ff_hot | schematic, missed | 100fe6b |
-| comparator_kick_c2, net step an evaluation (own row) | ±0.42 uV | 0.350 uV | 0 to 0.350 uV | ff_hot | schematic | 100fe6b |
-| comparator_kick_v1, change over V1 (own row) | ±0.42 uV | −1.230 uV | −1.230 to −0.003 uV | ff_hot | schematic, missed | 100fe6b |
+| stretch_process, K at code 28 | 57.6 to 70.4 | 67.097 | 67.025 to 67.097 | tt | schematic | 7926e3c |
+| stretch_mismatch, mean ±3σ of 16 samples | 57.6 to 70.4 | 67.958 | 66.324 to 67.958 | ss_cold | schematic | 7926e3c |
+| trim_low, least K over K at code 28 | at most 0.88 | 0.8713 | 0.8712 to 0.8713 | ff_hot | schematic | 7926e3c |
+| trim_high, greatest K over K at code 28 | at least 1.12 | 1.1343 | 1.1343 to 1.1347 | ff_hot | schematic | 7926e3c |
+| trim_step, 16 samples | at most 0.6 % | 0.521 % | 0.477 to 0.521 % | ss_cold, sample 6 | schematic | 7926e3c |
+| trim_monotonic, reversals in 16 samples | 0 | 0 | 0 | every corner | schematic | 7926e3c |
+| drift_extracted, trimmed K over 1.08 to 1.32 V and −40 to 85 C | ±0.3 % | +0.188 % | −0.154 to +0.188 % | ff_hot at 1.08 V, 85 C | extracted | 7926e3c |
+| interval, 37.3 ns at two start phases | ±2 LSB | +0.746 LSB | −0.689 to +0.746 LSB | ss_cold | schematic | 7926e3c |
+| conversion_time, STOP to VALID | at most 1.4 us | 1.332 us | 1.302 to 1.332 us | tt and ff_hot | schematic | 7926e3c |
+| wake_up, start 1 us after PD falls | ±2 LSB | −0.689 LSB | −0.689 to +0.211 LSB | tt | schematic | 7926e3c |
+| supply_current while converting | at most 0.5 mA | 0.429 mA | | tt | schematic, logic as kit cells | 7926e3c |
+| function_typical, 4.1 ns and 1000.3 ns | ±2 LSB | −0.922 LSB | −0.922 to −0.285 LSB | tt | schematic | 7926e3c |
+| function_corners, 4.1 ns and 1000.3 ns | ±2 LSB | −0.992 LSB | −0.992 to +0.869 LSB | ss_cold | schematic | 7926e3c |
+| jitter, single shot (estimate, stretch row) | at most 0.3 LSB rms | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | 7926e3c |
+| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7502, 0 | | Icarus | RTL around the model | 7926e3c |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.493 ns, 0.124 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | 7926e3c |
+| model_agreement, K of the model against the transistors | ±0.5 % | +0.249 % | −0.112 to +0.249 % | ss_cold | model against the schematic | 7926e3c |
+| comparator_offset, 16 samples (own row) | ±5 mV | 12.007 mV | −5.051 to 12.007 mV | ff_hot | schematic, missed | 7926e3c |
+| comparator_threshold_v1, over V1 (own row) | ±0.1 mV | 0.241 mV | 0.162 to 0.241 mV | tt | schematic, missed | 7926e3c |
+| comparator_offset_drift, 16 samples (own row) | ±0.25 mV | 2.967 mV | −2.614 to 2.967 mV | ff_hot | schematic, missed | 7926e3c |
+| comparator_kick_c1, net step an evaluation (own row) | ±0.42 uV | 2.572 uV | −0.004 to 2.572 uV | ff_hot | schematic, missed | 7926e3c |
+| comparator_kick_c2, net step an evaluation (own row) | ±0.42 uV | 0.350 uV | 0 to 0.350 uV | ff_hot | schematic | 7926e3c |
+| comparator_kick_v1, change over V1 (own row) | ±0.42 uV | −1.230 uV | −1.230 to −0.003 uV | ff_hot | schematic, missed | 7926e3c |
 
 The jitter is an estimate from .noise of the comparator and the ramp source at held operating points, because ngspice has no periodic noise analysis. The transistor benches are noiseless, so the interval figures carry no noise. The model's agreement is judged on the stretch factor alone (the model reference in doc/model.md gives its parameters and its counts). The comparator rows are the project's own, set from the plan's budgets, and five of them are missed: under mismatch the comparator's offset reaches 12 mV at 3 sigma and moves by up to 3 mV between 1.2 V and 27 C and the extremes, which shifts a channel's theta by about 1.7 counts after the constants are stored. The interval rows on the schematic carry no mismatch, so they do not see it, and the pending list holds these rows with the width of the constants' bounds against the 0.3 LSB budgeted for them.
 
@@ -187,7 +187,7 @@ On the model at tt (records of the model, doc/records.md, run on the tree of com
 
 ## Figures
 
-The figures are drawn from the build folder of a finished sign-off run by `make plots RUN=build`, and those in doc/ come from the run of `.ci/run` on 100fe6b. Each names its corners and its netlist in the title and the run folder that it was read from in a caption line and in the PNG's Source text.
+The figures are drawn from the build folder of a finished sign-off run by `make plots RUN=build`, and those in doc/ come from the run of `.ci/run` on 7926e3c. Each names its corners and its netlist in the title and the run folder that it was read from in a caption line and in the PNG's Source text.
 
 | Figure | Content | Read from |
 |---|---|---|

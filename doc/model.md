@@ -40,12 +40,12 @@ The defaults in the file are the bench's figures at tt.
 
 The bench runs the model on the stretch deck's sequence (a one-period and a two-period calibration at code 28) and reads its stretch factor from the crossings of C2 and C1, as benches/stretch.sp reads it from the transistors. It runs that deck at the same corner and prints model.stretch_error_pct, the model's factor over the transistors' less one, for the row model_agreement (at most 0.5 % either way).
 
-In the run of `.ci/run` on a clean clone of commit 100fe6b (2026-12-24, schematic with the drawn channel's wiring):
+In the run of `.ci/run` on a clean clone of commit 7926e3c (2026-12-24, schematic with the drawn channel's wiring):
 
-| Corner | Model | Transistors | Error | Offset at 0.17 V | Net kick on C1 | Model's counts at code 28 | Whole circuit's counts at code 28 |
-|---|---|---|---|---|---|---|---|
-| tt | 67.073 | 67.097 | -0.036 % | 3.83 mV | 0.31 uV | 69 and 136 | 68 and 135 |
-| ss_cold | 67.192 | 67.025 | +0.249 % | 3.21 mV | 0.02 uV | 68 and 135 | 67 and 135 |
-| ff_hot | 67.004 | 67.078 | -0.111 % | 4.63 mV | 2.44 uV | 69 and 136 | 68 and 135 |
+| Corner | Model | Transistors | Error | Offset at 0.17 V | Net kick on C1 | Edge charge, event and calibration | Model's counts at code 28 | Whole circuit's counts at code 28 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 67.072 | 67.097 | -0.037 % | 3.83 mV | 0.31 uV | -3.22 and -3.04 fC | 67 and 135 | 68 and 135 |
+| ss_cold | 67.192 | 67.025 | +0.249 % | 3.21 mV | 0.02 uV | -4.66 and -3.55 fC | 66 and 134 | 67 and 135 |
+| ff_hot | 67.003 | 67.078 | -0.112 % | 4.63 mV | 2.44 uV | -2.67 and -2.67 fC | 68 and 135 | 68 and 135 |
 
-The whole circuit's counts come from the conversion bench's calibration at code 28 in the run of `.ci/run` on commit 55e3fa8, whose circuits are the same. That model had no edge charge and counted one more than the whole circuit at code 28, so its theta lay about one count high. The edges deck then found C1 2.3 mV (3.2 fC) below I1 r/C1 after an event's residue and 2.2 mV after a calibration's at tt, and with those charges the model counts 67 and 135 at code 28 at tt, one count low on the one-period calibration, so its theta now lies about 0.1 count below the lowest that the whole circuit's counts allow. Before the net kick was added, the model read -0.22 % at ff_hot, where the comparator leaves 2.4 uV on C1 at each evaluation. At ss_cold the model reads 0.25 % above the transistors, and that difference has not been traced.
+The whole circuit's counts come from the conversion bench's calibration at code 28 in the same run. The model's counts match them at ff_hot and fall one short on the one-period calibration at tt and on both at ss_cold, so its theta lies up to about a count below the whole circuit's. In the run on 100fe6b the model had no edge charge, read the same stretch factors within 0.001 %, and counted one more than the whole circuit at every corner (69 and 136 at tt). The edge charge is taken from C1 held after a residue of the edges deck, against what the source, delays, leakage and one kick give. Before the net kick was added, the model read -0.22 % at ff_hot, where the comparator leaves 2.4 uV on C1 at each evaluation. At ss_cold the model reads 0.25 % above the transistors, and that difference has not been traced.
