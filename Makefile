@@ -2,8 +2,7 @@ PYTHON ?= /usr/bin/python3
 BUILD := build
 export PDK ?= ihp-sg13g2
 
-.PHONY: all test unit logic cosim flow signoff convert crossings settling offset_stress drift_extracted gds layout clean
-.PHONY: model_phases model_mismatch
+.PHONY: all test unit logic cosim flow signoff convert crossings settling offset_stress model_phases model_mismatch drift_extracted gds layout plots clean
 all: rtl gates
 
 include rtl/rules.mk
@@ -90,7 +89,6 @@ layout: gds
 	$(PYTHON) layout/channel_wiring.py
 
 # datasheet figures in doc/ from the build folder of a finished sign-off run, as in make plots RUN=build
-.PHONY: plots
 plots:
 	$(PYTHON) doc/plots.py $(RUN)
 

@@ -47,14 +47,6 @@ def printed(text, names, source):
     return found
 
 
-def deck_body(path):
-    title, body = Path(path).read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT)).rstrip()
-    if body.endswith(".end"):
-        body = body[:-len(".end")]
-    return title, body
-
-
 # block decks and the names each prints
 DECKS = {
     "blocks": ("model_blocks.sp", ["i1_low", "i1_high", "i2_low", "i2_high", "c1_total", "c2_total", "leak1"]),
@@ -69,7 +61,7 @@ def run_decks(conditions, names, workers=3):
     """{deck: {name: value}} of the named decks, run side by side at the corner."""
     runs = []
     for deck in names:
-        title, body = deck_body(ROOT / "benches" / DECKS[deck][0])
+        title, body = tdcrun.deck_body(ROOT / "benches" / DECKS[deck][0])
         runs.append((conditions.preamble(title) + "\n" + body, deck, conditions.folder))
     logs = tdcrun.simulate_all(runs, workers)
     return {deck: printed(log, DECKS[deck][1], deck) for deck, log in zip(names, logs)}
@@ -91,8 +83,8 @@ def trim_law(codes, i2):
 
 def at_reference(low, high):
     """(value at V_REF, fall per volt) of a current measured at the two levels."""
-    slope = (high - low) / (LEVELS[1] - LEVELS[0])
-    return low + slope * (V_REF - LEVELS[0]), -slope
+    value, rise = offset_line({LEVELS[0]: low, LEVELS[1]: high})
+    return value, -rise
 
 
 def comparator_figures(conditions):
@@ -191,9 +183,10 @@ def run_model(folder, parameters):
 def main():
     corner = tdcrun.Conditions()
 
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # two decks at a time beside the comparator's runs, then the trim deck
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
         decks = pool.submit(run_decks, corner, ["stretch", "blocks", "edges", "comparator"], 2)
-        comparator = pool.submit(comparator_figures, corner).result()
+        comparator = comparator_figures(corner)
         table = tdcrun.trim_currents(corner)
         figures = decks.result()
     base, bit_currents, residual = trim_law(*table)

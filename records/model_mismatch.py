@@ -78,7 +78,7 @@ def fitted_codes(model, laws, target=records.TARGET):
 def main():
     conditions = tdcrun.Conditions()
     folder = Path(conditions.folder)
-    title, body = model_bench.deck_body(DECK)
+    title, body = tdcrun.deck_body(DECK)
     log = tdcrun.simulate(conditions.preamble(title) + "\n" + body, "blocks", folder)
     figures = model_bench.printed(log, figure_names(), "blocks")
 

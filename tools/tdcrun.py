@@ -128,12 +128,18 @@ def simulate_all(runs, workers=3):
 TRIM_BENCH = ROOT / "benches" / "trim.sp"
 
 
-def trim_currents(conditions):
-    """I2 of a ramp source with its own bias over the 64 codes, as (codes, i2), from the trim deck."""
-    title, body = TRIM_BENCH.read_text().split("\n", 1)
+def deck_body(path):
+    """(title, body) of a project deck, its $ROOT filled in and its .end taken off, to follow a preamble."""
+    title, body = Path(path).read_text().split("\n", 1)
     body = body.replace("$ROOT", str(ROOT)).rstrip()
     if body.endswith(".end"):
         body = body[:-len(".end")]
+    return title, body
+
+
+def trim_currents(conditions):
+    """I2 of a ramp source with its own bias over the 64 codes, as (codes, i2), from the trim deck."""
+    title, body = deck_body(TRIM_BENCH)
     simulate(conditions.preamble(title) + "\n" + body, "trim_currents", conditions.folder)
     table = np.loadtxt(Path(conditions.folder) / "trim_i2.txt")
     if table.shape != (64, 2):
