@@ -266,7 +266,7 @@ found the cases below.
        CPU-minutes (the supply bench's longest, 8.6 in the run of ``.ci/run``
        on 206970e), and the conversion bench carries the function rows.
      - Covered: ``.ci/run`` prints the CPU and wall time of every bench run.
-       The 45 minutes asked for are not met (ci_time).
+       The 30-minute aim is not met (ci_time).
    * - R5
      - Two calibration counts bracket each channel's theta only to within one
        count.
@@ -318,10 +318,11 @@ the runs that stopped, on the schematic at tt unless named.
        to 1 for any deck with an XSPICE device (see the design failures). The
        testbench now bridges only the logic's own nets and takes the trim
        levels from sources, 10 % less on an idle run and 5 % on a
-       calibration. The 40 % asked for was not reached: the only lever that
-       large is a looser tolerance, which moved K by 0.24 to 0.64 %. Verilator
-       and KLU saved nothing; the transistors' evaluation took 93 % of
-       a channel run.
+       calibration. A 40 % cut was not reached. The levers that large
+       (xtrtol, a looser charge tolerance, a clock without breakpoints)
+       lengthen the comparator latch's steps, so its decisions move (a
+       one-period count 5 to 7 lower) or runs stop. Verilator and KLU saved
+       nothing, and the transistors' evaluation took 93 % of a channel run.
      - Open: listed as cosim_cost. ``make cosim`` still covers DR1.
    * - R10
      - The conversion and function benches each trimmed and calibrated at

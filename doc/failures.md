@@ -246,3 +246,22 @@ Nothing else has been changed in the circuit yet. The sampled-input comparator w
 Two things were checked on the bench itself, in an early version that set the plates by initial condition. Three tolerance sets (reltol 1e-3, 1e-4 and 1e-5) bracketed the trip point at tt within the same 3.805 to 3.813 mV, so the bisection runs at the project's tolerance. The net kick needs reltol 1e-5: a held C1 lost 10 uV an evaluation at reltol 1e-3, 0.45 uV at 1e-4 and gained 0.28 uV at 1e-5, the same as with tighter charge and voltage tolerances (reltol 1e-6 stopped with timestep too small). Each probe is one evaluation from the reset state, because every inner node and the tail are reset each cycle. It has not been compared with an evaluation that follows others on a ramp. The channel decks run at reltol 1e-3, so their ramps may carry a solver drift of C1 of this kind. The stretch deck's K moved by 0.05 % between reltol 1e-3 and 1e-4 (the solver entry above), far less than 10 uV an evaluation would give, so this was not followed further.
 
 The bench took 624 CPU-s at all three corners with 16 samples (3 jobs at a time beside other work): 32 s for each run without mismatch, and 164, 176 and 188 s for the 16 samples at tt, ss_cold and ff_hot. About 40 % of each probe is its operating point, which ngspice reaches only through gmin stepping.
+
+## Looser solver settings and a smoother clock against the cost of a run
+
+Five more levers were run on 2026-12-24 against the stretch deck at tt (copies of commit d66d7cd, mismatch samples by their signoff seeds, up to ten runs at once on the 8-core machine) and one whole-circuit calibration at code 28 (tools/tdcrun.py's calibration deck, run outside signoff with the stretch bench's tt header). The reference for K is the same deck at trtol 0.3 and reltol 3e-4, which took about 265 CPU-s a run.
+
+| Setting | Runs | Stopped | CPU a run | K against trtol 1 | K against the reference |
+|---|---|---|---|---|---|
+| trtol 1 (as committed) | 17 at tt | 0 | 135 to 167 s | | -0.28 to +0.07 % (samples 0, 1, 2, 3 and 5) |
+| trtol 7 | all 51 | 2 (ss_cold samples 6 and 14, at 1.78 and 1.54 us) | 73 to 88 s | -0.07 to +0.32 % (tt) | +0.02 to +0.07 % (samples 0, 1, 2, 3 and 5) |
+| trtol 1, chgtol 1e-13 | 5 at tt | 0 | 72 to 99 s | -0.02 to +0.32 % | -0.02 to +0.05 % (samples 0, 1, 2 and 5) |
+| trtol 1, vntol 10 uV | 3 at tt | 0 | 151 to 155 s | -0.22 to -0.12 % | |
+| clock from a sine source, no breakpoints | 2 at tt | 0 | 120 and 133 s | +0.17 and +0.38 % | +0.24 and +0.10 % |
+| clock from a tanh of a sine, 80 ps edges, no breakpoints | 2 at tt | 2 (at 0.74 and 0.43 us) | | | |
+
+Sample 0 is the run without mismatch, and the reference run of sample 4 stopped at 62.5 ns. The tightest settings (the reference, trtol 1 with reltol 1e-4, trtol 1 with chgtol 1e-15) agree on sample 5 within 0.04 % and on sample 0 within 0.03 %, and trtol 0.3 at reltol 1e-3 read sample 0 0.10 % below the reference. So K from the ramps carries a solver spread of 0.05 to 0.1 % even at tight settings, and up to 0.28 % at the committed one (sample 5 at tt read 66.899 against 67.086). This is the same order as the drift row's margin, and it is the likely carrier of the 0.1 % of the extracted drift that the entry on merged fingers ascribes to the solver.
+
+A looser charge tolerance reads K from the ramps as well as the committed setting, but it breaks the comparator's decisions. The whole-circuit calibration at code 28 with chgtol 1e-13 took 166 CPU-s against 298 s, and counted 61 and 137 where the committed setting counts 68 and 135. Its C1 and C2 ramps matched the committed run's to 0.3 mV, so the comparator tripped about seven periods, 12 mV, before the ramps crossed. This is the count five lower that xtrtol 7 gave (the co-simulation entry above). The latch's decision from a few mV needs short steps while it integrates and regenerates, and the channel decks cannot show this because their K is read from the ramps.
+
+The two clocks without breakpoints test where the time points go. With the pulse source every edge is a breakpoint, after which ngspice restarts with a short step of order one. A sine into the same 50 ohm and clock buffer cut the time points from 27,112 to 16,862, but its slower input edge changed what the buffered clock does to the channel, and K moved by more than the solver's spread. A tanh of a sine keeps the pulse's 80 ps edges without breakpoints, and both runs then stopped with a NaN solution during a latch decision, after only 4,371 and 3,508 time points. So the breakpoints at the clock edges are what hold the latch's steps short at the committed tolerance, and every lever that lengthens those steps either stops runs or moves decisions. None of the five was taken.
