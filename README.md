@@ -66,7 +66,7 @@ The model bench alone at one corner, which simulates the blocks, runs the model 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7926e3c with an empty HOME, on 2026-12-24 with 8 cores. The run on 100fe6b earlier that day gave the same figures for every row but model_agreement, whose model had no edge charge then, and every row that the runs on 206970e and 55e3fa8 (2026-12-23) also judged gave the same figure, except the logic bench's count of checks, which grew with its new cases. Later commits change only the documents, the datasheet's plots and the pending list's wording. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 7926e3c with an empty HOME, on 2026-12-24 with 8 cores. The run on 100fe6b earlier that day gave the same figures for every row but model_agreement, whose model had no edge charge then, and every row that the runs on 206970e and 55e3fa8 (2026-12-23) also judged gave the same figure, except the logic bench's count of checks, which grew with its new cases. Later commits change only the documents, the datasheet's plots, the pending list's wording and the deck reader's code, and the run of `.ci/run` on a clean clone of ef5420c (2026-12-24, 8 cores) gave the same figure for every row. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ CPU (each run's rusage) and longest wall time per bench and corner in the run of
 | tdc | logic (Icarus, around the model) | 1 | 0.7 min | | | 0.7 min |
 | tdc | flow (stock OpenROAD flow and timing) | 1 | 3.4 min | | | 3.5 min |
 
-The whole of `.ci/run` took 52 minutes of wall time and 372.7 CPU-minutes on 8 cores (362.2 of them in the benches), so a 2-core machine would need about 186 minutes, over CI's 120. The tdc configuration's stretch runs took its first 24 minutes, beside the channel's drift, then the conversion bench 23.5 minutes beside the other benches, and the four faults 5 minutes. Before the configurations ran side by side and the conversion bench started its runs together, the run on 55e3fa8 took 53 minutes and 335.7 CPU-minutes without the model and comparator benches and two of the faults. The run on 7926e3c, whose benches are those of 100fe6b but for the model's edge charge, took 62 minutes and 444.2 CPU-minutes (431.3 in the benches, about 222 minutes on 2 cores): every bench took 15 to 26 % more CPU for the same decks and figures, so the machine ran slower that hour. All of these are over the 30-minute aim (ci_time in the pending list). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes.
+The whole of `.ci/run` took 52 minutes of wall time and 372.7 CPU-minutes on 8 cores (362.2 of them in the benches), so a 2-core machine would need about 186 minutes, over CI's 120. The tdc configuration's stretch runs took its first 24 minutes, beside the channel's drift, then the conversion bench 23.5 minutes beside the other benches, and the four faults 5 minutes. Before the configurations ran side by side and the conversion bench started its runs together, the run on 55e3fa8 took 53 minutes and 335.7 CPU-minutes without the model and comparator benches and two of the faults. The run on 7926e3c, whose benches are those of 100fe6b but for the model's edge charge, took 62 minutes and 444.2 CPU-minutes (431.3 in the benches, about 222 minutes on 2 cores): every bench took 15 to 26 % more CPU for the same decks and figures, so the machine ran slower that hour. The run on ef5420c, with the same decks, took 50 minutes and 356 CPU-minutes (344.6 in the benches, about 172 minutes on 2 cores): stretch 130.4, conversion 132.9, the extracted drift 43.7 and supply 7.7 CPU-minutes. All of these are over the 30-minute aim (ci_time in the pending list). Looser solver settings and clocks without breakpoints were measured against it and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes.
 
 ## Layout of the repository
 
