@@ -264,4 +264,4 @@ Sample 0 is the run without mismatch, and the reference run of sample 4 stopped 
 
 A looser charge tolerance reads K from the ramps as well as the committed setting, but it breaks the comparator's decisions. The whole-circuit calibration at code 28 with chgtol 1e-13 took 166 CPU-s against 298 s, and counted 61 and 137 where the committed setting counts 68 and 135. Its C1 and C2 ramps matched the committed run's to 0.3 mV, so the comparator tripped about seven periods, 12 mV, before the ramps crossed. This is the count five lower that xtrtol 7 gave (the co-simulation entry above). The latch's decision from a few mV needs short steps while it integrates and regenerates, and the channel decks cannot show this because their K is read from the ramps.
 
-The two clocks without breakpoints test where the time points go. With the pulse source every edge is a breakpoint, after which ngspice restarts with a short step of order one. A sine into the same 50 ohm and clock buffer cut the time points from 27,112 to 16,862, but its slower input edge changed what the buffered clock does to the channel, and K moved by more than the solver's spread. A tanh of a sine keeps the pulse's 80 ps edges without breakpoints, and both runs then stopped with a NaN solution during a latch decision, after only 4,371 and 3,508 time points. So the breakpoints at the clock edges are what hold the latch's steps short at the committed tolerance, and every lever that lengthens those steps either stops runs or moves decisions. None of the five was taken.
+The two clocks without breakpoints test where the time points go. With the pulse source every edge is a breakpoint, after which ngspice restarts with a short step of order one. A sine into the same 50 ohm and clock buffer cut the time points from 27,112 to 16,862, but its slower input edge changed what the buffered clock does to the channel, and K moved by more than the solver's spread. A tanh of a sine keeps the pulse's 80 ps edges without breakpoints, and both runs then stopped with timestep too small, at 0.74 and 0.43 us, after only 4,371 and 3,508 time points. Where in the circuit these two stops arose was not probed. So the breakpoints at the clock edges are what hold the latch's steps short at the committed tolerance, and every lever that lengthens those steps either stops runs or moves decisions. None of the five was taken.
