@@ -66,7 +66,7 @@ The model bench alone at one corner, which simulates the blocks, runs the model 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7926e3c with an empty HOME, on 2026-12-24 with 8 cores. The run on 100fe6b earlier that day gave the same figures for every row but model_agreement, whose model had no edge charge then, and every row that the runs on 206970e and 55e3fa8 (2026-12-23) also judged gave the same figure, except the logic bench's count of checks, which grew with its new cases. Later commits change only the documents, the datasheet's plots, the pending list's wording and the deck reader's code, and the run of `.ci/run` on a clean clone of ef5420c (2026-12-24, 8 cores) gave the same figure for every row. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 7926e3c with an empty HOME, on 2026-12-24 with 8 cores. The run on 100fe6b earlier that day gave the same figures for every row but model_agreement, whose model had no edge charge then, and every row that the runs on 206970e and 55e3fa8 (2026-12-23) also judged gave the same figure, except the logic bench's count of checks, which grew with its new cases. Later commits change only the documents, the datasheet's plots, the pending list's wording and, in d66d7cd, how the command benches read decks and call runs, and the run of `.ci/run` on a clean clone of ef5420c (2026-12-24, 8 cores) gave the same figure for every row. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|

@@ -249,7 +249,7 @@ The bench took 624 CPU-s at all three corners with 16 samples (3 jobs at a time 
 
 ## Looser solver settings and a smoother clock against the cost of a run
 
-Five more levers were run on 2026-12-24 against the stretch deck at tt (copies of commit d66d7cd, mismatch samples by their signoff seeds, up to ten runs at once on the 8-core machine) and one whole-circuit calibration at code 28 (tools/tdcrun.py's calibration deck, run outside signoff with the stretch bench's tt header). The reference for K is the same deck at trtol 0.3 and reltol 3e-4, which took about 265 CPU-s a run.
+Five more levers were run on 2026-12-24 against the stretch deck, at tt except trtol 7, which ran at all three corners (copies of commit d66d7cd, mismatch samples by their signoff seeds, up to ten runs at once on the 8-core machine) and one whole-circuit calibration at code 28 (tools/tdcrun.py's calibration deck, run outside signoff with the stretch bench's tt header). The reference for K is the same deck at trtol 0.3 and reltol 3e-4, which took about 265 CPU-s a run.
 
 | Setting | Runs | Stopped | CPU a run | K against trtol 1 | K against the reference |
 |---|---|---|---|---|---|
