@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 BUILD := build
 export PDK ?= ihp-sg13g2
 
-.PHONY: all test unit logic cosim flow signoff convert crossings settling offset_stress model_phases model_mismatch drift_extracted gds layout plots clean
+.PHONY: all test unit logic cosim flow signoff convert crossings settling offset_stress model_phases model_mismatch drift_extracted drift_mismatch gds layout plots clean
 all: rtl gates
 
 include rtl/rules.mk
@@ -74,6 +74,10 @@ model_phases:
 model_mismatch:
 	-signoff sim -j 3 records/model_mismatch.toml mismatch --corner tt --out $(BUILD)/records/model_mismatch
 	$(PYTHON) records/model_records.py mismatch --run $(BUILD)/records/model_mismatch
+
+# drift bench over 8 mismatch samples at each corner, schematic with the channel's wiring, outside ci
+drift_mismatch: all
+	signoff sim -j 3 records/drift_mismatch.toml drift --out $(BUILD)/records/drift_mismatch
 
 # drift of the extracted channel at the three corners, the bench of signoff/channel.toml alone
 drift_extracted: gds

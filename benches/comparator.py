@@ -53,7 +53,7 @@ cibias vbp 0 1p
 * comparator on the interpolator's capacitors, with the channel's wire loads
 xbias  vbp vbc vdda 0 tdc_bias
 xint   vbp vbc chg chgb rst1 rampb c1 c2 vdda 0 tdc_interpolator
-xcmp   c2 c1 ckc ramp cmp vdda 0 tdc_comparator
+xcmp   c2 c1 ckc ramp 0 vbp cmp vdda 0 tdc_comparator
 xwire  c1 c2 chg chgb rst1 ramp rampb ckc xint.xi1 xint.si1 0 vbp vbc 0 tdc_channel_wiring
 xcmpld cmpout cmp vddd 0 sg13g2_buf_2
 

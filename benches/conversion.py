@@ -12,17 +12,19 @@ import tdcrun  # noqa: E402
 LSB = tdcrun.PERIOD / 64
 TARGET = 64.0
 CHANNELS = tdcrun.CHANNELS
-AWAKE = tdcrun.edge(105)
+WAKE_LIMIT = 1.0e-6
+WAKE_PHASE = 2.8e-9
+# the last edge that puts the wake run's start within the wake-up limit of PD falling
+AWAKE = tdcrun.edge(int((tdcrun.WAKE + WAKE_LIMIT - WAKE_PHASE - tdcrun.edge(0)) / tdcrun.PERIOD))
 EARLY = tdcrun.edge(14)
 
 # Conversions at the corner, a run each, as (start, interval, row). Every run powers up with PD
-# high. The wake run's start comes 1 us after PD falls; the others start 100 ns after it, once
-# the logic has armed, which a calibration at power-up and another after a power-down show to be
-# settled. The 37.3 ns pairs have residues near (17.2, 19.9) and (19.9, 12.6) ns, the first the
+# high. The wake run starts as late as the wake-up limit allows, within 1 us of PD falling; the
+# others start 100 ns after it, once the logic has armed. The 37.3 ns pairs have residues near (17.2, 19.9) and (19.9, 12.6) ns, the first the
 # longest stop residue; the 4.1 ns pair falls in one period, and the 1000.3 ns pair keeps the stop
 # channel armed for 1.1 us.
 RUNS = {
-    "wake": [(AWAKE + 2.8e-9, 37.3e-9, "interval")],
+    "wake": [(AWAKE + WAKE_PHASE, 37.3e-9, "interval")],
     "interval_b": [(EARLY + 0.1e-9, 37.3e-9, "interval")],
     "short": [(EARLY + 2.8e-9, 4.1e-9, "function")],
     "long": [(EARLY + 7.3e-9, 1000.3e-9, "function")],
@@ -35,8 +37,10 @@ def main():
     corner = tdcrun.Conditions()
     trim = corner.at(1.2, 27.0)
     for name in WAKE_RUNS:
-        if RUNS[name][0][0] - tdcrun.WAKE < 1.0e-6:
-            raise tdcrun.RunError(f"{name} starts {1e9 * (RUNS[name][0][0] - tdcrun.WAKE):.1f} ns after wake-up, not 1 us")
+        after = RUNS[name][0][0] - tdcrun.WAKE
+        if not 0 < after <= WAKE_LIMIT:
+            raise tdcrun.RunError(f"{name} starts {1e9 * after:.1f} ns after PD falls, not within 1 us")
+        print(f"wake_start_ns = {1e9 * after:.1f}")
 
     codes, i2, trimmed = tdcrun.production_trim(trim, meas, TARGET)
     chosen = {channel: trimmed[channel][0] for channel in CHANNELS}
@@ -62,7 +66,9 @@ def main():
     # held constants from the counts alone
     held = {}
     for channel in CHANNELS:
-        ratios = meas.stretch_ratios(codes, i2, chosen[channel], neighbours[channel])
+        # the neighbours' ratios from the trim law, as a tester has them; the dc table's beside them as a record
+        ratios = meas.law_ratios(chosen[channel], neighbours[channel])
+        table_ratios = meas.stretch_ratios(codes, i2, chosen[channel], neighbours[channel])
         points = []
         for index, ratio in enumerate(ratios):
             one, two = tdcrun.calibration_counts(records[f"calibration_{index}"], f"calibration_{index}")[channel]
@@ -78,7 +84,8 @@ def main():
         for index, (code, ratio) in enumerate(zip(neighbours[channel], ratios)):
             k_ramps = tdcrun.ramp_stretch(records[f"calibration_{index}"], meas)[channel]
             print(f"# {channel} at code {code}: K {k * ratio:.4f} from counts, {k_ramps:.4f} from ramps, "
-                  f"{100 * (k * ratio / k_ramps - 1):+.3f} %")
+                  f"{100 * (k * ratio / k_ramps - 1):+.3f} %, ratio {ratio:.5f} from the law, "
+                  f"{table_ratios[index]:.5f} from the dc table")
             if code == chosen[channel]:
                 print(f"k_ramps_{channel} = {k_ramps:.5f}")
                 print(f"k_counts_error_pct_{channel} = {100 * (k / k_ramps - 1):.4f}")

@@ -162,7 +162,7 @@ def with_merged_fingers(conditions):
 BIAS = {"VBP": "vbp", "VBC": "vbc", "VDD": "vdda", "VSS": "0"}
 INTERPOLATOR = {"VBP": "vbp", "VBC": "vbc", "CHG": "chg", "CHGB": "chgb", "RST1": "rst1", "RST2": "rst2",
                 "C1": "c1", "C2": "c2", "VDD": "vdda", "VSS": "0"}
-COMPARATOR = {"INP": "c2", "INN": "c1", "CK": "ckc", "RN": "rn", "OUT": "cmp", "VDD": "vdda", "VSS": "0"}
+COMPARATOR = {"INP": "c2", "INN": "c1", "CK": "ckc", "RN": "rn", "PD": "0", "VBP": "vbp", "OUT": "cmp", "VDD": "vdda", "VSS": "0"}
 
 
 def instance(name, cell, netlist, nodes):

@@ -18,8 +18,8 @@ cibias vbp 0 1p
 
 xbias  vbp vbc vdda 0 tdc_bias
 xint   vbp vbc chg chgb rst1 rampb c1 c2 vdda 0 tdc_interpolator
-xrs    vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
-xcmp   c2 c1 ckc ramp cmp vdda 0 tdc_comparator
+xrs    vbp vbc vbc 0 ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
+xcmp   c2 c1 ckc ramp 0 vbp cmp vdda 0 tdc_comparator
 xwire  c1 c2 chg chgb rst1 ramp rampb ckc xint.xi1 xint.si1 xrs.sum vbp vbc 0 tdc_channel_wiring
 
 * switch levels of a residue and a ramp: i1 into c1, i2 into c2, comparator in reset

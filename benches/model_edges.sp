@@ -14,8 +14,8 @@ ribias vbp 0 10meg
 cibias vbp 0 1p
 
 xbias  vbp vbc vdda 0 tdc_bias
-xpd    low pdo vddd 0 tdc_powerdown
-xch    evt clk arm calgo sync clr pdo t0 t1 t2 t3 t4 t5 vbp vbc beg cmp vdda vddd 0 tdc_channel
+xpd    low vbc vbcs pdo vdda vddd 0 tdc_powerdown
+xch    evt clk arm calgo sync clr pdo t0 t1 t2 t3 t4 t5 vbp vbc vbcs beg cmp vdda vddd 0 tdc_channel
 xwire  xch.c1 xch.c2 xch.chg xch.chgb xch.rst1 xch.ramp xch.rampb xch.ckc xch.xint.xi1 xch.xint.si1 xch.xrs.sum
 + vbp vbc 0 tdc_channel_wiring
 xcmpld cmpout cmp vddd 0 sg13g2_buf_2

@@ -1,8 +1,9 @@
-noise: single-shot jitter of one channel, estimated from .noise of the comparator, ramp sources and capacitor resets
+noise: single-shot jitter of an interval, estimated from .noise of the comparator, ramp sources and capacitor resets
 .include $ROOT/circuits/tdc_bias.spice
 .include $ROOT/circuits/tdc_interpolator.spice
 .include $ROOT/circuits/tdc_ramp_source.spice
 .include $ROOT/circuits/tdc_comparator.spice
+.include $ROOT/benches/channel_wiring.sp
 
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so the figure is an estimate. Every term comes from .noise at a
@@ -21,14 +22,13 @@ btemp  celsius 0 v=temper
 
 * channel core at a held phase
 * The front end is left out, so its steering and clock outputs come from
-* buffers. The wire loads on c1 and c2 are copied from tdc_channel.
+* buffers. The wire loads are the drawn channel's.
 xbias  vbp vbc vdda 0 tdc_bias
 xint   vbp vbc chg chgb low rampb c1 c2 vdda 0 tdc_interpolator
-xrs    vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
-xcmp   c2 c1 low ramp cmp vdda 0 tdc_comparator
+xrs    vbp vbc vbc low ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
+xcmp   c2 c1 low ramp low vbp cmp vdda 0 tdc_comparator
 xcmpld cmpout cmp vddd 0 sg13g2_buf_2
-cw1    c1 0 12f
-cw2    c2 0 25f
+xwire  c1 c2 chg chgb low ramp rampb low xint.xi1 xint.si1 xrs.sum vbp vbc 0 tdc_channel_wiring
 
 * c1 and c2 held by sources whose currents appear at sense1 and sense2
 vc1    c1 0 dc {v1} ac {ac1}
@@ -66,7 +66,7 @@ vreset resetin 0 pwl(0 0 1n 0 1.1n {vddd})
 xbrst  resetn resetin vddd 0 sg13g2_buf_2
 vtp    tranp 0 {level+0.25m}
 vtn    trann 0 {level}
-xtran  tranp trann clock resetn tranout vdda 0 tdc_comparator
+xtran  tranp trann clock resetn low vbp tranout vdda 0 tdc_comparator
 xtrnld tranld tranout vddd 0 sg13g2_buf_2
 
 * linearised comparator
@@ -77,7 +77,7 @@ xtrnld tranld tranout vddd 0 sg13g2_buf_2
 * node capacitances integrate the noise currents.
 vlinp  linp 0 dc {level} ac 1
 vlinn  linn 0 {level}
-xlin   linp linn vdda vdda linout vdda 0 tdc_comparator
+xlin   linp linn vdda vdda low vbp linout vdda 0 tdc_comparator
 lholdx xlin.x holdx {lhold}
 lholdp xlin.p holdp {lhold}
 lholdq xlin.q holdp {lhold}
@@ -113,6 +113,7 @@ set c2 = -1
 set ramp_v2 = -1
 set hold_v2 = -1
 set residue_v2 = -1
+set i1 = -1
 set worst = -1
 
 * ramp phase, c2 held at mid-ramp
@@ -190,6 +191,15 @@ alterparam v2 = 0
 alterparam ac1 = 1
 alterparam ac2 = 0
 reset
+setplot const
+op
+strcmp fresh $curplot const
+if $fresh = 0
+  echo FAIL residue phase operating point
+  quit 1
+end
+let i1 = i(vc1)
+set i1 = "$&i1"
 setplot const
 noise v(sense1) vc1 dec 40 1k 100g
 strcmp fresh $curplot const
@@ -362,14 +372,17 @@ end
 
 * total at the comparator input, in counts of the ramp step
 * Terms are added in quadrature. The bias noise common to i1 and i2 partly
-* cancels in the ratio, which this ignores. Both channels' jitter adds in
-* quadrature on an interval, so its jitter is sqrt(2) times this figure.
+* cancels in the ratio, which this ignores.
 setplot const
 let step = $i2 * $period / $c2
 let ktc_v2 = boltz * $kelvin * (1 / $c1 + 1 / $c2)
 let total_v2 = $worst + $ramp_v2 + $hold_v2 + $residue_v2 + ktc_v2
-let jitter = sqrt(total_v2) / step
-let valid = ($i2 gt 0) * ($c1 gt 0) * ($c2 gt 0) * ($worst gt 0) * ($ramp_v2 gt 0)
+let channel_counts = sqrt(total_v2) / step
+
+* an interval carries both channels' noise, and a count is 64/K of an lsb
+let stretch = ($c2 / $c1) * ($i1 / $i2)
+let jitter = sqrt(2) * channel_counts * 64 / stretch
+let valid = ($i2 gt 0) * ($i1 gt 0) * ($c1 gt 0) * ($c2 gt 0) * ($worst gt 0) * ($ramp_v2 gt 0)
 let valid = valid * ($hold_v2 gt 0) * ($residue_v2 gt 0) * (jitter gt 0) * (jitter lt 100)
 set passed = 0
 if valid > 0
@@ -380,6 +393,7 @@ if $passed = 0 or $failures > 0
   quit 1
 end
 
+let i1_ua = $i1 * 1e6
 let i2_ua = $i2 * 1e6
 let c1_pf = $c1 * 1e12
 let c2_pf = $c2 * 1e12
@@ -390,6 +404,7 @@ let hold_noise_mv = sqrt($hold_v2) * 1000
 let residue_noise_mv = sqrt($residue_v2) * 1000
 let ktc_noise_mv = sqrt(ktc_v2) * 1000
 let total_noise_mv = sqrt(total_v2) * 1000
+echo i1_ua = $&i1_ua
 echo i2_ua = $&i2_ua
 echo c1_pf = $&c1_pf
 echo c2_pf = $&c2_pf
@@ -400,6 +415,8 @@ echo hold_noise_mv = $&hold_noise_mv
 echo residue_noise_mv = $&residue_noise_mv
 echo ktc_noise_mv = $&ktc_noise_mv
 echo total_noise_mv = $&total_noise_mv
+echo stretch_estimate = $&stretch
+echo channel_jitter_counts = $&channel_counts
 echo jitter_lsb = $&jitter
 shell sh $ROOT/tools/run_cpu.sh
 quit 0

@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""Supply current of the whole macro while both interpolators ramp, with the logic as its gate-level netlist."""
+"""Supply current of the whole macro in power-down and while both interpolators ramp, with the logic as its gate-level netlist."""
 
 import sys
 from pathlib import Path
@@ -29,6 +29,9 @@ PORTS = (["clk", "rst_n", "pd"] + bus("cal", 2) + ["beg_start", "beg_stop", "cmp
 RECORDED = {
     "vdda": "i(vdda)",
     "vddd": "i(vddd)",
+    "pins": "i(vpins)",
+    "pd": "v(pd)",
+    "gclk": "v(gclk)",
     "start_ramp": "v(xcore.xstart.ramp)",
     "stop_ramp": "v(xcore.xstop.ramp)",
     "start_c1": "v(xcore.xstart.c1)",
@@ -44,16 +47,23 @@ def edge(index):
     return tdcrun.FIRST_EDGE + index * PERIOD
 
 
-# Reset and power-down are released before the first clock edge, so the logic arms at edge 5.
-# The start then ends on edge 7 and the stop, 1.1 ns ahead of edge 9, on edge 10.
-START = edge(5) + 1.6e-9
+# The run starts from the operating point with PD high, the state of a long power-down, and
+# keeps PD high for a window of whole periods. PD then falls in the clock's low half, so the
+# gated clock's first edge is edge FIRST and the logic arms on edge FIRST + 5. The start then
+# ends on edge FIRST + 7 and the stop, 1.1 ns ahead of edge FIRST + 9, on edge FIRST + 10.
+PD_PERIODS = 3
+PD_BEGIN = edge(1) - PERIOD / 4
+PD_END = PD_BEGIN + PD_PERIODS * PERIOD
+FIRST = PD_PERIODS + 1
+RELEASE = edge(FIRST) - 1.5e-9
+START = edge(FIRST + 5) + 1.6e-9
 STOP = START + 37.3e-9
-BEGIN = edge(10) + PERIOD / 4
+BEGIN = edge(FIRST + 10) + PERIOD / 4
 END = BEGIN + PERIODS * PERIOD
 STOP_TIME = END + PERIOD / 4
 STIMULUS = {
     "rst_n": (0, [(0.5e-9, 1)]),
-    "pd": (1, [(1.0e-9, 0)]),
+    "pd": (1, [(RELEASE, 0)]),
     "start": (0, [(START, 1), (START + 20e-9, 0)]),
     "stop": (0, [(STOP, 1), (STOP + 20e-9, 0)]),
     "cal1": (0, []),
@@ -80,6 +90,8 @@ def subckt_pins(path, name="tdc_control_gates"):
 
 
 def node(pin):
+    if pin == "clk":
+        return "gclk"
     if pin == "VDD":
         return "vddd"
     if pin == "VSS":
@@ -109,20 +121,22 @@ def deck(conditions, gates):
              f'.include "{gates}"',
              f'.include "{ROOT}/benches/core_wiring.sp"',
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}",
+             # the pin drivers stand for the chip outside the macro and have a supply of their own
+             "vpins pins 0 {vddd}",
              "ibias ibias 0 10u", "ribias ibias 0 10meg", "cibias ibias 0 1p",
              f"vclk clksrc 0 pulse(0 {{vddd}} {tdcrun.FIRST_EDGE:g} 100p 100p 4.9n {PERIOD:g})", "rclk clksrc clkin 50",
-             "xbclk clk clkin vddd 0 sg13g2_buf_4"]
+             "xbclk clk clkin pins 0 sg13g2_buf_4"]
 
     for pin in ("start", "stop", "rst_n", "pd", "cal1", "cal0"):
         lines += [f"v{pin} {pin}src 0 {pwl(*STIMULUS[pin])}", f"r{pin} {pin}src {pin}in 50",
-                  f"xb{pin} {pin} {pin}in vddd 0 sg13g2_buf_2"]
+                  f"xb{pin} {pin} {pin}in pins 0 sg13g2_buf_2"]
     # trim pins held at their levels; a static buffer costs as much at every time point as a switching one
     for side in ("ts", "tp"):
         for bit, level in enumerate(tdcrun.bits(tdcrun.DEFAULT_CODE)):
             lines.append(f"v{side}{bit} {side}{bit} 0 {'{vddd}' if level else '0'}")
 
     trims = " ".join(f"{side}{bit}" for side in ("ts", "tp") for bit in range(6))
-    lines += [f"xcore start stop clk ibias pd {' '.join(CONTROLS)} {trims}",
+    lines += [f"xcore start stop clk gclk ibias pd {' '.join(CONTROLS)} {trims}",
               "+ beg_start beg_stop cmp_start cmp_stop vdda vddd 0 tdc_core"]
     connections = " ".join(node(pin) for pin in PORTS)
     lines += [f"xlogic {connections} tdc_control_gates"]
@@ -135,6 +149,8 @@ def deck(conditions, gates):
               "run",
               f"meas tran vdda_avg avg i(vdda) from={BEGIN:.6g} to={END:.6g}",
               f"meas tran vddd_avg avg i(vddd) from={BEGIN:.6g} to={END:.6g}",
+              f"meas tran pd_vdda_avg avg i(vdda) from={PD_BEGIN:.6g} to={PD_END:.6g}",
+              f"meas tran pd_vddd_avg avg i(vddd) from={PD_BEGIN:.6g} to={PD_END:.6g}",
               f"wrdata supply.txt {saved}", ".endc"]
     return "\n".join(lines)
 
@@ -167,11 +183,42 @@ def currents(time, vectors, begin, end):
     """Average supply currents in mA; a source that delivers current reads negative in ngspice."""
     vdda = -1e3 * average(time, vectors["vdda"], begin, end)
     vddd = -1e3 * average(time, vectors["vddd"], begin, end)
+    pins = -1e3 * average(time, vectors["pins"], begin, end)
     if not vdda > 0:
         raise SupplyError(f"VDDA delivers {vdda:.6g} mA")
     if not vddd > 0:
         raise SupplyError(f"VDDD delivers {vddd:.6g} mA, so the logic draws nothing")
-    return {"vdda_ma": vdda, "vddd_ma": vddd, "current_ma": vdda + vddd}
+    if not pins > 0:
+        raise SupplyError(f"the pin drivers' supply delivers {pins:.6g} mA")
+    return {"vdda_ma": vdda, "vddd_ma": vddd, "current_ma": vdda + vddd, "pins_ma": pins}
+
+
+def check_against_ngspice(own, figures, prefix):
+    """The record's averages against ngspice's own, which reads delivered current as negative A.
+
+    VDDD in power-down is about 1 uA of short pulses, which the two averages resolve differently,
+    so the check has a floor of 0.1 uA.
+    """
+    for name in ("vdda", "vddd"):
+        theirs, ours = -1e3 * own[f"{prefix}{name}_avg"], figures[f"{name}_ma"]
+        if abs(theirs - ours) > max(0.01 * ours, 1e-4):
+            raise SupplyError(f"{prefix}{name}: the record gives {ours:.6g} mA, ngspice {theirs:.6g} mA")
+
+
+def check_power_down(time, vectors, begin, end, vddd):
+    """PD stays high through the window, the gated clock stays low and both channels hold C1 and C2 reset."""
+    inside = (time >= begin) & (time <= end)
+    if not np.any(inside):
+        raise SupplyError(f"no record between {begin:.6g} and {end:.6g} s")
+    if vectors["pd"][inside].min() < 0.9 * vddd:
+        raise SupplyError(f"PD drops to {vectors['pd'][inside].min():.3g} V in the power-down window")
+    if vectors["gclk"][inside].max() > 0.1 * vddd:
+        raise SupplyError(f"the gated clock reaches {vectors['gclk'][inside].max():.3g} V in power-down")
+    for channel in ("start", "stop"):
+        for capacitor in ("c1", "c2"):
+            held = np.abs(vectors[f"{channel}_{capacitor}"][inside]).max()
+            if held > 0.01:
+                raise SupplyError(f"{channel} {capacitor.upper()} reaches {held:.3g} V in power-down")
 
 
 def check_conversion(time, vectors, begin, end, vddd):
@@ -204,16 +251,19 @@ def main():
     here = tdcrun.Conditions()
     log = tdcrun.simulate(deck(here, GATES), "supply", here.folder)
     time, vectors = read_record(here.folder / "supply.txt", STOP_TIME)
+    check_power_down(time, vectors, PD_BEGIN, PD_END, here.vdd)
     check_conversion(time, vectors, BEGIN, END, here.vdd)
+    asleep = currents(time, vectors, PD_BEGIN, PD_END)
     found = currents(time, vectors, BEGIN, END)
 
-    # ngspice's own average of the same window, against the record's
-    own = tdcmeas.read_figures(log, ["vdda_avg", "vddd_avg"])
-    for name in ("vdda", "vddd"):
-        theirs, ours = -1e3 * own[f"{name}_avg"], found[f"{name}_ma"]
-        if abs(theirs - ours) > 0.01 * ours:
-            raise SupplyError(f"{name}: the record gives {ours:.6g} mA, ngspice {theirs:.6g} mA")
+    # ngspice's own average of the same windows, against the record's
+    own = tdcmeas.read_figures(log, ["vdda_avg", "vddd_avg", "pd_vdda_avg", "pd_vddd_avg"])
+    check_against_ngspice(own, found, "")
+    check_against_ngspice(own, asleep, "pd_")
 
+    print(f"# power-down window {1e9 * PD_BEGIN:.1f} to {1e9 * PD_END:.1f} ns, {PD_PERIODS} periods with PD high")
+    for name in ("vdda", "vddd", "current"):
+        print(f"pd_{name}_ua = {1e3 * asleep[f'{name}_ma']:.4f}")
     print(f"# window {1e9 * BEGIN:.1f} to {1e9 * END:.1f} ns, {PERIODS} periods with both ramps running")
     for name, value in found.items():
         print(f"{name} = {value:.5f}")

@@ -1,6 +1,7 @@
 trim: ramp current over the 64 trim codes, by dc
 .include $ROOT/circuits/tdc_bias.spice
 .include $ROOT/circuits/tdc_ramp_source.spice
+.include $ROOT/circuits/tdc_powerdown.spice
 
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
@@ -9,9 +10,11 @@ ribias vbp 0 10meg
 cibias vbp 0 1p
 
 xbias  vbp vbc vdda 0 tdc_bias
-xrs    vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
+xpd    pd vbc vbcs pdo vdda vddd 0 tdc_powerdown
+xrs    vbp vbc vbcs pdo ramp rampb t0 t1 t2 t3 t4 t5 c2 vdda 0 tdc_ramp_source
 
 * pins through kit buffers
+xbpd   pd pdin vddd 0 sg13g2_buf_2
 xbrmp  ramp rampin vddd 0 sg13g2_buf_2
 xbrmpb rampb rampbin vddd 0 sg13g2_buf_2
 xbt0   t0 tin0 vddd 0 sg13g2_buf_2
@@ -20,6 +23,7 @@ xbt2   t2 tin2 vddd 0 sg13g2_buf_2
 xbt3   t3 tin3 vddd 0 sg13g2_buf_2
 xbt4   t4 tin4 vddd 0 sg13g2_buf_2
 xbt5   t5 tin5 vddd 0 sg13g2_buf_2
+vpd    pdin 0 0
 vrmp   rampin 0 {vddd}
 vrmpb  rampbin 0 0
 vt0    tin0 0 0
@@ -37,6 +41,7 @@ vc2    c2 0 0.17
 set num_threads=1
 let high = @vddd[dc]
 let i2 = vector(64)
+let ladder_top = vector(2)
 let code = 0
 
 * bits by alter, since alterparam and reset re-read the kit's libraries for every code
@@ -60,6 +65,22 @@ setscale codes
 wrdata trim_i2.txt i2
 let i2_default = i2[28]
 print i2_default
+
+* power-down at code 63: no current reaches c2, and the ladder stays biased
+let bit = 0
+while bit < 6
+  alter vt$&bit dc = $&high
+  let bit = bit + 1
+end
+op
+let ladder_top[0] = v(xrs.n5)
+destroy
+alter vpd dc = $&high
+op
+let powerdown_i2 = i(vc2)
+let ladder_top[1] = v(xrs.n5)
+let powerdown_ladder_shift = ladder_top[1] - ladder_top[0]
+print powerdown_i2 powerdown_ladder_shift
 shell sh $ROOT/tools/run_cpu.sh
 .endc
 .end

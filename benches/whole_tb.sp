@@ -33,7 +33,7 @@ vhigh  high 0 {vddd}
 vlow   low 0 0
 
 * analog core
-xcore  start stop clk ibias pd arm_start arm_stop calgo sync_start sync_stop clr_start clr_stop
+xcore  start stop clk gclk ibias pd arm_start arm_stop calgo sync_start sync_stop clr_start clr_stop
 + ts0 ts1 ts2 ts3 ts4 ts5 tp0 tp1 tp2 tp3 tp4 tp5 beg_start beg_stop cmp_start cmp_stop vdda vddd 0 tdc_core
 
 * wiring inside each drawn channel
@@ -47,8 +47,9 @@ xcore  start stop clk ibias pd arm_start arm_stop calgo sync_start sync_stop clr
 .model to_record dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=50p t_fall=50p)
 .model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=10p
 
-* RST_N and CAL reach only the logic, so they are bridged from their sources.
-abridge [clk rst_nsrc pd cal1src cal0src beg_start beg_stop cmp_start cmp_stop]
+* The logic takes the core's gated clock. RST_N and CAL reach only the logic, so
+* they are bridged from their sources.
+abridge [gclk rst_nsrc pd cal1src cal0src beg_start beg_stop cmp_start cmp_stop]
 + [d_clk d_rst_n d_pd d_cal1 d_cal0 d_beg_start d_beg_stop d_cmp_start d_cmp_stop] to_logic
 alogic [d_clk d_rst_n d_pd d_cal1 d_cal0 d_beg_start d_beg_stop d_cmp_start d_cmp_stop]
 + [d_arm_start d_arm_stop d_calgo d_sync_start d_sync_stop d_clr_start d_clr_stop

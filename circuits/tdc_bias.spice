@@ -2,10 +2,10 @@
 .subckt tdc_bias VBP VBC VDD VSS
 
 * reference diode, 79 units of 126.6 nA (unit 0.3/8)
-* The unit sets c1's swing, i1 2T / c1 = 0.25 V at the longest calibration
-* residue. With 59 units (169.5 nA) c1 and c2 reached 0.34 V, and at ff,
-* 1.08 V and 85 C the ramp source's lsb legs then left saturation before c2
-* got there, which put the drift at 1.08 V and 85 C at +0.7 %.
+* The unit sets c1's swing, i1 2T / c1 = 0.22 V at the longest calibration
+* residue with i1 = 118 units = 14.9 uA. With 59 units (169.5 nA, i1 = 20 uA
+* and 0.29 V on c1) the i1 cascode had no headroom at ss, 1.08 V and 85 C, and
+* the trimmed stretch factor there fell 0.36 %.
 xmref  nref VBP VDD VDD sg13_lv_pmos w=23.7u l=8u ng=79
 * reference cascode, gate at vbc so the diode sees the sources' vds
 xmrefc VBP VBC nref VDD sg13_lv_pmos w=39.5u l=0.5u ng=79

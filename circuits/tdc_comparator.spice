@@ -1,5 +1,5 @@
 * pmos-input strongarm comparator with its output latch
-.subckt tdc_comparator INP INN CK RN OUT VDD VSS
+.subckt tdc_comparator INP INN CK RN PD VBP OUT VDD VSS
 
 * evaluates while CK is high
 xclock CKB CK VDD VSS sg13g2_inv_1

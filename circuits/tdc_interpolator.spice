@@ -1,13 +1,10 @@
 * start or stop interpolator: i1 source, steering, resets, c1 and c2
 .subckt tdc_interpolator VBP VBC CHG CHGB RST1 RST2 C1 C2 VDD VSS
 
-* i1 = 16.1 uA, 127 units of the 0.3/8 source finger at 126.6 nA
-* The 127th fills the odd slot of the shared i1 and i2 source row. As a dummy
-* with its drain on vdd it sat at vds = 0 with its gate on vbp, and runs
-* stopped there with timestep too small.
-xmi1   si1 VBP VDD VDD sg13_lv_pmos w=38.1u l=8u ng=127
-* cascode at the source's current density, vdsat near 0.1 V
-xmi1c  xi1 VBC si1 VDD sg13_lv_pmos w=63u l=0.5u ng=126
+* i1 = 14.9 uA, 118 units of the 0.3/8 source finger, 8 times i2 at code 28
+xmi1   si1 VBP VDD VDD sg13_lv_pmos w=35.4u l=8u ng=118
+* cascode at the source's current density, vdsat 0.10 to 0.14 V
+xmi1c  xi1 VBC si1 VDD sg13_lv_pmos w=59u l=0.5u ng=118
 
 * steering pair, pmos in saturation with their gates on vss when on, so the
 * steered node sits one vsg above vss whichever side conducts, and c1 takes
@@ -17,9 +14,8 @@ xmi1c  xi1 VBC si1 VDD sg13_lv_pmos w=63u l=0.5u ng=126
 xmsc   C1 CHGB xi1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 xmsd   dump CHG xi1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 * dump load, an nmos in triode, holds the dump switch's drain a little above
-* vss, inside c1's range (0.10 to 0.31 V over the corners at the earlier
-* 21.4 uA, not measured again); a poly resistor here stopped transients with
-* timestep too small
+* vss, inside c1's range (0.13 to 0.23 V over the corners and ff, 1.08 V and
+* 85 C); a poly resistor here stopped transients with timestep too small
 xmdump dump VDD VSS VSS sg13_lv_nmos w=1u l=2.5u
 
 * Thick-oxide resets, because a thin-oxide switch leaks about 7 nA/um at
@@ -28,7 +24,10 @@ xmdump dump VDD VSS VSS sg13_lv_nmos w=1u l=2.5u
 xmr1   C1 RST1 VSS VSS sg13_hv_nmos w=2u l=0.45u
 xmr2   C2 RST2 VSS VSS sg13_hv_nmos w=8u l=0.45u
 
-* c1 = 4 units, c2 = 32 units of 326 fF cap_cmim, bottom plates on vss
+* c1 = 4 units, c2 = 33 units of 326 fF cap_cmim, bottom plates on vss
+* The 33rd unit on c2 stands for eight times the wiring and device capacitance
+* that c1 carries beyond c2's own share. Without it k read 62.3 at code 28, 2.7 %
+* below (c2/c1) (i1/i2) with the units alone.
 xc1a   C1 VSS cap_cmim w=14.7u l=14.7u
 xc1b   C1 VSS cap_cmim w=14.7u l=14.7u
 xc1c   C1 VSS cap_cmim w=14.7u l=14.7u
@@ -65,5 +64,6 @@ xc2u29 C2 VSS cap_cmim w=14.7u l=14.7u
 xc2u30 C2 VSS cap_cmim w=14.7u l=14.7u
 xc2u31 C2 VSS cap_cmim w=14.7u l=14.7u
 xc2u32 C2 VSS cap_cmim w=14.7u l=14.7u
+xc2u33 C2 VSS cap_cmim w=14.7u l=14.7u
 
 .ends tdc_interpolator

@@ -390,3 +390,131 @@ the runs that stopped, on the schematic at tt unless named.
        hung run, and every loop in a bench is bounded by a count.
      - Covered: ``.ci/run`` prints every run's CPU from its rusage.
 
+
+Review of the interpolator, the model and the comparator plan
+-------------------------------------------------------------
+
+A review of the drawn channel's landing (P1 to P4), a review of the model,
+logic and datasheet landings (R16 to R21) and a review of the comparator,
+power-down and 20 uA plan (CR1 to CR5) found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - K at the default code read 67.05 at tt, because I1 was 127 source
+       units against 236 of I2 at code 28, so the trim settled near code 39.
+     - serious
+     - I1 is 118 units, eight times I2 at code 28, and C2 has a 33rd unit
+       that makes up for C1's larger share of wiring and device capacitance.
+     - Covered: stretch_process prints K at code 28 at every corner.
+   * - P2
+     - I1 was 16.1 uA where the specification sets 20 uA.
+     - serious
+     - 20 uA was built and left the I1 cascode 104 mV short of its headroom at
+       ss, 1.08 V and 85 C, where the trimmed K fell 0.36 %. I1 is 14.9 uA
+       with the same finger ratios, and the run stands in the design
+       failures.
+     - Recorded: the design failures, "I1 at 20 uA out of headroom".
+   * - P3
+     - Power-down was one buffer, and the macro drew 0.344 mA with PD high.
+     - serious
+     - PD cuts I1 and the I2 base at a switched cascode gate, steers every
+       trim ladder output to VSS with the ladder's feed kept on, and stops the
+       clock of the front ends and the logic at one kit clock gate.
+       Charge-balance gates on VBP and VBC restore them on wake-up.
+     - Covered: power_down_current and wake_up. The current is over its
+       15 uA and stands in the pending list.
+   * - P4
+     - About half of the nominal drift at ss sat in charge at the residues'
+       edges.
+     - serious
+     - Measured against V1, supply and temperature on the interpolator: the
+       edge charge hardly depends on V1, so it enters theta, and the rest of
+       the channel's drift comes from outside the interpolator. No mend was
+       kept.
+     - Recorded: the design failures, "Edge charge of a residue";
+       drift_extracted.
+   * - R16
+     - supply_current has 71 uA of margin on logic without routed wiring.
+     - serious
+     - Later: the supply bench takes each routed net's capacitance from the
+       flow.
+     - Later.
+   * - R17
+     - The held constants took the neighbour codes' ratios from a DC table of
+       the ramp source, which no tester has.
+     - serious
+     - The ratios come from the trim law, 236/(208 + code) about the chosen
+       code. The DC table's ratios are printed beside them.
+     - Covered: the conversion bench.
+   * - R18
+     - The wake-up conversion started 1.0053 us after PD fell, and the guard
+       failed an earlier start.
+     - serious
+     - The wake run starts on the last edge within 1 us of PD falling, and
+       the guard fails a later start.
+     - Covered: wake_up, with the start printed as wake_start_ns.
+   * - R19
+     - The jitter row printed one channel's noise.
+     - serious
+     - The figure is an interval's, sqrt(2) times one channel's noise in
+       counts times 64/K, and the channel's stays as channel_jitter_counts.
+     - Covered: jitter.
+   * - R20
+     - The comparator rows assumed a 2.4 mV ramp step.
+     - serious
+     - Later: the rows in counts of the circuit's own step were built with
+       the preamplifier and withdrawn with it.
+     - Later.
+   * - R21
+     - The comparator's offset moves by 2.2 to 2.8 mV at 3 sigma to the
+       supply and temperature extremes.
+     - serious
+     - A two-stage preamplifier held it to 0.21 to 0.36 mV at 3 sigma on the
+       schematic, but on the drawn channel it moved the trimmed K by up to
+       0.36 %, so it was withdrawn.
+     - Pending: comparator_offset_drift, with the attempts in the design
+       failures.
+   * - CR1
+     - A cut trim ladder needs 2 us or more after a long sleep.
+     - blocking
+     - The ladder's feed stays on in power-down with every output steered to
+       VSS, and every whole-circuit run starts from the operating point with
+       PD high.
+     - Covered: wake_up at every corner.
+   * - CR2
+     - The preamplifier's gain and its change with temperature were not in
+       the drift budget.
+     - serious
+     - Measured: gain 23.7 to 63.4 over the corners, moving by up to 44 %
+       over temperature, which leaves the latch's share near a third of the
+       drift.
+     - Recorded: the design failures, "Comparator offset drift with a
+       preamplifier".
+   * - CR3
+     - The trim stores the I1/I2 mismatch at 27 C, and its drift moves with
+       the sources' gm/Id.
+     - serious
+     - Later: the drift bench over 8 mismatch samples at each corner is a
+       make target (``make drift_mismatch``), not run yet.
+     - Later.
+   * - CR4
+     - PD while a conversion is armed or ramping, with the clock gated.
+     - minor
+     - PD's asynchronous clear is kept.
+     - Covered: the logic testbench, START then PD before STOP and an event
+       while PD is high.
+   * - CR5
+     - A clock gate that acts only in power-down saves nothing while
+       converting.
+     - serious
+     - Later: clock gates inside the logic for the blocks that idle during a
+       conversion.
+     - Later.

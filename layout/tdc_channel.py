@@ -16,8 +16,8 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "tdc_channel.gds")
 
 # device sizes: model, total w (um), l (um), fingers; as in the schematic
 SIZES = {
-    "xint.xmi1": ("pmos", 38.1, 8, 127),
-    "xint.xmi1c": ("pmos", 63, 0.5, 126),
+    "xint.xmi1": ("pmos", 35.4, 8, 118),
+    "xint.xmi1c": ("pmos", 59, 0.5, 118),
     "xint.xmsc": ("pmos", 4, 0.13, 2),
     "xint.xmsd": ("pmos", 4, 0.13, 2),
     "xint.xmr1": ("nmosHV", 2, 0.45, 1),
@@ -27,18 +27,32 @@ SIZES = {
     "xrs.xmb": ("pmos", 3.9, 8, 13),
     "xrs.xmbc": ("pmos", 6.5, 0.5, 13),
     "xrs.xmt": ("pmos", 1.2, 8, 4),
-    "xrs.xmtc": ("pmos", 2, 0.5, 4),
+    "xrs.xgs": ("pmos", 0.3, 8, 1),
+    "xrs.xgnd": ("nmos", 0.5, 4, 1),
+    "xrs.xgf": ("nmos", 1, 2, 1),
     "xrs.ladder_leg": ("pmos", 4, 16, 1),
     "xrs.ladder_series": ("pmos", 8, 16, 2),
     "xrs.bit": ("nmos", 0.3, 0.13, 1),
-    "xrs.xmso": ("nmos", 0.5, 0.13, 1),
+    "xrs.xmso": ("nmos", 2, 0.13, 1),
     "xrs.xmsd": ("nmos", 0.5, 0.13, 1),
+    "xcmp.xtail1": ("pmos", 5.4, 8, 18),
+    "xcmp.xtail2": ("pmos", 5.4, 8, 18),
+    "xcmp.xcut": ("pmos", 4, 0.13, 1),
+    "xcmp.first_half": ("pmos", 5, 0.5, 1),
+    "xcmp.second_half": ("pmos", 2.5, 1, 1),
     "xcmp.xtail": ("pmos", 0.8, 0.2, 1),
     "xcmp.input_half": ("pmos", 5, 0.25, 2),
     "xcmp.latch_p": ("pmos", 1, 0.3, 1),
     "xcmp.latch_n": ("nmos", 1, 0.3, 1),
     "xcmp.reset": ("nmos", 0.3, 0.13, 1),
     "xcmp.load": ("pmos", 3, 1, 1),
+}
+
+# preamplifier loads: rppd w 0.5 um, bends, length a leg (um); each bend adds about 1.18 um, so
+# 16 legs of 25.14 um extract as 420 um and 20 legs of 25.38 um as 530 um
+RESISTORS = {
+    "xcmp.load1": (15, 25.14),
+    "xcmp.load2": (19, 25.38),
 }
 
 # capacitor array
@@ -171,6 +185,28 @@ def mos(model, w, l, ng, gate, a, b, b_side=None):
 def device(key, gate, a, b, b_side=None):
     model, w, l, ng = SIZES[key]
     return mos(model, w, l, ng, gate, a, b, b_side)
+
+
+# bent rppd with both contacts at its foot, pins found from its metal1 contact shapes
+def resistor(key, a, b):
+    bends, leg = RESISTORS[key]
+    chip = CHIP
+    cell = chip.pcell("rppd", w="0.5u", l=f"{leg}u", b=bends, ps="0.18u")
+    box = cell.bbox()
+    x0, y0 = box.left / 1000, box.bottom / 1000
+    contacts = sorted(db.Region(cell.begin_shapes_rec(chip.layer["Metal1"])).each(), key=lambda p: p.bbox().left)
+    if len(contacts) != 2 or bends % 2 == 0:
+        raise RuntimeError(f"{key}: expected two contacts at the foot")
+    pins = []
+    for net, contact in zip((a, b), contacts):
+        centre = contact.bbox().center()
+        px, py = nm(centre.x / 1000 - x0) / 1000, nm(centre.y / 1000 - y0) / 1000
+        pins.append(Pin(net, px, px, py, "Metal1", fixed=True, side="down"))
+
+    def draw(x, y):
+        chip.place(cell, x - x0, y - y0)
+
+    return Block(box.width() / 1000, box.height() / 1000, draw, pins)
 
 
 # ties
@@ -340,13 +376,18 @@ def source_row(groups, gate, source, spare):
 
 
 # capacitor array: 6 x 6 core of c1 and c2 units inside a ring of dummies shorted to vss
+# C2's 33rd unit takes a ring place beside the core's middle, which moves C2's centroid by
+# about a tenth of a pitch.
 def cap_array(chip):
     unit = chip.pcell("cmim", w=f"{SIZES['xint.cap'][1]}u", l=f"{SIZES['xint.cap'][2]}u")
     side = SIZES["xint.cap"][1]
     last = CAP_UNITS - 1
     centre = (CAP_UNITS // 2 - 1, CAP_UNITS // 2)
+    extra = (0, centre[0])
 
     def role(i, j):
+        if (i, j) == extra:
+            return "c2"
         if i in (0, last) or j in (0, last):
             return "dummy"
         if i in centre and j in centre:
@@ -625,8 +666,10 @@ def main():
     # right strip, bottom up
     bits = []
     for k in range(6):
-        bits += [dev("xrs.bit", f"T{k}", f"o{k}", "sum"), dev("xrs.bit", f"t{k}b", f"o{k}", "VSS")]
-    switch_nmos = Row([ptap(), dev("xrs.xmso", "ramp", "sum", "c2"), dev("xrs.xmsd", "rampb", "sum", "VSS"), ptap()],
+        bits += [dev("xrs.bit", f"on{k}", f"o{k}", "sum"), dev("xrs.bit", f"off{k}", f"o{k}", "VSS")]
+    switch_nmos = Row([ptap(), dev("xrs.xmso", "ramp", "sum", "c2"), dev("xrs.xmsd", "rampb", "sum", "VSS"), ptap(),
+                       dev("xrs.xgnd", "nsk", "VSS", "nsk"), dev("xrs.xgnd", "nsk", "VSS", "lg"),
+                       dev("xrs.xgf", "VBC", "lg", "VDDA"), ptap()],
                       right)
     bit_nmos = Row([ptap()] + bits[:6] + [ptap()] + bits[6:] + [ptap()], right)
     latch_nmos = Row([ptap(), dev("xcmp.latch_n", "op", "VSS", "on"), dev("xcmp.latch_n", "on", "VSS", "op"),
@@ -645,7 +688,10 @@ def main():
                            ("sg13g2_nand2_1", {"Y": "rb", "A": "on", "B": "ramp"}),
                            ("sg13g2_nand2_1", {"Y": "CMP", "A": "sn", "B": "outb"}),
                            ("sg13g2_nand3_1", {"Y": "outb", "A": "rb", "B": "CMP", "C": "ramp"})]
-                          + [("sg13g2_inv_1", {"Y": f"t{k}b", "A": f"T{k}"}) for k in range(5, -1, -1)],
+                          + [("sg13g2_inv_1", {"Y": "pdb", "A": "PD"})]
+                          + [cell for k in range(5, -1, -1)
+                             for cell in (("sg13g2_nand2_1", {"Y": f"off{k}", "A": f"T{k}", "B": "pdb"}),
+                                          ("sg13g2_inv_1", {"Y": f"on{k}", "A": f"off{k}"}))],
                           "VDDA", "VSS")
     front_a = stdrow([("sg13g2_nor2_1", {"Y": "rstn", "A": "CLR", "B": "PD"}),
                       ("sg13g2_dfrbp_1", {"Q": "evq", "CLK": "EVT", "D": "ARM", "RESET_B": "rstn"}),
@@ -661,24 +707,23 @@ def main():
                       ("sg13g2_buf_1", {"X": "rampb", "A": "endqn"}),
                       ("sg13g2_inv_1", {"Y": "cmpn", "A": "CMP"}),
                       ("sg13g2_and3_1", {"X": "ckc", "A": "CLK", "B": "endq", "C": "cmpn"})], "VDDD", "VSS")
-    switch_row = Row([ptap(), dev("xint.xmdump", "VDDA", "idump", "VSS"), ptap(),
-                      [dev("xint.xmr1", "rst1", "VSS", "c1")], dev("xint.xmr2", "rampb", "VSS", "c2"), ptap()],
-                     right, gap=2.0)
+    # above the array: preamplifier loads, front end and the capacitor switches in one row
+    front_row = Row([ptap(), front_a, front_b, ptap(), dev("xint.xmdump", "VDDA", "idump", "VSS"),
+                                        ptap(), dev("xint.xmr1", "rst1", "VSS", "c1"),
+                                        dev("xint.xmr2", "rampb", "VSS", "c2"), ptap()],
+                    0.0, gap=2.0)
 
-    def cell_row(block):
-        return Row([block], right)
-
-    right_rows = [switch_nmos, bit_nmos, latch_nmos, pmos_row, cell_row(analog_cells), cell_row(front_a),
-                  cell_row(front_b), switch_row]
+    right_rows = [switch_nmos, bit_nmos, latch_nmos, pmos_row, Row([analog_cells], right)]
 
     # top band, bottom up
-    cascodes = half("xint.xmi1c", 4, "VBC", "si1", "xi1")
-    # 144 slots in point-symmetric pairs; the odd i1 finger takes the slot that no pair fills
-    sources = source_row([("si1", SIZES["xint.xmi1"][3] - 1), ("sb", SIZES["xrs.xmb"][3]), ("st", SIZES["xrs.xmt"][3])],
-                         "VBP", "VDDA", ("si1", 1))
+    cascodes = half("xint.xmi1c", 4, "VBCS", "si1", "xi1")
+    # 136 slots in point-symmetric pairs; two i1 fingers take the slots that the odd groups leave
+    sources = source_row([("si1", SIZES["xint.xmi1"][3] - 2), ("sb", SIZES["xrs.xmb"][3]), ("n5", SIZES["xrs.xmt"][3]),
+                          ("nsk", SIZES["xrs.xgs"][3])],
+                         "VBP", "VDDA", ("si1", 2))
     source_band = Row([ntap(), cascodes[0], ntap(), cascodes[1], ntap(), cascodes[2], ntap(), cascodes[3], ntap(),
                        device("xint.xmsc", "chgb", "xi1", "c1"), device("xint.xmsd", "chg", "xi1", "idump"), ntap(),
-                       device("xrs.xmbc", "VBC", "sb", "sum"), device("xrs.xmtc", "VBC", "st", "n5"), ntap(), sources],
+                       device("xrs.xmbc", "VBCS", "sb", "sum"), ntap(), sources],
                       0.0)
     ladder = [("n5", "o5", "leg"), ("n5", "n4", "series"), ("n4", "o4", "leg"), ("n4", "n3", "series"),
               ("n3", "o3", "leg"), ("n3", "n2", "series"), ("n2", "o2", "leg"), ("n2", "n1", "series"),
@@ -689,11 +734,11 @@ def main():
         blocks = [ntap()]
         for a, b, kind in part:
             # a tap beside every device keeps each finger within the latch-up rule's 20 um of a tie
-            blocks.append(device(f"xrs.ladder_{kind}", "VSS", a, b, b_side="down"))
+            blocks.append(device(f"xrs.ladder_{kind}", "lg", a, b, b_side="down"))
             blocks.append(ntap())
         ladder_rows.append(Row(blocks, 0.0))
 
-    rows = right_rows + [source_band] + ladder_rows
+    rows = right_rows + [front_row, source_band] + ladder_rows
     width_right = max(r.x1 for r in rows) + 1.0
     channels_x = []
     for k in range(len(rows) + 1):
@@ -703,7 +748,7 @@ def main():
 
     # port labels on the risers, or on the trunk where a port needs none
     ports = ["EVT", "CLK", "ARM", "CALGO", "SYNC", "CLR", "PD", "T0", "T1", "T2", "T3", "T4", "T5",
-             "VBP", "VBC", "BEG", "CMP", "VDDA", "VDDD", "VSS"]
+             "VBP", "VBC", "VBCS", "BEG", "CMP", "VDDA", "VDDD", "VSS"]
     for port in ports:
         if port in risers:
             ys = [c.tracks[port] for c in channels if port in c.tracks]

@@ -249,8 +249,10 @@ module tdc_model_channel #(
 endmodule
 
 // tdc_core: both channels on the channel's parameters. Bias and power-down
-// are ideal here, since no source is cut in power-down and the reference
-// holds its level. The scales and offsets set the two channels apart.
+// are ideal here: the sources are cut in power-down, but the charge-balance
+// gates return VBP and VBC to level within tens of ns of wake-up, so every
+// conversion sees settled sources. The scales and offsets set the two
+// channels apart.
 module tdc_model #(
     parameter real     I1             = 16.172e-6,
     parameter real     G1             = 1.07e-9,

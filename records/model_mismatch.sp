@@ -18,16 +18,16 @@ xbias  vbp vbc vdda 0 tdc_bias
 
 * start channel
 xints  vbp vbc chg chgb rst1 rampb c1s c2s vdda 0 tdc_interpolator
-xrss   vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2s vdda 0 tdc_ramp_source
-xcmps  c2s c1s ckcs ramp cmps vdda 0 tdc_comparator
+xrss   vbp vbc vbc 0 ramp rampb t0 t1 t2 t3 t4 t5 c2s vdda 0 tdc_ramp_source
+xcmps  c2s c1s ckcs ramp 0 vbp cmps vdda 0 tdc_comparator
 xwires c1s c2s chg chgb rst1 ramp rampb ckcs xints.xi1 xints.si1 xrss.sum vbp vbc 0 tdc_channel_wiring
 xclks  ckcs clkr vddd 0 sg13g2_buf_2
 xlds   lds cmps vddd 0 sg13g2_buf_2
 
 * stop channel
 xintp  vbp vbc chg chgb rst1 rampb c1p c2p vdda 0 tdc_interpolator
-xrsp   vbp vbc ramp rampb t0 t1 t2 t3 t4 t5 c2p vdda 0 tdc_ramp_source
-xcmpp  c2p c1p ckcp ramp cmpp vdda 0 tdc_comparator
+xrsp   vbp vbc vbc 0 ramp rampb t0 t1 t2 t3 t4 t5 c2p vdda 0 tdc_ramp_source
+xcmpp  c2p c1p ckcp ramp 0 vbp cmpp vdda 0 tdc_comparator
 xwirep c1p c2p chg chgb rst1 ramp rampb ckcp xintp.xi1 xintp.si1 xrsp.sum vbp vbc 0 tdc_channel_wiring
 xclkp  ckcp clkr vddd 0 sg13g2_buf_2
 xldp   ldp cmpp vddd 0 sg13g2_buf_2

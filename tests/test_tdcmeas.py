@@ -398,3 +398,14 @@ def test_worst_bad_input():
         tdcmeas.worst([])
     with pytest.raises(MeasureError, match="non-finite"):
         tdcmeas.worst([1.0, math.nan])
+
+
+def test_law_ratios_from_the_law_alone():
+    # k falls as the code rises, so a higher neighbour has a ratio below one
+    assert tdcmeas.law_ratios(28, [27, 28, 29]) == pytest.approx([236 / 235, 1.0, 236 / 237])
+    assert tdcmeas.law_ratios(0, [63]) == pytest.approx([208 / 271])
+    assert tdcmeas.law_ratios(28, [29], base=100) == pytest.approx([128 / 129])
+    with pytest.raises(tdcmeas.MeasureError):
+        tdcmeas.law_ratios(28, [64])
+    with pytest.raises(tdcmeas.MeasureError):
+        tdcmeas.law_ratios(-1, [27])

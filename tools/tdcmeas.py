@@ -7,6 +7,8 @@ import numpy as np
 
 DEFAULT_CODE = 28
 TRIM_CODES = 64
+# trim law, i2 = u (TRIM_BASE + code)
+TRIM_BASE = 208
 LSB_PER_PERIOD = 64
 
 
@@ -192,6 +194,14 @@ def stretch_ratios(codes, i2, code, others):
         if not 0 <= each < TRIM_CODES:
             raise MeasureError(f"trim code {each} is outside 0 to {TRIM_CODES - 1}")
     return [float(current[code] / current[other]) for other in others]
+
+
+def law_ratios(code, others, base=TRIM_BASE):
+    """K at each of the other codes over K at code, from the trim law alone, as a tester has it."""
+    for each in (code, *others):
+        if not 0 <= each < TRIM_CODES:
+            raise MeasureError(f"trim code {each} is outside 0 to {TRIM_CODES - 1}")
+    return [(base + code) / (base + other) for other in others]
 
 
 def neighbour_codes(code, count=3):

@@ -265,14 +265,17 @@ class Record:
         return meas.ramp_duration(times[keep], diff[keep], start)
 
 
-WAKE = 50e-9
+# PD falls ahead of the logic's reset release, so the sources that power-down cuts have 140 ns
+# to settle before the first calibration.
+WAKE = 10e-9
+RESET_RELEASE = 40e-9
 CALIBRATION_BEGIN = 150e-9
 CALIBRATION_TIME = 2.5e-6
 
 
 def power_up(release=WAKE):
     """Power applied with PD high and the logic in reset, so the front ends start cleared; PD falls at release."""
-    return {"pd": [(0.0, 1), (release, 0)], "rst_n": [(40e-9, 1)]}
+    return {"pd": [(0.0, 1), (release, 0)], "rst_n": [(RESET_RELEASE, 1)]}
 
 
 def calibration_stimulus(begin=CALIBRATION_BEGIN):

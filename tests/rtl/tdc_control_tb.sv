@@ -16,6 +16,17 @@ module tdc_control_tb;
     logic       pd = 1'b0;
     logic [1:0] cal = 2'b00;
 
+    // The macro's clock gate feeds the logic and the front ends alike. Its enable,
+    // not PD, is latched while the clock is low.
+    logic       clock_enable;
+    logic       gclk;
+
+    always_latch
+        if (!clk)
+            clock_enable = !pd;
+
+    assign gclk = clk & clock_enable;
+
     logic        beg_start, beg_stop, cmp_start, cmp_stop;
     logic        arm_start, arm_stop, calgo, sync_start, sync_stop, clr_start, clr_stop;
     logic        valid, busy, overflow;
@@ -24,7 +35,7 @@ module tdc_control_tb;
     logic [18:0] code;
 
     tdc_control dut (
-        .clk        (clk),
+        .clk        (gclk),
         .rst_n      (rst_n),
         .pd         (pd),
         .cal        (cal),
@@ -66,7 +77,7 @@ module tdc_control_tb;
         .START_OFFSET   (1.7e-3),
         .STOP_OFFSET    (3.2e-3)
     ) model (
-        .clk        (clk),
+        .clk        (gclk),
         .start      (1'b0),
         .stop       (1'b0),
         .pd         (pd),
@@ -188,6 +199,12 @@ module tdc_control_tb;
         if (rst_n && !pd && sync_start && !busy)
             busy_gaps++;
     end
+
+    int gated_edges = 0;
+
+    always @(posedge gclk)
+        if (pd)
+            gated_edges++;
 
     // waits
 
@@ -702,6 +719,54 @@ module tdc_control_tb;
         check_release("power-down release after calibration");
         run_calibration(2'b10, two_start, two_stop);
 
+        // start, then power-down after the logic saw it and before its end edge; the stop comes after release
+        wait_ready(ok);
+        next_slot(slot);
+        fork
+            model.start_channel.fire(slot + 3.3, visible_time(slot + 3.3, NATURAL));
+        join_none
+        #(slot + 13.3 - $realtime);
+        check(busy && sync_start && model.start_channel.running && model.start_channel.ramp_edge < 0,
+              "start then power-down: start seen, residue running");
+        pd = 1'b1;
+        #0.1;
+        check_aborted("start then power-down");
+        check(!model.start_channel.running && !beg_start, "start then power-down: start residue discarded");
+        repeat (30) @(negedge clk);
+        check_aborted("start then power-down, held");
+        #2.2;
+        pd = 1'b0;
+        check_release("release after start then power-down");
+        check(!valid && !overflow && code == '0 && coarse == '0, "start then power-down: no result after release");
+        stray_stop(4.4, "stop after start then power-down");
+        check_quiet(1100, "after start then power-down");
+        check(!valid && !overflow && code == '0, "start then power-down: no stray code");
+        convert(3.9, 391.3, "first pair after start then power-down");
+
+        // start and stop while powered down
+        convert(2.7, 270.0, "before events in power-down");
+        check(valid, "valid before events in power-down");
+        @(negedge clk);
+        #1.4;
+        pd = 1'b1;
+        #0.1;
+        check_aborted("events in power-down");
+        fork
+            model.start_channel.fire($realtime + 12.3, $realtime + 12.34);
+            model.stop_channel.fire($realtime + 49.6, $realtime + 49.64);
+        join_none
+        repeat (10) @(negedge clk);
+        check_aborted("start and stop in power-down");
+        check(!model.start_channel.running && !model.stop_channel.running && !beg_start && !beg_stop,
+              "no residue began in power-down");
+        check(code == '0 && coarse == '0 && fine_start == '0 && fine_stop == '0, "result cleared by power-down");
+        #1.7;
+        pd = 1'b0;
+        check_release("release after events in power-down");
+        check_quiet(1100, "after events in power-down");
+        check(!valid && !overflow && code == '0, "events in power-down: no stray code");
+        convert(5.55, 555.5, "first pair after events in power-down");
+
         // reset during a conversion
         wait_ready(ok);
         next_slot(slot);
@@ -723,6 +788,7 @@ module tdc_control_tb;
 
         // summary
         check(busy_gaps == 0, $sformatf("busy low with the start seen at %0d edges", busy_gaps));
+        check(gated_edges == 0, $sformatf("%0d clock edges reached the logic in power-down", gated_edges));
         check(model.start_channel.faults == 0 && model.stop_channel.faults == 0,
               $sformatf("front-end faults %0d %0d", model.start_channel.faults, model.stop_channel.faults));
         check(unknown_mask == '0, $sformatf("unknown output bits %b", unknown_mask));

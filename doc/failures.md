@@ -265,3 +265,45 @@ Sample 0 is the run without mismatch, and the reference run of sample 4 stopped 
 A looser charge tolerance reads K from the ramps as well as the committed setting, but it breaks the comparator's decisions. The whole-circuit calibration at code 28 with chgtol 1e-13 took 166 CPU-s against 298 s, and counted 61 and 137 where the committed setting counts 68 and 135. Its C1 and C2 ramps matched the committed run's to 0.3 mV, so the comparator tripped about seven periods, 12 mV, before the ramps crossed. This is the count five lower that xtrtol 7 gave (the co-simulation entry above). The latch's decision from a few mV needs short steps while it integrates and regenerates, and the channel decks cannot show this because their K is read from the ramps.
 
 The two clocks without breakpoints test where the time points go. With the pulse source every edge is a breakpoint, after which ngspice restarts with a short step of order one. A sine into the same 50 ohm and clock buffer cut the time points from 27,112 to 16,862, but its slower input edge changed what the buffered clock does to the channel, and K moved by more than the solver's spread. A tanh of a sine keeps the pulse's 80 ps edges without breakpoints, and both runs then stopped with timestep too small, at 0.74 and 0.43 us, after only 4,371 and 3,508 time points. Where in the circuit these two stops arose was not probed. So the breakpoints at the clock edges are what hold the latch's steps short at the committed tolerance, and every lever that lengthens those steps either stops runs or moves decisions. None of the five was taken.
+
+## Comparator offset drift with a preamplifier
+
+The bare StrongARM's trip point moved by 2.2 to 2.8 mV at 3 sigma between 1.2 V and 27 C and the supply and temperature extremes (entry above). A two-stage PMOS preamplifier at a fixed current from VBP now sits ahead of the latch. Each stage's pair runs in weak inversion, so its gain is the load drop over n kT/q, and rppd loads hold the stage delay. All runs below are `signoff sim signoff/tdc.toml comparator --corner C` with 16 mismatch samples on the schematic, on the working tree of 2026-12-24 with the unit source at 126.6 nA. Drift is given as sigma of the largest change of the trip point to an extreme, in mV and in counts of the circuit's own ramp step at 3 sigma.
+
+| Design | Corner | Drift sigma | Drift at 3 sigma | Other |
+|---|---|---|---|---|
+| bare StrongARM (before) | tt | 0.75 mV | 1.25 counts | |
+| fallback: bare StrongARM, tail a VBP source of 29 uA | tt | 0.42 mV | 0.77 count | offset 3.87 +- 5.58 mV; latch slow near the trip |
+| fallback, tail of 100 uA | tt | 0.80 mV | 1.4 counts | |
+| first cut: stages of 24 and 14 units, loads 340 and 380 um | tt | 0.11 mV | 0.19 count | gain 21.9, delay 17.2 ns |
+| stages of 18 and 20 units, loads 420 and 530 um, latch pair 20/0.25 um | tt | 0.069 mV | 0.12 count | gain 37, delay 28.9 ns |
+| the same | ss_cold | 0.57 mV | | the latch did not resolve within an evaluation at 1.08 V and -40 C; rejected |
+| latch pair 10/0.5 um in four fingers, latch tail 3.2/0.2 um (kept) | tt | 0.085 mV | 0.147 count | gain 37.1, delay 27.4 ns |
+| the same | ss_cold | 0.069 mV | 0.136 count | gain 63.4, delay 30.4 ns |
+| the same | ff_hot | 0.121 mV | 0.186 count | gain 23.7, delay 24.7 ns |
+
+Switching off the mismatch of single devices on three tt samples split the remaining drift into three shares of about 0.04 mV sigma each: the latch's offset over a preamplifier gain that changes by +44 % at -40 C and -27 % at 85 C, the second stage's offset over the first stage's gain, and the first pair's current-factor term, which is proportional to absolute temperature. A stronger latch tail, needed for the latch to resolve at ss_cold, cost drift (0.069 to 0.085 mV sigma at tt), and a larger second-stage pair or a longer load pushed the delay past 33 ns and its change past 0.8 ns. So the kept design misses the row's 0.1 count at 3 sigma by about half at tt and ff_hot, and stays pending. Offset storage around the preamplifier, or a tail current that tracks absolute temperature, are the next steps.
+
+The preamplifier was then drawn into the channel (stages of 18 and 18 units, so that every finger of the shared source row has a point-symmetric partner, and four bent rppd loads), with DRC and LVS clean. On that drawn channel the drift bench (`signoff sim -j 3 signoff/channel.toml drift`, 2026-12-24) read the trimmed K +0.33 % off at tt and +0.36 % off at ff_hot, both at 1.32 V and 85 C, against the specification's 0.3 %, where the schematic with the lumped wiring read -0.10 to +0.06 % at tt. Forcing the trim to code 28 left +0.29 % at tt, and tying the sources' switched cascode gate straight to VBC changed nothing. The same channel with the bare StrongARM in place of the preamplifier read -0.238 to +0.172 % over the three corners. The carrier on the drawn channel is not separated; the preamplifier's outputs couple to C1 and C2 (about 1.5 fF each in the extraction) and its first stage's resistor bodies slow it there, and most likely its input devices' charge at the crossing then moves with temperature, though no run has shown it. The preamplifier was withdrawn, so the bare StrongARM stays in the channel and comparator_offset_drift stays pending; the preamplifier's design and its bench are kept on the branch comparator-preamplifier.
+
+## I1 at 20 uA out of headroom at ss, 1.08 V and 85 C
+
+The specification's I1 of 20 uA was built with the reference diode at 59 units (169.5 nA a unit), I1 at 118 units and C2 at 33 units, which gave K = 64.26 at code 28 at tt and the trim rows at all three corners. C1 then reaches 0.29 V at the two-period residue at tt. An operating point with C1 and C2 held at 0.34 V showed the I1 cascode 104 mV short of Vdsat + 50 mV at ss, 1.08 V and 85 C, and the I1 steering switch 71 mV short at ff, 1.08 V and 85 C; wider cascodes only moved the shortfall to the source. The drift bench on the schematic with the channel's wiring (`signoff sim -j 3 records/drift_mismatch.toml drift --samples 0`, 2026-12-24) then read the trimmed K at ss_cold 0.36 % low at 1.08 V and 85 C, past the specification's 0.3 %, and its run at tt, 1.08 V and -40 C stopped with timestep too small at vbp.
+
+Fix: the reference diode is back at 79 units (126.6 nA), so I1 is 14.9 uA and C1 reaches 0.21 V at tt, with the same finger ratios and so nearly the same K (64.05 at code 28 at tt with the preamplifier's input on C1). The lower current lowers the ramp step to about 1.76 mV, which raises the comparator's figures against a step and the jitter estimate.
+
+The trim ladder's feed lost its cascode in the same change. With the feed cascode on VBC, the feed, the ladder's span and the lsb legs could not fit under 1.08 V at ff and 85 C with C2 at 0.34 V: the lsb leg was 118 mV short, and I2 at code 63 fell 0.44 % at 0.34 V. The ladder's gates now sit on a node one NMOS Vgs below VBC. A ladder gate raised on a follower with the feed cascode kept left the cascode 189 mV short.
+
+## VBP and VBC pulled off level at wake-up with the sources cut
+
+With I1, the I2 base and the preamplifier tails cut in power-down, the cut sources sit in triode with their whole channel and give part of that charge back through their gates on wake-up. In the analog core alone at tt (logic outputs held by sources, PD high at the operating point), VBP fell 63 mV and I1 was 22 % off 80 ns after PD fell, and still outside 0.1 % 560 ns after it; VBC rose 29 mV as the cascode gates brought their charge from VDDA. Holding the cut source's drain at its running level is not possible, because a source with its gate on VBP and its drain held there conducts I1.
+
+Fix: two charge-balance gates, driven from PD, take the opposite charge on the same edge: about one source unit of PMOS gate on VBP for three cut units, and 71 fingers of 1/0.5 um PMOS gate on VBC. Sizing runs at tt: 160 um2 of gate on VBP left -31 mV and 320 um2 overshot by 6 mV; 100, 112 and 125 units left -8.4, -3.7 and +1.0 mV at 25 ns; on VBC 50, 70 and 90 fingers left +8.3, +1.7 and -4.8 mV. A 92 fF MIM capacitor to the wake node beside a smaller gate was worse at ss_cold and ff_hot, and was not kept. With 121 and 75 units on the earlier source counts, I1 was within 0.1 % 33 ns after PD fell at tt, 248 ns at ss_cold and 383 ns at ff_hot. With the preamplifier's tails counted (114 and 71 units) I1 at tt was within 0.1 % after 34 ns, and within 0.05 % at 100 ns. Without the preamplifier the VBP gate is 89 units, scaled by the cut units and not run again.
+
+## Power-down current over 15 uA
+
+The supply bench with PD held high from the operating point read 16.35 uA at tt (VDDA 15.03 uA, VDDD 1.32 uA) on the working tree of 2026-12-24 with the 20 uA bias. VDDA carries the 10 uA reference, about 3.8 uA in the VBC branch's two legs and 1.0 uA in the two ladder feeds. Halving the VBC branch would bring it under 15 uA, but VBC's headroom and its recovery after wake-up then need a new run, so it stays pending.
+
+## Edge charge of a residue
+
+A probe of the interpolator with the front end's steering drivers, its comparator unclocked and the channel's wire loads (20 uA design, ss, residues of 2.5 to 25 ns at reltol 1e-4) read V1 against the residue. The step V1(20 ns) - V1(10 ns) over I1 moved by at most 0.03 % between 1.2 V and 27 C and 1.08 V and -40 C, and by 0.11 % at 1.08 V and 85 C, where the I1 cascode was squeezed. The intercept, the charge of the residue's two edges, was -4.5 to -7.2 fC; it moved by about 2 fC between 1.08 and 1.32 V but hardly with V1, so it enters theta and not K. Releasing C1's reset 5 ns before the steering turns on moved the step by 0.014 %. C1 drooped by 0.005 to 0.013 mV/us with the comparator idle, and by 0.32 to 0.39 mV/us while the comparator was clocked in the channel. In the channel decks the step fell 0.153 % from 1.2 V and 27 C to 1.08 V and -40 C where the interpolator alone fell 0.034 %, so the rest comes from outside the interpolator, most likely the comparator's input while it is clocked; this has not been separated by a run, and no mend was kept.

@@ -15,7 +15,7 @@ Both sources have an output conductance (G1, G2) about 0.17 V, so C1 and C2 char
     N = ceil(K r / T + theta),  K = (C2/C1) (I1/I2)
     theta = K (t_end - t_begin)/T + (t_ramp - t_sample)/T + (V_offset + Q_edge/C1) C2 / (I2 T)
 
-The functions stretch() and theta() of each channel return these two, and the logic's testbench uses them as the stored constants. PD clears the front ends as CLR does. The bias and the power-down switches are not modelled, because no source is cut in power-down.
+The functions stretch() and theta() of each channel return these two, and the logic's testbench uses them as the stored constants. PD clears the front ends as CLR does. The bias and the power-down switches are not modelled. The sources are cut in power-down, but their charge-balance gates bring them back within 0.1 % about 35 ns after PD falls at tt (a transistor run of the core alone), well before the first event a bench can apply.
 
 ## Parameters and where they come from
 
