@@ -6,7 +6,7 @@ The [datasheet](doc/datasheet.md) gives the pins, timing, production trim and re
 
 ```
  IBIAS 10 uA --> tdc_bias --VBP,VBC--+----------------------------------+
- PD ----------> tdc_powerdown --PDO->|  tdc_channel (start, stop)       |
+ PD ----------> tdc_powerdown --PDO,VBCS->  tdc_channel (start, stop)  |
                                      |  tdc_frontend   event, end flops |<-- START or STOP
  TRIM_START/STOP[5:0] -------------->|  tdc_interpolator  I1, C1, C2    |
                                      |  tdc_ramp_source   I2 and trim   |
@@ -18,7 +18,7 @@ The [datasheet](doc/datasheet.md) gives the pins, timing, production trim and re
                                       fine counters, calibration pulses --> CODE, VALID
 ```
 
-During a residue r (one to two clock periods, from the event to the second clock edge after it) a cascoded 16.1 uA PMOS source, steered by a PMOS pair held in saturation, charges C1 = 1.3 pF of cap_cmim to at most 0.25 V. A second source of about I/8.5, set by a 6-bit trim, then ramps C2 = 8·C1 from zero until a PMOS-input StrongARM comparator, clocked at 100 MHz, sees C2 pass C1. The fine counter counts the clock edges of the ramp, N = ceil(K·r/T + θ) with K = 64, and the interval is
+During a residue r (one to two clock periods, from the event to the second clock edge after it) a cascoded 14.9 uA PMOS source, steered by a PMOS pair held in saturation, charges C1 = 1.3 pF of cap_cmim to at most 0.25 V. A second source of I/8 at the default trim code 28, set by a 6-bit trim, then ramps C2 from zero until a PMOS-input StrongARM comparator, clocked at 100 MHz, sees C2 pass C1. The fine counter counts the clock edges of the ramp, N = ceil(K·r/T + θ) with K = 64, and the interval is
 
     t/LSB = 64·Nc + 64·(N1 − θ1)/K1 − 64·(N2 − θ2)/K2
 
@@ -65,6 +65,8 @@ The model bench alone at one corner, which simulates the blocks, runs the model 
     signoff sim signoff/tdc.toml model --corner tt
 
 ## Results
+
+The tables below describe the design before commit 8fa363d, which resized the interpolator for K = 64 at code 28 at 14.9 uA, made power-down cut the sources and stop the clock, and redrew the channel. They have not yet been refreshed from a run of that design; `build/signoff/*/spec/table.md` of a run of `.ci/run` holds its figures.
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 7926e3c with an empty HOME, on 2026-12-24 with 8 cores. The run on 100fe6b earlier that day gave the same figures for every row but model_agreement, whose model had no edge charge then, and every row that the runs on 206970e and 55e3fa8 (2026-12-23) also judged gave the same figure, except the logic bench's count of checks, which grew with its new cases. Later commits change only the documents, the datasheet's plots, the pending list's wording and, in d66d7cd, how the command benches read decks and call runs, and the run of `.ci/run` on a clean clone of ef5420c (2026-12-24, 8 cores) gave the same figure for every row. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
