@@ -20,8 +20,8 @@ EARLY = tdcrun.edge(14)
 
 # Conversions at the corner, a run each, as (start, interval, row). Every run powers up with PD
 # high. The wake run starts as late as the wake-up limit allows, within 1 us of PD falling; the
-# others start 100 ns after it, once the logic has armed. The 37.3 ns pairs have residues near (17.2, 19.9) and (19.9, 12.6) ns, the first the
-# longest stop residue; the 4.1 ns pair falls in one period, and the 1000.3 ns pair keeps the stop
+# others start 132 ns after it, once the logic has armed. The 37.3 ns pairs have residues near
+# (17.2, 19.9) and (19.9, 12.6) ns, the first the longest stop residue; the 4.1 ns pair falls in one period, and the 1000.3 ns pair keeps the stop
 # channel armed for 1.1 us.
 RUNS = {
     "wake": [(AWAKE + WAKE_PHASE, 37.3e-9, "interval")],

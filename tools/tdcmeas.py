@@ -187,20 +187,22 @@ def pick_code(k_default, codes, i2, target=64.0):
     return code, float(k[code])
 
 
+def _check_codes(*codes):
+    for each in codes:
+        if not 0 <= each < TRIM_CODES:
+            raise MeasureError(f"trim code {each} is outside 0 to {TRIM_CODES - 1}")
+
+
 def stretch_ratios(codes, i2, code, others):
     """K at each of the other codes over K at code, from the trim table."""
     current = _trim_currents(codes, i2)
-    for each in (code, *others):
-        if not 0 <= each < TRIM_CODES:
-            raise MeasureError(f"trim code {each} is outside 0 to {TRIM_CODES - 1}")
+    _check_codes(code, *others)
     return [float(current[code] / current[other]) for other in others]
 
 
 def law_ratios(code, others, base=TRIM_BASE):
     """K at each of the other codes over K at code, from the trim law alone, as a tester has it."""
-    for each in (code, *others):
-        if not 0 <= each < TRIM_CODES:
-            raise MeasureError(f"trim code {each} is outside 0 to {TRIM_CODES - 1}")
+    _check_codes(code, *others)
     return [(base + code) / (base + other) for other in others]
 
 
