@@ -2,7 +2,9 @@ stretch: stretch factor of one channel at the default trim code, from its c2 ram
 .include $ROOT/benches/channel_tb.sp
 
 .save v(xch.c1) v(xch.c2)
-.tran 10n 2440n
+* at most 0.2 ns a step: with steps up to 0.37 ns into a latching comparator, mismatch sample 2 at
+* ss_cold stopped with timestep too small at 634 ns (doc/failures.md); 0.2 ns costs about a tenth more
+.tran 10n 2440n 0 0.2n
 
 .control
 * one thread: runs go in parallel, and threads only add to their cpu time
