@@ -17,7 +17,7 @@ xcut   VBCS pdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * charge balance of vbc
 * The cascode gates bring their charge from VDDA to VBC on wake-up, which lifted
-* VBC by 29 mV, and its 1.9 uA diode takes microseconds to restore it. This
+* VBC by 29 mV, and its 0.5 uA diode takes microseconds to restore it. This
 * gate gives up its channel on the same edge, sized by simulation at tt.
 xbalc  pda VBC pda VDDA sg13_lv_pmos w=71u l=0.5u ng=71
 

@@ -302,7 +302,9 @@ Fix: two charge-balance gates, driven from PD, take the opposite charge on the s
 
 ## Power-down current over 15 uA
 
-The supply bench with PD held high from the operating point read 16.35 uA at tt (VDDA 15.03 uA, VDDD 1.32 uA) on the working tree of 2026-12-24 with the 20 uA bias. VDDA carries the 10 uA reference, about 3.8 uA in the VBC branch's two legs and 1.0 uA in the two ladder feeds. Halving the VBC branch would bring it under 15 uA, but VBC's headroom and its recovery after wake-up then need a new run, so it stays pending.
+The supply bench with PD held high from the operating point read 16.35 uA at tt (VDDA 15.03 uA, VDDD 1.32 uA) on the working tree of 2026-12-24 with the 20 uA bias. VDDA carries the 10 uA reference, about 3.8 uA in the VBC branch's two legs and 1.0 uA in the two ladder feeds. Halving the VBC branch would bring it under 15 uA, but VBC's headroom and its recovery after wake-up then need a new run, so it stayed pending.
+
+Fix: the VBC branch runs at 4 source units a leg (0.51 uA) in place of 15, and its diode at two fingers of 0.345/8 um. An .op of tdc_core (commit b37b95e against the change, kit corners with no mismatch, PD high, trim 28) read VDDA at 15.46 uA before and 12.62 uA after at tt. VBC came within 1 mV of its earlier level at tt and at ff, 1.08 V and 85 C (0.506 and 0.451 V), where the sources' headroom was sized; it is 6 to 7 mV higher at ss, 1.08 V and both temperature extremes and 4 mV lower at ff, 1.32 V and 85 C. The diode's smaller gm leaves VBC's recovery after wake-up about four times slower, so the wake-up row judges it at every corner.
 
 ## Edge charge of a residue
 
