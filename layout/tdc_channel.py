@@ -378,39 +378,42 @@ def source_row(groups, gate, source, spare):
 # capacitor array: 6 x 6 core of c1 and c2 units inside a ring of dummies shorted to vss
 # C2's 33rd unit takes a ring place beside the core's middle, which moves C2's centroid by
 # about a tenth of a pitch.
+def cap_role(i, j):
+    last = CAP_UNITS - 1
+    centre = (CAP_UNITS // 2 - 1, CAP_UNITS // 2)
+    if (i, j) == (0, centre[0]):
+        return "c2"
+    if i in (0, last) or j in (0, last):
+        return "dummy"
+    if i in centre and j in centre:
+        return "c1"
+    return "c2"
+
+
+def cap_origin(i, j):
+    return i * CAP_PITCH + 0.6, j * CAP_PITCH + 0.6
+
+
 def cap_array(chip):
     unit = chip.pcell("cmim", w=f"{SIZES['xint.cap'][1]}u", l=f"{SIZES['xint.cap'][2]}u")
     side = SIZES["xint.cap"][1]
     last = CAP_UNITS - 1
     centre = (CAP_UNITS // 2 - 1, CAP_UNITS // 2)
-    extra = (0, centre[0])
-
-    def role(i, j):
-        if (i, j) == extra:
-            return "c2"
-        if i in (0, last) or j in (0, last):
-            return "dummy"
-        if i in centre and j in centre:
-            return "c1"
-        return "c2"
-
-    def origin(i, j):
-        return i * CAP_PITCH + 0.6, j * CAP_PITCH + 0.6
 
     for i in range(CAP_UNITS):
         for j in range(CAP_UNITS):
-            x, y = origin(i, j)
+            x, y = cap_origin(i, j)
             chip.place(unit, x, y)
             # bottom plates joined on metal5; gaps kept so no plate needs a slit
             if i < last:
                 chip.box("Metal5", x + side + 0.5, y + 2.0, x + CAP_PITCH - 0.5, y + 5.0)
             if j < last:
                 chip.box("Metal5", x + 2.0, y + side + 0.5, x + 5.0, y + CAP_PITCH - 0.5)
-            kind = role(i, j)
+            kind = cap_role(i, j)
             if kind != "dummy":
-                if i < last and role(i + 1, j) == kind:
+                if i < last and cap_role(i + 1, j) == kind:
                     chip.box("TopMetal1", x + side - 0.42, y + 5.0, x + CAP_PITCH + 0.42, y + 9.7)
-                if j < last and role(i, j + 1) == kind:
+                if j < last and cap_role(i, j + 1) == kind:
                     chip.box("TopMetal1", x + 5.0, y + side - 0.42, x + 9.7, y + CAP_PITCH + 0.42)
                 continue
             # dummy top plate to its own bottom plate, outside the mim
@@ -426,14 +429,14 @@ def cap_array(chip):
             chip.box("Metal5", *m5)
             chip.box("TopVia1", via[0] - 0.21, via[1] - 0.21, via[0] + 0.21, via[1] + 0.21)
 
-    c1_unit = origin(centre[1], centre[1])
-    c2_unit = origin(last - 1, 2)
+    c1_unit = cap_origin(centre[1], centre[1])
+    c2_unit = cap_origin(last - 1, 2)
     return {
         "right": CAP_UNITS * CAP_PITCH - 0.3 + 3.0,
         "top": CAP_UNITS * CAP_PITCH - 0.3 + 3.0,
         "c1": (c1_unit[0] + side / 2, c1_unit[1] + side / 2),
         "c2": (c2_unit[0] + side / 2, c2_unit[1] + side / 2),
-        "vss": (CAP_UNITS * CAP_PITCH - 0.3, origin(last, last - 1)[1] + 3.0),
+        "vss": (CAP_UNITS * CAP_PITCH - 0.3, cap_origin(last, last - 1)[1] + 3.0),
     }
 
 

@@ -128,7 +128,7 @@ tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard
 
 ![tdc_channel](doc/tdc_channel_layout.png)
 
-The picture is generated from the GDS by doc/plot_layout.py (`make layout`).
+The picture is generated from the GDS by doc/plot_layout.py (`make layout`), in the kit's layer colours and patterns of sg13g2.lyp, drawn device and wiring layers only, with C1's four units framed and labelled.
 
 ## Run times
 

@@ -194,7 +194,7 @@ The figures are drawn from the build folder of a finished sign-off run by `make 
 | doc/trim_ratio.png | K(code)/K(28) and the step between adjacent codes at tt, ss_cold and ff_hot, schematic | the trim bench's trim_i2.txt of each corner |
 | doc/drift_extracted.png | trimmed K over supply and temperature against its value at 1.2 V and 27 C, extracted channel | the drift bench's log of each corner |
 | doc/interval_error.png | error of every conversion against its interval, wake-up case marked, schematic | the conversion bench's log of each corner |
-| doc/tdc_channel_layout.png | the drawn channel | the run's GDS of tdc_channel |
+| doc/tdc_channel_layout.png | the drawn channel in the kit's layer colours, C1's four units framed | the run's GDS of tdc_channel |
 
 ![trim ratio](trim_ratio.png)
 
