@@ -355,7 +355,8 @@ def conversions(record, name, count):
 
 
 def production_trim(trim, meas, target=64.0):
-    """(codes, i2, {channel: (code, predicted K)}): the trim table, and each channel's code from its counts at the default code."""
+    """(codes, i2, {channel: (code, predicted K)}): the dc trim table, and each channel's code from its counts at the
+    default code and the trim law."""
     default = calibration_deck(trim, (DEFAULT_CODE,) * 2, "calibration at the default code")
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         table = pool.submit(trim_currents, trim)
@@ -363,11 +364,14 @@ def production_trim(trim, meas, target=64.0):
         codes, i2 = table.result()
         counts = calibration_counts(records.result()["default_code"], "default_code")
 
+    # the code from the trim law, as a tester has it; the dc table stays a record
+    law_codes = list(range(meas.TRIM_CODES))
+    law_i2 = [meas.TRIM_BASE + code for code in law_codes]
     chosen = {}
     for channel in CHANNELS:
         one, two = counts[channel]
         k_default = meas.constants_from_counts([(one, 1.0, 1), (two, 1.0, 2)])[0]
-        chosen[channel] = meas.pick_code(k_default, codes, i2, target)
+        chosen[channel] = meas.pick_code(k_default, law_codes, law_i2, target)
         print(f"# {channel}: counts {one} and {two} at code {DEFAULT_CODE}, K {k_default:.2f} there, "
               f"code {chosen[channel][0]} for K {chosen[channel][1]:.2f}")
     return codes, i2, chosen

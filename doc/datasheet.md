@@ -2,14 +2,15 @@
 
 fourfold-interval measures the time from a rising edge on START to a rising edge on STOP with an LSB of 156.25 ps (T/64 at a 100 MHz clock) over 0 to 10.24 us. It is built in IHP SG13G2 for the ranging block of a duty-cycled radio and runs from 1.2 V.
 
-The macro uses Nutt's method. A coarse counter counts whole clock periods, 1024 of them over the range, and is 12 bits wide so that its signed difference holds every interval at every phase. Two dual-slope interpolators, one for START and one for STOP, measure the residue from each event to the second rising clock edge after it (T < r ≤ 2T). During the residue a cascoded PMOS source of 16.1 uA charges C1 = 1.3 pF of cap_cmim to at most 0.25 V. From the end edge a second source of about I1/8.5 ramps C2 = 8·C1 from zero until a PMOS-input StrongARM comparator, clocked by CLK, sees C2 pass C1. The fine counter counts the clock edges of the ramp, so each residue is stretched by K ≈ 64 and counted by the same clock. Each channel's ramp current has a 6-bit trim. The trim codes and each channel's stretch factor and offset are found once at production test and then held, so the macro needs no calibration at wake-up.
+The macro uses Nutt's method. A coarse counter counts whole clock periods, 1024 of them over the range, and is 12 bits wide so that its signed difference holds every interval at every phase. Two dual-slope interpolators, one for START and one for STOP, measure the residue from each event to the second rising clock edge after it (T < r ≤ 2T). During the residue a cascoded PMOS source of 14.9 uA charges C1 = 1.3 pF of cap_cmim to at most 0.23 V. From the end edge a second source of I1/8 at the default trim code ramps C2 (33 units of cap_cmim against C1's four) from zero until a PMOS-input StrongARM comparator, clocked by CLK, sees C2 pass C1. The 33rd unit of C2 stands for eight times the wiring and device capacitance that C1 carries beyond C2's share, so K is 64 at the default code. The fine counter counts the clock edges of the ramp, so each residue is stretched by K ≈ 64 and counted by the same clock. Each channel's ramp current has a 6-bit trim. The trim codes and each channel's stretch factor and offset are found once at production test and then held, so the macro needs no calibration at wake-up.
 
 ## Block diagram
 
 ```
                    +------------------- tdc_core (transistors) -------------------+
  IBIAS, 10 uA ---->| tdc_bias            VBP and VBC to every source              |
- PD ------------+->| tdc_powerdown       PDO to every front end                   |
+ PD ------------+->| tdc_powerdown       PDO to every front end, VBCS to sources  |
+ CLK -----------|->| clock gate          GCLK to the front ends and the logic     |
  START ---------|->| tdc_channel, start                                           |
                 |  |   tdc_frontend      event, calibration and end flip-flops    |
                 |  |   tdc_interpolator  I1, C1 and C2                            |
@@ -17,18 +18,17 @@ The macro uses Nutt's method. A coarse counter counts whole clock periods, 1024 
                 |  |   tdc_comparator    C2 against C1                            |
  STOP ----------|->| tdc_channel, stop, with the same blocks                      |
  TRIM_STOP -----|->|                                                              |
- CLK ---------+-|->| both channels                                                |
-              | |  +--------------------^----------------------------+------------+
-              | |                       | ARM, SYNC, CLR of          | BEG, CMP of
-              | |                       | each channel, CALGO        | each channel
-              | |  +--------------------+----------------------------v------------+
-              +-+->| tdc_control (logic)                                          |
+                |  +------------+-------^----------------------------+------------+
+                |               | GCLK  | ARM, SYNC, CLR of          | BEG, CMP of
+                |               |       | each channel, CALGO        | each channel
+                |  +------------v-------+----------------------------v------------+
+                +->| tdc_control (logic)                                          |
  RST_N, CAL ------>|   second synchronizer stages, coarse counter, sequencer,     |--> COARSE, FINE_START,
                    |   fine counters, calibration pulses                          |    FINE_STOP, CODE,
                    +--------------------------------------------------------------+    VALID, BUSY, OVERFLOW
 ```
 
-The macro is made of two parts. tdc_core holds the bias, the power-down driver and both channels as transistors, and tdc_channel is its drawn block (195 x 184 um). tdc_control is the SystemVerilog logic, which goes through the stock OpenROAD flow on kit standard cells. The event and end flip-flops of each channel are kit cells inside tdc_frontend, so both edges of every residue are timed in the core and the start and stop paths match.
+The macro is made of two parts. tdc_core holds the bias, the power-down switches, the clock gate and both channels as transistors, and tdc_channel is its drawn block (186 x 206 um). tdc_control is the SystemVerilog logic, which goes through the stock OpenROAD flow on kit standard cells. The event and end flip-flops of each channel are kit cells inside tdc_frontend, so both edges of every residue are timed in the core and the start and stop paths match.
 
 ## Pins
 
@@ -51,7 +51,7 @@ The macro is made of two parts. tdc_core holds the bias, the power-down driver a
 | BUSY | output | a conversion or calibration is running, or the channels are being cleared |
 | OVERFLOW | output | the interval exceeded the range |
 
-tdc_core and tdc_control are joined by the nets below. CLK and PD go to both parts.
+tdc_core and tdc_control are joined by the nets below. PD goes to both parts, and CLK to tdc_core, whose clock gate clocks the logic and both front ends.
 
 | Net | From | To | Function |
 |---|---|---|---|
@@ -61,6 +61,7 @@ tdc_core and tdc_control are joined by the nets below. CLK and PD go to both par
 | CALGO | tdc_control | tdc_core | start both calibration residues |
 | BEG_START, BEG_STOP | tdc_core | tdc_control | residue has begun |
 | CMP_START, CMP_STOP | tdc_core | tdc_control | comparator decision, C2 has passed C1 |
+| GCLK | tdc_core | tdc_control | CLK through the kit clock gate (sg13g2_lgcp_1), stopped while PD is high |
 
 ## Operating conditions
 
