@@ -123,8 +123,8 @@ The trim sets each channel's K near 64 and stores the constants of the formula. 
 1. Apply VDDA = VDDD = 1.2 V at 27 C with PD high and RST_N low, then release both.
 2. Set TRIM_START and TRIM_STOP to 28. Take a one-period calibration (CAL = 01) and a two-period calibration (CAL = 10), and read FINE_START and FINE_STOP of each.
 3. For each channel, every count N bounds K and θ by N − 1 < p·K + θ ≤ N, with p = 1 or 2 periods. K at code 28 is taken from these bounds.
-4. Scale K to every code by the trim ratio K(code)/K(28) = I2(28)/I2(code), and choose for each channel the code whose K is nearest 64. Set TRIM_START and TRIM_STOP to the chosen codes.
-5. Take one- and two-period calibrations at the chosen code c and at c − 1 and c + 1 (the three nearest codes inside 0 to 63 at the ends). This gives six counts a channel, each bounding N − 1 < p·ρ·K + θ ≤ N, where ρ is the trim ratio of that calibration's code to c.
+4. Scale K to every code by the nominal trim law K(code)/K(28) = 236/(208 + code), and choose for each channel the code whose K is nearest 64. Set TRIM_START and TRIM_STOP to the chosen codes.
+5. Take one- and two-period calibrations at the chosen code c and at c − 1 and c + 1 (the three nearest codes inside 0 to 63 at the ends). This gives six counts a channel, each bounding N − 1 < p·ρ·K + θ ≤ N, where ρ = (208 + c)/(208 + code) is the trim law's ratio of that calibration's code to c.
 6. The six bounds leave a polygon of (K, θ). K + θ and 2K + θ are set to the middle of their ranges over it, which gives each channel's K and θ to a fraction of a count.
 
    On silicon the comparator's noise (about 0.3 mV rms, a fifth of a count) makes single counts disagree, so that no (K, θ) meets all six. There, each calibration of steps 2 and 5 is repeated 16 times, K at code 28 is the difference of the mean counts, and a straight line through the six mean counts against p·ρ gives K as its slope and θ as its intercept less half a count. The noiseless transistor benches take one calibration each.
@@ -132,7 +132,7 @@ The trim sets each channel's K near 64 and stores the constants of the formula. 
 
 Step 2 reads K at code 28 only to a whole count, so the chosen code can leave K a little away from 64. This costs conversion time but no accuracy, because the stored K is measured at the chosen code. On the model at tt over 99 mismatch samples, K after trim lay up to 1.53 % from 64 (0.54 % rms), and 0.26 % when the code was picked from calibrations at all 64 codes (records of the model, production trim over mismatch).
 
-No analog node enters the stored constants. The bench takes the trim ratios from a DC simulation of the ramp source over the 64 codes at the same process, 1.2 V and 27 C. A tester has no such table, and the nominal trim law, K(code)/K(28) = 236/(208 + code), is the alternative. Trimming with the law in place of the table has not been simulated.
+No analog node enters the stored constants. The code and the neighbours' ratios come from the nominal trim law, as a tester has it. The conversion bench also simulates the ramp source's DC currents over the 64 codes at the same process, 1.2 V and 27 C, and prints that table's ratios beside the law's as a record only.
 
 The bench's channels carry no mismatch, so both channels trim alike. At each corner of the run on commit 55e3fa8 the trim gave the following.
 
