@@ -2,9 +2,11 @@ stretch: stretch factor of one channel at the default trim code, from its c2 ram
 .include $ROOT/benches/channel_tb.sp
 
 .save v(xch.c1) v(xch.c2)
-* at most 0.2 ns a step: with steps up to 0.37 ns into a latching comparator, mismatch sample 2 at
-* ss_cold stopped with timestep too small at 634 ns (doc/failures.md); 0.2 ns costs about a tenth more
-.tran 10n 2440n 0 0.2n
+* Steps of at most 50 ps, near the latch's regeneration time constant (about 65 ps, estimated
+* from its node capacitance and gm). A run at ss_cold stopped with timestep too small after its
+* step grew to 0.37 ns as the latch began to regenerate from a near tie, and a 0.2 ns limit
+* still stopped another.
+.tran 10n 2440n 0 50p
 
 .control
 * one thread: runs go in parallel, and threads only add to their cpu time

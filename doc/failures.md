@@ -310,15 +310,22 @@ Fix: the VBC branch runs at 4 source units a leg (0.51 uA) in place of 15, and i
 
 A probe of the interpolator with the front end's steering drivers, its comparator unclocked and the channel's wire loads (20 uA design, ss, residues of 2.5 to 25 ns at reltol 1e-4) read V1 against the residue. The step V1(20 ns) - V1(10 ns) over I1 moved by at most 0.03 % between 1.2 V and 27 C and 1.08 V and -40 C, and by 0.11 % at 1.08 V and 85 C, where the I1 cascode was squeezed. The intercept, the charge of the residue's two edges, was -4.5 to -7.2 fC; it moved by about 2 fC between 1.08 and 1.32 V but hardly with V1, so it enters theta and not K. Releasing C1's reset 5 ns before the steering turns on moved the step by 0.014 %. C1 drooped by 0.005 to 0.013 mV/us with the comparator idle, and by 0.32 to 0.39 mV/us while the comparator was clocked in the channel. In the channel decks the step fell 0.153 % from 1.2 V and 27 C to 1.08 V and -40 C where the interpolator alone fell 0.034 %, so the rest comes from outside the interpolator, most likely the comparator's input while it is clocked; this has not been separated by a run, and no mend was kept.
 
-## Stretch sample stopped at ss_cold with the K = 64 channel
+## Stretch runs stopped at ss_cold with the K = 64 channel
 
-In the run of .ci/run on e47d663 mismatch sample 2 of the stretch bench at ss_cold stopped with timestep too small at 634.2 ns, named at vbp; `signoff sim signoff/tdc.toml stretch --corner ss_cold` stopped it at the same time, and it is the only stop of 17. A copy of the run that saved every node showed the comparator 1.7 ns into an evaluation with C2 3.5 mV under C1: P and Q rising together, OP and ON both at -35 to +16 mV, and the step growing 0.04, 0.06, 0.1, 0.18 and 0.37 ns into the latch's regeneration before the stop (the mechanism of the entry on the named node above). The same run with its stop time cut to 634.3 ns, and so a different step sequence, went through.
+In the run of .ci/run on e47d663 mismatch sample 2 of the stretch bench at ss_cold stopped with timestep too small at 634.2 ns, named at vbp; `signoff sim signoff/tdc.toml stretch --corner ss_cold` stopped it at the same time, and it was the only stop of 17. A copy of the run that saved every node showed the comparator 1.7 ns into an evaluation with C2 3.5 mV under C1: P and Q rising together, OP and ON both between -35 and +16 mV, and the step growing 0.04, 0.06, 0.1, 0.18 and 0.37 ns as the latch began to regenerate, before the stop (the mechanism of the entry on the named node above). The same run with its stop time cut to 634.3 ns, and so a different step sequence, went through. A largest step of 0.2 ns let sample 2 finish, but in the run of .ci/run on 358b83e (the VBC branch at 4 units) the run without mismatch at ss_cold then stopped at 635.0 ns, again within an evaluation just before the one-period crossing.
 
-| Setting of the stopped run (sample 2, ss_cold) | Finished | K | CPU |
+| Run, setting | Finished | K | CPU |
 |---|---|---|---|
-| committed, .tran 10n 2440n | no, 634.2 ns | | |
-| largest step 0.2 ns | yes | 63.347 | 226 s |
-| largest step 0.1 ns | yes | 63.314 | 240 s |
-| reltol 5e-4 | yes | 63.299 | 256 s |
+| sample 2, e47d663, committed (.tran 10n 2440n) | no, 634.2 ns | | |
+| sample 2, e47d663, largest step 0.2 ns | yes | 63.347 | 226 s |
+| sample 2, e47d663, largest step 0.1 ns | yes | 63.314 | 240 s |
+| sample 2, e47d663, reltol 5e-4 | yes | 63.299 | 256 s |
+| no mismatch, 358b83e, largest step 0.2 ns | no, 635.0 ns | | |
+| no mismatch, 358b83e, largest step 0.1 ns | yes | 63.591 | 251 s |
+| no mismatch, 358b83e, largest step 50 ps | yes | 63.462 | 356 s |
+| no mismatch, 358b83e, trtol 0.5 | yes | 63.510 | 277 s |
+| no mismatch, 358b83e, trtol 0.5 and largest step 0.2 ns | yes | 63.511 | 293 s |
+| no mismatch, 358b83e, reltol 1e-4 | yes | 63.652 | 512 s |
+| no mismatch, 358b83e, trapezoidal, largest step 0.2 ns | yes | 63.635 | 201 s |
 
-Samples 1, 3 and 5 and the run without mismatch at ss_cold took 193 to 224 CPU-s on the committed setting. Fix: the stretch deck caps its step at 0.2 ns, the cheapest of the three; the three settings agree on K within 0.08 %, the solver spread that the entry on looser settings found.
+The runs on 358b83e shared the machine with up to 20 other processes, so their CPU reads higher than a quiet machine gives. Samples 1, 3 and 5 and the run without mismatch at ss_cold took 193 to 224 CPU-s at the committed setting on e47d663. The latch's regeneration time constant is about 65 ps (estimated from its node capacitance and gm), and a step much longer than that as the latch leaves a near tie is where the runs stopped. Fix: the stretch deck limits its step to 50 ps. K across these settings spans 0.3 %, the solver spread that the entry on looser settings found, and 50 ps reads at its low end.
