@@ -8,7 +8,7 @@ set out $::env(GATES_DIR)
 # synthesis
 
 read_liberty -lib $liberty
-read_slang rtl/tdc_control.sv --top tdc_control
+read_slang -D SYNTHESIS rtl/tdc_control.sv --top tdc_control
 hierarchy -check -top tdc_control
 synth -flatten -top tdc_control
 dfflibmap -liberty $liberty
@@ -16,8 +16,10 @@ dfflibmap -liberty $liberty
 opt -purge
 abc -liberty $liberty
 # One clock buffer stands in for the clock tree that place and route builds. Without it the
-# clock pin drives all 129 flip-flops, whose edges then take about 1 ns and add crowbar current.
+# clock pin drives all flip-flops and clock gates, whose edges then take about 1 ns and add
+# crowbar current. The gated clocks stay on their gates' own outputs.
 setattr -set clkbuf_sink 1 =sg13g2_*/w:CLK
+setattr -set clkbuf_driver 1 =sg13g2_lgcp_1/w:GCLK
 clkbufmap -buf sg13g2_buf_16 X:A
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO

@@ -56,17 +56,6 @@ module tdc_control (
 
     // coarse counter
 
-    logic [11:0] counter;
-
-    always_ff @(posedge clk or posedge reset) begin
-        if (reset)
-            counter <= '0;
-        else
-            counter <= counter + 12'd1;
-    end
-
-    // channels
-
     logic [2:0]  state;
     logic        cal_one;
     logic        force_sync;
@@ -74,6 +63,25 @@ module tdc_control (
     logic        stop_seen, stop_ended, stop_done;
     logic [11:0] start_capture, stop_capture;
     logic [7:0]  start_fine, stop_fine;
+    logic [11:0] counter;
+    logic        counter_clk;
+
+    // Only the difference of the two captures is used, so the counter may stop once both
+    // end edges have passed and restart from where it stopped after the channels clear.
+    tdc_clock_gate counter_gate (
+        .clk       (clk),
+        .enable    (~(start_ended & stop_ended)),
+        .gated_clk (counter_clk)
+    );
+
+    always_ff @(posedge counter_clk or posedge reset) begin
+        if (reset)
+            counter <= '0;
+        else
+            counter <= counter + 12'd1;
+    end
+
+    // channels
 
     assign force_sync = (state == S_CAL_GO) & cal_one;
 
@@ -253,10 +261,6 @@ module tdc_control (
             busy_hold    <= 1'b0;
             valid        <= 1'b0;
             overflow     <= 1'b0;
-            coarse       <= '0;
-            fine_start   <= '0;
-            fine_stop    <= '0;
-            code         <= '0;
         end else begin
             state        <= state_next;
             wait_count   <= wait_next;
@@ -272,13 +276,30 @@ module tdc_control (
             arm_stop  <= ((state_next == S_IDLE) | (state_next == S_MEASURE)) & (hold_next == 3'd0);
             calgo     <= (state_next == S_CAL_GO);
             busy_hold <= ((state_next != S_IDLE) & (state_next != S_RESET)) | (hold_next != 3'd0);
+        end
+    end
 
-            if (complete) begin
-                coarse     <= difference;
-                fine_start <= start_fine;
-                fine_stop  <= stop_fine;
-                code       <= result;
-            end
+    // result registers
+
+    logic result_clk;
+
+    tdc_clock_gate result_gate (
+        .clk       (clk),
+        .enable    (complete),
+        .gated_clk (result_clk)
+    );
+
+    always_ff @(posedge result_clk or posedge reset) begin
+        if (reset) begin
+            coarse     <= '0;
+            fine_start <= '0;
+            fine_stop  <= '0;
+            code       <= '0;
+        end else begin
+            coarse     <= difference;
+            fine_start <= start_fine;
+            fine_stop  <= stop_fine;
+            code       <= result;
         end
     end
 
@@ -308,7 +329,6 @@ module tdc_channel (
             seen    <= 1'b0;
             ended   <= 1'b0;
             done    <= 1'b0;
-            capture <= '0;
             fine    <= '0;
         end else if (clear) begin
             seen  <= 1'b0;
@@ -320,9 +340,6 @@ module tdc_channel (
             seen  <= seen | beg | force_sync;
             ended <= seen;
 
-            if (seen & ~ended)
-                capture <= counter;
-
             if (ended & ~done) begin
                 if (cmp | (fine == 8'hff))
                     done <= 1'b1;
@@ -331,5 +348,49 @@ module tdc_channel (
             end
         end
     end
+
+    // coarse capture, clocked only on the edge that loads it
+
+    logic capture_clk;
+
+    tdc_clock_gate capture_gate (
+        .clk       (clk),
+        .enable    (seen & ~ended & ~clear),
+        .gated_clk (capture_clk)
+    );
+
+    always_ff @(posedge capture_clk or posedge reset) begin
+        if (reset)
+            capture <= '0;
+        else
+            capture <= counter;
+    end
+
+endmodule
+
+// Synthesis takes the kit's integrated clock gate. The model below is the same latch and AND,
+// the latch open while the clock is low so that the enable settles before the rising edge.
+module tdc_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 gate (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gated_clk)
+    );
+`else
+    logic enable_latch;
+
+    always_latch begin
+        if (!clk)
+            enable_latch <= enable;
+    end
+
+    assign gated_clk = clk & enable_latch;
+`endif
 
 endmodule
