@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 BUILD := build
 export PDK ?= ihp-sg13g2
 
-.PHONY: all test unit logic cosim flow signoff convert crossings settling offset_stress model_phases model_mismatch drift_extracted drift_mismatch gds layout plots clean
+.PHONY: all test unit logic cosim flow logic_wiring signoff convert crossings settling offset_stress model_phases model_mismatch drift_extracted drift_mismatch gds layout plots clean
 all: rtl gates
 
 include rtl/rules.mk
@@ -30,6 +30,10 @@ cosim: $(BUILD)/rtl/tdc_control.vvp
 # the logic through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
 	flow/run.sh
+
+# the supply bench's copy of the routed logic and its wiring, from a new run of the flow
+logic_wiring: flow
+	$(PYTHON) flow/routed_logic.py
 
 # The two configurations run side by side; the channel's log follows the core's.
 signoff: all layout

@@ -1,6 +1,7 @@
 #!/usr/bin/python3
-"""Supply current of the whole macro in power-down and while both interpolators ramp, with the logic as its gate-level netlist."""
+"""Supply current of the whole macro in power-down and while both interpolators ramp, with the logic as routed and wired."""
 
+import hashlib
 import sys
 from pathlib import Path
 
@@ -11,7 +12,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 import tdcmeas  # noqa: E402
 import tdcrun  # noqa: E402
 
-GATES = ROOT / "build" / "gates" / "tdc_control.spice"
+ROUTED = ROOT / "benches" / "logic_routed.spice"
+RTL = ROOT / "rtl" / "tdc_control.sv"
+SUBCKT = "tdc_control_routed"
 PERIOD = tdcrun.PERIOD
 PERIODS = 10
 RAMP_SLOPE = 0.24e6
@@ -75,18 +78,31 @@ class SupplyError(ValueError):
     pass
 
 
-# gate-level netlist
+# routed netlist
 
-def subckt_pins(path, name="tdc_control_gates"):
+def subckt_pins(path, name=SUBCKT):
     path = Path(path)
     if not path.is_file():
-        raise SupplyError(f"{path} is missing; run make gates first")
+        raise SupplyError(f"{path} is missing; run make logic_wiring first")
     text = path.read_text().replace("\n+", " ")
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             return words[2:]
     raise SupplyError(f"{path} holds no subcircuit {name}")
+
+
+def check_routed(path, rtl):
+    """The routed netlist names the digest of the RTL it was routed from, which must be today's."""
+    path = Path(path)
+    if not path.is_file():
+        raise SupplyError(f"{path} is missing; run make logic_wiring first")
+    found = [line.split()[-1] for line in path.read_text().splitlines() if line.startswith("* rtl sha256 ")]
+    if len(found) != 1:
+        raise SupplyError(f"{path} names no digest of the RTL it was routed from")
+    digest = hashlib.sha256(Path(rtl).read_bytes()).hexdigest()
+    if found[0] != digest:
+        raise SupplyError(f"{path} was routed from another {Path(rtl).name}; run make logic_wiring")
 
 
 def node(pin):
@@ -111,14 +127,16 @@ def pwl(initial, steps):
     return "pwl(" + " ".join(words) + ")"
 
 
-def deck(conditions, gates):
-    found = subckt_pins(gates)
-    if found != PORTS:
-        raise SupplyError(f"{gates}: tdc_control_gates pins differ from tdc_control: {' '.join(found)}")
+def deck(conditions, routed, rtl=RTL):
+    check_routed(routed, rtl)
+    found = subckt_pins(routed)
+    if sorted(found) != sorted(PORTS) or len(set(found)) != len(found):
+        raise SupplyError(f"{routed}: {SUBCKT} pins differ from tdc_control: {' '.join(found)}")
 
-    lines = [conditions.preamble("supply: whole macro with gate-level logic, both ramps running"),
+    # the flow's netlist lists its ports in its own order, so they are connected by name
+    lines = [conditions.preamble("supply: whole macro with routed and wired logic, both ramps running"),
              f'.include "{ROOT}/circuits/tdc_core.spice"',
-             f'.include "{gates}"',
+             f'.include "{routed}"',
              f'.include "{ROOT}/benches/core_wiring.sp"',
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}",
              # the pin drivers stand for the chip outside the macro and have a supply of their own
@@ -138,8 +156,8 @@ def deck(conditions, gates):
     trims = " ".join(f"{side}{bit}" for side in ("ts", "tp") for bit in range(6))
     lines += [f"xcore start stop clk gclk ibias pd {' '.join(CONTROLS)} {trims}",
               "+ beg_start beg_stop cmp_start cmp_stop vdda vddd 0 tdc_core"]
-    connections = " ".join(node(pin) for pin in PORTS)
-    lines += [f"xlogic {connections} tdc_control_gates"]
+    connections = " ".join(node(pin) for pin in found)
+    lines += [f"xlogic {connections} {SUBCKT}"]
 
     # The result outputs hold still through the window, so they drive no read buffers.
     # KLU halves the run on this netlist of 29,000 equations. noopiter skips the direct
@@ -249,7 +267,7 @@ def check_conversion(time, vectors, begin, end, vddd):
 
 def main():
     here = tdcrun.Conditions()
-    log = tdcrun.simulate(deck(here, GATES), "supply", here.folder)
+    log = tdcrun.simulate(deck(here, ROUTED), "supply", here.folder)
     time, vectors = read_record(here.folder / "supply.txt", STOP_TIME)
     check_power_down(time, vectors, PD_BEGIN, PD_END, here.vdd)
     check_conversion(time, vectors, BEGIN, END, here.vdd)

@@ -225,7 +225,7 @@ def test_power_down_empty_window_fails():
         supply.check_power_down(time, vectors, 300e-9, 310e-9, 1.2)
 
 
-# gate-level netlist pins
+# routed netlist pins
 
 def rtl_ports():
     text = (ROOT / "rtl" / "tdc_control.sv").read_text()
@@ -241,12 +241,14 @@ def test_ports_follow_rtl():
     assert len(supply.PORTS) == 68
 
 
+ROUTED = CASES / "supply_routed.spice"
+RTL = CASES / "supply_rtl.sv"
+
+
 def test_subckt_pins_with_continuations():
-    assert supply.subckt_pins(CASES / "supply_gates.spice") == supply.PORTS
-
-
-def port_index(name):
-    return supply.PORTS.index(name)
+    found = supply.subckt_pins(ROUTED)
+    assert sorted(found) == sorted(supply.PORTS)
+    assert found[:3] == ["arm_start", "arm_stop", "beg_start"]
 
 
 class Here:
@@ -254,26 +256,67 @@ class Here:
         return title
 
 
-def test_swapped_pins_fail():
-    with pytest.raises(SupplyError, match="pins differ"):
-        supply.deck(Here(), CASES / "supply_gates_swapped.spice")
+def logic_nodes(deck, pins):
+    logic = next(line for line in deck.splitlines() if line.startswith("xlogic "))
+    assert logic.split()[-1] == "tdc_control_routed"
+    return dict(zip(pins, logic.split()[1:-1]))
 
 
 def test_deck_connects_by_name():
-    deck = supply.deck(Here(), CASES / "supply_gates.spice")
-    logic = next(line for line in deck.splitlines() if line.startswith("xlogic "))
-    nodes = logic.split()[1:-1]
-    assert nodes[port_index("clk")] == "gclk"
-    assert nodes[port_index("cal.1")] == "cal1"
-    assert nodes[port_index("sync_stop")] == "sync_stop"
-    assert nodes[port_index("code.0")] == "code0"
-    assert nodes[-2:] == ["vddd", "0"]
+    deck = supply.deck(Here(), ROUTED, RTL)
+    nodes = logic_nodes(deck, supply.subckt_pins(ROUTED))
+    assert nodes["clk"] == "gclk"
+    assert nodes["cal.1"] == "cal1"
+    assert nodes["sync_stop"] == "sync_stop"
+    assert nodes["code.0"] == "code0"
+    assert (nodes["VDD"], nodes["VSS"]) == ("vddd", "0")
     core = next(line for line in deck.splitlines() if line.startswith("xcore "))
     assert core.split()[1:6] == ["start", "stop", "clk", "gclk", "ibias"]
 
 
+def rewritten(tmp_path, old, new):
+    path = tmp_path / "routed.spice"
+    path.write_text(ROUTED.read_text().replace(old, new))
+    return path
+
+
+def test_swapped_pins_follow_their_names(tmp_path):
+    routed = rewritten(tmp_path, "sync_start sync_stop", "sync_stop sync_start")
+    nodes = logic_nodes(supply.deck(Here(), routed, RTL), supply.subckt_pins(routed))
+    assert nodes["sync_start"] == "sync_start" and nodes["sync_stop"] == "sync_stop"
+
+
+@pytest.mark.parametrize("old, new", [("sync_start sync_stop", "sync_start"),
+                                      ("sync_start sync_stop", "sync_start sync_start"),
+                                      ("code.0", "code.00")])
+def test_wrong_pins_fail(tmp_path, old, new):
+    with pytest.raises(SupplyError, match="pins differ"):
+        supply.deck(Here(), rewritten(tmp_path, old, new), RTL)
+
+
+def test_routed_from_other_rtl_fails(tmp_path):
+    other = tmp_path / "tdc_control.sv"
+    other.write_text(RTL.read_text() + "\n")
+    with pytest.raises(SupplyError, match="routed from another"):
+        supply.deck(Here(), ROUTED, other)
+
+
+def test_routed_without_digest_fails(tmp_path):
+    with pytest.raises(SupplyError, match="names no digest"):
+        supply.deck(Here(), rewritten(tmp_path, "* rtl sha256", "* rtl"), RTL)
+
+
+def test_routed_missing_fails(tmp_path):
+    with pytest.raises(SupplyError, match="missing"):
+        supply.deck(Here(), tmp_path / "absent.spice", RTL)
+
+
+def test_committed_routed_netlist_is_of_this_rtl():
+    supply.check_routed(supply.ROUTED, supply.RTL)
+
+
 def test_pin_drivers_on_their_own_supply():
-    deck = supply.deck(Here(), CASES / "supply_gates.spice")
+    deck = supply.deck(Here(), ROUTED, RTL)
     drivers = [line.split() for line in deck.splitlines() if line.startswith("xb")]
     assert len(drivers) == 7
     assert all(words[3] == "pins" for words in drivers)

@@ -1,0 +1,2 @@
+module tdc_control;
+endmodule
