@@ -37,9 +37,14 @@ close $file
 if {![regsub {module tdc_control\(([^;]*)\);} $netlist "module tdc_control(\\1, VDD, VSS);\n  inout VDD;\n  inout VSS;" netlist]} {
     error "module header not found in $out/tdc_control.v"
 }
-set instances [regsub -all {\n  (sg13g2_\w+) (\S+) \(\n} $netlist "\n  \\1 \\2 (\n    .VDD(VDD),\n    .VSS(VSS),\n" netlist]
+# an escaped instance name ends in a space of its own, so any run of spaces may follow a name
+set cells [regexp -all {\n  sg13g2_\w+ } $netlist]
+set instances [regsub -all {\n  (sg13g2_\w+) (\S+)\s+\(\n} $netlist "\n  \\1 \\2 (\n    .VDD(VDD),\n    .VSS(VSS),\n" netlist]
 if {$instances == 0} {
     error "no kit cells found in $out/tdc_control.v"
+}
+if {$instances != $cells} {
+    error "$instances of $cells kit cells in $out/tdc_control.v took the power pins"
 }
 set file [open $out/tdc_control_powered.v w]
 puts -nonewline $file $netlist
