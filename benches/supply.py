@@ -160,7 +160,7 @@ def deck(conditions, routed, rtl=RTL):
     lines += [f"xlogic {connections} {SUBCKT}"]
 
     # The result outputs hold still through the window, so they drive no read buffers.
-    # KLU halves the run on this netlist of 29,000 equations. noopiter skips the direct
+    # KLU halved the run on the gate netlist of 29,000 equations. noopiter skips the direct
     # attempt at the operating point, which fails here and ends in gmin stepping anyway.
     saved = " ".join(RECORDED.values())
     lines += [".options klu noopiter", f".save {saved}", f".tran 1n {STOP_TIME:.6g}", ".control", "set num_threads=1",

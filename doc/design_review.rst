@@ -444,9 +444,12 @@ power-down and 20 uA plan (CR1 to CR5) found the cases below.
    * - R16
      - supply_current has 71 uA of margin on logic without routed wiring.
      - serious
-     - Later: the supply bench takes each routed net's capacitance from the
-       flow.
-     - Later.
+     - The supply bench takes the logic as the flow routed it, with its clock
+       tree, port and hold buffers, and each routed net's capacitance from the
+       SPEF (flow/routed_logic.py, make logic_wiring), and prints VDDA and
+       VDDD apart beside the power-down current.
+     - The supply bench at tt on d3053b6 read 0.368 mA converting (VDDA
+       0.078 mA, VDDD 0.290 mA) and 14.06 uA in power-down.
    * - R17
      - The held constants took the neighbour codes' ratios from a DC table of
        the ramp source, which no tester has.
@@ -515,6 +518,11 @@ power-down and 20 uA plan (CR1 to CR5) found the cases below.
      - A clock gate that acts only in power-down saves nothing while
        converting.
      - serious
-     - Later: clock gates inside the logic for the blocks that idle during a
-       conversion.
-     - Later.
+     - Kit clock gates (sg13g2_lgcp_1) stop the coarse counter once both end
+       edges have passed, clock each coarse capture only on the edge that
+       loads it and the result registers only when a conversion completes.
+       The sequencer's registers stay on the clock, since gating them would
+       compare every next value with the present one.
+     - Covered: the logic testbench and the co-simulation, unchanged. The
+       supply bench on the gate netlist at tt read VDDD at 0.179 mA against
+       0.358 mA on 358b83e.

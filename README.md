@@ -40,6 +40,10 @@ tdc_control through the stock OpenROAD flow at the slow and fast Liberty corners
 
     make flow
 
+benches/logic_routed.spice and benches/logic_wiring.sp, the supply bench's copy of the routed logic with its clock tree and each routed net's capacitance, which flow/routed_logic.py writes from a new run of the flow. The supply bench fails when rtl/tdc_control.sv has changed since they were written:
+
+    make logic_wiring
+
 All tests: measurement code, the logic testbench, the logic in ngspice behind kit buffers, and `signoff run` on every configuration in `signoff/`:
 
     make test
@@ -156,7 +160,7 @@ The whole of `.ci/run` took 52 minutes of wall time and 372.7 CPU-minutes on 8 c
 | circuits/ | one SPICE subcircuit a block (sg13_lv devices and kit cells) |
 | rtl/ | tdc_control in SystemVerilog, its Icarus build and its Yosys synthesis to kit cells |
 | model/ | the real-number model of tdc_core and the testbenches that run it for the model bench and the records |
-| flow/ | tdc_control's set-up for the stock OpenROAD flow and its timing at the slow and fast corners |
+| flow/ | tdc_control's set-up for the stock OpenROAD flow, its timing at the slow and fast corners, and the routed netlist's copy for the supply bench |
 | benches/ | ngspice decks and the command benches that run them |
 | tools/ | deck assembly, measurement and run-time code used by the benches |
 | tests/ | unit tests of the measurement code, the logic testbench and the planted faults |

@@ -329,3 +329,9 @@ In the run of .ci/run on e47d663 mismatch sample 2 of the stretch bench at ss_co
 | no mismatch, 358b83e, trapezoidal, largest step 0.2 ns | yes | 63.635 | 201 s |
 
 The runs on 358b83e shared the machine with up to 20 other processes, so their CPU reads higher than a quiet machine gives. Samples 1, 3 and 5 and the run without mismatch at ss_cold took 193 to 224 CPU-s at the committed setting on e47d663. The latch's regeneration time constant is about 65 ps (estimated from its node capacitance and gm), and a step much longer than that as the latch leaves a near tie is where the runs stopped. Fix: the stretch deck limits its step to 50 ps. K across these settings spans 0.3 %, the solver spread that the entry on looser settings found, and 50 ps reads at its low end.
+
+## Clock gates without supply in the gate netlist
+
+With the logic's blocks on sg13g2_lgcp_1 clock gates (commit 050e60b), the supply bench on the gate netlist at tt (`signoff sim -j 1 signoff/tdc.toml supply --corner tt`) read VDDD at 1.034 mA while converting and 965.8 uA with PD high, where commit 358b83e read 0.358 mA and 1.32 uA. rtl/synth.tcl adds VDD and VSS to every kit cell with a pattern that expects one space between the instance name and its parenthesis. The clock gates' instance names are escaped identifiers, such as `\counter_gate.gate`, which end in a space of their own, so the pattern missed all four and write_spice left their supply pins on unconnected nodes.
+
+Fix: the pattern admits any run of spaces after the name, and synthesis stops when the number of cells that took the power pins differs from the number of kit cells (commit d3053b6). On 050e60b with that fix the same bench read VDDD at 0.179 mA and 1.31 uA. The routed netlist of the supply bench was never affected, because flow/routed_logic.py takes every cell's pins, VDD and VSS among them, from the kit's subcircuit.
