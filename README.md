@@ -151,7 +151,7 @@ CPU (each run's rusage) and longest wall time per bench and corner in the run of
 | tdc | logic (Icarus, around the model) | 1 | 0.7 min | | | 0.7 min |
 | tdc | flow (stock OpenROAD flow and timing) | 1 | 3.4 min | | | 3.5 min |
 
-The whole of `.ci/run` took 52 minutes of wall time and 372.7 CPU-minutes on 8 cores (362.2 of them in the benches), so a 2-core machine would need about 186 minutes, over CI's 120. The tdc configuration's stretch runs took its first 24 minutes, beside the channel's drift, then the conversion bench 23.5 minutes beside the other benches, and the four faults 5 minutes. Before the configurations ran side by side and the conversion bench started its runs together, the run on 55e3fa8 took 53 minutes and 335.7 CPU-minutes without the model and comparator benches and two of the faults. The run on 7926e3c, whose benches are those of 100fe6b but for the model's edge charge, took 62 minutes and 444.2 CPU-minutes (431.3 in the benches, about 222 minutes on 2 cores): every bench took 15 to 26 % more CPU for the same decks and figures, so the machine ran slower that hour. The run on ef5420c, with the same decks, took 50 minutes and 356 CPU-minutes (344.6 in the benches, about 172 minutes on 2 cores): stretch 130.4, conversion 132.9, the extracted drift 43.7 and supply 7.7 CPU-minutes. All of these are over the 30-minute aim (ci_time in the pending list). Looser solver settings and clocks without breakpoints were measured against it and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). No single simulation took over 10 CPU-minutes.
+The whole of `.ci/run` took 52 minutes of wall time and 372.7 CPU-minutes on 8 cores (362.2 of them in the benches), so a 2-core machine would need about 186 minutes, over CI's 120. The tdc configuration's stretch runs took its first 24 minutes, beside the channel's drift, then the conversion bench 23.5 minutes beside the other benches, and the four faults 5 minutes. Before the configurations ran side by side and the conversion bench started its runs together, the run on 55e3fa8 took 53 minutes and 335.7 CPU-minutes without the model and comparator benches and two of the faults. The run on 7926e3c, whose benches are those of 100fe6b but for the model's edge charge, took 62 minutes and 444.2 CPU-minutes (431.3 in the benches, about 222 minutes on 2 cores): every bench took 15 to 26 % more CPU for the same decks and figures, so the machine ran slower that hour. The run on ef5420c, with the same decks, took 50 minutes and 356 CPU-minutes (344.6 in the benches, about 172 minutes on 2 cores): stretch 130.4, conversion 132.9, the extracted drift 43.7 and supply 7.7 CPU-minutes. All of these are over the 30-minute aim (ci_time in the pending list). Looser solver settings and clocks without breakpoints were measured against it and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). The supply bench's one simulation, with the logic as routed, takes over 10 CPU-minutes (supply_cost in the pending list).
 
 ## Layout of the repository
 
