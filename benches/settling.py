@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""Whole macro from power-up: a calibration 100 ns after PD falls, then one more 1 us after a power-down of 1 us."""
+"""Whole macro from power-up: a calibration 140 ns after PD falls, then one more 1 us after a power-down of 1 us."""
 
 import sys
 from pathlib import Path

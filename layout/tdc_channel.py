@@ -58,6 +58,8 @@ RESISTORS = {
 # capacitor array
 CAP_PITCH = 16.2
 CAP_UNITS = 8
+# the array's two middle rows and columns; C1's four units sit where they cross
+CAP_CENTRE = (CAP_UNITS // 2 - 1, CAP_UNITS // 2)
 
 # routing pitches
 STUB_PITCH = 0.45
@@ -380,7 +382,7 @@ def source_row(groups, gate, source, spare):
 # about a tenth of a pitch.
 def cap_role(i, j):
     last = CAP_UNITS - 1
-    centre = (CAP_UNITS // 2 - 1, CAP_UNITS // 2)
+    centre = CAP_CENTRE
     if (i, j) == (0, centre[0]):
         return "c2"
     if i in (0, last) or j in (0, last):
@@ -398,7 +400,7 @@ def cap_array(chip):
     unit = chip.pcell("cmim", w=f"{SIZES['xint.cap'][1]}u", l=f"{SIZES['xint.cap'][2]}u")
     side = SIZES["xint.cap"][1]
     last = CAP_UNITS - 1
-    centre = (CAP_UNITS // 2 - 1, CAP_UNITS // 2)
+    centre = CAP_CENTRE
 
     for i in range(CAP_UNITS):
         for j in range(CAP_UNITS):

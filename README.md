@@ -70,65 +70,66 @@ The model bench alone at one corner, which simulates the blocks, runs the model 
 
 ## Results
 
-The tables below describe the design before commit 8fa363d, which resized the interpolator for K = 64 at code 28 at 14.9 uA, made power-down cut the sources and stop the clock, and redrew the channel. They have not yet been refreshed from a run of that design; `build/signoff/*/spec/table.md` of a run of `.ci/run` holds its figures.
-
-The figures below come from one run of `.ci/run` on a clean clone of commit 7926e3c with an empty HOME, on 2026-12-24 with 8 cores. The run on 100fe6b earlier that day gave the same figures for every row but model_agreement, whose model had no edge charge then, and every row that the runs on 206970e and 55e3fa8 (2026-12-23) also judged gave the same figure, except the logic bench's count of checks, which grew with its new cases. Later commits change only the documents, the datasheet's plots, the pending list's wording and, in d66d7cd, how the command benches read decks and call runs, and the run of `.ci/run` on a clean clone of ef5420c (2026-12-24, 8 cores) gave the same figure for every row. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit bb2a0c4 with an empty HOME, on 2026-12-25 with 8 cores. That run exited with 2: the tdc configuration ended `SIGNOFF OPEN` with its five open rows all in `signoff/pending`, and the channel configuration ended `SIGNOFF FAIL` on its faults check alone, because the planted layout fault's patch no longer applied to layout/tdc_channel.py after the picture's change of 16013ed. The next commit makes the capacitor array's centre one named constant, which draws the same GDS (no shape differs on any of its 32 layers), and rewrites the patch against it; `signoff run signoff/channel.toml --only faults` then caught the fault by LVS. From the run's 28th minute on, a record run at nice 19 shared the machine (Records, Calibration after a power-down). Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| stretch_process, K at code 28 | 57.6 to 70.4 | 67.097 | 67.025 to 67.097 | tt | schematic | met |
-| stretch_mismatch, mean +-3 sigma of 16 samples | 57.6 to 70.4 | 67.958 | 66.324 to 67.958 | ss_cold | schematic | met, all 51 runs finished |
-| trim_low | at most 0.88 | 0.8713 | 0.8712 to 0.8713 | ff_hot | schematic | met |
-| trim_high | at least 1.12 | 1.1343 | 1.1343 to 1.1347 | ff_hot | schematic | met |
-| trim_step, 16 samples | at most 0.6 % | 0.521 % | 0.477 to 0.521 % | ss_cold sample 6 | schematic | met |
+| stretch_process, K at code 28 | 57.6 to 70.4 | 63.310 | 63.310 to 63.462 | ff_hot | schematic | met (tt 63.392, -0.95 % from 64) |
+| stretch_mismatch, mean +-3 sigma of 16 samples | 57.6 to 70.4 | 62.610 | 62.610 to 64.175 | ff_hot | schematic | met, all 51 runs finished |
+| trim_low | at most 0.88 | 0.8710 | 0.8698 to 0.8710 | ff_hot | schematic | met |
+| trim_high | at least 1.12 | 1.1350 | 1.1350 to 1.1365 | ff_hot | schematic | met |
+| trim_step, 16 samples | at most 0.6 % | 0.506 % | 0.479 to 0.506 % | ss_cold sample 10 | schematic | met |
 | trim_monotonic, 16 samples | 0 | 0 | 0 | every corner | schematic | met |
-| drift_extracted, trimmed K over 1.08 to 1.32 V and -40 to 85 C | +-0.3 % | +0.188 % | -0.154 to +0.188 % | ff_hot, 1.08 V, 85 C | extracted | met (tt -0.119 %, ss_cold -0.108 %) |
-| interval, 37.3 ns at two start phases | +-2 LSB | +0.746 LSB | -0.689 to +0.746 LSB | ss_cold | schematic | met |
-| conversion_time | at most 1.4 us | 1.332 us | 1.302 to 1.332 us | tt and ff_hot | schematic | met |
-| wake_up, start 1 us after PD falls | +-2 LSB | -0.689 LSB | -0.689 to +0.211 LSB | tt | schematic | met |
-| supply_current | at most 0.5 mA | 0.429 mA | | tt | schematic, logic as kit cells | met |
-| function_typical, 4.1 ns and 1000.3 ns | +-2 LSB | -0.922 LSB | -0.922 to -0.285 LSB | tt | schematic | met |
-| function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | -0.992 LSB | -0.992 to +0.869 LSB | ss_cold | schematic | met |
-| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7502, 0 | | Icarus | RTL around the model | met |
-| jitter (stretch row, estimate) | at most 0.3 LSB | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | met |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.493 ns, 0.124 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | met |
-| model_agreement, K of the model against the transistors | +-0.5 % | +0.249 % | -0.112 to +0.249 % | ss_cold | model on block figures against the schematic's stretch deck | met (tt -0.037 %) |
+| drift_extracted, trimmed K over 1.08 to 1.32 V and -40 to 85 C | +-0.3 % | -0.232 % | -0.232 to +0.167 % | ss_cold, 1.32 V, -40 C | extracted | met (tt -0.231 % at 1.08 V, -40 C; ff_hot +0.167 % at 1.08 V, 85 C) |
+| interval, 37.3 ns at two start phases | +-2 LSB | +0.485 LSB | -0.422 to +0.485 LSB | ss_cold | schematic | met |
+| conversion_time | at most 1.4 us | 1.342 us | 1.322 to 1.342 us | ss_cold and ff_hot | schematic | met |
+| wake_up, start 995.3 ns after PD falls | +-2 LSB | +0.448 LSB | -0.422 to +0.448 LSB | ff_hot | schematic | met |
+| supply_current, both ramps running | at most 0.5 mA | 0.368 mA | | tt | schematic, logic as routed with each net's capacitance | met (VDDA 0.078, VDDD 0.290 mA) |
+| power_down_current, PD high (project's own row) | at most 15 uA | 14.06 uA | | tt | schematic, logic as routed | met (VDDA 12.70, VDDD 1.36 uA) |
+| function_typical, 4.1 ns and 1000.3 ns | +-2 LSB | +0.100 LSB | +0.020 to +0.100 LSB | tt | schematic | met |
+| function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | -0.496 LSB | -0.496 to +0.313 LSB | ff_hot | schematic | met |
+| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7579, 0 | | Icarus | RTL around the model | met |
+| jitter, an interval's single shot (estimate) | at most 0.3 LSB | 0.273 LSB | 0.225 to 0.273 LSB | ff_hot | schematic | met |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.741 ns, 0.115 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | met |
+| model_agreement, K of the model against the transistors | +-0.5 % | +0.296 % | +0.166 to +0.296 % | ss_cold | model on block figures against the schematic's stretch deck | met (tt +0.221 %) |
+
+Against 64 in place of K at code 28, the trim reaches 0.862 to 1.125 at tt, 0.863 to 1.127 at ss_cold and 0.862 to 1.123 at ff_hot (each row's figure times K at code 28 over 64). The jitter is an interval's: both channels' noise, sqrt(2) times one channel's 0.177, 0.159 and 0.192 counts rms at tt, ss_cold and ff_hot, times 64/K. It is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
 
 The comparator rows below are the project's own, from the plan's budgets for the comparator (signoff/tdc.toml gives the reason for each limit). They are measured by benches/comparator.py on the interpolator's capacitors with the channel's loads, and five of the six are missed.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| comparator_offset, trip point at V1 = 0.15 V, mean +-3 sigma of 16 samples | +-5 mV | 12.007 mV | -5.051 to 12.007 mV | ff_hot | schematic | missed, pending |
-| comparator_threshold_v1, trip point from V1 = 0.15 V to 0.31 and 0.34 V | +-0.1 mV | 0.241 mV | 0.162 to 0.241 mV | tt | schematic | missed, pending |
-| comparator_offset_drift, from 1.2 V and 27 C to each extreme, 16 samples | +-0.25 mV | 2.967 mV | -2.614 to 2.967 mV | ff_hot | schematic | missed, pending |
-| comparator_kick_c1, net step on C1 an evaluation | +-0.42 uV | 2.572 uV | -0.004 to 2.572 uV | ff_hot | schematic | missed, pending |
-| comparator_kick_c2, net step on C2 an evaluation | +-0.42 uV | 0.350 uV | 0 to 0.350 uV | ff_hot | schematic | met |
-| comparator_kick_v1, change of the net step over V1 | +-0.42 uV | -1.230 uV | -1.230 to -0.003 uV | ff_hot | schematic | missed, pending |
+| comparator_offset, trip point at V1 = 0.15 V, mean +-3 sigma of 16 samples | +-5 mV | 12.186 mV | -8.247 to 12.186 mV | ff_hot | schematic | missed, pending |
+| comparator_threshold_v1, trip point from V1 = 0.15 V to 0.31 and 0.34 V | +-0.1 mV | 0.320 mV | 0.164 to 0.320 mV | ff_hot | schematic | missed, pending |
+| comparator_offset_drift, from 1.2 V and 27 C to each extreme, 16 samples | +-0.25 mV | -3.472 mV | -3.472 to 2.819 mV | ff_hot | schematic | missed, pending |
+| comparator_kick_c1, net step on C1 an evaluation | +-0.42 uV | 2.534 uV | -0.007 to 2.534 uV | ff_hot | schematic | missed, pending |
+| comparator_kick_c2, net step on C2 an evaluation | +-0.42 uV | 0.339 uV | 0 to 0.339 uV | ff_hot | schematic | met |
+| comparator_kick_v1, change of the net step over V1 | +-0.42 uV | -1.204 uV | -1.204 to -0.002 uV | ff_hot | schematic | missed, pending |
 
-Four faults are planted as patches on a copy, and the same run caught each:
+Four faults are planted as patches on a copy. In the same run the three of the tdc configuration were caught; the layout fault's patch did not apply, and after it was rewritten `signoff run signoff/channel.toml --only faults` caught it:
 
 | Fault | Caught by | Figure in the patched copy |
 |---|---|---|
-| trim bits reversed in the ramp source | trim_high | 1.067 at every corner |
-| the ramp source's base one finger short, which moves the model's I2 | stretch_process | 71.838 to 71.953 |
+| trim bits reversed in the ramp source | trim_high | 1.068 at every corner |
+| the ramp source's base drawn with 6 um fingers in place of 8 um, which moves the model's I2 | stretch_process | 49.130 to 49.457 |
 | the stray-stop filter drops a stop that resolves one edge ahead of its start | logic_failures | 125 failures |
-| C1's centre one unit off in the layout (channel configuration) | LVS | mismatch |
+| C1's centre one unit off in the layout (channel configuration) | LVS | 5 cap_cmim in the layout against 2, three C1 top plates unjoined |
 
-Every interval, wake-up and function figure is converted with the trim code and constants found at 1.2 V and 27 C, as production test would store them. The conversion bench trims each channel from a calibration at code 28 and the DC trim table, then takes K and theta from the counts of one- and two-period calibrations at the chosen code and its two neighbours. No analog node enters the stored constants. The channels have no mismatch in this bench, so both read alike.
+Every interval, wake-up and function figure is converted with the trim code and constants found at 1.2 V and 27 C, as production test would store them. The conversion bench runs the production trim of the datasheet: a calibration at code 28, the code picked by the trim law, then K and theta from the counts of one- and two-period calibrations at the chosen code and its two neighbours, whose ratios come from the trim law. No analog node enters the stored constants. The channels have no mismatch in this bench, so both read alike.
 
 | Corner | Code | K from counts | K from the ramps | Theta, counts | Span of K + theta | Span of 2K + theta |
 |---|---|---|---|---|---|---|
-| tt | 39 | 64.110 | 64.124 (-0.023 %) | 0.016 | 0.252 | 0.471 |
-| ss_cold | 43 | 63.372 | 63.329 (+0.068 %) | -0.501 | 0.259 | 0.485 |
-| ff_hot | 39 | 63.743 | 64.007 (-0.413 %) | 0.753 | 0.489 | 0.478 |
+| tt | 28 | 63.366 | 63.465 (-0.156 %) | -0.501 | 0.271 | 0.460 |
+| ss_cold | 24 | 65.078 | 64.896 (+0.281 %) | -1.938 | 0.280 | 0.436 |
+| ff_hot | 24 | 64.637 | 64.273 (+0.566 %) | -0.498 | 0.278 | 0.448 |
 
-The spans are the widths of the count brackets, in counts. An interval can carry up to half a span of each channel from the constants, which the plan budgets at 0.3 LSB (constants_bracket in the pending list). At ff_hot the counts read K 0.41 % below the ramps, where tt and ss_cold agree within 0.07 %. That difference is the record of K from counts against K from the ramps, and its cause has not been traced. The supply current counts the logic as its gate-level netlist of kit cells. The jitter is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
+The spans are the widths of the count brackets, in counts. An interval can carry up to half a span of each channel from the constants, which the plan budgets at 0.3 LSB (constants_bracket in the pending list). The calibration at code 28 reads K to a whole count (63 at ss_cold and ff_hot, 64 at tt), so the chosen code leaves K up to 1.7 % from 64 (trim_code_pick in the pending list). K from counts and K from the ramps differ by -0.16 to +0.57 %; K from the ramps is a record, and the difference, which was -0.41 % at ff_hot in the run on 7926e3c before the interpolator was resized, has not been traced. The trim law's ratios of the neighbour codes agree with the ramp source's DC table within 0.01 %, which the bench prints as a record.
 
-The flow bench runs the stock OpenROAD flow on tdc_control with its own synthesis, at 45 % core utilisation, and times the routed design with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Its violations are the detailed router's DRC count and the antenna nets of the routed design. In a run of the flow bench alone on the commit that added it, the flow's synthesis gave 940 cells, and 1,027 after placement, clock tree and repair.
+The flow bench runs the stock OpenROAD flow on tdc_control with its own synthesis, at 45 % core utilisation, and times the routed design with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Its violations are the detailed router's DRC count and the antenna nets of the routed design. The supply bench runs the logic as that flow routed it (benches/logic_routed.spice, 895 nets with 3.05 pF of routed capacitance in benches/logic_wiring.sp, written by flow/routed_logic.py) with the kit's clock gates on the coarse counter, its captures and the result registers.
 
 ## Layout
 
-tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 195 x 184 um. C1 and C2 share a 6 x 6 array of cap_cmim units with C1's four at the centre, inside a ring of dummies. The I1 and I2 source fingers share one common-centroid row with end dummies, and the comparator's input pair is a cross-coupled quad. In the same run of `.ci/run` the drawn channel had no DRC error and matched its schematic, and the planted layout fault (C1's centre one unit off) was caught by LVS. Its extraction puts 675 fF of wiring on the 13 nets that the schematic benches carry, and the drift bench simulated the whole extracted netlist at the three corners (trim code 44).
+tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 186.1 x 206.3 um. C1 and C2 share an 8 x 8 array of cap_cmim units: C1's four at the centre of a 6 x 6 core of C2's units, inside a ring of dummies, with C2's 33rd unit in one ring place beside the core's middle. The I1 and I2 source fingers share one common-centroid row with end dummies, and the comparator's input pair is a cross-coupled quad. In the same run of `.ci/run` the drawn channel had no DRC error and matched its schematic. Its extraction puts 854 fF of wiring on the 13 nets that the schematic benches carry, and the drift bench simulated the whole extracted netlist at the three corners. The extracted channel reads K at code 28 as 64.95 at tt, 65.07 at ss_cold and 64.84 at ff_hot, 2.4 to 2.5 % above the schematic with its wiring, and trims to code 32 (31 at ff_hot); that difference has not been traced to its devices.
 
 ![tdc_channel](doc/tdc_channel_layout.png)
 
@@ -136,22 +137,22 @@ The picture is generated from the GDS by doc/plot_layout.py (`make layout`), in 
 
 ## Run times
 
-CPU (each run's rusage) and longest wall time per bench and corner in the run of `.ci/run` on 100fe6b, as `tools/runtimes.py` printed them. The two configurations run side by side. A command bench runs up to three ngspice processes at once, except the conversion bench, which starts all seven runs after its trim together, and every ngspice process runs one thread.
+CPU (each run's rusage) and longest wall time per bench and corner in the run of `.ci/run` on bb2a0c4, as `tools/runtimes.py` printed them. The two configurations run side by side. A command bench runs up to three ngspice processes at once, except the conversion bench, which starts all seven runs after its trim together, and every ngspice process runs one thread.
 
 | Configuration | Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot | Longest wall |
 |---|---|---|---|---|---|---|
-| channel | drift (extracted, trim and six runs) | 1 | 14.1 min | 14.7 min | 14.6 min | 15.0 min |
-| tdc | stretch (2.44 us of one channel) | 17 | 43.5 min | 46.7 min | 41.2 min | 5.0 min |
-| tdc | trim (DC, 64 codes) | 17 | 2.6 min | 3.2 min | 2.1 min | 0.3 min |
-| tdc | conversion (trim, three calibrations, four conversions) | 1 | 46.9 min | 51.6 min | 46.2 min | 23.5 min |
-| tdc | model (block decks, comparator, stretch deck, model) | 1 | 3.8 min | 3.7 min | 3.5 min | 3.2 min |
-| tdc | comparator (bisection and kickback) | 17 | 3.7 min | 3.3 min | 3.5 min | 1.4 min |
-| tdc | supply (gate-level logic, 0.2 us) | 1 | 8.2 min | | | 12.2 min |
-| tdc | noise (.noise) | 1 | 0.3 min | 0.4 min | 0.3 min | 0.4 min |
+| channel | drift (extracted, trim and six runs) | 1 | 21.6 min | 22.5 min | 21.6 min | 22.7 min |
+| tdc | stretch (2.44 us of one channel, steps of at most 50 ps) | 17 | 95.3 min | 89.9 min | 90.8 min | 10.2 min |
+| tdc | trim (DC, 64 codes) | 17 | 5.2 min | 4.8 min | 4.6 min | 0.4 min |
+| tdc | conversion (trim, three calibrations, four conversions) | 1 | 75.8 min | 86.2 min | 71.0 min | 39.3 min |
+| tdc | model (block decks, comparator, stretch deck, model) | 1 | 7.2 min | 6.7 min | 6.5 min | 6.2 min |
+| tdc | comparator (bisection and kickback) | 17 | 3.9 min | 3.7 min | 4.2 min | 1.0 min |
+| tdc | supply (routed logic, 247 ns) | 1 | 20.4 min | | | 36.2 min |
+| tdc | noise (.noise) | 1 | 0.3 min | 0.4 min | 0.4 min | 0.4 min |
 | tdc | logic (Icarus, around the model) | 1 | 0.7 min | | | 0.7 min |
-| tdc | flow (stock OpenROAD flow and timing) | 1 | 3.4 min | | | 3.5 min |
+| tdc | flow (stock OpenROAD flow and timing) | 1 | 4.2 min | | | 4.4 min |
 
-The whole of `.ci/run` took 52 minutes of wall time and 372.7 CPU-minutes on 8 cores (362.2 of them in the benches), so a 2-core machine would need about 186 minutes, over CI's 120. The tdc configuration's stretch runs took its first 24 minutes, beside the channel's drift, then the conversion bench 23.5 minutes beside the other benches, and the four faults 5 minutes. Before the configurations ran side by side and the conversion bench started its runs together, the run on 55e3fa8 took 53 minutes and 335.7 CPU-minutes without the model and comparator benches and two of the faults. The run on 7926e3c, whose benches are those of 100fe6b but for the model's edge charge, took 62 minutes and 444.2 CPU-minutes (431.3 in the benches, about 222 minutes on 2 cores): every bench took 15 to 26 % more CPU for the same decks and figures, so the machine ran slower that hour. The run on ef5420c, with the same decks, took 50 minutes and 356 CPU-minutes (344.6 in the benches, about 172 minutes on 2 cores): stretch 130.4, conversion 132.9, the extracted drift 43.7 and supply 7.7 CPU-minutes. All of these are over the 30-minute aim (ci_time in the pending list). Looser solver settings and clocks without breakpoints were measured against it and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). A calibration run of the whole circuit at tt took 363 CPU-s for 2.38 us, about 150 CPU-s a simulated microsecond. In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md). The supply bench's one simulation, with the logic as routed, takes over 10 CPU-minutes (supply_cost in the pending list).
+The whole of `.ci/run` took 93 minutes of wall time and 648.0 CPU-minutes in its benches on 8 cores, so a 2-core machine would need about 324 minutes, over CI's 120, and it is over the 30-minute aim (ci_time in the pending list). Against the run on e47d663 (2026-12-24, 76 minutes, 531.9 CPU-minutes), the stretch runs' steps of at most 50 ps, which ended the stops of a stretch run at ss_cold, raised their CPU from 165.8 to 276.0 minutes, and the routed logic raised the supply bench's from 11.1 to 20.4. No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (1227 CPU-s, supply_cost in the pending list) and 13 of the conversion bench's 27, which took 602 to 758 CPU-s with up to 24 ngspice processes on the 8 cores at once (cosim_cost in the pending list). Looser solver settings and clocks without breakpoints were measured against the cost and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
 
 ## Layout of the repository
 

@@ -130,65 +130,80 @@ The trim sets each channel's K near 64 and stores the constants of the formula. 
    On silicon the comparator's noise (about 0.3 mV rms, a fifth of a count) makes single counts disagree, so that no (K, θ) meets all six. There, each calibration of steps 2 and 5 is repeated 16 times, K at code 28 is the difference of the mean counts, and a straight line through the six mean counts against p·ρ gives K as its slope and θ as its intercept less half a count. The noiseless transistor benches take one calibration each.
 7. Store the two trim codes and K1, θ1, K2 and θ2. They are held at every supply and temperature.
 
-Step 2 reads K at code 28 only to a whole count, so the chosen code can leave K a little away from 64. This costs conversion time but no accuracy, because the stored K is measured at the chosen code. On the model at tt over 99 mismatch samples, K after trim lay up to 1.53 % from 64 (0.54 % rms), and 0.26 % when the code was picked from calibrations at all 64 codes (records of the model, production trim over mismatch).
+Step 2 reads K at code 28 only to a whole count, so the chosen code can leave K a little away from 64. This costs conversion time but no accuracy, because the stored K is measured at the chosen code. On the model at tt over 96 mismatch samples, K after trim lay up to 1.61 % from 64 (0.77 % rms), and 0.42 % when the code was picked from calibrations at all 64 codes (records of the model, production trim over mismatch, on the tree of bb2a0c4).
 
 No analog node enters the stored constants. The code and the neighbours' ratios come from the nominal trim law, as a tester has it. The conversion bench also simulates the ramp source's DC currents over the 64 codes at the same process, 1.2 V and 27 C, and prints that table's ratios beside the law's as a record only.
 
-The bench's channels carry no mismatch, so both channels trim alike. At each corner of the run on commit 55e3fa8 the trim gave the following.
+The bench's channels carry no mismatch, so both channels trim alike. At each corner of the run on commit bb2a0c4 the trim gave the following.
 
-| Corner | Code | K from counts | K from the ramps | θ, counts | Span of K + θ | Span of 2K + θ |
-|---|---|---|---|---|---|---|
-| tt | 39 | 64.110 | 64.124 (−0.023 %) | 0.016 | 0.252 | 0.471 |
-| ss_cold | 43 | 63.372 | 63.329 (+0.068 %) | −0.501 | 0.259 | 0.485 |
-| ff_hot | 39 | 63.743 | 64.007 (−0.413 %) | 0.753 | 0.489 | 0.478 |
+| Corner | Counts at code 28 | Code | K from counts | K from the ramps | θ, counts | Span of K + θ | Span of 2K + θ |
+|---|---|---|---|---|---|---|---|
+| tt | 63 and 127 | 28 | 63.366 | 63.465 (−0.156 %) | −0.501 | 0.271 | 0.460 |
+| ss_cold | 63 and 126 | 24 | 65.078 | 64.896 (+0.281 %) | −1.938 | 0.280 | 0.436 |
+| ff_hot | 64 and 127 | 24 | 64.637 | 64.273 (+0.566 %) | −0.498 | 0.278 | 0.448 |
 
-The spans are the widths of the count bounds in counts, and an interval can carry up to half a span of each channel from the constants. K from the ramps is read from V(C2) − V(C1) in the simulation and is a record, never a stored constant. At ff_hot the counts read K 0.41 % below the ramps, where tt and ss_cold agree within 0.07 %, and the cause has not been traced.
+The spans are the widths of the count bounds in counts, and an interval can carry up to half a span of each channel from the constants. K from the ramps is read from V(C2) − V(C1) in the simulation and is a record, never a stored constant. The counts read K 0.16 % below the ramps at tt and 0.28 and 0.57 % above them at ss_cold and ff_hot, and the cause has not been traced. At ss_cold and ff_hot the whole-count reading of step 2 gives 63, so the chosen code 24 leaves K at 65.08 and 64.64, 1.7 and 1.0 % above 64. The trim law's ratios of the neighbour codes agree with the ramp source's DC table within 0.01 % at every corner.
 
 ## Power-down and wake-up
 
-PD high holds every front-end flip-flop in reset, so C1 and C2 stay reset and the comparator clocks stop. It also aborts the logic asynchronously, so a conversion in progress is discarded and VALID, BUSY and OVERFLOW fall. The bias, both I1 sources and both ramp sources keep running into their dumps, and CLK is not gated inside the macro. The sources stay on because cutting I1 at its cascode disturbed VBP on wake-up. The clock is not gated because a gate delays the front end's clock behind the logic's, and SYNC then races the end flip-flop.
+PD high does four things:
 
-Power-down therefore stops only the comparators' clocks and the activity of the front ends and the logic. No bench measures the current in power-down. The supply current while both ramps run is 0.429 mA at tt, with the logic as its gate-level netlist on kit cells.
+- It holds every front-end flip-flop in reset, so C1 and C2 stay reset and the comparator clocks stop, and it clears the logic asynchronously, so a conversion in progress is discarded and VALID, BUSY and OVERFLOW fall.
+- It pulls VBCS to VDDA, which cuts I1 and the base of the ramp source in both channels.
+- It steers every output of the trim ladder to VSS while the ladder's feed and gate bias keep running, so nothing has to recharge after a long sleep.
+- The kit's clock gate sg13g2_lgcp_1 holds GCLK low. GCLK clocks the logic and both front ends from one gate, so SYNC cannot race the end flip-flop.
 
-Because no source stops, no bias has to settle after PD falls. The logic arms on the sixth CLK edge, and the stored constants apply at once. The wake-up row converts 37.3 ns with the start 1 us after PD falls, and the other conversions of the same bench start about 100 ns after PD falls and meet the interval and function rows. A calibration 1 us after a 1 us power-down agreed with the one at power-up at tt (Records, Calibration after a power-down).
+The reference, VBC and VBP stay up. Two charge-balance gates act as PD falls: a gate of 89 units on VBP (w = 26.7 um, l = 8 um) takes a whole channel's charge as the three cut source blocks give theirs back, and a gate of 71 fingers on VBC gives up its channel as the cascode gates take charge from VDDA. While converting, the logic's own clock gates stop the coarse counter once both end edges have passed, and hold the coarse captures and the result registers between their loads.
+
+| Supply current at tt, 1.2 V, 27 C | VDDA | VDDD | Both |
+|---|---|---|---|
+| PD high, from the operating point (3 periods) | 12.70 uA | 1.36 uA | 14.06 uA |
+| converting, both ramps running (10 periods) | 0.078 mA | 0.290 mA | 0.368 mA |
+
+The supply bench of the run on bb2a0c4 measured both, with the logic as routed by the stock OpenROAD flow and each routed net's capacitance. In power-down the current is that of the reference, its bias branch and the two trim ladders' feeds.
+
+The logic arms on the sixth GCLK edge after PD falls, and the stored constants apply at once. The wake-up conversion of the conversion bench starts 995.3 ns after PD falls, and the bench fails a later start; its other conversions start 132 ns after PD falls and meet the interval and function rows. Every whole-circuit run starts from the operating point with PD high.
+
+A calibration 1 us after a 1 us power-down read K +0.0486 % from the calibration at power-up at tt, against the record's 0.05 %, but the trim ladder's top node was still 1.05 % off its level, relaxing with a time constant of about 2 us after a power-down that follows a conversion (Records, Calibration after a power-down, on the tree of bb2a0c4; settling_ladder in the pending list). Only tt was run.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 7926e3c on 2026-12-24. The run on 100fe6b that day gave the same figures but for model_agreement, and the runs on 206970e and 55e3fa8 (2026-12-23) the same for every row they judged, except the logic bench's count of checks. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C) and ff_hot (1.32 V, 85 C). Interval, wake-up and function figures use the trim codes and constants found at 1.2 V and 27 C. The schematic runs carry the drawn channel's extracted wiring.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit bb2a0c4 on 2026-12-25 with 8 cores. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C) and ff_hot (1.32 V, 85 C). Interval, wake-up and function figures use the trim codes and constants found at 1.2 V and 27 C. The schematic runs carry the drawn channel's extracted wiring.
 
 | Row | Limit | Worst | Range | Corner of the worst | Netlist | Run |
 |---|---|---|---|---|---|---|
-| stretch_process, K at code 28 | 57.6 to 70.4 | 67.097 | 67.025 to 67.097 | tt | schematic | 7926e3c |
-| stretch_mismatch, mean ±3σ of 16 samples | 57.6 to 70.4 | 67.958 | 66.324 to 67.958 | ss_cold | schematic | 7926e3c |
-| trim_low, least K over K at code 28 | at most 0.88 | 0.8713 | 0.8712 to 0.8713 | ff_hot | schematic | 7926e3c |
-| trim_high, greatest K over K at code 28 | at least 1.12 | 1.1343 | 1.1343 to 1.1347 | ff_hot | schematic | 7926e3c |
-| trim_step, 16 samples | at most 0.6 % | 0.521 % | 0.477 to 0.521 % | ss_cold, sample 6 | schematic | 7926e3c |
-| trim_monotonic, reversals in 16 samples | 0 | 0 | 0 | every corner | schematic | 7926e3c |
-| drift_extracted, trimmed K over 1.08 to 1.32 V and −40 to 85 C | ±0.3 % | +0.188 % | −0.154 to +0.188 % | ff_hot at 1.08 V, 85 C | extracted | 7926e3c |
-| interval, 37.3 ns at two start phases | ±2 LSB | +0.746 LSB | −0.689 to +0.746 LSB | ss_cold | schematic | 7926e3c |
-| conversion_time, STOP to VALID | at most 1.4 us | 1.332 us | 1.302 to 1.332 us | tt and ff_hot | schematic | 7926e3c |
-| wake_up, start 1 us after PD falls | ±2 LSB | −0.689 LSB | −0.689 to +0.211 LSB | tt | schematic | 7926e3c |
-| supply_current while converting | at most 0.5 mA | 0.429 mA | | tt | schematic, logic as kit cells | 7926e3c |
-| function_typical, 4.1 ns and 1000.3 ns | ±2 LSB | −0.922 LSB | −0.922 to −0.285 LSB | tt | schematic | 7926e3c |
-| function_corners, 4.1 ns and 1000.3 ns | ±2 LSB | −0.992 LSB | −0.992 to +0.869 LSB | ss_cold | schematic | 7926e3c |
-| jitter, single shot (estimate, stretch row) | at most 0.3 LSB rms | 0.186 LSB | 0.155 to 0.186 LSB | ff_hot | schematic | 7926e3c |
-| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7502, 0 | | Icarus | RTL around the model | 7926e3c |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.493 ns, 0.124 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | 7926e3c |
-| model_agreement, K of the model against the transistors | ±0.5 % | +0.249 % | −0.112 to +0.249 % | ss_cold | model against the schematic | 7926e3c |
-| comparator_offset, 16 samples (own row) | ±5 mV | 12.007 mV | −5.051 to 12.007 mV | ff_hot | schematic, missed | 7926e3c |
-| comparator_threshold_v1, over V1 (own row) | ±0.1 mV | 0.241 mV | 0.162 to 0.241 mV | tt | schematic, missed | 7926e3c |
-| comparator_offset_drift, 16 samples (own row) | ±0.25 mV | 2.967 mV | −2.614 to 2.967 mV | ff_hot | schematic, missed | 7926e3c |
-| comparator_kick_c1, net step an evaluation (own row) | ±0.42 uV | 2.572 uV | −0.004 to 2.572 uV | ff_hot | schematic, missed | 7926e3c |
-| comparator_kick_c2, net step an evaluation (own row) | ±0.42 uV | 0.350 uV | 0 to 0.350 uV | ff_hot | schematic | 7926e3c |
-| comparator_kick_v1, change over V1 (own row) | ±0.42 uV | −1.230 uV | −1.230 to −0.003 uV | ff_hot | schematic, missed | 7926e3c |
+| stretch_process, K at code 28 | 57.6 to 70.4 | 63.310 | 63.310 to 63.462 | ff_hot | schematic | bb2a0c4 |
+| stretch_mismatch, mean ±3σ of 16 samples | 57.6 to 70.4 | 62.610 | 62.610 to 64.175 | ff_hot | schematic | bb2a0c4 |
+| trim_low, least K over K at code 28 | at most 0.88 | 0.8710 | 0.8698 to 0.8710 | ff_hot | schematic | bb2a0c4 |
+| trim_high, greatest K over K at code 28 | at least 1.12 | 1.1350 | 1.1350 to 1.1365 | ff_hot | schematic | bb2a0c4 |
+| trim_step, 16 samples | at most 0.6 % | 0.506 % | 0.479 to 0.506 % | ss_cold, sample 10 | schematic | bb2a0c4 |
+| trim_monotonic, reversals in 16 samples | 0 | 0 | 0 | every corner | schematic | bb2a0c4 |
+| drift_extracted, trimmed K over 1.08 to 1.32 V and −40 to 85 C | ±0.3 % | −0.232 % | −0.232 to +0.167 % | ss_cold at 1.32 V, −40 C | extracted | bb2a0c4 |
+| interval, 37.3 ns at two start phases | ±2 LSB | +0.485 LSB | −0.422 to +0.485 LSB | ss_cold | schematic | bb2a0c4 |
+| conversion_time, STOP to VALID | at most 1.4 us | 1.342 us | 1.322 to 1.342 us | ss_cold and ff_hot | schematic | bb2a0c4 |
+| wake_up, start 995.3 ns after PD falls | ±2 LSB | +0.448 LSB | −0.422 to +0.448 LSB | ff_hot | schematic | bb2a0c4 |
+| supply_current while converting | at most 0.5 mA | 0.368 mA | | tt | schematic, logic as routed | bb2a0c4 |
+| power_down_current, PD high (own row) | at most 15 uA | 14.06 uA | | tt | schematic, logic as routed | bb2a0c4 |
+| function_typical, 4.1 ns and 1000.3 ns | ±2 LSB | +0.100 LSB | +0.020 to +0.100 LSB | tt | schematic | bb2a0c4 |
+| function_corners, 4.1 ns and 1000.3 ns | ±2 LSB | −0.496 LSB | −0.496 to +0.313 LSB | ff_hot | schematic | bb2a0c4 |
+| jitter, an interval's single shot (estimate) | at most 0.3 LSB rms | 0.273 LSB | 0.225 to 0.273 LSB | ff_hot | schematic | bb2a0c4 |
+| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7579, 0 | | Icarus | RTL around the model | bb2a0c4 |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.741 ns, 0.115 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | bb2a0c4 |
+| model_agreement, K of the model against the transistors | ±0.5 % | +0.296 % | +0.166 to +0.296 % | ss_cold | model against the schematic | bb2a0c4 |
+| comparator_offset, 16 samples (own row) | ±5 mV | 12.186 mV | −8.247 to 12.186 mV | ff_hot | schematic, missed | bb2a0c4 |
+| comparator_threshold_v1, over V1 (own row) | ±0.1 mV | 0.320 mV | 0.164 to 0.320 mV | ff_hot | schematic, missed | bb2a0c4 |
+| comparator_offset_drift, 16 samples (own row) | ±0.25 mV | −3.472 mV | −3.472 to 2.819 mV | ff_hot | schematic, missed | bb2a0c4 |
+| comparator_kick_c1, net step an evaluation (own row) | ±0.42 uV | 2.534 uV | −0.007 to 2.534 uV | ff_hot | schematic, missed | bb2a0c4 |
+| comparator_kick_c2, net step an evaluation (own row) | ±0.42 uV | 0.339 uV | 0 to 0.339 uV | ff_hot | schematic | bb2a0c4 |
+| comparator_kick_v1, change over V1 (own row) | ±0.42 uV | −1.204 uV | −1.204 to −0.002 uV | ff_hot | schematic, missed | bb2a0c4 |
 
-The jitter is an estimate from .noise of the comparator and the ramp source at held operating points, because ngspice has no periodic noise analysis. The transistor benches are noiseless, so the interval figures carry no noise. The model's agreement is judged on the stretch factor alone (the model reference in doc/model.md gives its parameters and its counts). The comparator rows are the project's own, set from the plan's budgets, and five of them are missed: under mismatch the comparator's offset reaches 12 mV at 3 sigma and moves by up to 3 mV between 1.2 V and 27 C and the extremes, which shifts a channel's theta by about 1.7 counts after the constants are stored. The interval rows on the schematic carry no mismatch, so they do not see it, and the pending list holds these rows with the width of the constants' bounds against the 0.3 LSB budgeted for them.
+Against 64 in place of K at code 28, the trim reaches 0.862 to 1.125 at tt, 0.863 to 1.127 at ss_cold and 0.862 to 1.123 at ff_hot. The jitter is an interval's, from both channels' noise, and an estimate from .noise of the comparator and the ramp source at held operating points, because ngspice has no periodic noise analysis. The transistor benches are noiseless, so the interval figures carry no noise. The model's agreement is judged on the stretch factor alone (the model reference in doc/model.md gives its parameters and its counts). The comparator rows are the project's own, set from the plan's budgets, and five of them are missed: under mismatch the comparator's offset reaches 12 mV at 3 sigma and moves by up to 3.5 mV between 1.2 V and 27 C and the extremes, which shifts a channel's theta by up to about 1.8 counts of the 1.9 mV ramp step at ff_hot after the constants are stored. The interval rows on the schematic carry no mismatch, so they do not see it, and the pending list holds these rows with the width of the constants' bounds against the 0.3 LSB budgeted for them.
 
-On the model at tt (records of the model, doc/records.md, run on the tree of commit 18dd92c, before the model took the comparator's offset and net kick), 37.3 ns over 1000 start phases with 0.308 mV rms of comparator noise read at worst +1.298 LSB and 0.521 LSB rms, and after the production trim of 99 mismatch samples at worst +1.205 LSB over 200 phases. On the present model, with each calibration repeated 16 times under that noise (commit 74586e3), 37.3 ns over 1000 phases read at worst +1.302 LSB and 0.475 LSB rms, and 256 intervals up to 10.235 us at worst −1.413 LSB.
+On the model at tt (records of the model, doc/records.md, run on the tree of commit bb2a0c4 with the parameters of the model bench at tt), 37.3 ns over 1000 start phases with 0.303 mV rms of comparator noise, each calibration of the production trim repeated 16 times, read at worst −1.441 LSB and 0.491 LSB rms, and 256 intervals up to 10.235 us at worst −1.636 LSB. After the production trim of 96 mismatch samples (4 of 100 stopped in their block decks), 37.3 ns over 200 phases read at worst −1.287 LSB, and 32 intervals up to 10.235 us at worst +1.258 LSB.
 
 ## Figures
 
-The figures are drawn from the build folder of a finished sign-off run by `make plots RUN=build`, and those in doc/ come from the run of `.ci/run` on 7926e3c. Each names its corners and its netlist in the title and the run folder that it was read from in a caption line and in the PNG's Source text.
+The figures are drawn from the build folder of a finished sign-off run by `make plots RUN=build`, and those in doc/ come from the run of `.ci/run` on bb2a0c4, whose build folder was copied to /tmp/ci-bb2a0c4/build before they were drawn. Each names its corners and its netlist in the title and the run folder that it was read from in a caption line and in the PNG's Source text.
 
 | Figure | Content | Read from |
 |---|---|---|

@@ -335,3 +335,11 @@ The runs on 358b83e shared the machine with up to 20 other processes, so their C
 With the logic's blocks on sg13g2_lgcp_1 clock gates (commit 050e60b), the supply bench on the gate netlist at tt (`signoff sim -j 1 signoff/tdc.toml supply --corner tt`) read VDDD at 1.034 mA while converting and 965.8 uA with PD high, where commit 358b83e read 0.358 mA and 1.32 uA. rtl/synth.tcl adds VDD and VSS to every kit cell with a pattern that expects one space between the instance name and its parenthesis. The clock gates' instance names are escaped identifiers, such as `\counter_gate.gate`, which end in a space of their own, so the pattern missed all four and write_spice left their supply pins on unconnected nodes.
 
 Fix: the pattern admits any run of spaces after the name, and synthesis stops when the number of cells that took the power pins differs from the number of kit cells (commit d3053b6). On 050e60b with that fix the same bench read VDDD at 0.179 mA and 1.31 uA. The routed netlist of the supply bench was never affected, because flow/routed_logic.py takes every cell's pins, VDD and VSS among them, from the kit's subcircuit.
+
+## Trim ladder's top node slow after a short power-down
+
+The settling record at tt (`signoff sim records/settling.toml settling --corner tt`, 2026-12-25, tree of bb2a0c4) is the first run of it on the power-down that cuts I1 and the ramp source's base and steers the trim ladder's outputs to VSS. K repeats within +0.0486 % against 0.05 %, but the start channel's ladder top node n5 reads 1.047 % above its level before power-down 1 us after PD falls, against 0.05 %. n5 is 0.8178 V at the operating point with PD high and 0.8180 V while converting, so its level in a long sleep is right. In a power-down of 1 us that follows a calibration it rises to 0.8295 V over about 0.8 us, and after PD falls it relaxes with a time constant of about 2 us (0.8261 V after 1 us, 0.8201 V after 3.3 us).
+
+Cause: not probed. The record saves n5 but not the ladder's gate bias (lg), VBP or VBC, and IBIAS moved by at most 3 mV. A likely carrier, not yet checked, is the ladder's gate bias: lg is driven by a source follower on VBC whose current is one 0.3/8 unit, and it carries the gates of all the ladder's 4/16 and 8/16 devices, a few pF, so its time constant at that current is of the order of microseconds; the outputs' swing to VSS and back, or the disturbance of VBC as the cascodes are cut, would then reach n5 through it.
+
+Fix: none yet (settling_ladder in the pending list). The next step is a deck of tdc_bias, tdc_powerdown and tdc_ramp_source alone with the same PD sequence, saving lg, nsk, VBP, VBC and the ladder's nodes, which costs seconds where the whole macro costs 24 CPU-minutes.

@@ -40,12 +40,12 @@ The defaults in the file are the bench's figures at tt.
 
 The bench runs the model on the stretch deck's sequence (a one-period and a two-period calibration at code 28) and reads its stretch factor from the crossings of C2 and C1, as benches/stretch.sp reads it from the transistors. It runs that deck at the same corner and prints model.stretch_error_pct, the model's factor over the transistors' less one, for the row model_agreement (at most 0.5 % either way).
 
-In the run of `.ci/run` on a clean clone of commit 7926e3c (2026-12-24, schematic with the drawn channel's wiring):
+In the run of `.ci/run` on a clean clone of commit bb2a0c4 (2026-12-25, schematic with the drawn channel's wiring):
 
-| Corner | Model | Transistors | Error | Offset at 0.17 V | Net kick on C1 | Edge charge, event and calibration | Model's counts at code 28 | Whole circuit's counts at code 28 |
-|---|---|---|---|---|---|---|---|---|
-| tt | 67.072 | 67.097 | -0.037 % | 3.83 mV | 0.31 uV | -3.22 and -3.04 fC | 67 and 135 | 68 and 135 |
-| ss_cold | 67.192 | 67.025 | +0.249 % | 3.21 mV | 0.02 uV | -4.66 and -3.55 fC | 66 and 134 | 67 and 135 |
-| ff_hot | 67.003 | 67.078 | -0.112 % | 4.63 mV | 2.44 uV | -2.67 and -2.67 fC | 68 and 135 | 68 and 135 |
+| Corner | Model | Transistors | Error | I1 | C1 and C2 | Offset at 0.17 V | Net kick on C1 | Edge charge, event and calibration | Model's counts at code 28 | Whole circuit's counts at code 28 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 63.533 | 63.392 | +0.221 % | 15.03 uA | 1.385 and 11.008 pF | 3.80 mV | 0.30 uV | -4.32 and -4.12 fC | 63 and 127 | 63 and 127 |
+| ss_cold | 63.649 | 63.462 | +0.296 % | 14.99 uA | 1.514 and 12.076 pF | 3.19 mV | 0.01 uV | -6.93 and -5.80 fC | 62 and 125 | 63 and 126 |
+| ff_hot | 63.416 | 63.310 | +0.166 % | 15.06 uA | 1.256 and 9.940 pF | 4.50 mV | 2.40 uV | -3.31 and -3.31 fC | 64 and 127 | 64 and 127 |
 
-The whole circuit's counts come from the conversion bench's calibration at code 28 in the same run. The model's counts match them at ff_hot and fall one short on the one-period calibration at tt and on both at ss_cold, so its theta lies up to about a count below the whole circuit's. In the run on 100fe6b the model had no edge charge, read the same stretch factors within 0.001 %, and counted one more than the whole circuit at every corner (69 and 136 at tt). The edge charge is taken from C1 held after a residue of the edges deck, against what the source, delays, leakage and one kick give. Before the net kick was added, the model read -0.22 % at ff_hot, where the comparator leaves 2.4 uV on C1 at each evaluation. At ss_cold the model reads 0.25 % above the transistors, and that difference has not been traced.
+The whole circuit's counts come from the conversion bench's calibration at code 28 in the same run. The model's counts match them at tt and ff_hot and fall one short on both calibrations at ss_cold, so its theta lies up to about a count below the whole circuit's there. The edge charge is taken from C1 held after a residue of the edges deck, against what the source, delays, leakage and one kick give. Before the net kick was added, the model read -0.22 % at ff_hot, where the comparator leaves 2.4 uV on C1 at each evaluation. The model reads 0.17 to 0.30 % above the transistors at every corner of this run, where it read -0.04 % at tt on 7926e3c before the interpolator was resized; that difference has not been traced.

@@ -4,14 +4,16 @@ These runs are too long for CI, or belong outside it, and are started by make ta
 
 ## Calibration after a power-down
 
-`make settling` runs benches/settling.py through records/settling.toml. The whole macro powers up with PD high, runs the production trim at 1.2 V and 27 C (a calibration at the default code picks each channel's code), calibrates 100 ns after PD falls, sleeps in power-down for 1 us, and calibrates again 1 us after PD falls. The bench prints the change of each channel's K between the two calibrations, from the ramps, and the change of the start channel's trim-ladder top node (n5) between the moment before power-down and 1 us after wake-up. Each limit is 0.05 %.
+`make settling` runs benches/settling.py through records/settling.toml. The whole macro powers up with PD high, runs the production trim at 1.2 V and 27 C (a calibration at the default code picks each channel's code by the trim law), calibrates 140 ns after PD falls, sleeps in power-down for 1 us, and calibrates again 1 us after PD falls. The bench prints the change of each channel's K between the two calibrations, from the ramps, and the change of the start channel's trim-ladder top node (n5) between the moment before power-down and 1 us after wake-up. Each limit is 0.05 %.
 
 | Corner | Code | K at power-up | K after power-down | K, both channels | Ladder top node | Counts, both calibrations | Result |
 |---|---|---|---|---|---|---|---|
-| tt | 39 | 64.1228 | 64.1255 | +0.0042 % | -0.0038 % | 65 and 129 | met |
+| tt | 28 | 63.4646 | 63.4955 | +0.0486 % | +1.047 % | 63 and 127 | K met, ladder node missed |
 | ss_cold, ff_hot | | | | not run | not run | | |
 
-The tt run (`signoff sim records/settling.toml settling --corner tt` on 2026-12-23, schematic, 1,541 CPU-s for its one simulation) used the working tree of the commit that adds this table. An earlier run on 2026-12-22, before the PMOS steering pair, the comparator's tail reset and the lower unit current, had read +0.34 % with the ladder settled, and that difference is gone on this circuit. Because the two calibrations agree, the conversion bench starts its conversions other than the wake-up case 100 ns after PD falls.
+The tt run (`signoff sim records/settling.toml settling --corner tt` on 2026-12-25, schematic, on the tree of commit bb2a0c4 with only its settling bench's docstring changed) is the first on the power-down that cuts the sources and stops the clock. It ran at nice 19 beside a run of `.ci/run`, and its one simulation of 7.2 us took 1,413 CPU-s. K repeats within the limit, at its edge. The ladder's top node does not: it sits at 0.8178 V at the operating point with PD high and at 0.8180 V while converting, but during the power-down that follows the first calibration it rises to 0.8295 V over about 0.8 us, and after PD falls it relaxes back slowly, to 0.8261 V 1 us later and 0.8201 V 3.3 us later, a time constant of about 2 us. The trim ladder splits the feed's current by its ratios, so its top node's level moves K far less than its own 1 %, but the slow relaxation is a state that a conversion soon after a short sleep carries. Its cause has not been probed (settling_ladder in the pending list, doc/failures.md).
+
+The run of 2026-12-23, before the power-down cut the sources (commit 8fa363d), had read +0.0042 % for K and -0.0038 % for the ladder's top node at code 39, and an earlier run on 2026-12-22, before the PMOS steering pair, the comparator's tail reset and the lower unit current, had read +0.34 % with the ladder settled.
 
 ## Conversion time with a 3 sigma comparator offset
 
@@ -39,11 +41,28 @@ doc/crossings.md holds the crossings of the corners (`make crossings`).
 
 ## The model over start phase and mismatch
 
-Both records drive the real-number model (model/tdc_model.sv) through the conversion logic (rtl/tdc_control.sv) in Icarus, from model/model_records_tb.sv, and records/model_records.py converts the codes. The production trim is that of benches/conversion.py, fed with the model's counts at 1.2 V and 27 C. A calibration pair at the default code gives each channel's K there, the model's trim law picks the code nearest 64, and calibrations at that code and its two neighbours bracket K and theta (tools/tdcmeas.py), which are then held. Every figure below comes from the model at tt, where the trim and the conversions both take place. Supply and temperature are not swept. These records ran on the model of commit 18dd92c, whose comparator had no offset and no net kick. The model has since taken both from the comparator bench's runs on the interpolator's capacitors (3.8 mV and 0.31 uV at tt), which raises its theta by about two counts, and the records have not been run again on it.
+Both records drive the real-number model (model/tdc_model.sv) through the conversion logic (rtl/tdc_control.sv) in Icarus, from model/model_records_tb.sv, and records/model_records.py converts the codes. The production trim is that of benches/conversion.py, fed with the model's counts at 1.2 V and 27 C. A calibration pair at the default code gives each channel's K there, the model's trim law picks the code nearest 64, and calibrations at that code and its two neighbours bracket K and theta (tools/tdcmeas.py), which are then held. Every figure below comes from the model at tt, where the trim and the conversions both take place. Supply and temperature are not swept. Both were run last on 2026-12-25 on the tree of commit bb2a0c4, on the interpolator resized for K = 64 at code 28 and on the model with the comparator's offset, net kick and the residues' edge charge; their tables come first below. The older runs that follow them were made on earlier models and circuits, and are kept as the records of those.
 
 ### Interval error over the start phase
 
-`make model_phases` runs the model and noise benches of signoff/tdc.toml at tt, then the model on the parameters that the model bench wrote (corner_parameters.sv). The comparator noise is total_noise_mv of that noise run, 0.308 mV rms, an estimate from .noise, added to every comparator decision of both channels with fixed seeds. The 37.3 ns interval is converted at 1000 start phases 10 ps apart, the first 5 ps after a rising clock edge, and 256 intervals spread evenly up to 10.235 us are converted at 16 phases each. The trim and the 37.3 ns phases are then run again without noise, as a noiseless transistor bench would see them. The figures come from one run on 2026-12-24 on the tree of commit 18dd92c (284 CPU-s, of which the model took about 50 s).
+`make model_phases` runs the model and noise benches of signoff/tdc.toml at tt, then the model on the parameters that the model bench wrote (corner_parameters.sv). The comparator noise is total_noise_mv of that noise run, an estimate from .noise, added to every comparator decision of both channels with fixed seeds. The 37.3 ns interval is converted at 1000 start phases 10 ps apart, the first 5 ps after a rising clock edge, and 256 intervals spread evenly up to 10.235 us are converted at 16 phases each. The trim and the 37.3 ns phases are then run again without noise, as a noiseless transistor bench would see them.
+
+`make model_phases` on the tree of commit bb2a0c4 (2026-12-25, about 7 minutes of wall time) ran the model bench at tt with the same figures as the run of `.ci/run` on that commit (model 63.533 against the transistors' 63.392, +0.221 %), and 0.303 mV rms of comparator noise from its noise run. With noise every calibration is repeated 16 times, as below.
+
+| Figure | 37.3 ns, with noise | Range, with noise | 37.3 ns, without noise |
+|---|---|---|---|
+| trim code, start and stop | 27 and 28 | 27 and 28 | 28 and 28 |
+| held K, start and stop | 63.957 and 63.645 | 63.957 and 63.645 | 63.727 and 63.727 |
+| held theta, start and stop | -0.938 and -1.020 | -0.938 and -1.020 | -1.225 and -1.225 |
+| model K at that code, start and stop | 63.797 and 63.526 | 63.797 and 63.526 | 63.526 |
+| worst error | -1.441 LSB | -1.636 LSB (4797.7 ns) | -0.797 LSB |
+| rms error | 0.491 LSB | 0.515 LSB | 0.419 LSB |
+| mean +-3 sigma | -1.553 to +1.240 LSB | -1.627 to +1.304 LSB | -1.257 to +1.257 LSB |
+| worst start phase | 2.795 ns | 5.103 ns | 2.875 ns |
+
+Every conversion is within +-2 LSB. Without noise the model counts 63 and 127 at code 28, as the whole circuit's conversion bench at tt did in the run of `.ci/run` on bb2a0c4, and picks the same code 28; its held theta, -1.225, lies 0.72 count below the whole circuit's -0.501, and its held K 0.32 % above its own K at the code. The conversion bench's two phases read -0.523 LSB (0.1 ns) and +0.207 LSB (2.8 ns) on this model, against -0.259 and +0.110 LSB on the transistors.
+
+The runs below are older. The first, on 2026-12-24 on the tree of commit 18dd92c (284 CPU-s, of which the model took about 50 s), had 0.308 mV rms of noise and a comparator without offset or net kick:
 
 | Figure | 37.3 ns, with noise | Range, with noise | 37.3 ns, without noise |
 |---|---|---|---|
@@ -81,6 +100,23 @@ Without noise the error takes four values only (-0.971, -0.078, +0.043 and +0.93
 ### Production trim over mismatch
 
 `make model_mismatch` runs records/model_mismatch.toml, a configuration of kind models with one command bench at tt, through `signoff sim`, which gives each of its 100 samples the kit's mismatch sections and its own fixed seed. Each sample runs one deck, records/model_mismatch.sp, which holds both channels on one bias, so every device is drawn once and the bias is common to both channels. The deck gives each channel's I1 and I2 at two levels, C1 and C2, the leakage of C1, I2 at code 0, at the six single-bit codes and at code 63 (the trim law's base and bits, with code 63 as a check), and the comparator offset at V_REF from a C2 ramp of 0.6 mV a period. No stretch deck or edges deck is run. The switching delays keep the model's defaults, which are the same in both channels and cancel in an interval, and OFFSET_SLOPE keeps its default of zero. The model then runs the production trim without noise, converts 37.3 ns at 200 phases and 32 intervals up to 10.235 us at 4 phases each, and for comparison also picks a code from the calibrations at all 64 codes (the mean of each code's count difference, scaled by the trim law).
+
+`make model_mismatch` on the tree of commit bb2a0c4 (2026-12-25, 14 minutes of wall time on 3 jobs, 25 CPU-s a sample deck) lost 4 of its 100 samples (19, 48, 54 and 68), each stopped in the comparator transient of its block deck with timestep too small at the clock node xcmps.ckb, so the target fails (model_mismatch_stops in the pending list). The other 96 gave:
+
+| Figure (192 channels of 96 samples) | Value |
+|---|---|
+| K at the default code, mean and sigma | 63.540, 0.30 % |
+| code from the default-code calibration (channels) | 24 (81), 28 (110), 32 (1) |
+| K at that code against 64, worst and rms | -1.606 %, 0.773 % |
+| code from the calibrations at all codes (channels) | 25 (9), 26 (82), 27 (78), 28 (21), 29 (2) |
+| K at that code against 64, worst and rms | -0.424 %, 0.181 % |
+| held K against the model's K at the code, worst and rms | +0.726 %, 0.320 % |
+| 37.3 ns over 200 phases, worst of the samples | -1.287 LSB (0.439 LSB rms) |
+| 32 intervals up to 10.235 us at 4 phases, worst | +1.258 LSB |
+| samples whose two channels' K lie on opposite sides of 64 | 49, worst 37.3 ns -1.287 LSB |
+| samples beyond +-2 LSB | 0 |
+
+With K near 64 at code 28, the whole-count reading of the default-code calibration splits the channels between codes 24 and 28, four codes apart, where the calibrations at all codes pick 25 to 29: the whole count costs up to 1.6 % of K, against 0.42 % (trim_code_pick in the pending list). The runs below are older.
 
 The figures come from one run on 2026-12-24 on the tree of commit 18dd92c. It took 39.2 CPU-minutes (13.8 minutes on 3 jobs), over the 30 CPU-minute aim, because each sample's deck took 13 to 16 CPU-s. Sample 9 stopped in the comparator transient with a time step too small at the start channel's clock node, so the target fails. It was not rerun.
 
