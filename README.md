@@ -70,7 +70,7 @@ The model bench alone at one corner, which simulates the blocks, runs the model 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit bb2a0c4 with an empty HOME, on 2026-12-25 with 8 cores. That run exited with 2: the tdc configuration ended `SIGNOFF OPEN` with its five open rows all in `signoff/pending`, and the channel configuration ended `SIGNOFF FAIL` on its faults check alone, because the planted layout fault's patch no longer applied to layout/tdc_channel.py after the picture's change of 16013ed. The next commit makes the capacitor array's centre one named constant, which draws the same GDS (no shape differs on any of its 32 layers), and rewrites the patch against it; `signoff run signoff/channel.toml --only faults` then caught the fault by LVS. From the run's 28th minute on, a record run at nice 19 shared the machine (Records, Calibration after a power-down). Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from one run of `.ci/run` on a clean clone of commit bb2a0c4 with an empty HOME, on 2026-12-25 with 8 cores. That run exited with 2: the tdc configuration ended `SIGNOFF OPEN` with its five open rows all in `signoff/pending`, and the channel configuration ended `SIGNOFF FAIL` on its faults check alone, because the planted layout fault's patch no longer applied to layout/tdc_channel.py after the picture's change of 16013ed. Commit f6d6f2b makes the capacitor array's centre one named constant, which draws the same GDS (no shape differs on any of its 32 layers), and rewrites the patch against it. The run of `.ci/run` on a clean clone of f6d6f2b (2026-12-25, 8 cores) exited with 0 in 84 minutes: `SIGNOFF PASS channel`, with the layout fault caught by LVS, and `SIGNOFF OPEN tdc` with the same five open rows, and every figure of both configurations' tables was the same as in the bb2a0c4 run. Later commits change only documents and the pending list's wording. From the run's 28th minute on, a record run at nice 19 shared the machine (Records, Calibration after a power-down). Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The comparator rows below are the project's own, from the plan's budgets for the
 | comparator_kick_c2, net step on C2 an evaluation | +-0.42 uV | 0.339 uV | 0 to 0.339 uV | ff_hot | schematic | met |
 | comparator_kick_v1, change of the net step over V1 | +-0.42 uV | -1.204 uV | -1.204 to -0.002 uV | ff_hot | schematic | missed, pending |
 
-Four faults are planted as patches on a copy. In the same run the three of the tdc configuration were caught; the layout fault's patch did not apply, and after it was rewritten `signoff run signoff/channel.toml --only faults` caught it:
+Four faults are planted as patches on a copy. In the bb2a0c4 run the three of the tdc configuration were caught and the layout fault's patch did not apply; in the f6d6f2b run all four were caught:
 
 | Fault | Caught by | Figure in the patched copy |
 |---|---|---|
@@ -152,7 +152,7 @@ CPU (each run's rusage) and longest wall time per bench and corner in the run of
 | tdc | logic (Icarus, around the model) | 1 | 0.7 min | | | 0.7 min |
 | tdc | flow (stock OpenROAD flow and timing) | 1 | 4.2 min | | | 4.4 min |
 
-The whole of `.ci/run` took 93 minutes of wall time and 648.0 CPU-minutes in its benches on 8 cores, so a 2-core machine would need about 324 minutes, over CI's 120, and it is over the 30-minute aim (ci_time in the pending list). Against the run on e47d663 (2026-12-24, 76 minutes, 531.9 CPU-minutes), the stretch runs' steps of at most 50 ps, which ended the stops of a stretch run at ss_cold, raised their CPU from 165.8 to 276.0 minutes, and the routed logic raised the supply bench's from 11.1 to 20.4. No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (1227 CPU-s, supply_cost in the pending list) and 13 of the conversion bench's 27, which took 602 to 758 CPU-s with up to 24 ngspice processes on the 8 cores at once (cosim_cost in the pending list). Looser solver settings and clocks without breakpoints were measured against the cost and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
+The whole of `.ci/run` took 93 minutes of wall time and 648.0 CPU-minutes in its benches on 8 cores, so a 2-core machine would need about 324 minutes, over CI's 120, and it is over the 30-minute aim (ci_time in the pending list). Against the run on e47d663 (2026-12-24, 76 minutes, 531.9 CPU-minutes), the stretch runs' steps of at most 50 ps, which ended the stops of a stretch run at ss_cold, raised their CPU from 165.8 to 276.0 minutes, and the routed logic raised the supply bench's from 11.1 to 20.4. No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (1227 CPU-s, supply_cost in the pending list) and 13 of the conversion bench's 27, which took 602 to 758 CPU-s with up to 24 ngspice processes on the 8 cores at once (cosim_cost in the pending list). The run on f6d6f2b took 84 minutes and 582.0 CPU-minutes in its benches (stretch 254.5, conversion 200.7, the extracted drift 63.6, supply 17.9), with the supply run at 1071 CPU-s and 2 of the conversion bench's simulations over 600 CPU-s (at most 650); for its first 28 minutes a probe deck of the core (about 8 CPU-minutes) shared the machine. Looser solver settings and clocks without breakpoints were measured against the cost and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
 
 ## Layout of the repository
 

@@ -164,11 +164,11 @@ The supply bench of the run on bb2a0c4 measured both, with the logic as routed b
 
 The logic arms on the sixth GCLK edge after PD falls, and the stored constants apply at once. The wake-up conversion of the conversion bench starts 995.3 ns after PD falls, and the bench fails a later start; its other conversions start 132 ns after PD falls and meet the interval and function rows. Every whole-circuit run starts from the operating point with PD high.
 
-A calibration 1 us after a 1 us power-down read K +0.0486 % from the calibration at power-up at tt, against the record's 0.05 %, but the trim ladder's top node was still 1.05 % off its level, relaxing with a time constant of about 2 us after a power-down that follows a conversion (Records, Calibration after a power-down, on the tree of bb2a0c4; settling_ladder in the pending list). Only tt was run.
+A calibration 1 us after a 1 us power-down read K +0.0486 % from the calibration at power-up at tt, against the record's 0.05 %, but the trim ladder's top node was still 1.05 % off its level: PD's rising edge lifts VBC by 24 mV, which relaxes with a time constant of about 2.5 us, so a conversion soon after a short sleep sees VBC up to 15 mV high (Records, Calibration after a power-down, on the tree of bb2a0c4; settling_ladder in the pending list). Only tt was run.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit bb2a0c4 on 2026-12-25 with 8 cores. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C) and ff_hot (1.32 V, 85 C). Interval, wake-up and function figures use the trim codes and constants found at 1.2 V and 27 C. The schematic runs carry the drawn channel's extracted wiring.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit bb2a0c4 on 2026-12-25 with 8 cores. The run on f6d6f2b the same day, which changes the layout script but not the drawn channel, gave the same figure for every row. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C) and ff_hot (1.32 V, 85 C). Interval, wake-up and function figures use the trim codes and constants found at 1.2 V and 27 C. The schematic runs carry the drawn channel's extracted wiring.
 
 | Row | Limit | Worst | Range | Corner of the worst | Netlist | Run |
 |---|---|---|---|---|---|---|

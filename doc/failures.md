@@ -340,6 +340,15 @@ Fix: the pattern admits any run of spaces after the name, and synthesis stops wh
 
 The settling record at tt (`signoff sim records/settling.toml settling --corner tt`, 2026-12-25, tree of bb2a0c4) is the first run of it on the power-down that cuts I1 and the ramp source's base and steers the trim ladder's outputs to VSS. K repeats within +0.0486 % against 0.05 %, but the start channel's ladder top node n5 reads 1.047 % above its level before power-down 1 us after PD falls, against 0.05 %. n5 is 0.8178 V at the operating point with PD high and 0.8180 V while converting, so its level in a long sleep is right. In a power-down of 1 us that follows a calibration it rises to 0.8295 V over about 0.8 us, and after PD falls it relaxes with a time constant of about 2 us (0.8261 V after 1 us, 0.8201 V after 3.3 us).
 
-Cause: not probed. The record saves n5 but not the ladder's gate bias (lg), VBP or VBC, and IBIAS moved by at most 3 mV. A likely carrier, not yet checked, is the ladder's gate bias: lg is driven by a source follower on VBC whose current is one 0.3/8 unit, and it carries the gates of all the ladder's 4/16 and 8/16 devices, a few pF, so its time constant at that current is of the order of microseconds; the outputs' swing to VSS and back, or the disturbance of VBC as the cascodes are cut, would then reach n5 through it.
+Probe: a transient of tdc_core alone (the settling bench's tt header and cells, the core's wiring, the clock running, START, STOP, ARM, CALGO, SYNC and CLR low, code 28), PD high from the operating point, low at 10 ns, high from 2.7 to 3.7 us, 7 us in all (about 8 CPU-minutes, beside a run of `.ci/run`), saving n5, the ladder's gate bias lg, nsk, VBP, VBC, VBCS and the summing node. It repeats the record without any calibration: n5 0.8295 V at 3.69 us, 0.8262 V at 4.7 us and 0.8203 V at 7 us.
 
-Fix: none yet (settling_ladder in the pending list). The next step is a deck of tdc_bias, tdc_powerdown and tdc_ramp_source alone with the same PD sequence, saving lg, nsk, VBP, VBC and the ladder's nodes, which costs seconds where the whole macro costs 24 CPU-minutes.
+| Node | Op, PD high | 2.69 us, awake | 2.71 us | 3.69 us, asleep | 3.71 us | 4.7 us | 7.0 us |
+|---|---|---|---|---|---|---|---|
+| VBC | 0.5047 | 0.5047 | 0.5290 | 0.5194 | 0.5196 | 0.5133 | 0.5072 |
+| lg | 0.2634 | 0.2634 | 0.2644 | 0.2769 | 0.2768 | 0.2730 | 0.2663 |
+| n5 | 0.8178 | 0.8177 | 0.8198 | 0.8295 | 0.8295 | 0.8262 | 0.8203 |
+| VBP | 0.6085 | 0.6085 | 0.5919 | 0.6082 | 0.6026 | 0.6083 | 0.6085 |
+
+Cause: VBC, which PD's rising edge lifts by 24 mV. The likely carrier is the charge-balance gate xbalc: as PD rises the cascode gates leave VBC through the transmission gate and are pulled to VDDA, but xbalc, sized to give up its channel as the cascodes return on wake-up, forms that channel again on the sleep edge (71 fingers of 1/0.5 um, of the order of 0.1 pC). A run without xbalc, which would separate it from the transmission gate's own charge, has not been made. VBC's 0.5 uA diode restores it with a time constant of about 2.5 us, so after 1 us of sleep it is still 15 mV high. On wake-up the two charges cancel as designed (a 20 mV dip that is gone within 10 ns), and the 15 mV that the sleep edge left remains and decays. The trim ladder's gate bias lg is a follower of VBC, and n5 sits one source-gate voltage above lg, so both carry VBC's step. VBP returns within 0.3 us on both edges. After a long sleep VBC has settled, so the conversion bench, whose runs start from the operating point with PD high, does not see it.
+
+Fix: none yet (settling_ladder in the pending list). The charge of the sleep edge has to leave VBC alone: xbalc's channel formed only on the wake edge (for example its plate driven through a one-way path that is released before VBCS is pulled up), or the cascode gates taken off VBC only after xbalc has acted, each to be checked by the same probe and the settling record at all three corners.

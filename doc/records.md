@@ -11,7 +11,7 @@ These runs are too long for CI, or belong outside it, and are started by make ta
 | tt | 28 | 63.4646 | 63.4955 | +0.0486 % | +1.047 % | 63 and 127 | K met, ladder node missed |
 | ss_cold, ff_hot | | | | not run | not run | | |
 
-The tt run (`signoff sim records/settling.toml settling --corner tt` on 2026-12-25, schematic, on the tree of commit bb2a0c4 with only its settling bench's docstring changed) is the first on the power-down that cuts the sources and stops the clock. It ran at nice 19 beside a run of `.ci/run`, and its one simulation of 7.2 us took 1,413 CPU-s. K repeats within the limit, at its edge. The ladder's top node does not: it sits at 0.8178 V at the operating point with PD high and at 0.8180 V while converting, but during the power-down that follows the first calibration it rises to 0.8295 V over about 0.8 us, and after PD falls it relaxes back slowly, to 0.8261 V 1 us later and 0.8201 V 3.3 us later, a time constant of about 2 us. The trim ladder splits the feed's current by its ratios, so its top node's level moves K far less than its own 1 %, but the slow relaxation is a state that a conversion soon after a short sleep carries. Its cause has not been probed (settling_ladder in the pending list, doc/failures.md).
+The tt run (`signoff sim records/settling.toml settling --corner tt` on 2026-12-25, schematic, on the tree of commit bb2a0c4 with only its settling bench's docstring changed) is the first on the power-down that cuts the sources and stops the clock. It ran at nice 19 beside a run of `.ci/run`, and its one simulation of 7.2 us took 1,413 CPU-s. K repeats within the limit, at its edge. The ladder's top node does not: it sits at 0.8178 V at the operating point with PD high and at 0.8180 V while converting, but during the power-down that follows the first calibration it rises to 0.8295 V over about 0.8 us, and after PD falls it relaxes back slowly, to 0.8261 V 1 us later and 0.8201 V 3.3 us later, a time constant of about 2 us. The trim ladder splits the feed's current by its ratios, so its top node's level moves K far less than its own 1 %, but the slow relaxation is a state that a conversion soon after a short sleep carries. A probe of tdc_core alone with the same PD sequence found the carrier in VBC, which PD's rising edge lifts by 24 mV and its 0.5 uA diode restores with a time constant of about 2.5 us; it is not mended (settling_ladder in the pending list, doc/failures.md).
 
 The run of 2026-12-23, before the power-down cut the sources (commit 8fa363d), had read +0.0042 % for K and -0.0038 % for the ladder's top node at code 39, and an earlier run on 2026-12-22, before the PMOS steering pair, the comparator's tail reset and the lower unit current, had read +0.34 % with the ladder settled.
 
