@@ -95,6 +95,8 @@ The figures below come from one run of `.ci/run` on a clean clone of commit bb2a
 
 Against 64 in place of K at code 28, the trim reaches 0.862 to 1.125 at tt, 0.863 to 1.127 at ss_cold and 0.862 to 1.123 at ff_hot (each row's figure times K at code 28 over 64). The jitter is an interval's: both channels' noise, sqrt(2) times one channel's 0.177, 0.159 and 0.192 counts rms at tt, ss_cold and ff_hot, times 64/K. It is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
 
+Outside CI, the settling record (doc/records.md, on the trees of bb2a0c4 and e499aba) calibrates 1 us after a 1 us power-down and compares K with the calibration at power-up: +0.049 % at tt, +0.134 % at ff_hot and -0.064 % at ss_cold, against its 0.05 %. PD's rising edge lifts VBC by 24 mV, which its 0.5 uA diode restores with a time constant of about 2.5 us (settling_ladder in the pending list, doc/failures.md). Every conversion of the CI benches starts from the operating point with PD high, the limit of a long sleep, so they do not see it.
+
 The comparator rows below are the project's own, from the plan's budgets for the comparator (signoff/tdc.toml gives the reason for each limit). They are measured by benches/comparator.py on the interpolator's capacitors with the channel's loads, and five of the six are missed.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |

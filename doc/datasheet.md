@@ -164,7 +164,7 @@ The supply bench of the run on bb2a0c4 measured both, with the logic as routed b
 
 The logic arms on the sixth GCLK edge after PD falls, and the stored constants apply at once. The wake-up conversion of the conversion bench starts 995.3 ns after PD falls, and the bench fails a later start; its other conversions start 132 ns after PD falls and meet the interval and function rows. Every whole-circuit run starts from the operating point with PD high.
 
-A calibration 1 us after a 1 us power-down read K +0.0486 % from the calibration at power-up at tt, against the record's 0.05 %, but the trim ladder's top node was still 1.05 % off its level: PD's rising edge lifts VBC by 24 mV, which relaxes with a time constant of about 2.5 us, so a conversion soon after a short sleep sees VBC up to 15 mV high (Records, Calibration after a power-down, on the tree of bb2a0c4; settling_ladder in the pending list). Only tt was run.
+A calibration 1 us after a 1 us power-down read K +0.0486 % from the calibration at power-up at tt, against the record's 0.05 %, but the trim ladder's top node was still 1.05 % off its level: PD's rising edge lifts VBC by 24 mV, which relaxes with a time constant of about 2.5 us, so a conversion soon after a short sleep sees VBC up to 15 mV high (Records, Calibration after a power-down, on the tree of bb2a0c4; settling_ladder in the pending list). At ff_hot, at 1.32 V and 85 C, the same record read K +0.134 % from the calibration at power-up, and at ss_cold, at 1.08 V and -40 C, -0.064 %, both outside 0.05 %; the ladder's top node was 0.90 and 1.02 % off there.
 
 ## Results
 

@@ -351,4 +351,6 @@ Probe: a transient of tdc_core alone (the settling bench's tt header and cells, 
 
 Cause: VBC, which PD's rising edge lifts by 24 mV. The likely carrier is the charge-balance gate xbalc: as PD rises the cascode gates leave VBC through the transmission gate and are pulled to VDDA, but xbalc, sized to give up its channel as the cascodes return on wake-up, forms that channel again on the sleep edge (71 fingers of 1/0.5 um, of the order of 0.1 pC). A run without xbalc, which would separate it from the transmission gate's own charge, has not been made. VBC's 0.5 uA diode restores it with a time constant of about 2.5 us, so after 1 us of sleep it is still 15 mV high. On wake-up the two charges cancel as designed (a 20 mV dip that is gone within 10 ns), and the 15 mV that the sleep edge left remains and decays. The trim ladder's gate bias lg is a follower of VBC, and n5 sits one source-gate voltage above lg, so both carry VBC's step. VBP returns within 0.3 us on both edges. After a long sleep VBC has settled, so the conversion bench, whose runs start from the operating point with PD high, does not see it.
 
+The same record at ff_hot (1.32 V, 85 C, tree of e499aba) read K +0.1336 % after the power-down, against 0.05 %, and the ladder node +0.900 %; at ss_cold (1.08 V, -40 C) K moved -0.0639 % and the ladder node +1.017 %.
+
 Fix: none yet (settling_ladder in the pending list). The charge of the sleep edge has to leave VBC alone: xbalc's channel formed only on the wake edge (for example its plate driven through a one-way path that is released before VBCS is pulled up), or the cascode gates taken off VBC only after xbalc has acted, each to be checked by the same probe and the settling record at all three corners.

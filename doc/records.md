@@ -4,14 +4,15 @@ These runs are too long for CI, or belong outside it, and are started by make ta
 
 ## Calibration after a power-down
 
-`make settling` runs benches/settling.py through records/settling.toml. The whole macro powers up with PD high, runs the production trim at 1.2 V and 27 C (a calibration at the default code picks each channel's code by the trim law), calibrates 140 ns after PD falls, sleeps in power-down for 1 us, and calibrates again 1 us after PD falls. The bench prints the change of each channel's K between the two calibrations, from the ramps, and the change of the start channel's trim-ladder top node (n5) between the moment before power-down and 1 us after wake-up. Each limit is 0.05 %.
+`make settling` runs benches/settling.py through records/settling.toml. The whole macro powers up with PD high, runs the first step of the production trim at the corner's own supply and temperature (a calibration at the default code picks each channel's code by the trim law), calibrates 140 ns after PD falls, sleeps in power-down for 1 us, and calibrates again 1 us after PD falls. The bench prints the change of each channel's K between the two calibrations, from the ramps, and the change of the start channel's trim-ladder top node (n5) between the moment before power-down and 1 us after wake-up. Each limit is 0.05 %.
 
 | Corner | Code | K at power-up | K after power-down | K, both channels | Ladder top node | Counts, both calibrations | Result |
 |---|---|---|---|---|---|---|---|
 | tt | 28 | 63.4646 | 63.4955 | +0.0486 % | +1.047 % | 63 and 127 | K met, ladder node missed |
-| ss_cold, ff_hot | | | | not run | not run | | |
+| ff_hot (1.32 V, 85 C) | 24 | 64.1123 | 64.1980 | +0.1336 % | +0.900 % | 65 and 129 | both missed |
+| ss_cold (1.08 V, -40 C) | 28 | 63.6642 | 63.6235 | -0.0639 % | +1.017 % | 61 and 125 | both missed |
 
-The tt run (`signoff sim records/settling.toml settling --corner tt` on 2026-12-25, schematic, on the tree of commit bb2a0c4 with only its settling bench's docstring changed) is the first on the power-down that cuts the sources and stops the clock. It ran at nice 19 beside a run of `.ci/run`, and its one simulation of 7.2 us took 1,413 CPU-s. K repeats within the limit, at its edge. The ladder's top node does not: it sits at 0.8178 V at the operating point with PD high and at 0.8180 V while converting, but during the power-down that follows the first calibration it rises to 0.8295 V over about 0.8 us, and after PD falls it relaxes back slowly, to 0.8261 V 1 us later and 0.8201 V 3.3 us later, a time constant of about 2 us. The trim ladder splits the feed's current by its ratios, so its top node's level moves K far less than its own 1 %, but the slow relaxation is a state that a conversion soon after a short sleep carries. A probe of tdc_core alone with the same PD sequence found the carrier in VBC, which PD's rising edge lifts by 24 mV and its 0.5 uA diode restores with a time constant of about 2.5 us; it is not mended (settling_ladder in the pending list, doc/failures.md).
+The tt run (`signoff sim records/settling.toml settling --corner tt` on 2026-12-25, schematic, on the tree of commit bb2a0c4 with only its settling bench's docstring changed) is the first on the power-down that cuts the sources and stops the clock. The ss_cold and ff_hot runs (`signoff sim records/settling.toml settling --corner CORNER`, 2026-12-25, on the tree of commit e499aba, side by side on an otherwise idle machine) took 1,571 and 1,081 CPU-s for their simulations of 7.2 us. It ran at nice 19 beside a run of `.ci/run`, and its one simulation of 7.2 us took 1,413 CPU-s. At tt K repeats within the limit, at its edge; at ff_hot it moves by +0.134 %, almost half of the drift row's 0.3 %, so a conversion about 1 us after a short sleep at ff_hot carries that error in K. The ladder's top node does not: it sits at 0.8178 V at the operating point with PD high and at 0.8180 V while converting, but during the power-down that follows the first calibration it rises to 0.8295 V over about 0.8 us, and after PD falls it relaxes back slowly, to 0.8261 V 1 us later and 0.8201 V 3.3 us later, a time constant of about 2 us. The trim ladder splits the feed's current by its ratios, so its top node's level moves K far less than its own 1 %, but the slow relaxation is a state that a conversion soon after a short sleep carries. A probe of tdc_core alone with the same PD sequence found the carrier in VBC, which PD's rising edge lifts by 24 mV and its 0.5 uA diode restores with a time constant of about 2.5 us; it is not mended (settling_ladder in the pending list, doc/failures.md).
 
 The run of 2026-12-23, before the power-down cut the sources (commit 8fa363d), had read +0.0042 % for K and -0.0038 % for the ladder's top node at code 39, and an earlier run on 2026-12-22, before the PMOS steering pair, the comparator's tail reset and the lower unit current, had read +0.34 % with the ladder settled.
 
