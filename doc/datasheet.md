@@ -153,7 +153,7 @@ PD high does four things:
 - It steers every output of the trim ladder to VSS while the ladder's feed and gate bias keep running, so nothing has to recharge after a long sleep.
 - The kit's clock gate sg13g2_lgcp_1 holds GCLK low. GCLK clocks the logic and both front ends from one gate, so SYNC cannot race the end flip-flop.
 
-The reference, VBC and VBP stay up. Two charge-balance gates act as PD falls: a gate of 89 units on VBP (w = 26.7 um, l = 8 um) takes a whole channel's charge as the three cut source blocks give theirs back, and a gate of 71 fingers on VBC gives up its channel as the cascode gates take charge from VDDA. While converting, the logic's own clock gates stop the coarse counter once both end edges have passed, and hold the coarse captures and the result registers between their loads.
+The reference, VBC and VBP stay up. Two charge-balance gates act as PD falls: a gate of 89 units on VBP (w = 26.7 um, l = 8 um) takes a whole channel's charge as the three cut source blocks give theirs back, and a gate of 71 fingers on VBC gives up its channel as the cascode gates take charge from VDDA. The VBC gate most likely acts on PD's rising edge too, where no cascode charge balances it (see below). While converting, the logic's own clock gates stop the coarse counter once both end edges have passed, and hold the coarse captures and the result registers between their loads.
 
 | Supply current at tt, 1.2 V, 27 C | VDDA | VDDD | Both |
 |---|---|---|---|
