@@ -51,7 +51,7 @@ def channel_deck(conditions, bench, code, stop):
         *empty,
         bench,
         f".param code={code}",
-        ".save v(xch.c1) v(xch.c2)",
+        ".save v(xch.c1) v(xch.c2) v(cmp)",
         f".tran 10n {stop:.6g}",
         ".control",
         "set num_threads=1",
@@ -61,6 +61,7 @@ def channel_deck(conditions, bench, code, stop):
         "  echo error: transient stopped at $&reached s",
         "  quit 1",
         "end",
+        "wrdata decisions.txt v(cmp)",
         "* c2 - c1 once a period, in the comparator's reset half",
         "linearize v(xch.c2) v(xch.c1)",
         "wrdata ramps.txt v(xch.c2) v(xch.c1)",
@@ -79,6 +80,20 @@ def stretch(meas, conditions, bench, code, name):
         return meas.calibration_stretch(t, diff, ends, releases, tdcrun.PERIOD)
     except meas.MeasureError as error:
         raise tdcrun.RunError(f"{name}: {error}") from None
+
+
+def decision_counts(meas, conditions, bench, name):
+    """The channel's own fine counts on both calibration ramps of a finished stretch run, and K from them."""
+    ends, releases = meas.calibration_windows(bench, tdcrun.FIRST_EDGE, tdcrun.PERIOD)
+    record = Path(conditions.folder) / name / "decisions.txt"
+    try:
+        t, (cmp,) = meas.read_wrdata(record, 1)
+        counts = [meas.decision_count(t, cmp, end, release, tdcrun.PERIOD, conditions.vdd / 2)
+                  for end, release in zip(ends, releases)]
+        k = meas.constants_from_counts([(counts[0], 1.0, 1), (counts[1], 1.0, 2)])[0]
+    except meas.MeasureError as error:
+        raise tdcrun.RunError(f"{name}: {error}") from None
+    return counts, k
 
 
 MOS = re.compile(r"(?i)sg13_(lv|hv)_[np]mos")
@@ -254,6 +269,7 @@ def main():
         leaks = {name: pool.submit(leakage, meas, at[name], name) for name in POINTS}
         codes, i2 = trim.result()
         k_default = default.result()
+        (n_one, n_two), k_counts = decision_counts(meas, channel_at[NOMINAL], bench, "k_default")
         code, k_predicted = meas.pick_code(k_default, codes, i2)
 
         # chosen code held at every point
@@ -269,6 +285,9 @@ def main():
     worst, worst_value = meas.worst_drift(drifts)
 
     print(f"k_default = {k_default:.5f}")
+    print(f"n_one_period = {n_one}")
+    print(f"n_two_periods = {n_two}")
+    print(f"k_counts = {k_counts:.5f}")
     print(f"code = {code}")
     print(f"k_predicted = {k_predicted:.5f}")
     print(f"k_nominal = {k[NOMINAL]:.5f}")

@@ -254,3 +254,39 @@ def test_merge_bad_device(line, message):
     with pytest.raises(drift.tdcrun.RunError, match=message):
         drift.merge_fingers(".subckt tdc_channel a g b VSS\n" + line + "\n.ends\n")
 
+
+# the channel's own decisions
+
+def test_channel_deck_writes_decisions_before_linearizing(tmp_path):
+    conditions = drift.tdcrun.Conditions.__new__(drift.tdcrun.Conditions)
+    conditions.__dict__ = dict(folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n.spice", vdd=1.2, temp=27.0)
+    conditions.netlist.write_text("")
+    deck = drift.channel_deck(conditions, "* bench", 28, 2.44e-6)
+    assert "v(cmp)" in deck.split(".save", 1)[1].splitlines()[0]
+    assert deck.index("quit 1") < deck.index("wrdata decisions.txt v(cmp)") < deck.index("linearize")
+
+
+def counted(tmp_path, name, vdd=1.2):
+    conditions = drift.tdcrun.Conditions.__new__(drift.tdcrun.Conditions)
+    conditions.__dict__ = dict(folder=tmp_path, vdd=vdd, temp=27.0)
+    (tmp_path / "k_default").mkdir()
+    if name:
+        (tmp_path / "k_default" / "decisions.txt").write_text((CASES / name).read_text())
+    return drift.decision_counts(tdcmeas, conditions, drift.channel_bench(), "k_default")
+
+
+def test_decision_counts_of_the_channel_bench(tmp_path):
+    # 63 and 127 counts: 62 < K + theta <= 63 and 126 < 2 K + theta <= 127
+    counts, k = counted(tmp_path, "decisions_two_ramps.txt")
+    assert counts == [63, 127]
+    assert k == pytest.approx(64.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("decisions_stuck.txt", "k_default: CMP never rises"),
+    ("decisions_garbled.txt", "k_default: .*non-numeric"),
+    (None, "k_default: .*no such file"),
+])
+def test_decision_counts_fail(tmp_path, name, message):
+    with pytest.raises(drift.tdcrun.RunError, match=message):
+        counted(tmp_path, name)

@@ -409,3 +409,111 @@ def test_law_ratios_from_the_law_alone():
         tdcmeas.law_ratios(28, [64])
     with pytest.raises(tdcmeas.MeasureError):
         tdcmeas.law_ratios(-1, [27])
+
+
+# comparator decisions
+
+ENDS = (62.5e-9, 932.5e-9)
+RELEASES = (840e-9, 2430e-9)
+
+
+def decisions(name):
+    t, (cmp,) = tdcmeas.read_wrdata(CASES / name, 1)
+    return t, cmp
+
+
+def test_decision_count_both_ramps():
+    # cmp rises 0.35 ns after edge 63 of the first ramp and 0.3 ns after edge 127 of the second
+    t, cmp = decisions("decisions_two_ramps.txt")
+    counts = [tdcmeas.decision_count(t, cmp, end, release, T, 0.6) for end, release in zip(ENDS, RELEASES)]
+    assert counts == [63, 127]
+
+
+def test_decision_count_at_the_end_edge():
+    t = np.array([0.0, 62.8e-9, 62.9e-9, 900e-9])
+    cmp = np.array([0.0, 0.0, 1.2, 1.2])
+    assert tdcmeas.decision_count(t, cmp, 62.5e-9, 840e-9, T, 0.6) == 0
+
+
+def test_decision_count_follows_the_level():
+    # a slow edge crosses 0.3 V in the evaluation of edge 3 and 0.9 V in that of edge 4
+    t = np.array([0.0, 90e-9, 110e-9, 900e-9])
+    cmp = np.array([0.0, 0.0, 1.2, 1.2])
+    assert tdcmeas.decision_count(t, cmp, 62.5e-9, 840e-9, T, 0.3) == 3
+    assert tdcmeas.decision_count(t, cmp, 62.5e-9, 840e-9, T, 0.9) == 4
+
+
+def test_decision_count_ignores_a_fall():
+    t, cmp = decisions("decisions_two_ramps.txt")
+    with pytest.raises(MeasureError, match="already high"):
+        tdcmeas.decision_count(t, 1.2 - cmp, ENDS[1], RELEASES[1], T, 0.6)
+
+
+@pytest.mark.parametrize("name, ramp, message", [
+    ("decisions_stuck.txt", 1, "never rises"),
+    ("decisions_held.txt", 1, "already high"),
+    ("decisions_short.txt", 1, "not over its ramp"),
+])
+def test_decision_count_bad_record(name, ramp, message):
+    t, cmp = decisions(name)
+    with pytest.raises(MeasureError, match=message):
+        tdcmeas.decision_count(t, cmp, ENDS[ramp], RELEASES[ramp], T, 0.6)
+
+
+def test_decision_count_rise_after_release():
+    t, cmp = decisions("decisions_two_ramps.txt")
+    with pytest.raises(MeasureError, match="never rises"):
+        tdcmeas.decision_count(t, cmp, ENDS[1], 1000e-9, T, 0.6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("decisions_garbled.txt", "non-numeric"),
+    ("decisions_absent.txt", "no such file"),
+])
+def test_decisions_unreadable(name, message):
+    with pytest.raises(MeasureError, match=message):
+        decisions(name)
+
+
+# trip point
+
+def trip_record(name):
+    t, (c1, c2, cmp) = tdcmeas.read_wrdata(CASES / name, 3)
+    return t, c1, c2, cmp
+
+
+def test_trip_point_known_sweep():
+    # c1 at 0.1 V, c2 from -50 mV at 62.5 ns up 2 mV a period, cmp rises 0.3 ns after edge 16
+    t, c1, c2, cmp = trip_record("trip_record.txt")
+    trip, index = tdcmeas.trip_point(t, c1, c2, cmp, 62.5e-9, 1067.5e-9, T, 0.6)
+    assert index == 16
+    assert trip == pytest.approx(-0.118, abs=1e-9)
+
+
+def test_trip_point_swapped_plates():
+    t, c1, c2, cmp = trip_record("trip_record.txt")
+    trip, _ = tdcmeas.trip_point(t, c2, c1, cmp, 62.5e-9, 1067.5e-9, T, 0.6)
+    assert trip == pytest.approx(0.118, abs=1e-9)
+
+
+def test_trip_point_at_the_first_evaluation():
+    t, c1, c2, cmp = trip_record("trip_first.txt")
+    assert tdcmeas.trip_point(t, c1, c2, cmp, 62.5e-9, 1067.5e-9, T, 0.6) == (pytest.approx(-0.15, abs=1e-9), 0)
+
+
+def test_trip_point_never_trips():
+    t, c1, c2, cmp = trip_record("trip_record.txt")
+    with pytest.raises(MeasureError, match="never rises"):
+        tdcmeas.trip_point(t, c1, c2, np.zeros(len(t)), 62.5e-9, 1067.5e-9, T, 0.6)
+
+
+def test_trip_point_short_plate():
+    t, c1, c2, cmp = trip_record("trip_record.txt")
+    with pytest.raises(MeasureError, match="shape"):
+        tdcmeas.trip_point(t, c1[:-1], c2, cmp, 62.5e-9, 1067.5e-9, T, 0.6)
+
+
+def test_trip_record_wrong_width():
+    with pytest.raises(MeasureError, match="fields"):
+        trip_record("decisions_two_ramps.txt")
+

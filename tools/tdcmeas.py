@@ -353,3 +353,38 @@ def worst_drift(drifts):
 def leakage_na(text):
     figures = read_figures(text, ["leak_c1", "leak_c2"])
     return 1e9 * figures["leak_c1"], 1e9 * figures["leak_c2"]
+
+
+# comparator decisions
+
+def rises(t, y, level):
+    """Times of every rising crossing of a level, interpolated between samples."""
+    t, y = _trace(t, y)
+    before, after = y[:-1] - level, y[1:] - level
+    found = np.nonzero((before < 0) & (after >= 0))[0]
+    return t[found] + (t[found + 1] - t[found]) * before[found] / (before[found] - after[found])
+
+
+def decision_count(t, cmp, end, release, period, level):
+    """Index of the first ramp clock edge whose evaluation raises CMP, the end edge counting 0."""
+    t, cmp = _trace(t, cmp)
+    if not (math.isfinite(period) and period > 0 and end < release):
+        raise MeasureError(f"no ramp from {end:.6g} s to {release:.6g} s at a period of {period:.6g} s")
+    if t[0] > end or t[-1] < release:
+        raise MeasureError(f"CMP is recorded from {t[0]:.6g} to {t[-1]:.6g} s, not over its ramp from {end:.6g} to {release:.6g} s")
+    if np.interp(end, t, cmp) >= level:
+        raise MeasureError(f"CMP is already high at the end edge {end:.6g} s")
+
+    after = rises(t, cmp, level)
+    after = after[after > end]
+    if len(after) == 0 or after[0] > release:
+        raise MeasureError(f"CMP never rises between the end edge {end:.6g} s and the release {release:.6g} s")
+    return int(math.floor((after[0] - end) / period))
+
+
+def trip_point(t, c1, c2, cmp, end, release, period, level):
+    """(C2 - C1 at the clock edge whose evaluation raises CMP, that edge's index from the end edge)."""
+    index = decision_count(t, cmp, end, release, period, level)
+    t, c1 = _trace(t, c1)
+    _, c2 = _trace(t, c2)
+    return float(np.interp(end + index * period, t, c2 - c1)), index
