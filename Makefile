@@ -2,7 +2,7 @@ PYTHON ?= /usr/bin/python3
 BUILD := build
 export PDK ?= ihp-sg13g2
 
-.PHONY: all test unit logic cosim flow logic_wiring signoff convert crossings settling offset_stress model_phases model_mismatch drift_extracted drift_mismatch gds layout plots clean
+.PHONY: all test unit logic cosim flow logic_wiring signoff convert crossings settling offset_stress model_phases model_mismatch drift_extracted drift_mismatch drawn_conversion gds layout plots clean
 all: rtl gates
 
 include rtl/rules.mk
@@ -86,6 +86,10 @@ drift_mismatch: all
 # drift of the extracted channel at the three corners, the bench of signoff/channel.toml alone
 drift_extracted: gds
 	signoff sim -j 3 signoff/channel.toml drift
+
+# production trim and conversions of the whole macro with both channels drawn (extracted), at the three corners, outside ci
+drawn_conversion: all gds
+	signoff run -j 3 records/drawn.toml
 
 # the drawn channel, from the kit's PCells and standard cells, and its picture
 gds:

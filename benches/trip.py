@@ -14,8 +14,10 @@ import drift  # noqa: E402
 import tdcrun  # noqa: E402
 
 LEVELS = {"v1_0p1": 0.1, "v1_0p2": 0.2}
-BELOW = 0.15
-ABOVE = 0.05
+# The sweep spans six times the +-5 mV window: a trip further below reads as at or below its
+# start, one further above as no trip, and both fail. Each evaluation costs about 3 CPU-s.
+BELOW = 0.03
+ABOVE = 0.02
 STEP = 2e-3
 WORKERS = 2
 

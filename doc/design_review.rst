@@ -526,3 +526,9 @@ power-down and 20 uA plan (CR1 to CR5) found the cases below.
      - Covered: the logic testbench and the co-simulation, unchanged. The
        supply bench on the gate netlist at tt read VDDD at 0.179 mA against
        0.358 mA on 358b83e.
+   * - R22
+     - Drawn channel at tt: ON coupled 2.29 fF to CKB, so calibrations
+       counted 0 and 100.
+     - blocking
+     - Comparator drawn as a mirrored block with its own channel.
+     - Covered: decision_k_counts, decision_trip_low, decision_trip_high.

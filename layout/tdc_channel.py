@@ -1,3 +1,4 @@
+import itertools
 import os
 import sys
 
@@ -453,6 +454,195 @@ def drop(chip, start, x, net):
     chip.box("Metal5", x - 0.31, sy - 0.31, x + 0.31, sy + 0.31)
 
 
+# comparator: two rows of devices around a channel of its own, drawn as mirror images about the
+# tail's column, so that on and op (and p and q) see the same wiring. The clock and every net of the
+# rest of the channel stay out of it.
+COMPARATOR_PITCH = 3.05
+SLOTS = (0.205, 0.665, 1.125, 1.585, 2.045)
+# Tracks bottom up. Each of on, op, p and q lies between vss and vdda and none beside its
+# partner, because side by side on and op held 4.2 fF, which the latch must overcome as it
+# regenerates. The clock has vss beside it, because the output latch's outb held 6.5 fF to it.
+COMPARATOR_TRACKS = ("ckb", "VSS", "outb", "x", "VSS", "on", "VDDA", "op", "VSS", "p", "VDDA", "q", "VDDA")
+
+# (column, device, gate, a, b, slots of gate, a and b); a-terminals of the nmos leave the block
+COMPARATOR_NMOS = [
+    (0, "xcmp.reset", "ckb", "VSS", "p", (0,), (4,), (2,)),
+    (1, "xcmp.latch_n", "op", "VSS", "on", (2,), (4,), (0,)),
+    (2, "xcmp.reset", "ckb", "VSS", "on", (0,), (1,), (3,)),
+    (3, "xcmp.reset", "ckb", "VSS", "x", (2,), (1, 3), (0, 4)),
+    (4, "xcmp.reset", "ckb", "VSS", "op", (4,), (3,), (1,)),
+    (5, "xcmp.latch_n", "on", "VSS", "op", (2,), (0,), (4,)),
+    (6, "xcmp.reset", "ckb", "VSS", "q", (4,), (0,), (2,)),
+]
+# each column's pmos bottom up; the input pair is a quad crossed between columns 2 and 4, and its
+# gates leave the block upwards
+COMPARATOR_PMOS = [
+    (0, [("xcmp.load", "p", "VDDA", "VDDA", (2,), (0,), (0,))]),
+    (1, [("xcmp.latch_p", "op", "p", "on", (2,), (4,), (0,))]),
+    (2, [("xcmp.input_half", "c2", "x", "p", (0,), (1,), (2,)),
+         ("xcmp.input_half", "c1", "x", "q", (1,), (1,), (3,))]),
+    (3, [("xcmp.xtail", "ckb", "VDDA", "x", (2,), (1, 3), (0, 4))]),
+    (4, [("xcmp.input_half", "c1", "x", "q", (4,), (3,), (2,)),
+         ("xcmp.input_half", "c2", "x", "p", (3,), (3,), (1,))]),
+    (5, [("xcmp.latch_p", "on", "q", "op", (2,), (0,), (4,))]),
+    (6, [("xcmp.load", "q", "VDDA", "VDDA", (2,), (4,), (4,))]),
+]
+COMPARATOR_OUTSIDE = {"VSS", "VDDA", "c1", "c2", "ckc", "ramp", "CMP", "sn", "rb"}
+
+
+class Stub:
+    """A metal3 stub from a pin to the channel of the comparator, or out of the block."""
+
+    def __init__(self, net, x, y, layer, side, pad, nearest=False):
+        self.net, self.x, self.y, self.layer, self.side, self.pad = net, x, y, layer, side, pad
+        self.nearest = nearest
+
+
+def comparator():
+    chip = CHIP
+    pitch = COMPARATOR_PITCH
+    bottom_height = 3.78
+    tracks = [bottom_height + 1.2 + k * TRACK_PITCH for k in range(len(COMPARATOR_TRACKS))]
+    top_y = tracks[-1] + 1.6
+
+    # stdcells: each gate of the output latch beside the latch half whose output it reads, which
+    # keeps on and op short
+    left = stdrow([("sg13g2_nand3_1", {"Y": "outb", "A": "rb", "B": "CMP", "C": "ramp"}),
+                   ("sg13g2_nand2_1", {"Y": "rb", "A": "on", "B": "ramp"})], "VDDA", "VSS")
+    right = stdrow([("sg13g2_nand2_1", {"Y": "sn", "A": "op", "B": "ramp"}),
+                    ("sg13g2_nand2_1", {"Y": "CMP", "A": "sn", "B": "outb"}),
+                    ("sg13g2_inv_1", {"Y": "ckb", "A": "ckc"})], "VDDA", "VSS")
+    columns_x = left.width + 1.75 + 1.8
+    axis = columns_x + 3 * pitch + 1.125
+    tap_left, tap_right = columns_x - 1.8, columns_x + 6 * pitch + 2.25 + 0.8
+    right_x = tap_right + 1.8
+    op_x = right_x + next(p.x0 for p in right.pins if p.net == "op")
+    on_x = next(p.x0 for p in left.pins if p.net == "on")
+    left_x = nm(2 * axis - on_x - op_x) / 1000
+    if left_x + left.width > tap_left - 0.8:
+        raise RuntimeError("comparator: the reset gate's row overlaps its tap")
+    shift = -min(left_x, 0.0)
+    columns_x, axis, tap_left, tap_right = columns_x + shift, axis + shift, tap_left + shift, tap_right + shift
+    left_x, right_x = left_x + shift, right_x + shift
+
+    stubs, placed = [], []
+
+    def column(index):
+        return columns_x + index * pitch
+
+    def terminals(block, x, y, nets, slots, sides):
+        gate, a, b = block.pins
+        pads = ("up", "down", None)
+        for pin, net, picks, side, pad in zip((gate, a, b), nets, slots, sides, pads):
+            for slot in picks:
+                stubs.append(Stub(net, nm(x + SLOTS[slot]) / 1000, y + pin.y, pin.layer, side, pad))
+
+    # nmos, tops level with the stdcells
+    for index, key, gate, a, b, gate_slots, a_slots, b_slots in COMPARATOR_NMOS:
+        block = device(key, gate, a, b)
+        x, y = column(index), bottom_height - block.height
+        placed.append((block, x, y))
+        terminals(block, x, y, (gate, a, b), (gate_slots, a_slots, b_slots), ("up", "down", "up"))
+
+    # pmos, stacked from the row's foot
+    for index, stack in COMPARATOR_PMOS:
+        y = top_y
+        for key, gate, a, b, gate_slots, a_slots, b_slots in stack:
+            block = device(key, gate, a, b)
+            x = column(index)
+            placed.append((block, x, y))
+            gate_side = "up" if gate in COMPARATOR_OUTSIDE else "down"
+            terminals(block, x, y, (gate, a, b), (gate_slots, a_slots, b_slots), (gate_side, "down", "down"))
+            y += block.height + 1.6
+    top_height = max(block.height + y - top_y for block, _, y in placed if y >= top_y)
+
+    # taps carry vss and vdda into the channel and out of the block
+    for kind, net, y in (("ptap1", "VSS", 1.4), ("ntap1", "VDDA", top_y + 1.0)):
+        for x in (tap_left, tap_right):
+            block = tap(kind, net)
+            placed.append((block, x, y))
+            # the vdda tap stops at its nearest track, clear of the vss tap's stub below it
+            for side in ("up", "down"):
+                stubs.append(Stub(net, x + 0.5, y + 0.5, "Metal1", side, side, nearest=net == "VDDA"))
+
+    # stdcells: rails out at their end fillers, on, op, ckb and outb into the channel
+    for row, x in ((left, left_x), (right, right_x)):
+        placed.append((row, x, 0.0))
+        for pin in row.pins:
+            if pin.net in ("VSS", "VDDA"):
+                continue
+            side = "down" if pin.net in COMPARATOR_OUTSIDE else "up"
+            stubs.append(Stub(pin.net, x + pin.x0, pin.y, pin.layer, side, side))
+        stubs.append(Stub("VSS", x + 0.48, 0.0, "Metal1", "down", "down"))
+        stubs.append(Stub("VDDA", x + row.width - 0.48, bottom_height, "Metal1", "down", "down"))
+
+    width = right_x + right.width
+    height = top_y + top_height
+
+    # which stubs stay inside, and the track each one ends on
+    levels = {}
+    for level, net in enumerate(COMPARATOR_TRACKS):
+        levels.setdefault(net, []).append(level)
+    inside, outside = [], []
+    for stub in stubs:
+        rising = stub.y < tracks[0]
+        if stub.net in levels and (stub.side == "up") == rising:
+            picks = levels[stub.net]
+            stub.levels = picks
+            if stub.nearest:
+                picks = [min(picks)] if rising else [max(picks)]
+            stub.levels = picks
+            stub.end = tracks[max(picks)] if rising else tracks[min(picks)]
+            inside.append(stub)
+        elif stub.net in COMPARATOR_OUTSIDE and stub.side != ("up" if rising else "down"):
+            outside.append(stub)
+        else:
+            raise RuntimeError(f"comparator: stub of {stub.net} at {stub.x:.3f} leads nowhere")
+
+    # no two nets' stubs side by side over the same height
+    spans = [(s.net, s.x, min(s.y, s.end), max(s.y, s.end)) for s in inside]
+    spans += [(s.net, s.x, 0.0, s.y) if s.side == "down" else (s.net, s.x, s.y, height) for s in outside]
+    for (net_a, xa, low_a, high_a), (net_b, xb, low_b, high_b) in itertools.combinations(spans, 2):
+        if net_a != net_b and abs(xa - xb) < STUB_PITCH - 1e-6 and low_a < high_b + 0.3 and low_b < high_a + 0.3:
+            raise RuntimeError(f"comparator: stubs of {net_a} and {net_b} collide near x {xa:.3f}")
+
+    # trunks over every stub that reaches them; ckb spans both stdcell rows alike
+    reach = {}
+    for stub in inside:
+        for level in stub.levels:
+            if min(stub.y, stub.end) - 1e-6 <= tracks[level] <= max(stub.y, stub.end) + 1e-6:
+                reach.setdefault(level, []).append(stub.x)
+    clock = [s.x for s in inside if s.net == "ckb"]
+    reach[COMPARATOR_TRACKS.index("ckb")] += [2 * axis - min(clock)]
+
+    def draw(x, y):
+        for block, bx, by in placed:
+            block.draw(x + bx, y + by)
+        wells = [(bx, block) for block, bx, by in placed if by >= top_y and block.well == "NWell"]
+        chip.box("NWell", x + min(bx for bx, _ in wells) - 0.6, y + top_y - 0.45,
+                 x + max(bx + block.width for bx, block in wells) + 0.6, y + top_y + top_height + 0.45)
+        for stub in inside:
+            sx, sy, end = x + stub.x, y + stub.y, y + stub.end
+            if stub.layer == "Metal1":
+                chip.via("Via1", sx, sy)
+                if stub.pad == "up":
+                    chip.box("Metal2", sx - 0.1, sy - 0.145, sx + 0.1, sy + 0.575)
+                else:
+                    chip.box("Metal2", sx - 0.1, sy - 0.575, sx + 0.1, sy + 0.145)
+            chip.via("Via2", sx, sy)
+            chip.box("Metal3", sx - 0.1, min(sy, end) - 0.145, sx + 0.1, max(sy, end) + 0.145)
+            for level in stub.levels:
+                if min(stub.y, stub.end) - 1e-6 <= tracks[level] <= max(stub.y, stub.end) + 1e-6:
+                    chip.via("Via3", sx, y + tracks[level])
+        for level, xs in reach.items():
+            chip.box("Metal4", x + min(xs) - 0.2, y + tracks[level] - 0.15, x + max(xs) + 0.2, y + tracks[level] + 0.15)
+
+    pins = [Pin(s.net, s.x, s.x, s.y, s.layer, fixed=True, side=s.side) for s in outside]
+    block = Block(width, height, draw, pins)
+    block.axis = axis
+    return block
+
+
 class Row:
     def __init__(self, columns, x0, well=None, gap=ROW_GAP):
         self.columns = [c if isinstance(c, list) else [c] for c in columns]
@@ -498,6 +688,12 @@ def allocate(pin, taken_lists, span, opposite=()):
     raise RuntimeError(f"no room for a stub of {pin.net} in {pin.x0:.2f}..{pin.x1:.2f}")
 
 
+# The comparator clock's track sorts between the supplies, because in its alphabetical place
+# beside chgb it held 8.7 fF to that steering gate, which every evaluation would kick.
+def track_key(net):
+    return "VDDA~" if net == "ckc" else net
+
+
 # a stub from below must end under a stub from above at the same place
 def track_order(channel):
     lower = {net: set() for net in channel.nets}
@@ -506,7 +702,7 @@ def track_order(channel):
             if net_low != net_high and abs(x_low - x_high) < STUB_PITCH - 1e-6:
                 lower[net_high].add(net_low)
     order = []
-    pending = sorted(channel.nets)
+    pending = sorted(channel.nets, key=track_key)
     while pending:
         ready = [net for net in pending if not (lower[net] - set(order))]
         if not ready:
@@ -586,7 +782,10 @@ def build(chip, rows, channels_x, array):
         for net in channel.nets:
             spans.setdefault(net, []).append(channel.tracks[net])
     risers = {}
-    special = {"VSS": 133.4, "c1": 135.8, "c2": 138.0}
+    # The comparator's outside nets rise left of it, so no riser crosses its channel. Vdda keeps
+    # the clock's riser from ramp's, the steering switch's gate, and c1 and c2 rise clear of all
+    # three, because beside the clock's riser ramp held 16 fF to ckc and C1 7 fF.
+    special = {"VSS": 133.4, "ckc": 134.1, "VDDA": 134.8, "ramp": 135.7, "CMP": 136.8, "c1": 138.0, "c2": 138.7}
     next_x = 139.4
     for net in sorted(spans, key=lambda n: (n not in special, n)):
         if len(spans[net]) < 2 and net not in special:
@@ -677,27 +876,11 @@ def main():
                        dev("xrs.xgf", "VBC", "lg", "VDDA"), ptap()],
                       right)
     bit_nmos = Row([ptap()] + bits[:6] + [ptap()] + bits[6:] + [ptap()], right)
-    latch_nmos = Row([ptap(), dev("xcmp.latch_n", "op", "VSS", "on"), dev("xcmp.latch_n", "on", "VSS", "op"),
-                      dev("xcmp.reset", "ckb", "VSS", "p"), dev("xcmp.reset", "ckb", "VSS", "q"),
-                      dev("xcmp.reset", "ckb", "VSS", "on"), dev("xcmp.reset", "ckb", "VSS", "op"),
-                      dev("xcmp.reset", "ckb", "VSS", "x"), ptap()], right)
-    model, w, l, ng = SIZES["xcmp.input_half"]
-    quad = [[mos(model, w, l, ng, "c2", "x", "p"), mos(model, w, l, ng, "c1", "x", "q")],
-            [mos(model, w, l, ng, "c1", "x", "q"), mos(model, w, l, ng, "c2", "x", "p")]]
-    pmos_row = Row([ntap(), dev("xcmp.xtail", "ckb", "VDDA", "x"), quad[0], quad[1],
-                    dev("xcmp.latch_p", "op", "p", "on"), dev("xcmp.latch_p", "on", "q", "op"),
-                    dev("xcmp.load", "p", "VDDA", "VDDA"), dev("xcmp.load", "q", "VDDA", "VDDA"), ntap()],
-                   right)
-    analog_cells = stdrow([("sg13g2_inv_1", {"Y": "ckb", "A": "ckc"}),
-                           ("sg13g2_nand2_1", {"Y": "sn", "A": "op", "B": "ramp"}),
-                           ("sg13g2_nand2_1", {"Y": "rb", "A": "on", "B": "ramp"}),
-                           ("sg13g2_nand2_1", {"Y": "CMP", "A": "sn", "B": "outb"}),
-                           ("sg13g2_nand3_1", {"Y": "outb", "A": "rb", "B": "CMP", "C": "ramp"})]
-                          + [("sg13g2_inv_1", {"Y": "pdb", "A": "PD"})]
-                          + [cell for k in range(5, -1, -1)
-                             for cell in (("sg13g2_nand2_1", {"Y": f"off{k}", "A": f"T{k}", "B": "pdb"}),
-                                          ("sg13g2_inv_1", {"Y": f"on{k}", "A": f"off{k}"}))],
-                          "VDDA", "VSS")
+    trim_cells = stdrow([("sg13g2_inv_1", {"Y": "pdb", "A": "PD"})]
+                        + [cell for k in range(5, -1, -1)
+                           for cell in (("sg13g2_nand2_1", {"Y": f"off{k}", "A": f"T{k}", "B": "pdb"}),
+                                        ("sg13g2_inv_1", {"Y": f"on{k}", "A": f"off{k}"}))],
+                        "VDDA", "VSS")
     front_a = stdrow([("sg13g2_nor2_1", {"Y": "rstn", "A": "CLR", "B": "PD"}),
                       ("sg13g2_dfrbp_1", {"Q": "evq", "CLK": "EVT", "D": "ARM", "RESET_B": "rstn"}),
                       ("sg13g2_or2_1", {"X": "calhold", "A": "CALGO", "B": "calq"}),
@@ -712,13 +895,13 @@ def main():
                       ("sg13g2_buf_1", {"X": "rampb", "A": "endqn"}),
                       ("sg13g2_inv_1", {"Y": "cmpn", "A": "CMP"}),
                       ("sg13g2_and3_1", {"X": "ckc", "A": "CLK", "B": "endq", "C": "cmpn"})], "VDDD", "VSS")
-    # above the array: preamplifier loads, front end and the capacitor switches in one row
+    # above the array: front end and the capacitor switches in one row
     front_row = Row([ptap(), front_a, front_b, ptap(), dev("xint.xmdump", "VDDA", "idump", "VSS"),
                                         ptap(), dev("xint.xmr1", "rst1", "VSS", "c1"),
                                         dev("xint.xmr2", "rampb", "VSS", "c2"), ptap()],
                     0.0, gap=2.0)
 
-    right_rows = [switch_nmos, bit_nmos, latch_nmos, pmos_row, Row([analog_cells], right)]
+    right_rows = [Row([comparator()], 137.6), switch_nmos, bit_nmos, Row([trim_cells], right)]
 
     # top band, bottom up
     cascodes = half("xint.xmi1c", 4, "VBCS", "si1", "xi1")

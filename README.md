@@ -52,11 +52,12 @@ The drawn channel (build/layout/tdc_channel.gds), its picture in doc/, and bench
 
     make layout
 
-Runs outside CI, with their results in doc/crossings.md and doc/records.md: each block's shortest bench at the crossings of the corners (slow and cold with fast passives, fast and hot at low supply, sf and fs), the calibration at power-up against one after a power-down, and the conversion at ss_cold with a 3 sigma comparator offset in a patched copy. `make drift_extracted` runs the extracted channel's drift bench of CI alone.
+Runs outside CI, with their results in doc/crossings.md and doc/records.md: each block's shortest bench at the crossings of the corners (slow and cold with fast passives, fast and hot at low supply, sf and fs), the calibration at power-up against one after a power-down, the conversion at ss_cold with a 3 sigma comparator offset in a patched copy, and the conversion bench on the whole macro with both channels taken from the drawn channel's extraction (records/drawn.toml, at the three corners). `make drift_extracted` runs the extracted channel's drift bench of CI alone.
 
     make crossings
     make settling
     make offset_stress
+    make drawn_conversion
     make drift_extracted
 
 Records on the real-number model (doc/records.md): the interval error over 1000 start phases of 37.3 ns and across the range with the noise bench's comparator noise and every calibration repeated 16 times, and the production trim over 100 mismatch samples, each sample's model parameters from the block decks with its mismatch draw:

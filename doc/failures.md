@@ -354,3 +354,22 @@ Cause: VBC, which PD's rising edge lifts by 24 mV. The likely carrier is the cha
 The same record at ff_hot (1.32 V, 85 C, tree of e499aba) read K +0.1336 % after the power-down, against 0.05 %, and the ladder node +0.900 %; at ss_cold (1.08 V, -40 C) K moved -0.0639 % and the ladder node +1.017 %.
 
 Fix: none yet (settling_ladder in the pending list). The charge of the sleep edge has to leave VBC alone: xbalc's channel formed only on the wake edge (for example its plate driven through a one-way path that is released before VBCS is pulled up), or the cascode gates taken off VBC only after xbalc has acted, each to be checked by the same probe and the settling record at all three corners.
+
+## Drawn comparator decided C2 above C1 at its first evaluations
+
+The drawn channel passed DRC, LVS and the extracted drift, yet its comparator decided wrongly. No bench counted its decisions: the drift bench read K from V(C2) − V(C1) sampled in the comparator's reset half, and every bench that counts ran the schematic channel with the wiring of 13 nets and none of the comparator's inner nodes. In the whole macro with both channels taken from the extraction, both one-period calibrations at code 28 counted 0 and the two-period ones 100 at tt, so the production trim picked code 63 and 37.3 ns read +3.28 LSB. The rows decision_k_counts, decision_trip_low and decision_trip_high of the channel configuration were added to show it (`signoff sim signoff/channel.toml drift` and `trip` on the tree of d95f0dc, 2026-12-25): counts of 0 and 100 at tt, 0 and 96 at ss_cold and 0 and 104 at ff_hot, while K from the ramps read 64.9, and with C1 held at 0.1 V and C2 rising 2 mV a period the trip point at or below −150 mV at tt and ff_hot (−34 and −56 mV with C1 at 0.2 V).
+
+Cause: the channel router ordered every channel's tracks and the risers alphabetically, so the comparator's nets ran among the rest of the channel's. The latch node on had 2.29 fF to ckb, the clock inverter's output, against 0.37 fF on op. CKB falls at the start of every evaluation and pulls ON down, so OP wins unless C2 lies far below C1. The latch nodes also carried 31 and 35 fF of wiring, up to 6.5 fF of it to trim bits, and q had 9.7 fF to ramp.
+
+Fix: the comparator is one block of the layout script with a channel of its own between its nmos and pmos rows, drawn as mirror images about the tail's column. The input quad is crossed between the columns either side of the tail, each of on, op, p and q has vss and vdda as its neighbouring tracks, and only c1, c2, ckc, ramp, CMP and the supplies leave the block. Their risers stand left of it, so none crosses its channel. On and op carry 13.5 and 13.7 fF, and ckb's coupling to them is 0.42 and 0.45 fF. The steps to it, each run with `signoff sim` at tt unless named:
+
+| Step | What was seen | Change |
+|---|---|---|
+| the block alone | trip 0 mV at C1 = 0.1 and 0.2 V, as the schematic in the same deck; counts 64 and 129, CMP 5.6 and 7.6 periods after V(C2) passed V(C1) against 3.5 for the schematic | C1's riser stood beside ckc's (7.0 fF) and ramp's (13 fF): risers reordered |
+| risers reordered | counts 54 and 119; ramp's riser beside ckc's (16 fF) | vdda's riser between them, c1 and c2 clear of all three |
+| ckc's track in the channel above the array beside chgb (8.7 fF), the I1 steering gate | the extracted drift at ss_cold −0.93 % at 1.32 V and −40 C | ckc's track sorted between the supplies; on and op, and p and q, no longer side by side (on to op 4.2 fF, now 1.9 fF) |
+| the drift bench itself | at 1.32 V and 85 C at tt the drift read +0.314 % with steps of at most 50 ps and +0.085 % at 20 ps; C1 lost 2 to 10 uV each period while the comparator ran, and nothing when its clock was held low | the drift deck at reltol 1e-4, where C1 loses nothing and 10 ns and 50 ps step limits agree (+0.047 and +0.040 %); at 1e-4 the run at ff, 1.32 V and −40 C stopped with timestep too small at C2, so the deck runs at 2e-4, whose K there agreed within 0.004 % with 1e-4 at steps of at most 1 ns |
+
+Result, from `signoff sim signoff/channel.toml drift` and `trip` at the three corners on the mended tree (2026-12-25): the calibrations at code 28, 1.2 V and 27 C count 54 and 119 at tt, 52 and 117 at ss_cold and 56 and 121 at ff_hot, so K from the counts is 65 at each, against 64.56, 64.64 and 64.44 from the ramps; the trim picks code 30 at each corner, and the drift reads −0.115 %, −0.157 % and +0.148 %. The trip point is 0 mV at C1 = 0.1 and 0.2 V at every corner, on the sweep's 2 mV grid. A working comparator evaluates through every ramp, about 190 times a run, so each of the drift bench's channel runs now takes 616 to 860 CPU-s (drift_cost in the pending list); the trip sweep was cut from 150 mV below C1 to 30 mV below it, which took its runs at tt from 290 to 106 CPU-s.
+
+The old layout's drift figures held only because its comparator tripped at the first evaluation and stopped its clock, so C1 met no evaluation while it held. The trip bench limits its steps to 50 ps, because at 10 ns its tripping edge moved by one or two periods.
