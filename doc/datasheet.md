@@ -28,7 +28,7 @@ The macro uses Nutt's method. A coarse counter counts whole clock periods, 1024 
                    +--------------------------------------------------------------+    VALID, BUSY, OVERFLOW
 ```
 
-The macro is made of two parts. tdc_core holds the bias, the power-down switches, the clock gate and both channels as transistors, and tdc_channel is its drawn block (186 x 206 um). tdc_control is the SystemVerilog logic, which goes through the stock OpenROAD flow on kit standard cells. The event and end flip-flops of each channel are kit cells inside tdc_frontend, so both edges of every residue are timed in the core and the start and stop paths match.
+The macro is made of two parts. tdc_core holds the bias, the power-down switches, the clock gate and both channels as transistors, and tdc_channel is its drawn block (183 x 206 um). tdc_control is the SystemVerilog logic, which goes through the stock OpenROAD flow on kit standard cells. The event and end flip-flops of each channel are kit cells inside tdc_frontend, so both edges of every residue are timed in the core and the start and stop paths match.
 
 ## Pins
 
