@@ -71,30 +71,32 @@ The model bench alone at one corner, which simulates the blocks, runs the model 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit bb2a0c4 with an empty HOME, on 2026-12-25 with 8 cores. That run exited with 2: the tdc configuration ended `SIGNOFF OPEN` with its five open rows all in `signoff/pending`, and the channel configuration ended `SIGNOFF FAIL` on its faults check alone, because the planted layout fault's patch no longer applied to layout/tdc_channel.py after the picture's change of 16013ed. Commit f6d6f2b makes the capacitor array's centre one named constant, which draws the same GDS (no shape differs on any of its 32 layers), and rewrites the patch against it. The run of `.ci/run` on a clean clone of f6d6f2b (2026-12-25, 8 cores) exited with 0 in 84 minutes: `SIGNOFF PASS channel`, with the layout fault caught by LVS, and `SIGNOFF OPEN tdc` with the same five open rows, and every figure of both configurations' tables was the same as in the bb2a0c4 run. Later commits change only documents and the pending list's wording. From the run's 28th minute on, a record run at nice 19 shared the machine (Records, Calibration after a power-down). Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from the run of `.ci/run` on a clean clone of commit aaef539 with an empty HOME, on 2026-12-25 with 8 cores, except where a row names another run. In that run the unit tests, the logic testbench and the logic in ngspice passed, and the channel configuration passed DRC, LVS, extraction, its faults check and the trip rows, but failed its spec check because the drift bench, with a record of about 350 CPU-minutes sharing the machine, had not finished after its 60-minute time-out at any corner; commit 1639486 moves that time-out past CI's own limit and changes nothing else. At its 104th minute the run itself was cut, when a `pkill` meant for another run matched its make recipe; the tdc configuration's `signoff run`, which it had started, ran on to its end, and its figures are this table's. The drift_extracted and decision_k_counts figures come from `signoff sim signoff/channel.toml drift` at the three corners on the tree of aaef539. No whole run of `.ci/run` has yet passed on the mended channel. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| stretch_process, K at code 28 | 57.6 to 70.4 | 63.310 | 63.310 to 63.462 | ff_hot | schematic | met (tt 63.392, -0.95 % from 64) |
-| stretch_mismatch, mean +-3 sigma of 16 samples | 57.6 to 70.4 | 62.610 | 62.610 to 64.175 | ff_hot | schematic | met, all 51 runs finished |
-| trim_low | at most 0.88 | 0.8710 | 0.8698 to 0.8710 | ff_hot | schematic | met |
-| trim_high | at least 1.12 | 1.1350 | 1.1350 to 1.1365 | ff_hot | schematic | met |
+| stretch_process, K at code 28 | 57.6 to 70.4 | 62.321 | 62.321 to 62.569 | ff_hot | schematic | met (tt 62.569, -2.24 % from 64) |
+| stretch_mismatch, mean +-3 sigma of 16 samples | 57.6 to 70.4 | 61.635 | 61.635 to 63.296 | ff_hot | schematic | met, all 51 runs finished |
+| trim_low | at most 0.88 | 0.8709 | 0.8698 to 0.8709 | ff_hot | schematic | met |
+| trim_high | at least 1.12 | 1.1350 | 1.1350 to 1.1366 | ff_hot | schematic | met |
 | trim_step, 16 samples | at most 0.6 % | 0.506 % | 0.479 to 0.506 % | ss_cold sample 10 | schematic | met |
 | trim_monotonic, 16 samples | 0 | 0 | 0 | every corner | schematic | met |
-| drift_extracted, trimmed K over 1.08 to 1.32 V and -40 to 85 C | +-0.3 % | -0.232 % | -0.232 to +0.167 % | ss_cold, 1.32 V, -40 C | extracted | met (tt -0.231 % at 1.08 V, -40 C; ff_hot +0.167 % at 1.08 V, 85 C) |
-| interval, 37.3 ns at two start phases | +-2 LSB | +0.485 LSB | -0.422 to +0.485 LSB | ss_cold | schematic | met |
-| conversion_time | at most 1.4 us | 1.342 us | 1.322 to 1.342 us | ss_cold and ff_hot | schematic | met |
-| wake_up, start 995.3 ns after PD falls | +-2 LSB | +0.448 LSB | -0.422 to +0.448 LSB | ff_hot | schematic | met |
-| supply_current, both ramps running | at most 0.5 mA | 0.368 mA | | tt | schematic, logic as routed with each net's capacitance | met (VDDA 0.078, VDDD 0.290 mA) |
+| drift_extracted, trimmed K over 1.08 to 1.32 V and -40 to 85 C | +-0.3 % | -0.157 % | -0.157 to +0.148 % | ss_cold, 1.08 V, -40 C | extracted | met, signoff sim on aaef539 (tt -0.115 % at 1.08 V, -40 C; ff_hot +0.148 % at 1.08 V, 85 C) |
+| decision_k_counts, K from the drawn channel's own counts at code 28 (project's own row) | 57.6 to 70.4 | 65 | 65 | every corner | extracted | met, signoff sim on aaef539 (54 and 119 at tt, 52 and 117 at ss_cold, 56 and 121 at ff_hot) |
+| decision_trip_low and decision_trip_high, trip point with C1 held at 0.1 and 0.2 V (project's own rows) | +-5 mV | 0 mV | 0 mV | every corner | extracted | met, .ci/run on aaef539 |
+| interval, 37.3 ns at two start phases | +-2 LSB | -0.823 LSB | -0.823 to +0.550 LSB | tt | schematic | met at tt and ff_hot; no ss_cold figure, its calibration stopped (pending) |
+| conversion_time | at most 1.4 us | 1.342 us | 1.332 to 1.342 us | ff_hot | schematic | met at tt and ff_hot; no ss_cold figure (pending) |
+| wake_up, start 995.3 ns after PD falls | +-2 LSB | -0.823 LSB | -0.823 to +0.375 LSB | tt | schematic | met at tt and ff_hot; no ss_cold figure (pending) |
+| supply_current, both ramps running | at most 0.5 mA | 0.376 mA | | tt | schematic, logic as routed with each net's capacitance | met (VDDA 0.078, VDDD 0.298 mA) |
 | power_down_current, PD high (project's own row) | at most 15 uA | 14.06 uA | | tt | schematic, logic as routed | met (VDDA 12.70, VDDD 1.36 uA) |
-| function_typical, 4.1 ns and 1000.3 ns | +-2 LSB | +0.100 LSB | +0.020 to +0.100 LSB | tt | schematic | met |
-| function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | -0.496 LSB | -0.496 to +0.313 LSB | ff_hot | schematic | met |
+| function_typical, 4.1 ns and 1000.3 ns | +-2 LSB | +0.092 LSB | -0.091 to +0.092 LSB | tt | schematic | met |
+| function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | +0.609 LSB | -0.091 to +0.609 LSB | ff_hot | schematic | met at tt and ff_hot; no ss_cold figure (pending) |
 | logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7579, 0 | | Icarus | RTL around the model | met |
-| jitter, an interval's single shot (estimate) | at most 0.3 LSB | 0.273 LSB | 0.225 to 0.273 LSB | ff_hot | schematic | met |
+| jitter, an interval's single shot (estimate) | at most 0.3 LSB | 0.277 LSB | 0.227 to 0.277 LSB | ff_hot | schematic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.741 ns, 0.115 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | met |
-| model_agreement, K of the model against the transistors | +-0.5 % | +0.296 % | +0.166 to +0.296 % | ss_cold | model on block figures against the schematic's stretch deck | met (tt +0.221 %) |
+| model_agreement, K of the model against the transistors | +-0.5 % | +0.641 % | +0.104 to +0.641 % | ss_cold | model on block figures against the schematic's stretch deck | missed at ss_cold, pending (tt +0.104 %, ff_hot +0.169 %) |
 
-Against 64 in place of K at code 28, the trim reaches 0.862 to 1.125 at tt, 0.863 to 1.127 at ss_cold and 0.862 to 1.123 at ff_hot (each row's figure times K at code 28 over 64). The jitter is an interval's: both channels' noise, sqrt(2) times one channel's 0.177, 0.159 and 0.192 counts rms at tt, ss_cold and ff_hot, times 64/K. It is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
+Against 64 in place of K at code 28, the trim reaches 0.851 to 1.110 at tt, 0.848 to 1.109 at ss_cold and 0.848 to 1.105 at ff_hot (each row's figure times K at code 28 over 64). The jitter is an interval's: both channels' noise, sqrt(2) times one channel's 0.177, 0.158 and 0.192 counts rms at tt, ss_cold and ff_hot, times 64/K. It is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
 
 Outside CI, the settling record (doc/records.md, on the trees of bb2a0c4 and e499aba) calibrates 1 us after a 1 us power-down and compares K with the calibration at power-up: +0.049 % at tt, +0.134 % at ff_hot and -0.064 % at ss_cold, against its 0.05 %. PD's rising edge lifts VBC by 24 mV, which its 0.5 uA diode restores with a time constant of about 2.5 us (settling_ladder in the pending list, doc/failures.md). Every conversion of the CI benches starts from the operating point with PD high, the limit of a long sleep, so they do not see it.
 
@@ -102,19 +104,19 @@ The comparator rows below are the project's own, from the plan's budgets for the
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| comparator_offset, trip point at V1 = 0.15 V, mean +-3 sigma of 16 samples | +-5 mV | 12.186 mV | -8.247 to 12.186 mV | ff_hot | schematic | missed, pending |
-| comparator_threshold_v1, trip point from V1 = 0.15 V to 0.31 and 0.34 V | +-0.1 mV | 0.320 mV | 0.164 to 0.320 mV | ff_hot | schematic | missed, pending |
-| comparator_offset_drift, from 1.2 V and 27 C to each extreme, 16 samples | +-0.25 mV | -3.472 mV | -3.472 to 2.819 mV | ff_hot | schematic | missed, pending |
-| comparator_kick_c1, net step on C1 an evaluation | +-0.42 uV | 2.534 uV | -0.007 to 2.534 uV | ff_hot | schematic | missed, pending |
-| comparator_kick_c2, net step on C2 an evaluation | +-0.42 uV | 0.339 uV | 0 to 0.339 uV | ff_hot | schematic | met |
-| comparator_kick_v1, change of the net step over V1 | +-0.42 uV | -1.204 uV | -1.204 to -0.002 uV | ff_hot | schematic | missed, pending |
+| comparator_offset, trip point at V1 = 0.15 V, mean +-3 sigma of 16 samples | +-5 mV | 12.186 mV on bb2a0c4 | -8.247 to 12.186 mV | ff_hot | schematic | missed, pending; no figure on aaef539, whose ff_hot sample 8 exited with 1 |
+| comparator_threshold_v1, trip point from V1 = 0.15 V to 0.31 and 0.34 V | +-0.1 mV | 0.300 mV | 0.163 to 0.300 mV | ff_hot | schematic | missed, pending |
+| comparator_offset_drift, from 1.2 V and 27 C to each extreme, 16 samples | +-0.25 mV | -3.472 mV on bb2a0c4 | -3.472 to 2.819 mV | ff_hot | schematic | missed, pending; no figure on aaef539, as comparator_offset |
+| comparator_kick_c1, net step on C1 an evaluation | +-0.42 uV | 2.484 uV | -0.008 to 2.484 uV | ff_hot | schematic | missed, pending |
+| comparator_kick_c2, net step on C2 an evaluation | +-0.42 uV | 0.337 uV | -0.001 to 0.337 uV | ff_hot | schematic | met |
+| comparator_kick_v1, change of the net step over V1 | +-0.42 uV | -1.187 uV | -1.187 to -0.003 uV | ff_hot | schematic | missed, pending |
 
-Four faults are planted as patches on a copy. In the bb2a0c4 run the three of the tdc configuration were caught and the layout fault's patch did not apply; in the f6d6f2b run all four were caught:
+Four faults are planted as patches on a copy. In the run of `.ci/run` on aaef539 all four were caught, the three of the tdc configuration in its sign-off run that went on after the cut:
 
 | Fault | Caught by | Figure in the patched copy |
 |---|---|---|
 | trim bits reversed in the ramp source | trim_high | 1.068 at every corner |
-| the ramp source's base drawn with 6 um fingers in place of 8 um, which moves the model's I2 | stretch_process | 49.130 to 49.457 |
+| the ramp source's base drawn with 6 um fingers in place of 8 um, which moves the model's I2 | stretch_process | 48.388 to 48.689 |
 | the stray-stop filter drops a stop that resolves one edge ahead of its start | logic_failures | 125 failures |
 | C1's centre one unit off in the layout (channel configuration) | LVS | 5 cap_cmim in the layout against 2, three C1 top plates unjoined |
 
@@ -122,17 +124,17 @@ Every interval, wake-up and function figure is converted with the trim code and 
 
 | Corner | Code | K from counts | K from the ramps | Theta, counts | Span of K + theta | Span of 2K + theta |
 |---|---|---|---|---|---|---|
-| tt | 28 | 63.366 | 63.465 (-0.156 %) | -0.501 | 0.271 | 0.460 |
-| ss_cold | 24 | 65.078 | 64.896 (+0.281 %) | -1.938 | 0.280 | 0.436 |
-| ff_hot | 24 | 64.637 | 64.273 (+0.566 %) | -0.498 | 0.278 | 0.448 |
+| tt | 24 | 63.635 | 63.636 (-0.002 %) | -0.498 | 0.274 | 0.457 |
+| ss_cold | 24 | | | | | |
+| ff_hot | 21 | 64.359 | 64.239 (+0.188 %) | -0.501 | 0.284 | 0.435 |
 
-The spans are the widths of the count brackets, in counts. An interval can carry up to half a span of each channel from the constants, which the plan budgets at 0.3 LSB (constants_bracket in the pending list). The calibration at code 28 reads K to a whole count (63 at ss_cold and ff_hot, 64 at tt), so the chosen code leaves K up to 1.7 % from 64 (trim_code_pick in the pending list). K from counts and K from the ramps differ by -0.16 to +0.57 %; K from the ramps is a record, and the difference, which was -0.41 % at ff_hot in the run on 7926e3c before the interpolator was resized, has not been traced. The trim law's ratios of the neighbour codes agree with the ramp source's DC table within 0.01 %, which the bench prints as a record.
+At ss_cold the calibration at code 28 counted 62 and 125 and the trim picked code 24, but calibration_0 at the neighbour codes stopped with timestep too small, so no constants were found there. The spans are the widths of the count brackets, in counts. An interval can carry up to half a span of each channel from the constants, which the plan budgets at 0.3 LSB (constants_bracket in the pending list). The calibration at code 28 reads K to a whole count (63 at tt and ss_cold, 62 at ff_hot), so the chosen code leaves K up to 0.57 % from 64 (trim_code_pick in the pending list). K from counts and K from the ramps differ by -0.002 % at tt and +0.19 % at ff_hot; K from the ramps is a record, and the difference, which was -0.41 % at ff_hot in the run on 7926e3c before the interpolator was resized, has not been traced. The trim law's ratios of the neighbour codes agree with the ramp source's DC table within 0.01 %, which the bench prints as a record.
 
 The flow bench runs the stock OpenROAD flow on tdc_control with its own synthesis, at 45 % core utilisation, and times the routed design with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Its violations are the detailed router's DRC count and the antenna nets of the routed design. The supply bench runs the logic as that flow routed it (benches/logic_routed.spice, 895 nets with 3.05 pF of routed capacitance in benches/logic_wiring.sp, written by flow/routed_logic.py) with the kit's clock gates on the coarse counter, its captures and the result registers.
 
 ## Layout
 
-tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 186.1 x 206.3 um. C1 and C2 share an 8 x 8 array of cap_cmim units: C1's four at the centre of a 6 x 6 core of C2's units, inside a ring of dummies, with C2's 33rd unit in one ring place beside the core's middle. The I1 and I2 source fingers share one common-centroid row with end dummies, and the comparator's input pair is a cross-coupled quad. In the same run of `.ci/run` the drawn channel had no DRC error and matched its schematic. Its extraction puts 854 fF of wiring on the 13 nets that the schematic benches carry, and the drift bench simulated the whole extracted netlist at the three corners. The extracted channel reads K at code 28 as 64.95 at tt, 65.07 at ss_cold and 64.84 at ff_hot, 2.4 to 2.5 % above the schematic with its wiring, and trims to code 32 (31 at ff_hot); that difference has not been traced to its devices.
+tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 183.3 x 206.3 um. C1 and C2 share an 8 x 8 array of cap_cmim units: C1's four at the centre of a 6 x 6 core of C2's units, inside a ring of dummies, with C2's 33rd unit in one ring place beside the core's middle. The I1 and I2 source fingers share one common-centroid row with end dummies. The comparator is one block with a routing channel of its own between its nmos and pmos rows, drawn as mirror images about the tail's column: its input pair is a cross-coupled quad, the latch nodes on and op and the integration nodes p and q each have supply tracks beside them, and only c1, c2, ckc, ramp, CMP and the supplies leave the block, on risers left of it. In the extraction on and op carry 13.45 and 13.67 fF, and the clock inverter's output ckb couples 0.42 and 0.45 fF to them. In the run of `.ci/run` on a clean clone of aaef539 (2026-12-25) the drawn channel had no DRC error and matched its schematic, and LVS caught the planted C1 fault. Its extraction puts 865 fF of wiring on the 13 nets that the schematic benches carry (benches/channel_wiring.sp). The drift and trip benches simulate the whole extracted netlist. In `signoff sim signoff/channel.toml drift` at the three corners on the tree of aaef539 (2026-12-25) its own one- and two-period calibrations at code 28, 1.2 V and 27 C counted 54 and 119 at tt, 52 and 117 at ss_cold and 56 and 121 at ff_hot, K from its ramps read 64.56, 64.64 and 64.44, and it trimmed to code 30 at every corner. At tt that K is 3.2 % above the schematic's with its wiring (62.569 in the stretch bench of the aaef539 run), a difference not yet traced to its devices. In the trip bench of the same CI run the comparator tripped at C2 - C1 = 0 mV, on the sweep's 2 mV grid, with C1 held at 0.1 and 0.2 V at every corner.
 
 ![tdc_channel](doc/tdc_channel_layout.png)
 
@@ -156,6 +158,8 @@ CPU (each run's rusage) and longest wall time per bench and corner in the run of
 | tdc | flow (stock OpenROAD flow and timing) | 1 | 4.2 min | | | 4.4 min |
 
 The whole of `.ci/run` took 93 minutes of wall time and 648.0 CPU-minutes in its benches on 8 cores, so a 2-core machine would need about 324 minutes, over CI's 120, and it is over the 30-minute aim (ci_time in the pending list). Against the run on e47d663 (2026-12-24, 76 minutes, 531.9 CPU-minutes), the stretch runs' steps of at most 50 ps, which ended the stops of a stretch run at ss_cold, raised their CPU from 165.8 to 276.0 minutes, and the routed logic raised the supply bench's from 11.1 to 20.4. No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (1227 CPU-s, supply_cost in the pending list) and 13 of the conversion bench's 27, which took 602 to 758 CPU-s with up to 24 ngspice processes on the 8 cores at once (cosim_cost in the pending list). The run on f6d6f2b took 84 minutes and 582.0 CPU-minutes in its benches (stretch 254.5, conversion 200.7, the extracted drift 63.6, supply 17.9), with the supply run at 1071 CPU-s and 2 of the conversion bench's simulations over 600 CPU-s (at most 650); for its first 28 minutes a probe deck of the core (about 8 CPU-minutes) shared the machine. Looser solver settings and clocks without breakpoints were measured against the cost and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
+
+Since the comparator's mend both configurations cost far more, and no whole run of `.ci/run` fits CI's 120 minutes (ci_time in the pending list). In `signoff sim` at the three corners side by side on the tree of aaef539 the drift bench took 76.7, 76.5 and 75.6 CPU-minutes at tt, ss_cold and ff_hot, 49.2 minutes of wall time at the longest, because the drawn comparator now evaluates through every ramp (drift_cost in the pending list); the trip bench took 2.8 CPU-minutes a corner in the run of `.ci/run` on aaef539. In that run the tdc configuration took 986.8 CPU-minutes: stretch 169.2, 164.9 and 166.1, conversion 122.2, 125.7 and 115.7, model 12.8 to 13.7, supply 31.0. It shared the machine with the drawn conversion record and for 40 minutes a second channel run, up to 30 ngspice processes on 8 cores, but the stretch bench's nominal run at tt took 589 CPU-s again alone on the machine, against 565 in that run and an average of 336 on bb2a0c4: the regenerated wiring (CKC 63 fF in place of 30) raised the schematic runs' own cost, for a reason not yet measured.
 
 ## Layout of the repository
 

@@ -372,4 +372,20 @@ Fix: the comparator is one block of the layout script with a channel of its own 
 
 Result, from `signoff sim signoff/channel.toml drift` and `trip` at the three corners on the mended tree (2026-12-25): the calibrations at code 28, 1.2 V and 27 C count 54 and 119 at tt, 52 and 117 at ss_cold and 56 and 121 at ff_hot, so K from the counts is 65 at each, against 64.56, 64.64 and 64.44 from the ramps; the trim picks code 30 at each corner, and the drift reads −0.115 %, −0.157 % and +0.148 %. The trip point is 0 mV at C1 = 0.1 and 0.2 V at every corner, on the sweep's 2 mV grid. A working comparator evaluates through every ramp, about 190 times a run, so each of the drift bench's channel runs now takes 616 to 860 CPU-s (drift_cost in the pending list); the trip sweep was cut from 150 mV below C1 to 30 mV below it, which took its runs at tt from 290 to 106 CPU-s.
 
+On the whole macro with both channels drawn (records/drawn.toml at tt, doc/records.md) the calibrations at code 28 count 55 and 120 on each channel, the trim picks code 32, 37.3 ns reads +0.081 and +0.829 LSB and the longest conversion takes 1.2424 us. In the run of `.ci/run` on a clean clone of aaef539, with that record sharing the machine, the drift bench had not finished after its 60 minutes at any corner, so the channel configuration failed with no drift figure; its time-out now lies past CI's own limit and catches only a hang.
+
 The old layout's drift figures held only because its comparator tripped at the first evaluation and stopped its clock, so C1 met no evaluation while it held. The trip bench limits its steps to 50 ps, because at 10 ns its tripping edge moved by one or two periods.
+
+## Schematic benches after the channel wiring was regenerated
+
+benches/channel_wiring.sp, regenerated from the mended comparator's layout (865 against 854 fF on the same 13 nets), moved the schematic benches. In the tdc configuration's sign-off run of `.ci/run` on aaef539 (2026-12-25), which ran to its end after that run was cut, two rows that held on bb2a0c4 no longer did, and the schematic runs cost more:
+
+| Row | bb2a0c4 | aaef539 |
+|---|---|---|
+| model_agreement at ss_cold | +0.296 % | +0.641 % (model 62.825, transistors 62.425), against ±0.5 % |
+| a stretch run at tt | 336 CPU-s on average | 589 CPU-s for the nominal run alone on the machine; the tdc configuration 986.8 CPU-minutes, beyond what CI's 120 minutes hold |
+| the conversion bench at ss_cold | every run finished | calibration_0 stopped with timestep too small at 482.5 ns, so the interval, conversion-time, wake-up and function rows have no ss_cold figure |
+
+K at code 28 on the schematic moved from 63.392 to 62.569 at tt. At tt and ff_hot every conversion row still held (37.3 ns at −0.823 and +0.550 LSB at tt, +0.375 and +0.018 LSB at ff_hot; conversion time 1.3324 and 1.3424 us).
+
+Cause: not traced; the wiring file gives CKC 63 fF in place of 30, C1 80 in place of 59 and C2 153 in place of 134. Fix: none yet; the rows stand in the pending list. Both have to be taken up again on the regenerated wiring: the model's parameters against the stretch deck at ss_cold, and the stop at ss_cold, whose deck is unchanged but for the wiring.

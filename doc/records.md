@@ -32,6 +32,25 @@ The run of 2026-12-23, before the power-down cut the sources (commit 8fa363d), h
 
 The offset delays every trip by three periods, which theta takes up, so the conversion time grows by 30 ns and stays 68 ns inside its limit. The 4.1 ns error moved by 1 LSB because its start count grew by 4 (108 to 112) and its stop count by 3 (83 to 86), so that start residue lies close to a count boundary.
 
+## Conversion with both channels drawn
+
+`make drawn_conversion` runs records/drawn_conversion.py through records/drawn.toml: the conversion bench on the whole macro, with both tdc_channel instances of tdc_core taken from `signoff extract` of the drawn channel (fingers merged, the schematic's wiring estimate left empty) and the deck at reltol 2e-4, as in the drift bench. It runs the datasheet's production trim step by step from code 28, then the conversions at the corner with the codes and constants held. The figures come from `signoff sim records/drawn.toml conversion --corner tt` on the tree of aaef539 (2026-12-25), beside a run of `.ci/run`; ss_cold and ff_hot have not been run (drawn_corners in the pending list).
+
+| Figure | Drawn channels (extracted) | Schematic at tt, run of `.ci/run` on aaef539 | Limit |
+|---|---|---|---|
+| counts at code 28, one and two periods, each channel | 55 and 120 | 62 and 125 | |
+| trim code, each channel | 32 | 24 | |
+| K from counts at the chosen code | 63.261 | 63.635 | |
+| K from the ramps at the chosen code | 63.193 (+0.106 %) | 63.636 (−0.002 %) | |
+| θ, counts | −9.761 | −0.498 | |
+| spans of K + θ and 2K + θ, counts | 0.475 and 0.479 | 0.274 and 0.457 | |
+| interval, 37.3 ns at start phases 2.8 and 0.1 ns | +0.081 and +0.829 LSB | −0.823 and +0.550 LSB | ±2 LSB |
+| wake_up, start 995.3 ns after PD falls | +0.081 LSB | −0.823 LSB | ±2 LSB |
+| function, 4.1 ns and 1000.3 ns | +0.064 and +0.103 LSB | −0.091 and +0.091 LSB | ±2 LSB |
+| conversion_time, longest | 1.2424 us | 1.3324 us | at most 1.4 us |
+
+The drawn channels count about ten fewer than the schematic's at every residue, so θ is −9.76 counts and every ramp ends about ten periods sooner; the longest conversion is 90 ns shorter than the schematic's at tt. The trip bench puts the drawn comparator's own trip point at 0 mV with its plates held by sources, so those ten counts come from the plates' levels at the ramp, most likely a step on C1 or C2 from the switches' wiring, which has not been traced; the stored θ takes them up at 1.2 V and 27 C, and how they move over supply and temperature is not yet known. Each of the eight simulations took 1,744 to 3,193 CPU-s (the calibration at code 28 3,193 CPU-s on its own), far over the aim of 10 CPU-minutes, which keeps this run outside CI.
+
 ## Drift of the extracted channel
 
 The drift of the extracted channel now runs in CI through signoff/channel.toml (drift_extracted); `make drift_extracted` runs the same bench alone at the three corners.
