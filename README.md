@@ -159,7 +159,7 @@ CPU (each run's rusage) and longest wall time per bench and corner in the run of
 
 The whole of `.ci/run` took 93 minutes of wall time and 648.0 CPU-minutes in its benches on 8 cores, so a 2-core machine would need about 324 minutes, over CI's 120, and it is over the 30-minute aim (ci_time in the pending list). Against the run on e47d663 (2026-12-24, 76 minutes, 531.9 CPU-minutes), the stretch runs' steps of at most 50 ps, which ended the stops of a stretch run at ss_cold, raised their CPU from 165.8 to 276.0 minutes, and the routed logic raised the supply bench's from 11.1 to 20.4. No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (1227 CPU-s, supply_cost in the pending list) and 13 of the conversion bench's 27, which took 602 to 758 CPU-s with up to 24 ngspice processes on the 8 cores at once (cosim_cost in the pending list). The run on f6d6f2b took 84 minutes and 582.0 CPU-minutes in its benches (stretch 254.5, conversion 200.7, the extracted drift 63.6, supply 17.9), with the supply run at 1071 CPU-s and 2 of the conversion bench's simulations over 600 CPU-s (at most 650); for its first 28 minutes a probe deck of the core (about 8 CPU-minutes) shared the machine. Looser solver settings and clocks without breakpoints were measured against the cost and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
 
-Since the comparator's mend both configurations cost far more, and no whole run of `.ci/run` fits CI's 120 minutes (ci_time in the pending list). In `signoff sim` at the three corners side by side on the tree of aaef539 the drift bench took 76.7, 76.5 and 75.6 CPU-minutes at tt, ss_cold and ff_hot, 49.2 minutes of wall time at the longest, because the drawn comparator now evaluates through every ramp (drift_cost in the pending list); the trip bench took 2.8 CPU-minutes a corner in the run of `.ci/run` on aaef539. In that run the tdc configuration took 986.8 CPU-minutes: stretch 169.2, 164.9 and 166.1, conversion 122.2, 125.7 and 115.7, model 12.8 to 13.7, supply 31.0. It shared the machine with the drawn conversion record and for 40 minutes a second channel run, up to 30 ngspice processes on 8 cores, but the stretch bench's nominal run at tt took 589 CPU-s again alone on the machine, against 565 in that run and an average of 336 on bb2a0c4: the regenerated wiring (CKC 63 fF in place of 30) raised the schematic runs' own cost, for a reason not yet measured.
+Since the comparator's mend both configurations cost more, and a whole run of `.ci/run` is expected to take over CI's 120 minutes (ci_time in the pending list). In `signoff sim` at the three corners side by side on the tree of aaef539 the drift bench took 76.7, 76.5 and 75.6 CPU-minutes at tt, ss_cold and ff_hot, 49.2 minutes of wall time at the longest, because the drawn comparator now evaluates through every ramp (drift_cost in the pending list); the trip bench took 2.8 CPU-minutes a corner in the run of `.ci/run` on aaef539. In that run the tdc configuration took 986.8 CPU-minutes: stretch 169.2, 164.9 and 166.1, conversion 122.2, 125.7 and 115.7, model 12.8 to 13.7, supply 31.0. It shared the machine with the drawn conversion record and for 40 minutes a second channel run, up to 30 ngspice processes on 8 cores, which inflates CPU times. Alone on the machine the stretch bench's nominal run at tt took 589 CPU-s with the regenerated wiring, 473 with the wiring of bb2a0c4 and 453 with the new wiring but CKC at its old 30 fF in place of 63: CKC's load raises every schematic channel run by about a quarter.
 
 ## Layout of the repository
 

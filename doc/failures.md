@@ -383,9 +383,9 @@ benches/channel_wiring.sp, regenerated from the mended comparator's layout (865 
 | Row | bb2a0c4 | aaef539 |
 |---|---|---|
 | model_agreement at ss_cold | +0.296 % | +0.641 % (model 62.825, transistors 62.425), against ±0.5 % |
-| a stretch run at tt | 336 CPU-s on average | 589 CPU-s for the nominal run alone on the machine; the tdc configuration 986.8 CPU-minutes, beyond what CI's 120 minutes hold |
+| the stretch bench's nominal run at tt, alone on the machine | 473 CPU-s | 589 CPU-s, and 453 with CKC at its old 30 fF; with the drift's rise, .ci/run no longer fits CI's 120 minutes |
 | the conversion bench at ss_cold | every run finished | calibration_0 stopped with timestep too small at 482.5 ns, so the interval, conversion-time, wake-up and function rows have no ss_cold figure |
 
 K at code 28 on the schematic moved from 63.392 to 62.569 at tt. At tt and ff_hot every conversion row still held (37.3 ns at −0.823 and +0.550 LSB at tt, +0.375 and +0.018 LSB at ff_hot; conversion time 1.3324 and 1.3424 us).
 
-Cause: not traced; the wiring file gives CKC 63 fF in place of 30, C1 80 in place of 59 and C2 153 in place of 134. Fix: none yet; the rows stand in the pending list. Both have to be taken up again on the regenerated wiring: the model's parameters against the stretch deck at ss_cold, and the stop at ss_cold, whose deck is unchanged but for the wiring.
+Cause: the run cost comes from CKC's load, 63 fF in place of 30 in the wiring file, as the run with CKC at 30 fF shows; the two rows are not traced (C1 has 80 fF in place of 59 and C2 153 in place of 134). Fix: none yet; the rows stand in the pending list. Both have to be taken up again on the regenerated wiring: the model's parameters against the stretch deck at ss_cold, and the stop at ss_cold, whose deck is unchanged but for the wiring.
