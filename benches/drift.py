@@ -42,10 +42,18 @@ def extracted(conditions):
     return re.search(r"(?im)^\.subckt\s+tdc_channel\s", Path(conditions.netlist).read_text()) is not None
 
 
+# the extracted channel carries its wiring, so the schematic's estimate is left empty; ngspice
+# keeps this first definition of the subcircuit
+EMPTY_WIRING = [".subckt tdc_channel_wiring c1 c2 chg chgb rst1 ramp rampb ckc xi1 si1 sum vbp vbc vss",
+                ".ends tdc_channel_wiring"]
+
+
+def empty_wiring(conditions):
+    return EMPTY_WIRING if extracted(conditions) else []
+
+
 def channel_deck(conditions, bench, code, stop):
-    # the extracted channel carries its wiring, so the schematic's estimate is left empty
-    empty = [".subckt tdc_channel_wiring c1 c2 chg chgb rst1 ramp rampb ckc xi1 si1 sum vbp vbc vss",
-             ".ends tdc_channel_wiring"] if extracted(conditions) else []
+    empty = empty_wiring(conditions)
     return "\n".join([
         conditions.preamble(f"drift: channel at code {code}, {conditions.vdd:g} V, {conditions.temp:g} C"),
         *empty,

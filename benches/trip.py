@@ -51,8 +51,7 @@ def one_ramp(bench):
 
 
 def trip_deck(conditions, bench, level, stop):
-    empty = [".subckt tdc_channel_wiring c1 c2 chg chgb rst1 ramp rampb ckc xi1 si1 sum vbp vbc vss",
-             ".ends tdc_channel_wiring"] if drift.extracted(conditions) else []
+    empty = drift.empty_wiring(conditions)
     start = level - BELOW
     return "\n".join([
         conditions.preamble(f"trip: comparator with c1 at {level:g} V, {conditions.vdd:g} V, {conditions.temp:g} C"),

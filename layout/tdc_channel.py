@@ -588,11 +588,12 @@ def comparator():
         rising = stub.y < tracks[0]
         if stub.net in levels and (stub.side == "up") == rising:
             picks = levels[stub.net]
-            stub.levels = picks
             if stub.nearest:
                 picks = [min(picks)] if rising else [max(picks)]
-            stub.levels = picks
             stub.end = tracks[max(picks)] if rising else tracks[min(picks)]
+            # the tracks that the stub passes, each joined to it by a via
+            stub.levels = [level for level in picks
+                           if min(stub.y, stub.end) - 1e-6 <= tracks[level] <= max(stub.y, stub.end) + 1e-6]
             inside.append(stub)
         elif stub.net in COMPARATOR_OUTSIDE and stub.side != ("up" if rising else "down"):
             outside.append(stub)
@@ -610,8 +611,7 @@ def comparator():
     reach = {}
     for stub in inside:
         for level in stub.levels:
-            if min(stub.y, stub.end) - 1e-6 <= tracks[level] <= max(stub.y, stub.end) + 1e-6:
-                reach.setdefault(level, []).append(stub.x)
+            reach.setdefault(level, []).append(stub.x)
     clock = [s.x for s in inside if s.net == "ckb"]
     reach[COMPARATOR_TRACKS.index("ckb")] += [2 * axis - min(clock)]
 
@@ -632,8 +632,7 @@ def comparator():
             chip.via("Via2", sx, sy)
             chip.box("Metal3", sx - 0.1, min(sy, end) - 0.145, sx + 0.1, max(sy, end) + 0.145)
             for level in stub.levels:
-                if min(stub.y, stub.end) - 1e-6 <= tracks[level] <= max(stub.y, stub.end) + 1e-6:
-                    chip.via("Via3", sx, y + tracks[level])
+                chip.via("Via3", sx, y + tracks[level])
         for level, xs in reach.items():
             chip.box("Metal4", x + min(xs) - 0.2, y + tracks[level] - 0.15, x + max(xs) + 0.2, y + tracks[level] + 0.15)
 

@@ -12,13 +12,6 @@ import conversion  # noqa: E402
 import drift  # noqa: E402
 import tdcrun  # noqa: E402
 
-# The extracted channel holds its own wiring, so the schematic's estimate is left empty, and
-# ngspice keeps this first definition of each subcircuit.
-EMPTY_WIRING = """
-.subckt tdc_channel_wiring c1 c2 chg chgb rst1 ramp rampb ckc xi1 si1 sum vbp vbc vss
-.ends tdc_channel_wiring
-"""
-
 
 def main():
     corner = tdcrun.Conditions()
@@ -29,7 +22,7 @@ def main():
 
     # parallel fingers merged, as the drift bench runs the drawn channel
     merged = Path(corner.folder) / "channel_merged.spice"
-    merged.write_text(drift.merge_fingers(corner.netlist.read_text()) + EMPTY_WIRING)
+    merged.write_text(drift.merge_fingers(corner.netlist.read_text()) + "\n" + "\n".join(drift.EMPTY_WIRING) + "\n")
     os.environ["SIGNOFF_NETLIST"] = str(merged)
 
     # The whole-macro testbench with its includes by full path, the start channel's ladder node
