@@ -687,6 +687,12 @@ def allocate(pin, taken_lists, span, opposite=()):
     raise RuntimeError(f"no room for a stub of {pin.net} in {pin.x0:.2f}..{pin.x1:.2f}")
 
 
+# The comparator clock runs from the front end's and3_1 past the whole right strip. An empty track
+# on each side of its trunks and 1.1 um on each side of its riser keep its load at 30 fF; at 0.3
+# and 0.4 um from both supplies it held 63 fF, and its slower edge lengthened every evaluation.
+CLEARED = {"ckc"}
+
+
 # The comparator clock's track sorts between the supplies, because in its alphabetical place
 # beside chgb it held 8.7 fF to that steering gate, which every evaluation would kick.
 def track_key(net):
@@ -761,14 +767,21 @@ def build(chip, rows, channels_x, array):
     y = 0.0
     for k in range(nrows + 1):
         channel = channels[k]
-        tracks = len(channel.nets)
+        slots, place = 0, {}
+        for net in track_order(channel):
+            if net in CLEARED and slots:
+                slots += 1
+            place[net] = slots
+            slots += 2 if net in CLEARED else 1
+        if place and max(place, key=place.get) in CLEARED:
+            slots -= 1
         floor = y
         if k == top_channel:
             # the trunks may run on metal4 under the array's vss bottom plates; only the row above must clear it
-            floor = max(y, array["top"] + 2.0 - (max(tracks - 1, 0) * TRACK_PITCH + 2.8))
+            floor = max(y, array["top"] + 2.0 - (max(slots - 1, 0) * TRACK_PITCH + 2.8))
         channel.y0 = floor + 1.2
-        channel.tracks = {net: channel.y0 + i * TRACK_PITCH for i, net in enumerate(track_order(channel))}
-        channel.y1 = channel.y0 + max(tracks - 1, 0) * TRACK_PITCH + 1.6
+        channel.tracks = {net: channel.y0 + slot * TRACK_PITCH for net, slot in place.items()}
+        channel.y1 = channel.y0 + max(slots - 1, 0) * TRACK_PITCH + 1.6
         y = channel.y1
         if k < nrows:
             rows[k].y = y
@@ -784,8 +797,8 @@ def build(chip, rows, channels_x, array):
     # The comparator's outside nets rise left of it, so no riser crosses its channel. Vdda keeps
     # the clock's riser from ramp's, the steering switch's gate, and c1 and c2 rise clear of all
     # three, because beside the clock's riser ramp held 16 fF to ckc and C1 7 fF.
-    special = {"VSS": 133.4, "ckc": 134.1, "VDDA": 134.8, "ramp": 135.7, "CMP": 136.8, "c1": 138.0, "c2": 138.7}
-    next_x = 139.4
+    special = {"VSS": 133.4, "ckc": 134.8, "VDDA": 136.2, "ramp": 137.1, "CMP": 138.2, "c1": 139.4, "c2": 140.1}
+    next_x = 140.8
     for net in sorted(spans, key=lambda n: (n not in special, n)):
         if len(spans[net]) < 2 and net not in special:
             continue
@@ -900,7 +913,7 @@ def main():
                                         dev("xint.xmr2", "rampb", "VSS", "c2"), ptap()],
                     0.0, gap=2.0)
 
-    right_rows = [Row([comparator()], 137.6), switch_nmos, bit_nmos, Row([trim_cells], right)]
+    right_rows = [Row([comparator()], 139.0), switch_nmos, bit_nmos, Row([trim_cells], right)]
 
     # top band, bottom up
     cascodes = half("xint.xmi1c", 4, "VBCS", "si1", "xi1")
