@@ -35,10 +35,12 @@ flow:
 logic_wiring: flow
 	$(PYTHON) flow/routed_logic.py
 
-# The two configurations run side by side; the channel's log follows the core's.
+# The two configurations run side by side; the channel's log follows the core's. The core's
+# three faults run last, sharing its jobs: at nine jobs each has three, so the stretch fault's
+# three corners run at once (at the default eight they ran two and then one, 17 minutes at the end).
 signoff: all layout
 	signoff run signoff/channel.toml > $(BUILD)/signoff_channel.log 2>&1 & channel=$$!; \
-	signoff run signoff/tdc.toml; core=$$?; \
+	signoff run -j 9 signoff/tdc.toml; core=$$?; \
 	wait $$channel; status=$$?; cat $(BUILD)/signoff_channel.log; \
 	[ $$core -eq 0 ] && [ $$status -eq 0 ]
 

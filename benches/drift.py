@@ -52,6 +52,17 @@ def empty_wiring(conditions):
     return EMPTY_WIRING if extracted(conditions) else []
 
 
+def run_to(stop):
+    """Control lines that run the transient on one thread and quit with an error unless it reached stop."""
+    return ["set num_threads=1",
+            "run",
+            "let reached = time[length(time) - 1]",
+            f"if reached < {stop * (1 - 1e-6):.9g}",
+            "  echo error: transient stopped at $&reached s",
+            "  quit 1",
+            "end"]
+
+
 def channel_deck(conditions, bench, code, stop):
     empty = empty_wiring(conditions)
     return "\n".join([
@@ -66,13 +77,7 @@ def channel_deck(conditions, bench, code, stop):
         ".option reltol=2e-4",
         f".tran 10n {stop:.6g}",
         ".control",
-        "set num_threads=1",
-        "run",
-        "let reached = time[length(time) - 1]",
-        f"if reached < {stop * (1 - 1e-6):.9g}",
-        "  echo error: transient stopped at $&reached s",
-        "  quit 1",
-        "end",
+        *run_to(stop),
         "wrdata decisions.txt v(cmp)",
         "* c2 - c1 once a period, in the comparator's reset half",
         "linearize v(xch.c2) v(xch.c1)",
