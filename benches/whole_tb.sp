@@ -81,6 +81,10 @@ arecord [d_valid d_busy d_overflow d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c
 + v(xcore.xstart.c1) v(xcore.xstart.c2) v(xcore.xstop.c1) v(xcore.xstop.c2) v(xcore.xstart.ramp)
 + v(xcore.xstop.ramp) v(xcore.xstart.xrs.n5) v(ibias) v(start) v(stop) v(pd)
 .csparam tstop={tstop}
+* 100 Gohm from every node to ground, as in the channel decks: 2 pA at C1's top.
+* Without it the conversion bench's wake run at ss_cold stopped with timestep too
+* small at 1.8325 us, and with it the same deck ran to its end.
+.option rshunt=1e11
 .tran 5n {tstop}
 
 .control
