@@ -71,30 +71,30 @@ The model bench alone at one corner, which simulates the blocks, runs the model 
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit aaef539 with an empty HOME, on 2026-12-25 with 8 cores, except where a row names another run. In that run the unit tests, the logic testbench and the logic in ngspice passed, and the channel configuration passed DRC, LVS, extraction, its faults check and the trip rows, but failed its spec check because the drift bench, with a record of about 350 CPU-minutes sharing the machine, had not finished after its 60-minute time-out at any corner; commit 1639486 moves that time-out past CI's own limit and changes nothing else. At its 104th minute the run itself was cut, when a `pkill` meant for another run matched its make recipe; the tdc configuration's `signoff run`, which it had started, ran on to its end, and its figures are this table's. The drift_extracted and decision_k_counts figures come from `signoff sim signoff/channel.toml drift` at the three corners on the tree of aaef539. No whole run of `.ci/run` has yet passed on the mended channel. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from the run of `.ci/run` on a clean clone of commit 0071e65 with an empty HOME, on 2026-12-26 with 8 cores, except where a row names another run. That run exited with 0: the unit tests, the logic testbench and the logic in ngspice passed, the channel configuration signed off (SIGNOFF PASS) and the tdc configuration ended SIGNOFF OPEN, every failed item of it standing in the pending list. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| stretch_process, K at code 28 | 57.6 to 70.4 | 62.321 | 62.321 to 62.569 | ff_hot | schematic | met (tt 62.569, -2.24 % from 64) |
-| stretch_mismatch, mean +-3 sigma of 16 samples | 57.6 to 70.4 | 61.635 | 61.635 to 63.296 | ff_hot | schematic | met, all 51 runs finished |
+| stretch_process, K at code 28 | 57.6 to 70.4 | 62.280 | 62.280 to 62.629 | ff_hot | schematic | met (tt 62.479, -2.38 % from 64) |
+| stretch_mismatch, mean +-3 sigma of 16 samples | 57.6 to 70.4 | 61.604 | 61.604 to 63.327 | ff_hot | schematic | met, all 51 runs finished |
 | trim_low | at most 0.88 | 0.8709 | 0.8698 to 0.8709 | ff_hot | schematic | met |
 | trim_high | at least 1.12 | 1.1350 | 1.1350 to 1.1366 | ff_hot | schematic | met |
 | trim_step, 16 samples | at most 0.6 % | 0.506 % | 0.479 to 0.506 % | ss_cold sample 10 | schematic | met |
 | trim_monotonic, 16 samples | 0 | 0 | 0 | every corner | schematic | met |
-| drift_extracted, trimmed K over 1.08 to 1.32 V and -40 to 85 C | +-0.3 % | -0.157 % | -0.157 to +0.148 % | ss_cold, 1.08 V, -40 C | extracted | met, signoff sim on aaef539 (tt -0.115 % at 1.08 V, -40 C; ff_hot +0.148 % at 1.08 V, 85 C) |
-| decision_k_counts, K from the drawn channel's own counts at code 28 (project's own row) | 57.6 to 70.4 | 65 | 65 | every corner | extracted | met, signoff sim on aaef539 (54 and 119 at tt, 52 and 117 at ss_cold, 56 and 121 at ff_hot) |
-| decision_trip_low and decision_trip_high, trip point with C1 held at 0.1 and 0.2 V (project's own rows) | +-5 mV | 0 mV | 0 mV | every corner | extracted | met, .ci/run on aaef539 |
-| interval, 37.3 ns at two start phases | +-2 LSB | -0.823 LSB | -0.823 to +0.550 LSB | tt | schematic | met at tt and ff_hot; no ss_cold figure, its calibration stopped (pending) |
-| conversion_time | at most 1.4 us | 1.342 us | 1.332 to 1.342 us | ff_hot | schematic | met at tt and ff_hot; no ss_cold figure (pending) |
-| wake_up, start 995.3 ns after PD falls | +-2 LSB | -0.823 LSB | -0.823 to +0.375 LSB | tt | schematic | met at tt and ff_hot; no ss_cold figure (pending) |
-| supply_current, both ramps running | at most 0.5 mA | 0.376 mA | | tt | schematic, logic as routed with each net's capacitance | met (VDDA 0.078, VDDD 0.298 mA) |
+| drift_extracted, trimmed K over 1.08 to 1.32 V and -40 to 85 C | +-0.3 % | -0.146 % | -0.146 to +0.129 % | ss_cold, 1.08 V, 85 C | extracted | met (tt -0.119 % at 1.32 V, -40 C; ff_hot +0.129 % at 1.32 V, 85 C) |
+| decision_k_counts, K from the drawn channel's own counts at code 28 (project's own row) | 57.6 to 70.4 | 65 | 65 | every corner | extracted | met (54 and 119 at tt, 52 and 117 at ss_cold, 56 and 121 at ff_hot) |
+| decision_trip_low and decision_trip_high, trip point with C1 held at 0.1 and 0.2 V (project's own rows) | +-5 mV | 0 mV | 0 mV | every corner | extracted | met |
+| interval, 37.3 ns at two start phases | +-2 LSB | -0.799 LSB | -0.799 to +0.550 LSB | ff_hot | schematic | met |
+| conversion_time | at most 1.4 us | 1.342 us | 1.322 to 1.342 us | ff_hot | schematic | met |
+| wake_up, start 995.3 ns after PD falls | +-2 LSB | -0.799 LSB | -0.799 to +0.353 LSB | ff_hot | schematic | met |
+| supply_current, both ramps running | at most 0.5 mA | 0.368 mA | | tt | schematic, logic as routed with each net's capacitance | met (VDDA 0.078, VDDD 0.290 mA) |
 | power_down_current, PD high (project's own row) | at most 15 uA | 14.06 uA | | tt | schematic, logic as routed | met (VDDA 12.70, VDDD 1.36 uA) |
 | function_typical, 4.1 ns and 1000.3 ns | +-2 LSB | +0.092 LSB | -0.091 to +0.092 LSB | tt | schematic | met |
-| function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | +0.609 LSB | -0.091 to +0.609 LSB | ff_hot | schematic | met at tt and ff_hot; no ss_cold figure (pending) |
+| function_corners, 4.1 ns and 1000.3 ns | +-2 LSB | +0.878 LSB | -0.351 to +0.878 LSB | ff_hot | schematic | met |
 | logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7579, 0 | | Icarus | RTL around the model | met |
 | jitter, an interval's single shot (estimate) | at most 0.3 LSB | 0.277 LSB | 0.227 to 0.277 LSB | ff_hot | schematic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.741 ns, 0.115 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | met |
-| model_agreement, K of the model against the transistors | +-0.5 % | +0.641 % | +0.104 to +0.641 % | ss_cold | model on block figures against the schematic's stretch deck | missed at ss_cold, pending (tt +0.104 %, ff_hot +0.169 %) |
+| model_agreement, K of the model against the transistors | +-0.5 % | +0.256 % | +0.168 to +0.256 % | ss_cold | model on block figures against the schematic's stretch deck | met (tt +0.187 %, ff_hot +0.168 %) |
 
 Against 64 in place of K at code 28, the trim reaches 0.851 to 1.110 at tt, 0.848 to 1.109 at ss_cold and 0.848 to 1.105 at ff_hot (each row's figure times K at code 28 over 64). The jitter is an interval's: both channels' noise, sqrt(2) times one channel's 0.177, 0.158 and 0.192 counts rms at tt, ss_cold and ff_hot, times 64/K. It is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
 
@@ -104,19 +104,19 @@ The comparator rows below are the project's own, from the plan's budgets for the
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| comparator_offset, trip point at V1 = 0.15 V, mean +-3 sigma of 16 samples | +-5 mV | 12.186 mV on bb2a0c4 | -8.247 to 12.186 mV | ff_hot | schematic | missed, pending; no figure on aaef539, whose ff_hot sample 8 exited with 1 |
-| comparator_threshold_v1, trip point from V1 = 0.15 V to 0.31 and 0.34 V | +-0.1 mV | 0.300 mV | 0.163 to 0.300 mV | ff_hot | schematic | missed, pending |
-| comparator_offset_drift, from 1.2 V and 27 C to each extreme, 16 samples | +-0.25 mV | -3.472 mV on bb2a0c4 | -3.472 to 2.819 mV | ff_hot | schematic | missed, pending; no figure on aaef539, as comparator_offset |
-| comparator_kick_c1, net step on C1 an evaluation | +-0.42 uV | 2.484 uV | -0.008 to 2.484 uV | ff_hot | schematic | missed, pending |
-| comparator_kick_c2, net step on C2 an evaluation | +-0.42 uV | 0.337 uV | -0.001 to 0.337 uV | ff_hot | schematic | met |
-| comparator_kick_v1, change of the net step over V1 | +-0.42 uV | -1.187 uV | -1.187 to -0.003 uV | ff_hot | schematic | missed, pending |
+| comparator_offset, trip point at V1 = 0.15 V, mean +-3 sigma of 16 samples | +-5 mV | 12.186 mV on bb2a0c4 | -8.247 to 12.186 mV | ff_hot | schematic | missed, pending; no figure on 0071e65, whose ss_cold sample 16 exited with 1 |
+| comparator_threshold_v1, trip point from V1 = 0.15 V to 0.31 and 0.34 V | +-0.1 mV | 0.280 mV | 0.164 to 0.280 mV | ff_hot | schematic | missed, pending |
+| comparator_offset_drift, from 1.2 V and 27 C to each extreme, 16 samples | +-0.25 mV | -3.472 mV on bb2a0c4 | -3.472 to 2.819 mV | ff_hot | schematic | missed, pending; no figure on 0071e65, as comparator_offset |
+| comparator_kick_c1, net step on C1 an evaluation | +-0.42 uV | 2.494 uV | -0.006 to 2.494 uV | ff_hot | schematic | missed, pending |
+| comparator_kick_c2, net step on C2 an evaluation | +-0.42 uV | 0.338 uV | -0.000 to 0.338 uV | ff_hot | schematic | met |
+| comparator_kick_v1, change of the net step over V1 | +-0.42 uV | -1.188 uV | -1.188 to -0.002 uV | ff_hot | schematic | missed, pending |
 
-Four faults are planted as patches on a copy. In the run of `.ci/run` on aaef539 all four were caught, the three of the tdc configuration in its sign-off run that went on after the cut:
+Four faults are planted as patches on a copy. In the run of `.ci/run` on 0071e65 all four were caught:
 
 | Fault | Caught by | Figure in the patched copy |
 |---|---|---|
 | trim bits reversed in the ramp source | trim_high | 1.068 at every corner |
-| the ramp source's base drawn with 6 um fingers in place of 8 um, which moves the model's I2 | stretch_process | 48.388 to 48.689 |
+| the ramp source's base drawn with 6 um fingers in place of 8 um, which moves the model's I2 | stretch_process | 48.341 to 48.797 |
 | the stray-stop filter drops a stop that resolves one edge ahead of its start | logic_failures | 125 failures |
 | C1's centre one unit off in the layout (channel configuration) | LVS | 5 cap_cmim in the layout against 2, three C1 top plates unjoined |
 
@@ -124,17 +124,17 @@ Every interval, wake-up and function figure is converted with the trim code and 
 
 | Corner | Code | K from counts | K from the ramps | Theta, counts | Span of K + theta | Span of 2K + theta |
 |---|---|---|---|---|---|---|
-| tt | 24 | 63.635 | 63.636 (-0.002 %) | -0.498 | 0.274 | 0.457 |
-| ss_cold | 24 | | | | | |
-| ff_hot | 21 | 64.359 | 64.239 (+0.188 %) | -0.501 | 0.284 | 0.435 |
+| tt | 24 | 63.635 | 63.592 (+0.067 %) | -0.498 | 0.274 | 0.457 |
+| ss_cold | 24 | 64.274 | 64.005 (+0.420 %) | -1.774 | 0.448 | 0.452 |
+| ff_hot | 21 | 63.721 | 64.073 (-0.549 %) | +0.779 | 0.445 | 0.441 |
 
-At ss_cold the calibration at code 28 counted 62 and 125 and the trim picked code 24, but calibration_0 at the neighbour codes stopped with timestep too small, so no constants were found there. The spans are the widths of the count brackets, in counts. An interval can carry up to half a span of each channel from the constants, which the plan budgets at 0.3 LSB (constants_bracket in the pending list). The calibration at code 28 reads K to a whole count (63 at tt and ss_cold, 62 at ff_hot), so the chosen code leaves K up to 0.57 % from 64 (trim_code_pick in the pending list). K from counts and K from the ramps differ by -0.002 % at tt and +0.19 % at ff_hot; K from the ramps is a record, and the difference, which was -0.41 % at ff_hot in the run on 7926e3c before the interpolator was resized, has not been traced. The trim law's ratios of the neighbour codes agree with the ramp source's DC table within 0.01 %, which the bench prints as a record.
+At ss_cold the calibration at code 28 counted 62 and 125 and the trim picked code 24. The spans are the widths of the count brackets, in counts. An interval can carry up to half a span of each channel from the constants, which the plan budgets at 0.3 LSB (constants_bracket in the pending list). The calibration at code 28 reads K to a whole count (63 at tt and ss_cold, 62 at ff_hot), so the chosen code leaves K up to 0.57 % from 64 (trim_code_pick in the pending list). K from counts and K from the ramps differ by +0.067 % at tt, +0.420 % at ss_cold and −0.549 % at ff_hot; K from the ramps is a record, and the difference has not been traced. The trim law's ratios of the neighbour codes agree with the ramp source's DC table within 0.01 %, which the bench prints as a record.
 
 The flow bench runs the stock OpenROAD flow on tdc_control with its own synthesis, at 45 % core utilisation, and times the routed design with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. Its violations are the detailed router's DRC count and the antenna nets of the routed design. The supply bench runs the logic as that flow routed it (benches/logic_routed.spice, 895 nets with 3.05 pF of routed capacitance in benches/logic_wiring.sp, written by flow/routed_logic.py) with the kit's clock gates on the coarse counter, its captures and the result registers.
 
 ## Layout
 
-tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 183.3 x 206.3 um. C1 and C2 share an 8 x 8 array of cap_cmim units: C1's four at the centre of a 6 x 6 core of C2's units, inside a ring of dummies, with C2's 33rd unit in one ring place beside the core's middle. The I1 and I2 source fingers share one common-centroid row with end dummies. The comparator is one block with a routing channel of its own between its nmos and pmos rows, drawn as mirror images about the tail's column: its input pair is a cross-coupled quad, the latch nodes on and op and the integration nodes p and q each have supply tracks beside them, and only c1, c2, ckc, ramp, CMP and the supplies leave the block, on risers left of it. In the extraction on and op carry 13.45 and 13.67 fF, and the clock inverter's output ckb couples 0.42 and 0.45 fF to them. In the run of `.ci/run` on a clean clone of aaef539 (2026-12-25) the drawn channel had no DRC error and matched its schematic, and LVS caught the planted C1 fault. Its extraction puts 865 fF of wiring on the 13 nets that the schematic benches carry (benches/channel_wiring.sp). The drift and trip benches simulate the whole extracted netlist. In `signoff sim signoff/channel.toml drift` at the three corners on the tree of aaef539 (2026-12-25) its own one- and two-period calibrations at code 28, 1.2 V and 27 C counted 54 and 119 at tt, 52 and 117 at ss_cold and 56 and 121 at ff_hot, K from its ramps read 64.56, 64.64 and 64.44, and it trimmed to code 30 at every corner. At tt that K is 3.2 % above the schematic's with its wiring (62.569 in the stretch bench of the aaef539 run), a difference not yet traced to its devices. In the trip bench of the same CI run the comparator tripped at C2 - C1 = 0 mV, on the sweep's 2 mV grid, with C1 held at 0.1 and 0.2 V at every corner.
+tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 184.7 x 206.3 um. C1 and C2 share an 8 x 8 array of cap_cmim units: C1's four at the centre of a 6 x 6 core of C2's units, inside a ring of dummies, with C2's 33rd unit in one ring place beside the core's middle. The I1 and I2 source fingers share one common-centroid row with end dummies. The comparator is one block with a routing channel of its own between its nmos and pmos rows, drawn as mirror images about the tail's column: its input pair is a cross-coupled quad, the latch nodes on and op and the integration nodes p and q each have supply tracks beside them, and only c1, c2, ckc, ramp, CMP and the supplies leave the block, on risers left of it. In the extraction on and op carry 13.45 and 13.67 fF, and the clock inverter's output ckb couples 0.42 and 0.45 fF to them. The comparator's clock ckc runs from the front end's and3_1 past the whole right strip with an empty track beside its trunks and 1.1 um of space beside its riser, and carries 30.4 fF. Its extraction puts 837 fF of wiring on the 13 nets that the schematic benches carry (benches/channel_wiring.sp). In the run of `.ci/run` on a clean clone of 0071e65 (2026-12-26) the drawn channel had no DRC error and matched its schematic, and LVS caught the planted C1 fault. The drift and trip benches simulate the whole extracted netlist. In that run its own one- and two-period calibrations at code 28, 1.2 V and 27 C counted 54 and 119 at tt, 52 and 117 at ss_cold and 56 and 121 at ff_hot, so K from the counts is 65 at each, K from its ramps read 64.73, 64.80 and 64.62, and it trimmed to code 31, 31 and 30. At tt that K is 3.6 % above the schematic's with its wiring (62.479 in the stretch bench of the same run), a difference not yet traced to its devices. The trimmed K drifted by −0.119 %, −0.146 % and +0.129 % at most over 1.08 to 1.32 V and −40 to 85 C, and the comparator tripped at C2 − C1 = 0 mV, on the sweep's 2 mV grid, with C1 held at 0.1 and 0.2 V at every corner.
 
 ![tdc_channel](doc/tdc_channel_layout.png)
 
@@ -142,24 +142,23 @@ The picture is generated from the GDS by doc/plot_layout.py (`make layout`), in 
 
 ## Run times
 
-CPU (each run's rusage) and longest wall time per bench and corner in the run of `.ci/run` on bb2a0c4, as `tools/runtimes.py` printed them. The two configurations run side by side. A command bench runs up to three ngspice processes at once, except the conversion bench, which starts all seven runs after its trim together, and every ngspice process runs one thread.
+CPU (each run's rusage) and longest wall time per bench and corner in the run of `.ci/run` on 0071e65, as `tools/runtimes.py` printed them. The two configurations run side by side, the core's at nine jobs. A command bench runs up to three ngspice processes at once, except the conversion bench, which starts all seven runs after its trim together, and every ngspice process runs one thread.
 
 | Configuration | Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot | Longest wall |
 |---|---|---|---|---|---|---|
-| channel | drift (extracted, trim and six runs) | 1 | 21.6 min | 22.5 min | 21.6 min | 22.7 min |
-| tdc | stretch (2.44 us of one channel, steps of at most 50 ps) | 17 | 95.3 min | 89.9 min | 90.8 min | 10.2 min |
-| tdc | trim (DC, 64 codes) | 17 | 5.2 min | 4.8 min | 4.6 min | 0.4 min |
-| tdc | conversion (trim, three calibrations, four conversions) | 1 | 75.8 min | 86.2 min | 71.0 min | 39.3 min |
-| tdc | model (block decks, comparator, stretch deck, model) | 1 | 7.2 min | 6.7 min | 6.5 min | 6.2 min |
-| tdc | comparator (bisection and kickback) | 17 | 3.9 min | 3.7 min | 4.2 min | 1.0 min |
-| tdc | supply (routed logic, 247 ns) | 1 | 20.4 min | | | 36.2 min |
-| tdc | noise (.noise) | 1 | 0.3 min | 0.4 min | 0.4 min | 0.4 min |
-| tdc | logic (Icarus, around the model) | 1 | 0.7 min | | | 0.7 min |
-| tdc | flow (stock OpenROAD flow and timing) | 1 | 4.2 min | | | 4.4 min |
+| channel | drift (extracted, trim and six runs) | 1 | 64.8 min | 65.6 min | 63.6 min | 94.8 min |
+| channel | trip (extracted, two runs) | 1 | 2.5 min | 2.6 min | 2.5 min | 3.8 min |
+| tdc | stretch (2.44 us of one channel, steps of at most 50 ps) | 17 | 152.1 min | 152.7 min | 155.9 min | 27.6 min |
+| tdc | trim (DC, 64 codes) | 17 | 5.7 min | 6.1 min | 6.7 min | 0.5 min |
+| tdc | conversion (trim, three calibrations, four conversions) | 1 | 119.8 min | 125.3 min | 113.4 min | 62.7 min |
+| tdc | model (block decks, comparator, stretch deck, model) | 1 | 12.5 min | 12.3 min | 12.3 min | 12.4 min |
+| tdc | comparator (bisection and kickback) | 17 | 6.7 min | 6.2 min | 7.2 min | 1.1 min |
+| tdc | supply (routed logic, 247 ns) | 1 | 29.4 min | | | 52.4 min |
+| tdc | noise (.noise) | 1 | 0.8 min | 0.8 min | 0.6 min | 0.9 min |
+| tdc | logic (Icarus, around the model) | 1 | 1.7 min | | | 1.7 min |
+| tdc | flow (stock OpenROAD flow and timing) | 1 | 7.5 min | | | 9.2 min |
 
-The whole of `.ci/run` took 93 minutes of wall time and 648.0 CPU-minutes in its benches on 8 cores, so a 2-core machine would need about 324 minutes, over CI's 120, and it is over the 30-minute aim (ci_time in the pending list). Against the run on e47d663 (2026-12-24, 76 minutes, 531.9 CPU-minutes), the stretch runs' steps of at most 50 ps, which ended the stops of a stretch run at ss_cold, raised their CPU from 165.8 to 276.0 minutes, and the routed logic raised the supply bench's from 11.1 to 20.4. No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (1227 CPU-s, supply_cost in the pending list) and 13 of the conversion bench's 27, which took 602 to 758 CPU-s with up to 24 ngspice processes on the 8 cores at once (cosim_cost in the pending list). The run on f6d6f2b took 84 minutes and 582.0 CPU-minutes in its benches (stretch 254.5, conversion 200.7, the extracted drift 63.6, supply 17.9), with the supply run at 1071 CPU-s and 2 of the conversion bench's simulations over 600 CPU-s (at most 650); for its first 28 minutes a probe deck of the core (about 8 CPU-minutes) shared the machine. Looser solver settings and clocks without breakpoints were measured against the cost and not taken, because each either stopped runs or moved the comparator's decisions (doc/failures.md). In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
-
-Since the comparator's mend both configurations cost more, and a whole run of `.ci/run` is expected to take over CI's 120 minutes (ci_time in the pending list). In `signoff sim` at the three corners side by side on the tree of aaef539 the drift bench took 76.7, 76.5 and 75.6 CPU-minutes at tt, ss_cold and ff_hot, 49.2 minutes of wall time at the longest, because the drawn comparator now evaluates through every ramp (drift_cost in the pending list); the trip bench took 2.8 CPU-minutes a corner in the run of `.ci/run` on aaef539. In that run the tdc configuration took 986.8 CPU-minutes: stretch 169.2, 164.9 and 166.1, conversion 122.2, 125.7 and 115.7, model 12.8 to 13.7, supply 31.0. It shared the machine with the drawn conversion record and for 40 minutes a second channel run, up to 30 ngspice processes on 8 cores, which inflates CPU times. Alone on the machine the stretch bench's nominal run at tt took 589 CPU-s with the regenerated wiring, 473 with the wiring of bb2a0c4 and 453 with the new wiring but CKC at its old 30 fF in place of 63: CKC's load raises every schematic channel run by about a quarter.
+That run took 178 minutes of wall time and 1137.3 CPU-minutes in its benches, over CI's 120 minutes and the 30-minute aim (ci_time in the pending list). It did not have the machine to itself: for its first hour a conversion bench at ss_cold (117 CPU-minutes) and the drawn conversion record shared it, up to 30 ngspice processes on 8 cores, and the record ran on at the lowest priority until minute 106. On this machine a run's CPU time grows by about a quarter when more processes than cores run: the drift bench's channel runs took 585 to 712 CPU-s in it, against 477 to 513 at tt with fewer processes beside them. The stretch bench's nominal run at tt took 423.2 CPU-s alone on the machine on cb66f99, against 589 before the comparator's clock was cleared of the supplies (doc/failures.md). No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (supply_cost in the pending list), the drift bench's channel runs (drift_cost) and most of the conversion bench's (cosim_cost). In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
 
 ## Layout of the repository
 

@@ -388,4 +388,8 @@ benches/channel_wiring.sp, regenerated from the mended comparator's layout (865 
 
 K at code 28 on the schematic moved from 63.392 to 62.569 at tt. At tt and ff_hot every conversion row still held (37.3 ns at −0.823 and +0.550 LSB at tt, +0.375 and +0.018 LSB at ff_hot; conversion time 1.3324 and 1.3424 us).
 
-Cause: the run cost comes from CKC's load, 63 fF in place of 30 in the wiring file, as the run with CKC at 30 fF shows; the two rows are not traced (C1 has 80 fF in place of 59 and C2 153 in place of 134). Fix: none yet; the rows stand in the pending list. Both have to be taken up again on the regenerated wiring: the model's parameters against the stretch deck at ss_cold, and the stop at ss_cold, whose deck is unchanged but for the wiring.
+Cause: CKC, the comparator's clock, runs from the front end's and3_1 above the array to the comparator at the foot of the right strip: a riser of 117 um on metal5 at 0.4 um from the VSS and VDDA risers, and trunks of 97 um on metal4 between the VSS and VDDA tracks at 0.3 um. Of its 63 fF, 59 went to the two supplies, and its slower edge lengthened every evaluation. The miss of model_agreement at ss_cold came from the same load: with CKC at 30 fF and nothing else changed it read +0.256 % (`signoff sim signoff/tdc.toml model --corner ss_cold` on cb66f99, model 62.789 against 62.629). The stop at ss_cold did not: on cb66f99 calibration_0 ran to its end, but the wake run stopped with timestep too small at 1.8325 us, and at the same time again when its deck was rerun alone. The whole-macro deck carried none of the 100 Gohm shunts that the channel decks have carried since an operating point at ss_cold failed without them.
+
+Fix: CKC's trunks have an empty track on each side and its riser 1.1 um of space on each side, so the comparator's row moves 1.4 um to the right and the channel is 184.7 x 206.3 um (cb66f99). CKC carries 30.4 fF (18.0 to VSS, 8.7 to VDDA), on and op 13.45 and 13.67 fF as before, and the wiring file 837 fF on its 13 nets. Alone on the machine the stretch bench's nominal run at tt took 423.2 CPU-s. The whole-macro deck has `.option rshunt=1e11` (6c02b0d), and with it the wake deck at ss_cold ran to its end; with abstol 1e-10 as well it stopped at 1.1825 us. On cb66f99 the extracted drift bench at tt counted 54 and 119 at code 28, trimmed to code 31 and drifted by −0.119 % at most, each of its channel runs in 477 to 513 CPU-s, and the trip bench read 0 mV at C1 = 0.1 and 0.2 V at every corner.
+
+Result, in the run of `.ci/run` on a clean clone of 0071e65 (2026-12-26): model_agreement reads +0.187, +0.256 and +0.168 % at tt, ss_cold and ff_hot; the conversion bench ran every run to its end at every corner, and at ss_cold 37.3 ns read +0.353 and +0.080 LSB and the longest conversion took 1.3224 us; K at code 28 on the schematic reads 62.479, 62.629 and 62.280. The drawn channel counted 54 and 119, 52 and 117 and 56 and 121 at code 28, its trimmed K drifted by −0.119, −0.146 and +0.129 % at most, and its comparator tripped at 0 mV at every corner.
