@@ -17,7 +17,8 @@ POINTS = {NOMINAL: (1.2, 27.0), "1p08_m40": (1.08, -40.0), "1p08_85": (1.08, 85.
           "1p32_m40": (1.32, -40.0), "1p32_85": (1.32, 85.0)}
 
 HOLD_LEVEL = 0.31
-WORKERS = 2
+# the five runs at the held code go side by side, so the bench's chain is two channel runs long
+WORKERS = 5
 
 
 def place(conditions, name):
