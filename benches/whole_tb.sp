@@ -92,8 +92,8 @@ arecord [d_valid d_busy d_overflow d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c
 set num_threads=1
 * With any XSPICE device in the deck ngspice lowers trtol from 7 to 1 for the
 * whole circuit. Leave it there (no xtrtol): at 2 the conversion bench at tt
-* took 15 % less CPU, but its calibrations moved by a count and K from the
-* counts by 0.57 % (63.270 against 63.635), and at 7 a one-period count fell by 5.
+* took 15 % less CPU, but a one-period calibration counted one more and K from
+* the counts moved by 0.57 % (63.270 against 63.635), and at 7 a count fell by 5.
 run
 let reached = time[length(time) - 1]
 if reached < tstop * (1 - 1e-6)

@@ -1,6 +1,7 @@
 #!/usr/bin/python3
 """CPU and wall time of every bench run under signoff output folders."""
 
+import os
 import re
 import sys
 from collections import defaultdict
@@ -85,7 +86,8 @@ def main(folders):
         for (bench, corner), (cpu, wall, runs) in sorted(table.items()):
             print(f"{Path(folder).name:<14} {bench:<12} {corner:<8} {runs:>4} {cpu / 60:>8.1f} {wall / 60:>17.1f}")
         total += sum(entry[0] for entry in table.values())
-    print(f"total cpu {total / 60:.1f} min, {total / 120:.1f} min on 2 cores")
+    cores = os.cpu_count() or 1
+    print(f"total cpu {total / 60:.1f} min, {total / 60 / cores:.1f} min on this machine's {cores} cores")
     for run in untimed:
         print(f"stopped before its cpu line, not counted: {run}")
 

@@ -71,12 +71,12 @@ The model bench alone at one corner, which simulates the blocks, runs the model 
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 0071e65 with an empty HOME, on 2026-12-26 with 8 cores, except where a row names another run. That run exited with 0: the unit tests, the logic testbench and the logic in ngspice passed, the channel configuration signed off (SIGNOFF PASS) and the tdc configuration ended SIGNOFF OPEN, every failed item of it standing in the pending list. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
+The figures below come from the run of `.ci/run` on a clean clone of commit 62d061f with an empty HOME, on 2026-12-26 with 8 cores, except where a row names another run. That run exited with 0: the unit tests, the logic testbench and the logic in ngspice passed, the channel configuration signed off (SIGNOFF PASS) and the tdc configuration ended SIGNOFF OPEN, every failed item of it standing in the pending list. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The schematic runs carry the drawn channel's wiring (benches/channel_wiring.sp, generated from its extraction). Rows that are missed or not built stand in `signoff/pending`.
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| stretch_process, K at code 28 | 57.6 to 70.4 | 62.280 | 62.280 to 62.629 | ff_hot | schematic | met (tt 62.479, -2.38 % from 64) |
-| stretch_mismatch, mean +-3 sigma of 16 samples | 57.6 to 70.4 | 61.604 | 61.604 to 63.327 | ff_hot | schematic | met, all 51 runs finished |
+| stretch_process, K at code 28 | 57.6 to 70.4 | 62.303 | 62.303 to 62.647 | ff_hot | schematic | met (tt 62.643, -2.12 % from 64) |
+| stretch_mismatch, mean +-3 sigma of 16 samples | 57.6 to 70.4 | 61.611 | 61.611 to 63.449 | ff_hot | schematic | met, all 51 runs finished |
 | trim_low | at most 0.88 | 0.8709 | 0.8698 to 0.8709 | ff_hot | schematic | met |
 | trim_high | at least 1.12 | 1.1350 | 1.1350 to 1.1366 | ff_hot | schematic | met |
 | trim_step, 16 samples | at most 0.6 % | 0.506 % | 0.479 to 0.506 % | ss_cold sample 10 | schematic | met |
@@ -94,7 +94,7 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 0071
 | logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7579, 0 | | Icarus | RTL around the model | met |
 | jitter, an interval's single shot (estimate) | at most 0.3 LSB | 0.277 LSB | 0.227 to 0.277 LSB | ff_hot | schematic | met |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.741 ns, 0.115 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | met |
-| model_agreement, K of the model against the transistors | +-0.5 % | +0.256 % | +0.168 to +0.256 % | ss_cold | model on block figures against the schematic's stretch deck | met (tt +0.187 %, ff_hot +0.168 %) |
+| model_agreement, K of the model against the transistors | +-0.5 % | +0.227 % | -0.077 to +0.227 % | ss_cold | model on block figures against the schematic's stretch deck | met (tt -0.077 %, ff_hot +0.130 %) |
 
 Against 64 in place of K at code 28, the trim reaches 0.851 to 1.110 at tt, 0.848 to 1.109 at ss_cold and 0.848 to 1.105 at ff_hot (each row's figure times K at code 28 over 64). The jitter is an interval's: both channels' noise, sqrt(2) times one channel's 0.177, 0.158 and 0.192 counts rms at tt, ss_cold and ff_hot, times 64/K. It is an estimate from .noise at held operating points, because ngspice has no periodic noise analysis.
 
@@ -104,19 +104,19 @@ The comparator rows below are the project's own, from the plan's budgets for the
 
 | Row | Limit | Worst | Range | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| comparator_offset, trip point at V1 = 0.15 V, mean +-3 sigma of 16 samples | +-5 mV | 12.186 mV on bb2a0c4 | -8.247 to 12.186 mV | ff_hot | schematic | missed, pending; no figure on 0071e65, whose ss_cold sample 16 exited with 1 |
+| comparator_offset, trip point at V1 = 0.15 V, mean +-3 sigma of 16 samples | +-5 mV | 12.186 mV on bb2a0c4 | -8.247 to 12.186 mV | ff_hot | schematic | missed, pending; no figure on 0071e65 or 62d061f, whose ss_cold sample 16 exited with 1 |
 | comparator_threshold_v1, trip point from V1 = 0.15 V to 0.31 and 0.34 V | +-0.1 mV | 0.280 mV | 0.164 to 0.280 mV | ff_hot | schematic | missed, pending |
-| comparator_offset_drift, from 1.2 V and 27 C to each extreme, 16 samples | +-0.25 mV | -3.472 mV on bb2a0c4 | -3.472 to 2.819 mV | ff_hot | schematic | missed, pending; no figure on 0071e65, as comparator_offset |
+| comparator_offset_drift, from 1.2 V and 27 C to each extreme, 16 samples | +-0.25 mV | -3.472 mV on bb2a0c4 | -3.472 to 2.819 mV | ff_hot | schematic | missed, pending; no figure on 0071e65 or 62d061f, as comparator_offset |
 | comparator_kick_c1, net step on C1 an evaluation | +-0.42 uV | 2.494 uV | -0.006 to 2.494 uV | ff_hot | schematic | missed, pending |
 | comparator_kick_c2, net step on C2 an evaluation | +-0.42 uV | 0.338 uV | -0.000 to 0.338 uV | ff_hot | schematic | met |
 | comparator_kick_v1, change of the net step over V1 | +-0.42 uV | -1.188 uV | -1.188 to -0.002 uV | ff_hot | schematic | missed, pending |
 
-Four faults are planted as patches on a copy. In the run of `.ci/run` on 0071e65 all four were caught:
+Four faults are planted as patches on a copy. In the run of `.ci/run` on 62d061f all four were caught:
 
 | Fault | Caught by | Figure in the patched copy |
 |---|---|---|
 | trim bits reversed in the ramp source | trim_high | 1.068 at every corner |
-| the ramp source's base drawn with 6 um fingers in place of 8 um, which moves the model's I2 | stretch_process | 48.341 to 48.797 |
+| the ramp source's base drawn with 6 um fingers in place of 8 um, which moves the model's I2 | stretch_process | 48.361 to 48.813 |
 | the stray-stop filter drops a stop that resolves one edge ahead of its start | logic_failures | 125 failures |
 | C1's centre one unit off in the layout (channel configuration) | LVS | 5 cap_cmim in the layout against 2, three C1 top plates unjoined |
 
@@ -134,7 +134,7 @@ The flow bench runs the stock OpenROAD flow on tdc_control with its own synthesi
 
 ## Layout
 
-tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 184.7 x 206.3 um. C1 and C2 share an 8 x 8 array of cap_cmim units: C1's four at the centre of a 6 x 6 core of C2's units, inside a ring of dummies, with C2's 33rd unit in one ring place beside the core's middle. The I1 and I2 source fingers share one common-centroid row with end dummies. The comparator is one block with a routing channel of its own between its nmos and pmos rows, drawn as mirror images about the tail's column: its input pair is a cross-coupled quad, the latch nodes on and op and the integration nodes p and q each have supply tracks beside them, and only c1, c2, ckc, ramp, CMP and the supplies leave the block, on risers left of it. In the extraction on and op carry 13.45 and 13.67 fF, and the clock inverter's output ckb couples 0.42 and 0.45 fF to them. The comparator's clock ckc runs from the front end's and3_1 past the whole right strip with an empty track beside its trunks and 1.1 um of space beside its riser, and carries 30.4 fF. Its extraction puts 837 fF of wiring on the 13 nets that the schematic benches carry (benches/channel_wiring.sp). In the run of `.ci/run` on a clean clone of 0071e65 (2026-12-26) the drawn channel had no DRC error and matched its schematic, and LVS caught the planted C1 fault. The drift and trip benches simulate the whole extracted netlist. In that run its own one- and two-period calibrations at code 28, 1.2 V and 27 C counted 54 and 119 at tt, 52 and 117 at ss_cold and 56 and 121 at ff_hot, so K from the counts is 65 at each, K from its ramps read 64.73, 64.80 and 64.62, and it trimmed to code 31, 31 and 30. At tt that K is 3.6 % above the schematic's with its wiring (62.479 in the stretch bench of the same run), a difference not yet traced to its devices. The trimmed K drifted by −0.119 %, −0.146 % and +0.129 % at most over 1.08 to 1.32 V and −40 to 85 C, and the comparator tripped at C2 − C1 = 0 mV, on the sweep's 2 mV grid, with C1 held at 0.1 and 0.2 V at every corner.
+tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 184.7 x 206.3 um. C1 and C2 share an 8 x 8 array of cap_cmim units: C1's four at the centre of a 6 x 6 core of C2's units, inside a ring of dummies, with C2's 33rd unit in one ring place beside the core's middle. The I1 and I2 source fingers share one common-centroid row with end dummies. The comparator is one block with a routing channel of its own between its nmos and pmos rows, drawn as mirror images about the tail's column: its input pair is a cross-coupled quad, the latch nodes on and op and the integration nodes p and q each have supply tracks beside them, and only c1, c2, ckc, ramp, CMP and the supplies leave the block, on risers left of it. In the extraction on and op carry 13.45 and 13.67 fF, and the clock inverter's output ckb couples 0.42 and 0.45 fF to them. The comparator's clock ckc runs from the front end's and3_1 past the whole right strip with an empty track beside its trunks and 1.1 um of space beside its riser, and carries 30.4 fF. Its extraction puts 837 fF of wiring on the 13 nets that the schematic benches carry (benches/channel_wiring.sp). In the run of `.ci/run` on a clean clone of 62d061f (2026-12-26) the drawn channel had no DRC error and matched its schematic, and LVS caught the planted C1 fault. The drift and trip benches simulate the whole extracted netlist. In that run its own one- and two-period calibrations at code 28, 1.2 V and 27 C counted 54 and 119 at tt, 52 and 117 at ss_cold and 56 and 121 at ff_hot, so K from the counts is 65 at each, K from its ramps read 64.73, 64.80 and 64.62, and it trimmed to code 31, 31 and 30. At tt that K is 3.3 % above the schematic's with its wiring (62.643 in the stretch bench of the same run), a difference not yet traced to its devices. Its K does not follow the trim law at code 32, the code with only the ladder's top bit on: in the drift bench's channel deck at tt, 1.2 V and 27 C, K from the ramps read 63.981, 63.411 and 63.484 at codes 31, 32 and 33, a step of 0.89 % and then a reversal, where the schematic with its wiring steps by 0.49 and 0.39 %. So the conversion record with both channels drawn, which chose code 32, found no constants that meet its calibrations (doc/records.md, doc/failures.md, drawn_corners in the pending list). The trimmed K drifted by −0.119 %, −0.146 % and +0.129 % at most over 1.08 to 1.32 V and −40 to 85 C, and the comparator tripped at C2 − C1 = 0 mV, on the sweep's 2 mV grid, with C1 held at 0.1 and 0.2 V at every corner.
 
 ![tdc_channel](doc/tdc_channel_layout.png)
 
@@ -142,23 +142,23 @@ The picture is generated from the GDS by doc/plot_layout.py (`make layout`), in 
 
 ## Run times
 
-CPU (each run's rusage) and longest wall time per bench and corner in the run of `.ci/run` on 0071e65, as `tools/runtimes.py` printed them. The two configurations run side by side, the core's at nine jobs. A command bench runs up to three ngspice processes at once, except the conversion bench, which starts all seven runs after its trim together, and every ngspice process runs one thread.
+CPU (each run's rusage) and longest wall time per bench and corner in the run of `.ci/run` on a clean clone of 62d061f (2026-12-26, 8 cores), as `tools/runtimes.py` printed them. The two configurations run side by side, the core's at nine jobs. The drift bench runs up to five ngspice processes at once, the conversion bench starts all seven runs after its trim together, other command benches run up to three, and every ngspice process runs one thread.
 
 | Configuration | Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot | Longest wall |
 |---|---|---|---|---|---|---|
-| channel | drift (extracted, trim and six runs) | 1 | 64.8 min | 65.6 min | 63.6 min | 94.8 min |
-| channel | trip (extracted, two runs) | 1 | 2.5 min | 2.6 min | 2.5 min | 3.8 min |
-| tdc | stretch (2.44 us of one channel, steps of at most 50 ps) | 17 | 152.1 min | 152.7 min | 155.9 min | 27.6 min |
-| tdc | trim (DC, 64 codes) | 17 | 5.7 min | 6.1 min | 6.7 min | 0.5 min |
-| tdc | conversion (trim, three calibrations, four conversions) | 1 | 119.8 min | 125.3 min | 113.4 min | 62.7 min |
-| tdc | model (block decks, comparator, stretch deck, model) | 1 | 12.5 min | 12.3 min | 12.3 min | 12.4 min |
-| tdc | comparator (bisection and kickback) | 17 | 6.7 min | 6.2 min | 7.2 min | 1.1 min |
-| tdc | supply (routed logic, 247 ns) | 1 | 29.4 min | | | 52.4 min |
-| tdc | noise (.noise) | 1 | 0.8 min | 0.8 min | 0.6 min | 0.9 min |
-| tdc | logic (Icarus, around the model) | 1 | 1.7 min | | | 1.7 min |
-| tdc | flow (stock OpenROAD flow and timing) | 1 | 7.5 min | | | 9.2 min |
+| channel | drift (extracted, trim and six runs) | 1 | 33.6 min | 34.0 min | 33.3 min | 29.9 min |
+| channel | trip (extracted, two runs) | 1 | 1.4 min | 1.4 min | 1.4 min | 2.0 min |
+| tdc | stretch (one channel at trtol 0.5, to the trip on the two-period ramp) | 17 | 58.6 min | 59.7 min | 51.7 min | 12.8 min |
+| tdc | trim (DC, 64 codes) | 17 | 3.1 min | 3.4 min | 2.7 min | 0.4 min |
+| tdc | conversion (trim, three calibrations, four conversions) | 1 | 66.7 min | 68.7 min | 62.9 min | 35.4 min |
+| tdc | model (block decks, comparator, stretch deck, model) | 1 | 4.4 min | 4.8 min | 4.4 min | 5.4 min |
+| tdc | comparator (bisection and kickback) | 17 | 3.2 min | 3.1 min | 3.4 min | 0.6 min |
+| tdc | supply (routed logic, 247 ns) | 1 | 18.9 min | | | 33.3 min |
+| tdc | noise (.noise) | 1 | 0.3 min | 0.4 min | 0.4 min | 0.7 min |
+| tdc | logic (Icarus, around the model) | 1 | 0.8 min | | | 0.8 min |
+| tdc | flow (stock OpenROAD flow and timing) | 1 | 4.2 min | | | 5.6 min |
 
-That run took 178 minutes of wall time and 1137.3 CPU-minutes in its benches, over CI's 120 minutes and the 30-minute aim (ci_time in the pending list). It did not have the machine to itself: for its first hour a conversion bench at ss_cold (117 CPU-minutes) and the drawn conversion record shared it, up to 30 ngspice processes on 8 cores, and the record ran on at the lowest priority until minute 106. On this machine a run's CPU time grows by about a quarter when more processes than cores run: the drift bench's channel runs took 585 to 712 CPU-s in it, against 477 to 513 at tt with fewer processes beside them. The stretch bench's nominal run at tt took 423.2 CPU-s alone on the machine on cb66f99, against 589 before the comparator's clock was cleared of the supplies (doc/failures.md). No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (supply_cost in the pending list), the drift bench's channel runs (drift_cost) and most of the conversion bench's (cosim_cost). In a channel run the evaluation of the kit's PSP transistors took 93 % of the CPU, at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
+That run took 80 minutes of wall time and 531.0 CPU-minutes in its benches, against CI's 120 minutes and the 30-minute aim (ci_time in the pending list). It shared the machine with other simulations: for its first 6 minutes with seven runs of the drawn conversion record at tt, until minute 52 with up to eight runs of the extracted channel's deck at trim codes 30 to 34 and of the stretch deck at codes 31 to 33, and throughout with the drawn conversion record at ss_cold and ff_hot at the lowest priority. A run's CPU time grows when more processes than cores run: the stretch deck's nominal run at tt took 204.8 CPU-s in it and 167.4 CPU-s beside three others. The machine's own speed moves these figures more than any setting: the stretch deck's nominal run at tt took 425.7 CPU-s on the morning of 2026-12-26 and 176.9 CPU-s that afternoon, and the run of `.ci/run` on 0071e65 took 1137.3 CPU-minutes on the slower day, so the same run can cost 2.4 times the CPU above. No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (1134 CPU-s, supply_cost in the pending list) and the conversion bench's calibration at code 28 at each corner (620 to 710 CPU-s, cosim_cost). In a channel run the evaluation of the kit's PSP transistors takes about 85 % of the CPU (perf on the stretch deck at tt), at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
 
 ## Layout of the repository
 

@@ -134,7 +134,7 @@ Step 2 reads K at code 28 only to a whole count, so the chosen code can leave K 
 
 No analog node enters the stored constants. The code and the neighbours' ratios come from the nominal trim law, as a tester has it. The conversion bench also simulates the ramp source's DC currents over the 64 codes at the same process, 1.2 V and 27 C, and prints that table's ratios beside the law's as a record only.
 
-The bench's channels carry no mismatch, so both channels trim alike. At each corner of the run on commit 0071e65 the trim gave the following.
+The bench's channels carry no mismatch, so both channels trim alike. At each corner of the run on commit 62d061f the trim gave the following.
 
 | Corner | Counts at code 28 | Code | K from counts | K from the ramps | θ, counts | Span of K + θ | Span of 2K + θ |
 |---|---|---|---|---|---|---|---|
@@ -168,46 +168,46 @@ A calibration 1 us after a 1 us power-down read K +0.0486 % from the calibration
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 0071e65 on 2026-12-26 with 8 cores, unless its Run column names another; that run's channel configuration signed off and its tdc configuration ended SIGNOFF OPEN, every failed item of it in the pending list. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C) and ff_hot (1.32 V, 85 C). Interval, wake-up and function figures use the trim codes and constants found at 1.2 V and 27 C. The schematic runs carry the drawn channel's extracted wiring.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 62d061f on 2026-12-26 with 8 cores, unless its Run column names another; that run's channel configuration signed off and its tdc configuration ended SIGNOFF OPEN, every failed item of it in the pending list. Worst is the value furthest from the limit over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C) and ff_hot (1.32 V, 85 C). Interval, wake-up and function figures use the trim codes and constants found at 1.2 V and 27 C. The schematic runs carry the drawn channel's extracted wiring.
 
 | Row | Limit | Worst | Range | Corner of the worst | Netlist | Run |
 |---|---|---|---|---|---|---|
-| stretch_process, K at code 28 | 57.6 to 70.4 | 62.280 | 62.280 to 62.629 | ff_hot | schematic | 0071e65 |
-| stretch_mismatch, mean ±3σ of 16 samples | 57.6 to 70.4 | 61.604 | 61.604 to 63.327 | ff_hot | schematic | 0071e65 |
-| trim_low, least K over K at code 28 | at most 0.88 | 0.8709 | 0.8698 to 0.8709 | ff_hot | schematic | 0071e65 |
-| trim_high, greatest K over K at code 28 | at least 1.12 | 1.1350 | 1.1350 to 1.1366 | ff_hot | schematic | 0071e65 |
-| trim_step, 16 samples | at most 0.6 % | 0.506 % | 0.479 to 0.506 % | ss_cold, sample 10 | schematic | 0071e65 |
-| trim_monotonic, reversals in 16 samples | 0 | 0 | 0 | every corner | schematic | 0071e65 |
-| drift_extracted, trimmed K over 1.08 to 1.32 V and −40 to 85 C | ±0.3 % | −0.146 % | −0.146 to +0.129 % | ss_cold at 1.08 V, 85 C | extracted | 0071e65 |
-| decision_k_counts, K from the drawn channel's own counts at code 28 (own row) | 57.6 to 70.4 | 65 | 65 | every corner | extracted | 0071e65 |
-| decision_trip_low and decision_trip_high, trip point with C1 held at 0.1 and 0.2 V (own rows) | ±5 mV | 0 mV | 0 mV | every corner | extracted | 0071e65 |
-| interval, 37.3 ns at two start phases | ±2 LSB | −0.799 LSB | −0.799 to +0.550 LSB | ff_hot | schematic | 0071e65 |
-| conversion_time, STOP to VALID | at most 1.4 us | 1.342 us | 1.322 to 1.342 us | ff_hot | schematic | 0071e65 |
-| wake_up, start 995.3 ns after PD falls | ±2 LSB | −0.799 LSB | −0.799 to +0.353 LSB | ff_hot | schematic | 0071e65 |
-| supply_current while converting | at most 0.5 mA | 0.368 mA | | tt | schematic, logic as routed | 0071e65 |
-| power_down_current, PD high (own row) | at most 15 uA | 14.06 uA | | tt | schematic, logic as routed | 0071e65 |
-| function_typical, 4.1 ns and 1000.3 ns | ±2 LSB | +0.092 LSB | −0.091 to +0.092 LSB | tt | schematic | 0071e65 |
-| function_corners, 4.1 ns and 1000.3 ns | ±2 LSB | +0.878 LSB | −0.351 to +0.878 LSB | ff_hot | schematic | 0071e65 |
-| jitter, an interval's single shot (estimate) | at most 0.3 LSB rms | 0.277 LSB | 0.227 to 0.277 LSB | ff_hot | schematic | 0071e65 |
-| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7579, 0 | | Icarus | RTL around the model | 0071e65 |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.741 ns, 0.115 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | 0071e65 |
-| model_agreement, K of the model against the transistors | ±0.5 % | +0.256 % | +0.168 to +0.256 % | ss_cold | model against the schematic | 0071e65 |
-| comparator_offset, 16 samples (own row) | ±5 mV | 12.186 mV | −8.247 to 12.186 mV | ff_hot | schematic, missed; none on 0071e65 (ss_cold sample 16 exited with 1) | bb2a0c4 |
-| comparator_threshold_v1, over V1 (own row) | ±0.1 mV | 0.280 mV | 0.164 to 0.280 mV | ff_hot | schematic, missed | 0071e65 |
-| comparator_offset_drift, 16 samples (own row) | ±0.25 mV | −3.472 mV | −3.472 to 2.819 mV | ff_hot | schematic, missed; none on 0071e65 | bb2a0c4 |
-| comparator_kick_c1, net step an evaluation (own row) | ±0.42 uV | 2.494 uV | −0.006 to 2.494 uV | ff_hot | schematic, missed | 0071e65 |
-| comparator_kick_c2, net step an evaluation (own row) | ±0.42 uV | 0.338 uV | −0.000 to 0.338 uV | ff_hot | schematic | 0071e65 |
-| comparator_kick_v1, change over V1 (own row) | ±0.42 uV | −1.188 uV | −1.188 to −0.002 uV | ff_hot | schematic, missed | 0071e65 |
+| stretch_process, K at code 28 | 57.6 to 70.4 | 62.303 | 62.303 to 62.647 | ff_hot | schematic | 62d061f |
+| stretch_mismatch, mean ±3σ of 16 samples | 57.6 to 70.4 | 61.611 | 61.611 to 63.449 | ff_hot | schematic | 62d061f |
+| trim_low, least K over K at code 28 | at most 0.88 | 0.8709 | 0.8698 to 0.8709 | ff_hot | schematic | 62d061f |
+| trim_high, greatest K over K at code 28 | at least 1.12 | 1.1350 | 1.1350 to 1.1366 | ff_hot | schematic | 62d061f |
+| trim_step, 16 samples | at most 0.6 % | 0.506 % | 0.479 to 0.506 % | ss_cold, sample 10 | schematic | 62d061f |
+| trim_monotonic, reversals in 16 samples | 0 | 0 | 0 | every corner | schematic | 62d061f |
+| drift_extracted, trimmed K over 1.08 to 1.32 V and −40 to 85 C | ±0.3 % | −0.146 % | −0.146 to +0.129 % | ss_cold at 1.08 V, 85 C | extracted | 62d061f |
+| decision_k_counts, K from the drawn channel's own counts at code 28 (own row) | 57.6 to 70.4 | 65 | 65 | every corner | extracted | 62d061f |
+| decision_trip_low and decision_trip_high, trip point with C1 held at 0.1 and 0.2 V (own rows) | ±5 mV | 0 mV | 0 mV | every corner | extracted | 62d061f |
+| interval, 37.3 ns at two start phases | ±2 LSB | −0.799 LSB | −0.799 to +0.550 LSB | ff_hot | schematic | 62d061f |
+| conversion_time, STOP to VALID | at most 1.4 us | 1.342 us | 1.322 to 1.342 us | ff_hot | schematic | 62d061f |
+| wake_up, start 995.3 ns after PD falls | ±2 LSB | −0.799 LSB | −0.799 to +0.353 LSB | ff_hot | schematic | 62d061f |
+| supply_current while converting | at most 0.5 mA | 0.368 mA | | tt | schematic, logic as routed | 62d061f |
+| power_down_current, PD high (own row) | at most 15 uA | 14.06 uA | | tt | schematic, logic as routed | 62d061f |
+| function_typical, 4.1 ns and 1000.3 ns | ±2 LSB | +0.092 LSB | −0.091 to +0.092 LSB | tt | schematic | 62d061f |
+| function_corners, 4.1 ns and 1000.3 ns | ±2 LSB | +0.878 LSB | −0.351 to +0.878 LSB | ff_hot | schematic | 62d061f |
+| jitter, an interval's single shot (estimate) | at most 0.3 LSB rms | 0.277 LSB | 0.227 to 0.277 LSB | ff_hot | schematic | 62d061f |
+| logic_failures, logic_checks, logic_reset | 0, at least 1000, 0 | 0, 7579, 0 | | Icarus | RTL around the model | 62d061f |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, at least 0 ns, at least 0 ns, at least 5 % | 0, 5.741 ns, 0.115 ns, 5 % | | slow corner for setup, fast for hold | routed by the stock OpenROAD flow | 62d061f |
+| model_agreement, K of the model against the transistors | ±0.5 % | +0.227 % | −0.077 to +0.227 % | ss_cold | model against the schematic | 62d061f |
+| comparator_offset, 16 samples (own row) | ±5 mV | 12.186 mV | −8.247 to 12.186 mV | ff_hot | schematic, missed; none on 0071e65 or 62d061f (ss_cold sample 16 exited with 1) | bb2a0c4 |
+| comparator_threshold_v1, over V1 (own row) | ±0.1 mV | 0.280 mV | 0.164 to 0.280 mV | ff_hot | schematic, missed | 62d061f |
+| comparator_offset_drift, 16 samples (own row) | ±0.25 mV | −3.472 mV | −3.472 to 2.819 mV | ff_hot | schematic, missed; none on 0071e65 or 62d061f | bb2a0c4 |
+| comparator_kick_c1, net step an evaluation (own row) | ±0.42 uV | 2.494 uV | −0.006 to 2.494 uV | ff_hot | schematic, missed | 62d061f |
+| comparator_kick_c2, net step an evaluation (own row) | ±0.42 uV | 0.338 uV | −0.000 to 0.338 uV | ff_hot | schematic | 62d061f |
+| comparator_kick_v1, change over V1 (own row) | ±0.42 uV | −1.188 uV | −1.188 to −0.002 uV | ff_hot | schematic, missed | 62d061f |
 
 Against 64 in place of K at code 28, the trim reaches 0.851 to 1.110 at tt, 0.848 to 1.109 at ss_cold and 0.848 to 1.105 at ff_hot. The jitter is an interval's, from both channels' noise, and an estimate from .noise of the comparator and the ramp source at held operating points, because ngspice has no periodic noise analysis. The transistor benches are noiseless, so the interval figures carry no noise. The model's agreement is judged on the stretch factor alone (the model reference in doc/model.md gives its parameters and its counts). The comparator rows are the project's own, set from the plan's budgets, and five of them are missed: under mismatch the comparator's offset reaches 12 mV at 3 sigma and moves by up to 3.5 mV between 1.2 V and 27 C and the extremes, which shifts a channel's theta by up to about 1.8 counts of the 1.9 mV ramp step at ff_hot after the constants are stored. The interval rows on the schematic carry no mismatch, so they do not see it, and the pending list holds these rows with the width of the constants' bounds against the 0.3 LSB budgeted for them.
 
-With both channels of tdc_core taken from the drawn channel's extraction (records, conversion with both channels drawn, `signoff sim records/drawn.toml conversion --corner tt` on the tree of aaef539), the production trim at tt counted 55 and 120 at code 28 on each channel and chose code 32 (K 63.26 from the counts, θ −9.76 counts); 37.3 ns read +0.081 and +0.829 LSB, 4.1 and 1000.3 ns +0.064 and +0.103 LSB, and the longest conversion took 1.2424 us. The drawn channels' θ lies about nine counts below the schematic's, and their ramps end about ten periods sooner; that has not been traced, and ss_cold and ff_hot have not been run with both channels drawn. Those figures are of the layout of aaef539, whose comparator clock carried 63 fF; on the present layout (30.4 fF) the record's calibration at code 28 again counted 55 and 120 on each channel and chose code 32, and its conversions were not finished (Records, Conversion with both channels drawn).
+With both channels of tdc_core taken from the drawn channel's extraction (records, conversion with both channels drawn), the present layout has no conversion figure. At tt its production trim counted 55 and 120 at code 28 on each channel and chose code 32, but the calibrations at codes 31, 32 and 33 admit no K and θ with the trim law's ratios, because the drawn channel's K at code 32 lies about 0.5 % below the line through its neighbours, and the record stopped there (`signoff sim records/drawn.toml conversion --corner tt` on the tree of 5264e94; drawn_corners in the pending list). On the layout of aaef539, whose comparator clock carried 63 fF against the present 30.4 fF, the same record at tt chose code 32 as well and ran to its end: 37.3 ns read +0.081 and +0.829 LSB, 4.1 and 1000.3 ns +0.064 and +0.103 LSB, and the longest conversion took 1.2424 us, with θ about nine counts below the schematic's, which has not been traced.
 
 On the model at tt (records of the model, doc/records.md, run on the tree of commit bb2a0c4 with the parameters of the model bench at tt), 37.3 ns over 1000 start phases with 0.303 mV rms of comparator noise, each calibration of the production trim repeated 16 times, read at worst −1.441 LSB and 0.491 LSB rms, and 256 intervals up to 10.235 us at worst −1.636 LSB. After the production trim of 96 mismatch samples (4 of 100 stopped in their block decks), 37.3 ns over 200 phases read at worst −1.287 LSB, and 32 intervals up to 10.235 us at worst +1.258 LSB.
 
 ## Figures
 
-The figures are drawn from the build folder of a finished sign-off run by `make plots RUN=build`, and those in doc/ come from the run of `.ci/run` on 0071e65, read from its clone's build folder /tmp/ci-6/build. Each names its corners and its netlist in the title and the run folder that it was read from in a caption line and in the PNG's Source text.
+The figures are drawn from the build folder of a finished sign-off run by `make plots RUN=build`, and those in doc/ come from the run of `.ci/run` on 62d061f, read from its clone's build folder /tmp/ci-7/build. Each names its corners and its netlist in the title and the run folder that it was read from in a caption line and in the PNG's Source text.
 
 | Figure | Content | Read from |
 |---|---|---|

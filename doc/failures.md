@@ -330,6 +330,20 @@ In the run of .ci/run on e47d663 mismatch sample 2 of the stretch bench at ss_co
 
 The runs on 358b83e shared the machine with up to 20 other processes, so their CPU reads higher than a quiet machine gives. Samples 1, 3 and 5 and the run without mismatch at ss_cold took 193 to 224 CPU-s at the committed setting on e47d663. The latch's regeneration time constant is about 65 ps (estimated from its node capacitance and gm), and a step much longer than that as the latch leaves a near tie is where the runs stopped. Fix: the stretch deck limits its step to 50 ps. K across these settings spans 0.3 %, the solver spread that the entry on looser settings found, and 50 ps reads at its low end.
 
+The step limit made every stretch run take about 61,600 time points, where trtol 1 alone takes about 26,400, and in the run of `.ci/run` on 0071e65 the bench's 51 runs took 460.7 CPU-minutes, the largest share of CI. Since 62d061f the deck runs at trtol 0.5 with no step limit, which keeps the step short wherever the latch moves and lets it grow where nothing does; the nominal run at tt takes 32,800 time points. The 50 ps figures below are those of the run on 0071e65, and the trtol 0.5 figures come from copies of its run folders, run on the morning of 2026-12-26 beside up to six other ngspice processes:
+
+| Run | CPU, 50 ps | CPU, trtol 0.5 | K, 50 ps | K, trtol 0.5 |
+|---|---|---|---|---|
+| tt | 557.6 s | 425.7 s | 62.479 | 62.643 |
+| ss_cold | 552.7 s | 485.6 s | 62.629 | 62.645 |
+| ff_hot | 555.3 s | 414.9 s | 62.280 | 62.304 |
+| ss_cold sample 2 | 505.3 s | 466.8 s | 62.342 | 62.436 |
+| ss_cold sample 6 | 502.8 s | 512.4 s | 62.772 | 62.873 |
+| ss_cold sample 14 | 571.1 s | 499.4 s | 62.840 | 62.939 |
+| tt sample 11 | 518.5 s | 463.4 s | 62.184 | 62.375 |
+
+That is 13 % less CPU on average, and K moves by +0.03 to +0.31 %, within the solver's spread. Samples 2, 6 and 14 are those that stopped at ss_cold under earlier settings. In the run of `.ci/run` on 62d061f all 51 runs went to their end (stretch_mismatch 61.898 to 63.247 at tt, 61.833 to 63.449 at ss_cold and 61.611 to 62.865 at ff_hot). The same commit stops each run at the comparator's trip on the two-period ramp, after the crossing it reads, because the quiet tail still took 73 time points a period against 150 while the comparator ran: the nominal run at tt read the same K, 62.64341, in 7 % less CPU.
+
 ## Clock gates without supply in the gate netlist
 
 With the logic's blocks on sg13g2_lgcp_1 clock gates (commit 050e60b), the supply bench on the gate netlist at tt (`signoff sim -j 1 signoff/tdc.toml supply --corner tt`) read VDDD at 1.034 mA while converting and 965.8 uA with PD high, where commit 358b83e read 0.358 mA and 1.32 uA. rtl/synth.tcl adds VDD and VSS to every kit cell with a pattern that expects one space between the instance name and its parenthesis. The clock gates' instance names are escaped identifiers, such as `\counter_gate.gate`, which end in a space of their own, so the pattern missed all four and write_spice left their supply pins on unconnected nodes.
@@ -393,3 +407,35 @@ Cause: CKC, the comparator's clock, runs from the front end's and3_1 above the a
 Fix: CKC's trunks have an empty track on each side and its riser 1.1 um of space on each side, so the comparator's row moves 1.4 um to the right and the channel is 184.7 x 206.3 um (cb66f99). CKC carries 30.4 fF (18.0 to VSS, 8.7 to VDDA), on and op 13.45 and 13.67 fF as before, and the wiring file 837 fF on its 13 nets. Alone on the machine the stretch bench's nominal run at tt took 423.2 CPU-s. The whole-macro deck has `.option rshunt=1e11` (6c02b0d), and with it the wake deck at ss_cold ran to its end; with abstol 1e-10 as well it stopped at 1.1825 us. On cb66f99 the extracted drift bench at tt counted 54 and 119 at code 28, trimmed to code 31 and drifted by −0.119 % at most, each of its channel runs in 477 to 513 CPU-s, and the trip bench read 0 mV at C1 = 0.1 and 0.2 V at every corner.
 
 Result, in the run of `.ci/run` on a clean clone of 0071e65 (2026-12-26): model_agreement reads +0.187, +0.256 and +0.168 % at tt, ss_cold and ff_hot; the conversion bench ran every run to its end at every corner, and at ss_cold 37.3 ns read +0.353 and +0.080 LSB and the longest conversion took 1.3224 us; K at code 28 on the schematic reads 62.479, 62.629 and 62.280. The drawn channel counted 54 and 119, 52 and 117 and 56 and 121 at code 28, its trimmed K drifted by −0.119, −0.146 and +0.129 % at most, and its comparator tripped at 0 mV at every corner.
+
+## Drawn channel's K at code 32 off the trim law
+
+On the present layout the conversion record with both channels drawn (`signoff sim records/drawn.toml conversion --corner tt` on 5264e94, 2026-12-26) counted 55 and 120 at code 28 and chose code 32, as on aaef539, but its calibrations at codes 31, 32 and 33 counted 54 and 118, 53 and 117, and 54 and 117, and no K and θ meet all six with the trim law's ratios, so the record stopped with "counts disagree". K from the ramps of the same runs read 63.919, 63.340 and 63.418: code 33 above code 32, where the law puts it 0.43 % below.
+
+The extracted channel alone shows the same (the drift bench's channel deck at tt, 1.2 V and 27 C, fingers merged, reltol 2e-4, run at codes 30 to 34 in a copy of 62d061f), and the schematic channel with its wiring estimate does not (the stretch deck at tt on 62d061f):
+
+| Code | Drawn, K from the ramps | Step | Drawn, counts | Schematic, K from the ramps | Step |
+|---|---|---|---|---|---|
+| 30 | 64.202 | | 54 and 118 | | |
+| 31 | 63.981 | −0.34 % | 54 and 118 | 61.894 | |
+| 32 | 63.411 | −0.89 % | 53 and 117 | 61.593 | −0.49 % |
+| 33 | 63.484 | +0.11 % | 53 and 117 | 61.353 | −0.39 % |
+| 34 | 63.307 | −0.28 % | 53 and 117 | | |
+
+So the drawn channel's K at code 32, the code with only the ladder's top bit on, lies about 0.5 % below the line through its neighbours: a step of 0.89 % against the specification's 0.6 %, and a reversal where the specification allows none, though the trim rows judge the schematic. Removing every coupling capacitance between the ramp source's ladder nodes (n0 to n5, o0 to o5, lg, nsk and sum) and any net but VSS and VDDA, 86.5 fF in all, moved every K by about −0.4 % and left the pattern (63.728, 63.162 and 63.213 at codes 31, 32 and 33). The cause is not found. The couplings that remain on those nodes are to the supplies and among the ladder's own nodes, and the extracted ladder devices' sizes match the schematic's. The record at ss_cold and ff_hot chose code 32 as well (counts 52 and 117, and 56 and 121, at code 28).
+
+## CI over its 120 minutes on a slower machine
+
+CI's own run on 5264e94 did not finish within its 120 minutes. The run of `.ci/run` on a clean clone of 0071e65 had taken 178 minutes and 1137.3 CPU-minutes in its benches, where the run on bb2a0c4 took 93 minutes and 648.0 CPU-minutes. Two things added up. The drawn comparator's mend made every channel run of the extracted drift bench evaluate through its ramps (194.0 CPU-minutes for the three corners in place of about 65), and the machine ran slower: the stretch deck at trtol 0.5, nominal run at tt, took 425.7 CPU-s on the morning of 2026-12-26 and 176.9 CPU-s that afternoon on the same circuit, and the stretch deck at trtol 1 took 135 to 167 CPU-s on 2026-12-24. 1137 CPU-minutes fill 8 cores for 142 minutes whatever the schedule.
+
+Fix (62d061f), against the share of each bench:
+
+| Lever | Bench | Measured | Taken |
+|---|---|---|---|
+| trtol 0.5 in place of steps of at most 50 ps | stretch | 13 % less CPU over seven runs at the three corners, K +0.03 to +0.31 % (entry on stretch runs stopped at ss_cold) | yes |
+| stop at the comparator's trip on the two-period ramp | stretch | the same K at tt (62.64341) in 7 % less CPU | yes |
+| the five runs at the held code side by side | drift | the bench's chain two channel runs long in place of four; the same CPU | yes |
+| xtrtol 2 | conversion, whole-macro deck | about 15 % less CPU, but at tt the one-period calibration at code 25 counted 64 in place of 63, so K from the counts read 63.270 against 63.635 (−0.57 %) and θ +0.230 against −0.498 | no |
+| trtol 3 and 5 | drift | the drift at tt moved from −0.119 % to −0.063 and −0.079 % | no |
+
+Result: the run of `.ci/run` on a clean clone of 62d061f (2026-12-26, on a fast afternoon, beside other simulations) took 80 minutes and 531.0 CPU-minutes: stretch 170.0, conversion 198.3, extracted drift 100.9, supply 18.9 and model 13.6. Every row read as on 0071e65 except the stretch rows and the model's agreement with them: K at code 28 62.643, 62.647 and 62.303 against 62.479, 62.629 and 62.280, and model_agreement −0.077, +0.227 and +0.130 % against +0.187, +0.256 and +0.168 %. On a machine as slow as that morning's the benches would take about 1,045 CPU-minutes (1137.3 less a fifth of the stretch bench's 460.7), at least 131 minutes on 8 cores, so the run fits CI's limit only on a faster machine (ci_time in the pending list). The cost sits in the kit's PSP evaluations, about 85 % of a channel run's CPU (perf on the stretch deck at tt), at the comparator's short steps.

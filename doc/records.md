@@ -34,7 +34,11 @@ The offset delays every trip by three periods, which theta takes up, so the conv
 
 ## Conversion with both channels drawn
 
-`make drawn_conversion` runs records/drawn_conversion.py through records/drawn.toml: the conversion bench on the whole macro, with both tdc_channel instances of tdc_core taken from `signoff extract` of the drawn channel (fingers merged, the schematic's wiring estimate left empty) and the deck at reltol 2e-4, as in the drift bench. It runs the datasheet's production trim step by step from code 28, then the conversions at the corner with the codes and constants held. The figures come from `signoff sim records/drawn.toml conversion --corner tt` on the tree of aaef539 (2026-12-25), beside a run of `.ci/run`; ss_cold and ff_hot have not been run (drawn_corners in the pending list). That layout's comparator clock CKC carried 63 fF; the present one carries 30.4 fF (cb66f99 on). On it, `signoff sim` of the record at tt on the tree of 24c9322 (2026-12-26) ran the calibration at code 28 in 2,613 CPU-s: 55 and 120 on each channel, K 65 from the counts and code 32, as on aaef539. Its seven further runs shared the machine with a run of `.ci/run`, at the lowest priority for most of it, and were stopped unfinished for lack of time, so the table below is still that of aaef539.
+`make drawn_conversion` runs records/drawn_conversion.py through records/drawn.toml: the conversion bench on the whole macro, with both tdc_channel instances of tdc_core taken from `signoff extract` of the drawn channel (fingers merged, the schematic's wiring estimate left empty) and the deck at reltol 2e-4, as in the drift bench. It runs the datasheet's production trim step by step from code 28, then the conversions at the corner with the codes and constants held.
+
+On the present layout (CKC at 30.4 fF, cb66f99 on) the record does not finish. `signoff sim records/drawn.toml conversion --corner tt` on 5264e94 (2026-12-26) counted 55 and 120 at code 28 on each channel and chose code 32, but its calibrations at codes 31, 32 and 33 counted 54 and 118, 53 and 117, and 54 and 117, which no K and θ meet with the trim law's ratios, so the bench stopped with "counts disagree" and gave no conversion figure. The drawn channel's K at code 32 lies about 0.5 % below the line through its neighbours (doc/failures.md, Drawn channel's K at code 32 off the trim law; drawn_corners in the pending list). Its eight simulations took 618 to 1,008 CPU-s each, on a faster day than those below.
+
+The table below is the record's last finished run, on the layout of aaef539, whose comparator clock CKC carried 63 fF: `signoff sim records/drawn.toml conversion --corner tt` on the tree of aaef539 (2026-12-25), beside a run of `.ci/run`. ss_cold and ff_hot have not been run to their end on any layout.
 
 | Figure | Drawn channels (extracted) | Schematic at tt, run of `.ci/run` on aaef539 | Limit |
 |---|---|---|---|
