@@ -201,7 +201,7 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit 62
 
 Against 64 in place of K at code 28, the trim reaches 0.851 to 1.110 at tt, 0.848 to 1.109 at ss_cold and 0.848 to 1.105 at ff_hot. The jitter is an interval's, from both channels' noise, and an estimate from .noise of the comparator and the ramp source at held operating points, because ngspice has no periodic noise analysis. The transistor benches are noiseless, so the interval figures carry no noise. The model's agreement is judged on the stretch factor alone (the model reference in doc/model.md gives its parameters and its counts). The comparator rows are the project's own, set from the plan's budgets, and five of them are missed: under mismatch the comparator's offset reaches 12 mV at 3 sigma and moves by up to 3.5 mV between 1.2 V and 27 C and the extremes, which shifts a channel's theta by up to about 1.8 counts of the 1.9 mV ramp step at ff_hot after the constants are stored. The interval rows on the schematic carry no mismatch, so they do not see it, and the pending list holds these rows with the width of the constants' bounds against the 0.3 LSB budgeted for them.
 
-With both channels of tdc_core taken from the drawn channel's extraction (records, conversion with both channels drawn), the present layout has no conversion figure. At tt its production trim counted 55 and 120 at code 28 on each channel and chose code 32, but the calibrations at codes 31, 32 and 33 admit no K and θ with the trim law's ratios, because the drawn channel's K at code 32 lies about 0.5 % below the line through its neighbours, and the record stopped there (`signoff sim records/drawn.toml conversion --corner tt` on the tree of 5264e94; drawn_corners in the pending list). On the layout of aaef539, whose comparator clock carried 63 fF against the present 30.4 fF, the same record at tt chose code 32 as well and ran to its end: 37.3 ns read +0.081 and +0.829 LSB, 4.1 and 1000.3 ns +0.064 and +0.103 LSB, and the longest conversion took 1.2424 us, with θ about nine counts below the schematic's, which has not been traced.
+With both channels of tdc_core taken from the drawn channel's extraction (records, conversion with both channels drawn, `signoff sim records/drawn.toml conversion` on the tree of 5264e94), the production trim chose code 32 at every corner. At ss_cold and ff_hot the conversions met their rows: 37.3 ns read +0.253 and +0.355 LSB, and −0.749 and +0.355 LSB, 4.1 and 1000.3 ns −0.199 and +0.083 LSB, and +0.803 and +0.083 LSB, and the longest conversion took 1.2224 and 1.2524 us. At tt the calibrations at codes 31, 32 and 33 admit no K and θ with the trim law's ratios, because the drawn channel's K at code 32 lies about 0.5 % below the line through its neighbours, from the wiring of the ramp source's bit outputs, which loads C2 while a bit is on, and the record stopped before its conversions (drawn_corners in the pending list). On the layout of aaef539, whose comparator clock carried 63 fF against the present 30.4 fF, the record at tt chose code 32 as well and ran to its end: 37.3 ns read +0.081 and +0.829 LSB and the longest conversion took 1.2424 us. The drawn channels' θ lies 9 to 13 counts below the schematic's, which has not been traced.
 
 On the model at tt (records of the model, doc/records.md, run on the tree of commit bb2a0c4 with the parameters of the model bench at tt), 37.3 ns over 1000 start phases with 0.303 mV rms of comparator noise, each calibration of the production trim repeated 16 times, read at worst −1.441 LSB and 0.491 LSB rms, and 256 intervals up to 10.235 us at worst −1.636 LSB. After the production trim of 96 mismatch samples (4 of 100 stopped in their block decks), 37.3 ns over 200 phases read at worst −1.287 LSB, and 32 intervals up to 10.235 us at worst +1.258 LSB.
 

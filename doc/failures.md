@@ -422,7 +422,25 @@ The extracted channel alone shows the same (the drift bench's channel deck at tt
 | 33 | 63.484 | +0.11 % | 53 and 117 | 61.353 | −0.39 % |
 | 34 | 63.307 | −0.28 % | 53 and 117 | | |
 
-So the drawn channel's K at code 32, the code with only the ladder's top bit on, lies about 0.5 % below the line through its neighbours: a step of 0.89 % against the specification's 0.6 %, and a reversal where the specification allows none, though the trim rows judge the schematic. Removing every coupling capacitance between the ramp source's ladder nodes (n0 to n5, o0 to o5, lg, nsk and sum) and any net but VSS and VDDA, 86.5 fF in all, moved every K by about −0.4 % and left the pattern (63.728, 63.162 and 63.213 at codes 31, 32 and 33). The cause is not found. The couplings that remain on those nodes are to the supplies and among the ladder's own nodes, and the extracted ladder devices' sizes match the schematic's. The record at ss_cold and ff_hot chose code 32 as well (counts 52 and 117, and 56 and 121, at code 28).
+So the drawn channel's K at code 32, the code with only the ladder's top bit on, lies about 0.5 % below the line through its neighbours: a step of 0.89 % against the specification's 0.6 %, and a reversal where the specification allows none, though the trim rows judge the schematic. The extracted wiring was then cut down in copies of the same deck, at codes 31, 32 and 33 (each run 217 to 327 CPU-s):
+
+| Extracted wiring kept | K at 31 | K at 32 | K at 33 | Steps |
+|---|---|---|---|---|
+| all (1817.5 fF) | 63.981 | 63.411 | 63.484 | −0.89 %, +0.11 % |
+| none | 64.591 | 64.291 | 64.040 | −0.46 %, −0.39 % |
+| all but the 86.5 fF from the ramp source's ladder nodes (n0 to n5, o0 to o5, lg, nsk, sum) to signal nets | 63.728 | 63.162 | 63.213 | −0.89 %, +0.08 % |
+| all but the 624.1 fF that touches the ladder nodes | 63.086 | 62.802 | 62.555 | −0.45 %, −0.39 % |
+| only the 624.1 fF that touches the ladder nodes | 65.510 | 64.922 | 65.001 | −0.90 %, +0.12 % |
+| only the ladder nodes' 262.6 fF to VSS and VDDA | 64.772 | 64.421 | 64.187 | −0.54 %, −0.36 % |
+| only the 275.0 fF among the ladder nodes | 65.065 | 64.539 | 64.577 | −0.81 %, +0.06 % |
+| only the couplings between lg and the other ladder nodes | 64.642 | 64.301 | 64.057 | −0.53 %, −0.38 % |
+| only the couplings between sum and the other ladder nodes | 64.603 | 64.308 | 64.055 | −0.46 %, −0.39 % |
+| only the couplings among n0 to n5 and o0 to o5 | 64.897 | 64.515 | 64.450 | −0.59 %, −0.10 % |
+| all but the 137.6 fF between the bit outputs o0 to o5 | 63.780 | 63.208 | 63.137 | −0.90 %, −0.11 % |
+
+Cause: the wiring of the bit outputs o0 to o5. Each bit's steering pair stands in the right strip, far from its ladder leg, so each output runs across the channel and carries 52 to 72 fF, with 17 to 35 fF between neighbouring outputs, whose tracks lie side by side. A bit that is on has its output at sum, which follows C2 up its ramp, so the output's wiring takes its charge from the ramp current as a load on C2; a bit that is off holds its output at VSS. The load on C2 so changes with the set of bits that are on, and most at the top bit's carry, where code 31 has five outputs on and code 32 one. No single group of those capacitances carries all of it, and the wiring that does not touch the ladder leaves the steps regular. The schematic's wiring estimate carries sum but none of the outputs. The schematic channel shows the mechanism when each of its outputs is given 60 fF to VSS (the stretch deck at tt on 62d061f with those six capacitors added): K reads 63.583, 61.929 and 62.030 at codes 31, 32 and 33, a step of 2.60 % and a reversal, against 61.894, 61.593 and 61.353 without them. The 240 fF more at code 31 than at 32 moves K by 2.2 % more than the law, as a load on C2's 10.7 pF predicts.
+
+Fix, not yet made: each bit's steering pair beside its ladder leg, so that the outputs are short and only sum, a load common to every code, runs to the right strip; then the wiring file, the extracted drift and trip benches and this record again. The record at ss_cold and ff_hot chose code 32 as well (counts 52 and 117, and 56 and 121, at code 28) and ran to its end there, because their whole counts at codes 31 to 33 (52 and 116, 51 and 115, 51 and 115 at ss_cold) still fit one K and θ, though K from the ramps shows the same dip (64.010, 63.462 and 63.513 at ss_cold).
 
 ## CI over its 120 minutes on a slower machine
 

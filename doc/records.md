@@ -36,9 +36,25 @@ The offset delays every trip by three periods, which theta takes up, so the conv
 
 `make drawn_conversion` runs records/drawn_conversion.py through records/drawn.toml: the conversion bench on the whole macro, with both tdc_channel instances of tdc_core taken from `signoff extract` of the drawn channel (fingers merged, the schematic's wiring estimate left empty) and the deck at reltol 2e-4, as in the drift bench. It runs the datasheet's production trim step by step from code 28, then the conversions at the corner with the codes and constants held.
 
-On the present layout (CKC at 30.4 fF, cb66f99 on) the record does not finish. `signoff sim records/drawn.toml conversion --corner tt` on 5264e94 (2026-12-26) counted 55 and 120 at code 28 on each channel and chose code 32, but its calibrations at codes 31, 32 and 33 counted 54 and 118, 53 and 117, and 54 and 117, which no K and θ meet with the trim law's ratios, so the bench stopped with "counts disagree" and gave no conversion figure. The drawn channel's K at code 32 lies about 0.5 % below the line through its neighbours (doc/failures.md, Drawn channel's K at code 32 off the trim law; drawn_corners in the pending list). Its eight simulations took 618 to 1,008 CPU-s each, on a faster day than those below.
+On the present layout (CKC at 30.4 fF, cb66f99 on) the record ran with `signoff sim records/drawn.toml conversion --corner C` on the tree of 5264e94 (2026-12-26), each corner's eight simulations in 618 to 1,117 CPU-s. At every corner the calibration at code 28 chose code 32. At ss_cold and ff_hot the record ran to its end and met its four rows. At tt its calibrations at codes 31, 32 and 33 counted 54 and 118, 53 and 117, and 54 and 117, which no K and θ meet with the trim law's ratios, so the bench stopped with "counts disagree" and gave no conversion figure there. The drawn channel's K at code 32 lies about 0.5 % below the line through its neighbours at every corner (K from the ramps in the table), from the wiring of the ramp source's bit outputs, which loads C2 while a bit is on; at ss_cold and ff_hot the whole counts still fit one K and θ, at tt they do not (doc/failures.md, Drawn channel's K at code 32 off the trim law; drawn_corners in the pending list).
 
-The table below is the record's last finished run, on the layout of aaef539, whose comparator clock CKC carried 63 fF: `signoff sim records/drawn.toml conversion --corner tt` on the tree of aaef539 (2026-12-25), beside a run of `.ci/run`. ss_cold and ff_hot have not been run to their end on any layout.
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| counts at code 28, one and two periods, each channel | 55 and 120 | 52 and 117 | 56 and 121 | |
+| trim code, each channel | 32 | 32 | 32 | |
+| counts at codes 31, 32 and 33 | 54 and 118, 53 and 117, 54 and 117 | 52 and 116, 51 and 115, 51 and 115 | 56 and 120, 55 and 119, 55 and 119 | |
+| K from the ramps at codes 31, 32 and 33 | 63.919, 63.340, 63.418 | 64.010, 63.462, 63.513 | 63.838, 63.217, 63.332 | |
+| K from counts at the chosen code | none | 63.898 | 63.898 | |
+| θ, counts | none | −13.033 | −9.033 | |
+| spans of K + θ and 2K + θ, counts | | 0.269 and 0.473 | 0.269 and 0.473 | |
+| interval, 37.3 ns at start phases 2.8 and 0.1 ns | none | +0.253 and +0.355 LSB | −0.749 and +0.355 LSB | ±2 LSB |
+| wake_up, start 995.3 ns after PD falls | none | +0.253 LSB | −0.749 LSB | ±2 LSB |
+| function, 4.1 ns and 1000.3 ns | none | −0.199 and +0.083 LSB | +0.803 and +0.083 LSB | ±2 LSB |
+| conversion_time, longest | none | 1.2224 us | 1.2524 us | at most 1.4 us |
+
+The counts, and so K and θ, are found at 1.2 V and 27 C at the corner's process; the conversions run at the corner. The longest conversion at ss_cold and ff_hot is 100 and 90 ns shorter than the schematic's at those corners (1.3224 and 1.3424 us in the run of `.ci/run` on 62d061f), because the drawn channels' counts end every ramp about ten periods sooner, which their θ of −9 to −13 counts takes up.
+
+On the layout of aaef539, whose comparator clock CKC carried 63 fF, the record at tt ran to its end (`signoff sim records/drawn.toml conversion --corner tt` on the tree of aaef539, 2026-12-25, beside a run of `.ci/run`):
 
 | Figure | Drawn channels (extracted) | Schematic at tt, run of `.ci/run` on aaef539 | Limit |
 |---|---|---|---|
