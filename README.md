@@ -142,23 +142,23 @@ The picture is generated from the GDS by doc/plot_layout.py (`make layout`), in 
 
 ## Run times
 
-CPU (each run's rusage) and longest wall time per bench and corner in the run of `.ci/run` on a clean clone of 62d061f (2026-12-26, 8 cores), as `tools/runtimes.py` printed them. The two configurations run side by side, the core's at nine jobs. The drift bench runs up to five ngspice processes at once, the conversion bench starts all seven runs after its trim together, other command benches run up to three, and every ngspice process runs one thread.
+CPU (each run's rusage) and longest wall time per bench and corner in the run of `.ci/run` on a clean clone of bbd3053 (2026-12-26, 8 cores, nothing else running), as `tools/runtimes.py` printed them. The two configurations run side by side, the core's at nine jobs. The drift bench runs up to five ngspice processes at once, the conversion bench starts all seven runs after its trim together, other command benches run up to three, and every ngspice process runs one thread.
 
 | Configuration | Bench | Runs a corner | CPU at tt | CPU at ss_cold | CPU at ff_hot | Longest wall |
 |---|---|---|---|---|---|---|
-| channel | drift (extracted, trim and six runs) | 1 | 33.6 min | 34.0 min | 33.3 min | 29.9 min |
-| channel | trip (extracted, two runs) | 1 | 1.4 min | 1.4 min | 1.4 min | 2.0 min |
-| tdc | stretch (one channel at trtol 0.5, to the trip on the two-period ramp) | 17 | 58.6 min | 59.7 min | 51.7 min | 12.8 min |
-| tdc | trim (DC, 64 codes) | 17 | 3.1 min | 3.4 min | 2.7 min | 0.4 min |
-| tdc | conversion (trim, three calibrations, four conversions) | 1 | 66.7 min | 68.7 min | 62.9 min | 35.4 min |
-| tdc | model (block decks, comparator, stretch deck, model) | 1 | 4.4 min | 4.8 min | 4.4 min | 5.4 min |
-| tdc | comparator (bisection and kickback) | 17 | 3.2 min | 3.1 min | 3.4 min | 0.6 min |
-| tdc | supply (routed logic, 247 ns) | 1 | 18.9 min | | | 33.3 min |
-| tdc | noise (.noise) | 1 | 0.3 min | 0.4 min | 0.4 min | 0.7 min |
-| tdc | logic (Icarus, around the model) | 1 | 0.8 min | | | 0.8 min |
-| tdc | flow (stock OpenROAD flow and timing) | 1 | 4.2 min | | | 5.6 min |
+| channel | drift (extracted, trim and six runs) | 1 | 34.5 min | 35.1 min | 34.3 min | 26.8 min |
+| channel | trip (extracted, two runs) | 1 | 1.5 min | 1.5 min | 1.5 min | 2.0 min |
+| tdc | stretch (one channel at trtol 0.5, to the trip on the two-period ramp) | 17 | 58.1 min | 63.8 min | 47.7 min | 12.4 min |
+| tdc | trim (DC, 64 codes) | 17 | 3.1 min | 3.2 min | 2.8 min | 0.3 min |
+| tdc | conversion (trim, three calibrations, four conversions) | 1 | 68.5 min | 70.9 min | 63.8 min | 33.0 min |
+| tdc | model (block decks, comparator, stretch deck, model) | 1 | 4.3 min | 4.5 min | 4.2 min | 4.3 min |
+| tdc | comparator (bisection and kickback) | 17 | 3.0 min | 2.8 min | 3.0 min | 0.4 min |
+| tdc | supply (routed logic, 247 ns) | 1 | 17.2 min | | | 31.0 min |
+| tdc | noise (.noise) | 1 | 0.3 min | 0.3 min | 0.3 min | 0.4 min |
+| tdc | logic (Icarus, around the model) | 1 | 0.7 min | | | 0.7 min |
+| tdc | flow (stock OpenROAD flow and timing) | 1 | 3.3 min | | | 4.3 min |
 
-That run took 80 minutes of wall time and 531.0 CPU-minutes in its benches, against CI's 120 minutes and the 30-minute aim (ci_time in the pending list). It shared the machine with other simulations: for its first 6 minutes with seven runs of the drawn conversion record at tt, until minute 52 with up to eight runs of the extracted channel's deck at trim codes 30 to 34 and of the stretch deck at codes 31 to 33, and throughout with the drawn conversion record at ss_cold and ff_hot at the lowest priority. A run's CPU time grows when more processes than cores run: the stretch deck's nominal run at tt took 204.8 CPU-s in it and 167.4 CPU-s beside three others. The machine's own speed moves these figures more than any setting: the stretch deck's nominal run at tt took 425.7 CPU-s on the morning of 2026-12-26 and 176.9 CPU-s that afternoon, and the run of `.ci/run` on 0071e65 took 1137.3 CPU-minutes on the slower day, so the same run can cost 2.4 times the CPU above. No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (1134 CPU-s, supply_cost in the pending list) and the conversion bench's calibration at code 28 at each corner (620 to 710 CPU-s, cosim_cost). In a channel run the evaluation of the kit's PSP transistors takes about 85 % of the CPU (perf on the stretch deck at tt), at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
+That run took 72 minutes of wall time and 534.2 CPU-minutes in its benches, against CI's 120 minutes and the 30-minute aim (ci_time in the pending list); the run on 62d061f, beside other simulations, took 80 minutes and 531.0 CPU-minutes. The machine's own speed moves these figures more than any setting: the stretch deck's nominal run at tt took 425.7 CPU-s on the morning of 2026-12-26 and 176.9 CPU-s that afternoon (199.1 CPU-s in this run, beside CI's other runs), and the run of `.ci/run` on 0071e65 took 1137.3 CPU-minutes on the slower morning, so the same run can cost about twice the CPU above. No bench carries a time-out of its own. Simulations over 10 CPU-minutes: the supply bench's one run (1035 CPU-s, supply_cost in the pending list); the conversion bench's took 321 to 597 CPU-s and the drift bench's channel runs 306 to 373 CPU-s. In a channel run the evaluation of the kit's PSP transistors takes about 85 % of the CPU (perf on the stretch deck at tt), at the time points that trtol 1 sets, and ngspice sets trtol 1 for any deck with the co-simulated logic (doc/failures.md).
 
 ## Layout of the repository
 

@@ -330,7 +330,7 @@ In the run of .ci/run on e47d663 mismatch sample 2 of the stretch bench at ss_co
 
 The runs on 358b83e shared the machine with up to 20 other processes, so their CPU reads higher than a quiet machine gives. Samples 1, 3 and 5 and the run without mismatch at ss_cold took 193 to 224 CPU-s at the committed setting on e47d663. The latch's regeneration time constant is about 65 ps (estimated from its node capacitance and gm), and a step much longer than that as the latch leaves a near tie is where the runs stopped. Fix: the stretch deck limits its step to 50 ps. K across these settings spans 0.3 %, the solver spread that the entry on looser settings found, and 50 ps reads at its low end.
 
-The step limit made every stretch run take about 61,600 time points, where trtol 1 alone takes about 26,400, and in the run of `.ci/run` on 0071e65 the bench's 51 runs took 460.7 CPU-minutes, the largest share of CI. Since 62d061f the deck runs at trtol 0.5 with no step limit, which keeps the step short wherever the latch moves and lets it grow where nothing does; the nominal run at tt takes 32,800 time points. The 50 ps figures below are those of the run on 0071e65, and the trtol 0.5 figures come from copies of its run folders, run on the morning of 2026-12-26 beside up to six other ngspice processes:
+The step limit made every stretch run take about 61,600 time points, where trtol 1 alone takes about 26,400, and in the run of `.ci/run` on 0071e65 the bench's 51 runs took 460.7 CPU-minutes, the largest share of CI. Since 62d061f the deck runs at trtol 0.5 with no step limit, which keeps the step short wherever the latch moves and lets it grow where nothing does; the nominal run at tt took 32,794 time points to 2.44 us. The 50 ps figures below are those of the run on 0071e65, and the trtol 0.5 figures come from copies of its run folders, run on the morning of 2026-12-26 beside up to six other ngspice processes:
 
 | Run | CPU, 50 ps | CPU, trtol 0.5 | K, 50 ps | K, trtol 0.5 |
 |---|---|---|---|---|
@@ -438,7 +438,7 @@ So the drawn channel's K at code 32, the code with only the ladder's top bit on,
 | only the couplings among n0 to n5 and o0 to o5 | 64.897 | 64.515 | 64.450 | −0.59 %, −0.10 % |
 | all but the 137.6 fF between the bit outputs o0 to o5 | 63.780 | 63.208 | 63.137 | −0.90 %, −0.11 % |
 
-Cause: the wiring of the bit outputs o0 to o5. Each bit's steering pair stands in the right strip, far from its ladder leg, so each output runs across the channel and carries 52 to 72 fF, with 17 to 35 fF between neighbouring outputs, whose tracks lie side by side. A bit that is on has its output at sum, which follows C2 up its ramp, so the output's wiring takes its charge from the ramp current as a load on C2; a bit that is off holds its output at VSS. The load on C2 so changes with the set of bits that are on, and most at the top bit's carry, where code 31 has five outputs on and code 32 one. No single group of those capacitances carries all of it, and the wiring that does not touch the ladder leaves the steps regular. The schematic's wiring estimate carries sum but none of the outputs. The schematic channel shows the mechanism when each of its outputs is given 60 fF to VSS (the stretch deck at tt on 62d061f with those six capacitors added): K reads 63.583, 61.929 and 62.030 at codes 31, 32 and 33, a step of 2.60 % and a reversal, against 61.894, 61.593 and 61.353 without them. The 240 fF more at code 31 than at 32 moves K by 2.2 % more than the law, as a load on C2's 10.7 pF predicts.
+Cause: the wiring of the bit outputs o0 to o5. Each bit's steering pair stands in the right strip, far from its ladder leg, so each output runs from its leg to the strip and carries 52 to 72 fF, with 17 to 35 fF between neighbouring outputs, whose tracks lie side by side. A bit that is on has its output at sum, which follows C2 up its ramp, so the output's wiring takes its charge from the ramp current as a load on C2; a bit that is off holds its output at VSS. The load on C2 so changes with the set of bits that are on, and most at the top bit's carry, where code 31 has five outputs on and code 32 one. No single group of those capacitances carries all of it, and the wiring that does not touch the ladder leaves the steps regular. The schematic's wiring estimate carries sum but none of the outputs. The schematic channel shows the mechanism when each of its outputs is given 60 fF to VSS (the stretch deck at tt on 62d061f with those six capacitors added): K reads 63.583, 61.929 and 62.030 at codes 31, 32 and 33, a step of 2.60 % and a reversal, against 61.894, 61.593 and 61.353 without them. The 240 fF more at code 31 than at 32 moves K by 2.2 % more than the law, as a load on C2's 10.7 pF (33 units of 216 um2 at 1.5 fF/um2) predicts.
 
 Fix, not yet made: each bit's steering pair beside its ladder leg, so that the outputs are short and only sum, a load common to every code, runs to the right strip; then the wiring file, the extracted drift and trip benches and this record again. The record at ss_cold and ff_hot chose code 32 as well (counts 52 and 117, and 56 and 121, at code 28) and ran to its end there, because their whole counts at codes 31 to 33 (52 and 116, 51 and 115, 51 and 115 at ss_cold) still fit one K and θ, though K from the ramps shows the same dip (64.010, 63.462 and 63.513 at ss_cold).
 
@@ -456,4 +456,4 @@ Fix (62d061f), against the share of each bench:
 | xtrtol 2 | conversion, whole-macro deck | about 15 % less CPU, but at tt the one-period calibration at code 25 counted 64 in place of 63, so K from the counts read 63.270 against 63.635 (−0.57 %) and θ +0.230 against −0.498 | no |
 | trtol 3 and 5 | drift | the drift at tt moved from −0.119 % to −0.063 and −0.079 % | no |
 
-Result: the run of `.ci/run` on a clean clone of 62d061f (2026-12-26, on a fast afternoon, beside other simulations) took 80 minutes and 531.0 CPU-minutes: stretch 170.0, conversion 198.3, extracted drift 100.9, supply 18.9 and model 13.6. Every row read as on 0071e65 except the stretch rows and the model's agreement with them: K at code 28 62.643, 62.647 and 62.303 against 62.479, 62.629 and 62.280, and model_agreement −0.077, +0.227 and +0.130 % against +0.187, +0.256 and +0.168 %. On a machine as slow as that morning's the benches would take about 1,045 CPU-minutes (1137.3 less a fifth of the stretch bench's 460.7), at least 131 minutes on 8 cores, so the run fits CI's limit only on a faster machine (ci_time in the pending list). The cost sits in the kit's PSP evaluations, about 85 % of a channel run's CPU (perf on the stretch deck at tt), at the comparator's short steps.
+Result: the run of `.ci/run` on a clean clone of 62d061f (2026-12-26, on a fast afternoon, beside other simulations) took 80 minutes and 531.0 CPU-minutes: stretch 170.0, conversion 198.3, extracted drift 100.9, supply 18.9 and model 13.6. On bbd3053, which changed no bench, it took 72 minutes and 534.2 CPU-minutes alone on the machine. Every row read as on 0071e65 except the stretch rows and the model's agreement with them: K at code 28 62.643, 62.647 and 62.303 against 62.479, 62.629 and 62.280, and model_agreement −0.077, +0.227 and +0.130 % against +0.187, +0.256 and +0.168 %. On a machine as slow as that morning's the benches would take about 1,045 CPU-minutes (1137.3 less a fifth of the stretch bench's 460.7), at least 131 minutes on 8 cores, so the run fits CI's limit only on a faster machine (ci_time in the pending list). The cost sits in the kit's PSP evaluations, about 85 % of a channel run's CPU (perf on the stretch deck at tt), at the comparator's short steps.
