@@ -2,14 +2,14 @@ PYTHON ?= /usr/bin/python3
 BUILD := build
 export PDK ?= ihp-sg13g2
 
-.PHONY: all test unit logic cosim flow logic_wiring signoff convert crossings settling offset_stress model_phases model_mismatch drift_extracted drift_mismatch drawn_conversion gds layout plots clean
+.PHONY: all test unit logic cosim wide_space flow logic_wiring signoff convert crossings settling offset_stress model_phases model_mismatch drift_extracted drift_mismatch drawn_conversion gds layout plots clean
 all: rtl gates
 
 include rtl/rules.mk
 include rtl/gates.mk
 
-# tests: measurement code, logic, logic in ngspice, then every sign-off configuration
-test: all unit logic cosim signoff
+# tests: measurement code, logic, logic in ngspice, the kit's wide-metal space, then every sign-off configuration
+test: all unit logic cosim wide_space signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -97,6 +97,10 @@ drawn_conversion: all gds
 gds:
 	$(PYTHON_EXE) layout/tdc_channel.py
 	$(PYTHON_EXE) doc/plot_layout.py
+
+# the kit's space beside metal wider than 10 um (M1.f, Mn.f), which its KLayout deck as installed does not report
+wide_space: gds
+	$(PYTHON_EXE) layout/wide_space.py
 
 # the drawn channel and the schematic's copy of its extracted wiring
 layout: gds

@@ -407,11 +407,14 @@ def cap_array(chip):
         for j in range(CAP_UNITS):
             x, y = cap_origin(i, j)
             chip.place(unit, x, y)
-            # bottom plates joined on metal5; gaps kept so no plate needs a slit
+            # bottom plates joined on metal5; gaps kept so no plate needs a slit. The plates are
+            # 15.9 um wide with 0.3 um between them, and the kit asks 0.6 um beside a line wider
+            # than 10 um over a run of more than 10 um, so each 3.5 um bridge splits its gap into
+            # runs of 2.6 and 9.8 um
             if i < last:
-                chip.box("Metal5", x + side + 0.5, y + 2.0, x + CAP_PITCH - 0.5, y + 5.0)
+                chip.box("Metal5", x + side + 0.5, y + 2.0, x + CAP_PITCH - 0.5, y + 5.5)
             if j < last:
-                chip.box("Metal5", x + 2.0, y + side + 0.5, x + 5.0, y + CAP_PITCH - 0.5)
+                chip.box("Metal5", x + 2.0, y + side + 0.5, x + 5.5, y + CAP_PITCH - 0.5)
             kind = cap_role(i, j)
             if kind != "dummy":
                 if i < last and cap_role(i + 1, j) == kind:

@@ -457,3 +457,9 @@ Fix (62d061f), against the share of each bench:
 | trtol 3 and 5 | drift | the drift at tt moved from −0.119 % to −0.063 and −0.079 % | no |
 
 Result: the run of `.ci/run` on a clean clone of 62d061f (2026-12-26, on a fast afternoon, beside other simulations) took 80 minutes and 531.0 CPU-minutes: stretch 170.0, conversion 198.3, extracted drift 100.9, supply 18.9 and model 13.6. On bbd3053, which changed no bench, it took 72 minutes and 534.2 CPU-minutes alone on the machine. Every row read as on 0071e65 except the stretch rows and the model's agreement with them: K at code 28 62.643, 62.647 and 62.303 against 62.479, 62.629 and 62.280, and model_agreement −0.077, +0.227 and +0.130 % against +0.187, +0.256 and +0.168 %. On a machine as slow as that morning's the benches would take about 1,045 CPU-minutes (1137.3 less a fifth of the stretch bench's 460.7), at least 131 minutes on 8 cores, so the run fits CI's limit only on a faster machine (ci_time in the pending list). The cost sits in the kit's PSP evaluations, about 85 % of a channel run's CPU (perf on the stretch deck at tt), at the comparator's short steps.
+
+## Bottom plates of the capacitor array too close over a long run
+
+The kit's rule M5.f asks 0.6 um of space beside a metal5 line wider than 10 um where the parallel run is more than 10 um, and a gap between two parts of one shape counts. The array's bottom plates are the cap_cmim PCell's metal5 squares of 15.9 um, 0.3 um apart at the 16.2 um pitch, joined across each gap by one metal5 bridge from 2.0 to 5.0 um along the unit. Above each bridge the gap ran 10.3 um, so all 112 gaps of the 8 x 8 array broke the rule. signoff's DRC, which runs the kit's KLayout deck, passed the layout: the deck's M1.f and Mn.f measure each metal against its own parts wider than 10 um in a two-layer separation with shielding on, which on this machine finds nothing even between two separate plates 0.3 um apart (with shielding off it finds them).
+
+Fix: each bridge runs from 2.0 to 5.5 um, which leaves runs of 2.6 and 9.8 um. The bridges join plates of one net (VSS), so LVS is unchanged; the extraction moved C2's wiring to VSS by 0.055 fF and C1's by 0.019 fF, and benches/channel_wiring.sp was written again unchanged. layout/wide_space.py checks M1.f to M5.f on the drawn channel in `make test` (`make wide_space`); on the layout before the fix it printed the 112, and the planted case short_plate_bridges, the old bridges in a copy, fails it.
