@@ -1,8 +1,17 @@
+import atexit
 import itertools
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
+
+# The kit's PCell library writes each module it preprocesses to the temporary folder under a fixed
+# name and removes it once loaded, so layouts built at once (a planted fault's copy beside the
+# project) must not share that folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="tdc_channel_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KLAYOUT, "python"),

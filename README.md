@@ -138,7 +138,7 @@ The flow bench runs the stock OpenROAD flow on tdc_control with its own synthesi
 
 ## Layout
 
-tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 184.7 x 206.3 um. C1 and C2 share an 8 x 8 array of cap_cmim units: C1's four at the centre of a 6 x 6 core of C2's units, inside a ring of dummies, with C2's 33rd unit in one ring place beside the core's middle. The units' bottom plates, 15.9 um squares of metal5 with 0.3 um between them, are joined by bridges 3.5 um long that leave no gap running more than 9.8 um, inside the kit's 0.6 um beside a line wider than 10 um over a run of more than 10 um (M5.f); `make wide_space` finds no such space on any metal of the channel. The I1 and I2 source fingers share one common-centroid row with end dummies. The comparator is one block with a routing channel of its own between its nmos and pmos rows, drawn as mirror images about the tail's column: its input pair is a cross-coupled quad, the latch nodes on and op and the integration nodes p and q each have supply tracks beside them, and only c1, c2, ckc, ramp, CMP and the supplies leave the block, on risers left of it. In the extraction on and op carry 13.45 and 13.67 fF, and the clock inverter's output ckb couples 0.42 and 0.45 fF to them. The comparator's clock ckc runs from the front end's and3_1 past the whole right strip with an empty track beside its trunks and 1.1 um of space beside its riser, and carries 30.4 fF. Its extraction puts 837 fF of wiring on the 13 nets that the schematic benches carry (benches/channel_wiring.sp). In the run of `.ci/run` on a clean clone of 62d061f (2026-12-26) the drawn channel had no error in the kit's DRC deck and matched its schematic, and LVS caught the planted C1 fault. The drift and trip benches simulate the whole extracted netlist. In that run its own one- and two-period calibrations at code 28, 1.2 V and 27 C counted 54 and 119 at tt, 52 and 117 at ss_cold and 56 and 121 at ff_hot, so K from the counts is 65 at each, K from its ramps read 64.73, 64.80 and 64.62, and it trimmed to code 31, 31 and 30. At tt that K is 3.3 % above the schematic's with its wiring (62.643 in the stretch bench of the same run), a difference not yet traced to its devices. Its K does not follow the trim law at code 32, the code with only the ladder's top bit on: in the drift bench's channel deck at tt, 1.2 V and 27 C, K from the ramps read 63.981, 63.411 and 63.484 at codes 31, 32 and 33, a step of 0.89 % and then a reversal, where the schematic with its wiring steps by 0.49 and 0.39 %. The cause is the wiring of the ramp source's bit outputs o0 to o5, 52 to 72 fF each on their way from the ladder legs to the steering pairs in the right strip, which loads C2 while a bit is on; the fix, each steering pair beside its leg, is not yet made. The conversion record with both channels drawn chose code 32 at every corner: at ss_cold and ff_hot it met its four rows (37.3 ns at +0.253 and +0.355 LSB, and −0.749 and +0.355 LSB; the longest conversion 1.2224 and 1.2524 us), and at tt its calibrations at codes 31 to 33 fit no K and θ, so it gave no conversion figure there (doc/records.md, doc/failures.md, drawn_corners in the pending list). The trimmed K drifted by −0.119 %, −0.146 % and +0.129 % at most over 1.08 to 1.32 V and −40 to 85 C, and the comparator tripped at C2 − C1 = 0 mV, on the sweep's 2 mV grid, with C1 held at 0.1 and 0.2 V at every corner.
+tdc_channel is drawn by layout/tdc_channel.py from the kit's PCells and standard cells, 184.7 x 206.3 um. C1 and C2 share an 8 x 8 array of cap_cmim units: C1's four at the centre of a 6 x 6 core of C2's units, inside a ring of dummies, with C2's 33rd unit in one ring place beside the core's middle. The units' bottom plates, 15.9 um squares of metal5 with 0.3 um between them, are joined by bridges 3.5 um long that leave no gap running more than 9.8 um, inside the kit's 0.6 um beside a line wider than 10 um over a run of more than 10 um (M5.f), which `make test` checks on every metal of the channel with `make wide_space`. The I1 and I2 source fingers share one common-centroid row with end dummies. The comparator is one block with a routing channel of its own between its nmos and pmos rows, drawn as mirror images about the tail's column: its input pair is a cross-coupled quad, the latch nodes on and op and the integration nodes p and q each have supply tracks beside them, and only c1, c2, ckc, ramp, CMP and the supplies leave the block, on risers left of it. In the extraction on and op carry 13.45 and 13.67 fF, and the clock inverter's output ckb couples 0.42 and 0.45 fF to them. The comparator's clock ckc runs from the front end's and3_1 past the whole right strip with an empty track beside its trunks and 1.1 um of space beside its riser, and carries 30.4 fF. Its extraction puts 837 fF of wiring on the 13 nets that the schematic benches carry (benches/channel_wiring.sp). In the run of `.ci/run` on a clean clone of 62d061f (2026-12-26) the drawn channel had no error in the kit's DRC deck and matched its schematic, and LVS caught the planted C1 fault. The drift and trip benches simulate the whole extracted netlist. In that run its own one- and two-period calibrations at code 28, 1.2 V and 27 C counted 54 and 119 at tt, 52 and 117 at ss_cold and 56 and 121 at ff_hot, so K from the counts is 65 at each, K from its ramps read 64.73, 64.80 and 64.62, and it trimmed to code 31, 31 and 30. At tt that K is 3.3 % above the schematic's with its wiring (62.643 in the stretch bench of the same run), a difference not yet traced to its devices. Its K does not follow the trim law at code 32, the code with only the ladder's top bit on: in the drift bench's channel deck at tt, 1.2 V and 27 C, K from the ramps read 63.981, 63.411 and 63.484 at codes 31, 32 and 33, a step of 0.89 % and then a reversal, where the schematic with its wiring steps by 0.49 and 0.39 %. The cause is the wiring of the ramp source's bit outputs o0 to o5, 52 to 72 fF each on their way from the ladder legs to the steering pairs in the right strip, which loads C2 while a bit is on; the fix, each steering pair beside its leg, is not yet made. The conversion record with both channels drawn chose code 32 at every corner: at ss_cold and ff_hot it met its four rows (37.3 ns at +0.253 and +0.355 LSB, and −0.749 and +0.355 LSB; the longest conversion 1.2224 and 1.2524 us), and at tt its calibrations at codes 31 to 33 fit no K and θ, so it gave no conversion figure there (doc/records.md, doc/failures.md, drawn_corners in the pending list). The trimmed K drifted by −0.119 %, −0.146 % and +0.129 % at most over 1.08 to 1.32 V and −40 to 85 C, and the comparator tripped at C2 − C1 = 0 mV, on the sweep's 2 mV grid, with C1 held at 0.1 and 0.2 V at every corner.
 
 ![tdc_channel](doc/tdc_channel_layout.png)
 
