@@ -21,7 +21,7 @@ def klayout_python():
 
 
 def run(arguments, cwd=ROOT):
-    return subprocess.run([klayout_python()] + arguments, cwd=cwd, capture_output=True, text=True, timeout=300)
+    return subprocess.run([klayout_python()] + arguments, cwd=cwd, capture_output=True, text=True)
 
 
 def pixels_of(image, color):

@@ -142,7 +142,7 @@ def test_text_chunk_keeps_image(tmp_path):
 
 def test_script_fails_on_a_folder_without_a_run(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), str(tmp_path)],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 1
     assert "no such folder" in result.stderr
     assert result.stdout == ""

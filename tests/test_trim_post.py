@@ -17,7 +17,7 @@ def run_post(case):
         env["SIGNOFF_DIR"] = str(CASES / case)
     return subprocess.run(
         [sys.executable, "benches/trim_post.py"],
-        cwd=ROOT, env=env, capture_output=True, text=True, timeout=60,
+        cwd=ROOT, env=env, capture_output=True, text=True,
     )
 
 

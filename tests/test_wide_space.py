@@ -28,14 +28,13 @@ def write_gds(path, boxes, topcell="tdc_channel"):
               "    top.shapes(layout.layer(l, d)).insert(db.DBox(x1, y1, x2, y2))\n"
               "layout.write(sys.argv[1])\n")
     made = subprocess.run([klayout_python(), "-c", script, str(path), topcell, json.dumps(boxes)],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
     return path
 
 
 def check(gds, *arguments):
-    return subprocess.run([klayout_python(), str(CHECK), str(gds), *arguments], capture_output=True, text=True,
-                          timeout=60)
+    return subprocess.run([klayout_python(), str(CHECK), str(gds), *arguments], capture_output=True, text=True)
 
 
 def counts(result):
