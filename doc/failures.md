@@ -462,4 +462,4 @@ Result: the run of `.ci/run` on a clean clone of 62d061f (2026-12-26, on a fast 
 
 The kit's rule M5.f asks 0.6 um of space beside a metal5 line wider than 10 um where the parallel run is more than 10 um, and a gap between two parts of one shape counts. The array's bottom plates are the cap_cmim PCell's metal5 squares of 15.9 um, 0.3 um apart at the 16.2 um pitch, joined across each gap by one metal5 bridge from 2.0 to 5.0 um along the unit. Above each bridge the gap ran 10.3 um, so all 112 gaps of the 8 x 8 array broke the rule. signoff's DRC, which runs the kit's KLayout deck, passed the layout: the deck's M1.f and Mn.f measure each metal against its own parts wider than 10 um in a two-layer separation with shielding on, which on this machine finds nothing even between two separate plates 0.3 um apart (with shielding off it finds them).
 
-Fix: each bridge runs from 2.0 to 5.5 um, which leaves runs of 2.6 and 9.8 um. The bridges join plates of one net (VSS), so LVS is unchanged; the extraction moved C2's wiring to VSS by 0.055 fF and C1's by 0.019 fF, and benches/channel_wiring.sp was written again unchanged. layout/wide_space.py checks M1.f to M5.f on the drawn channel in `make test` (`make wide_space`); on the layout before the fix it printed the 112, and the planted case short_plate_bridges, the old bridges in a copy, fails it.
+Fix: each bridge runs from 2.0 to 5.5 um, which leaves runs of 2.6 and 9.8 um. The bridges join plates of one net (VSS), so LVS is unchanged; the extraction (`signoff extract signoff/channel.toml tdc_channel` on the trees of 651c298 and 78ea258, 2026-12-27) moved C2's wiring to VSS by 0.055 fF and C1's by 0.019 fF, and benches/channel_wiring.sp was written again unchanged. layout/wide_space.py checks M1.f to M5.f on the drawn channel in `make test` (`make wide_space`); on the layout of 651c298 it printed the 112, on that of 78ea258 none, and the planted case short_plate_bridges, the old bridges in a copy, fails it.
